@@ -1,0 +1,79 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+TCLSH ?= tclsh
+XSCHEM ?= xschem
+MAGIC ?= magic
+SIGNOFF ?= signoff
+
+build := build
+kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+cells := puctra_ota
+benches := ota
+
+.PHONY: all netlist benches gds extract checks test clean
+
+all: netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+
+# XSCHEM
+# xschem exits 1 without a netlist when HOME has no .xschem folder, so make one first.
+$(build)/xschem/xschemrc: Makefile
+	@mkdir -p $(@D) $(HOME)/.xschem
+	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(kit_xschemrc) $(CURDIR)/xschem > $@
+
+netlist: $(foreach c,$(cells),$(build)/netlist/$(c).spice)
+
+$(build)/netlist/%.spice: xschem/%.sch xschem/%.sym $(build)/xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# The committed bench decks are the top level of each testbench, with a title line that names
+# this rule. signoff supplies the cells and models.
+$(build)/benches/%.spice: xschem/%_tb.sch $(wildcard xschem/*.sym) $(build)/xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o $(build)/xschem -N $*_tb.spice $<
+	{ echo '* written by make benches from xschem/$*_tb.sch'; \
+	  sed -n '2,/^\*\*\.ends/p' $(build)/xschem/$*_tb.spice | grep -v 'sch_path\|sym_path'; \
+	  echo '.end'; } > $@
+
+benches: $(foreach b,$(benches),$(build)/benches/$(b).spice)
+	cp $^ benches/
+
+# LAYOUT
+gds: $(foreach c,$(cells),$(build)/gds/$(c).gds)
+
+$(build)/gds/%.gds: layout/%.tcl layout/*.tcl spec/%_sizes.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
+	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# CHECKS
+extract: $(build)/extracted/puctra_ota.spice
+
+$(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/resonator.toml
+	$(SIGNOFF) extract signoff/resonator.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+checks: netlist extract $(foreach b,$(benches),$(build)/benches/$(b).spice)
+	$(foreach c,$(cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
+	@mkdir -p $(build)/pole
+	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
+	  || { cat $(build)/pole/report.txt; exit 1; }
+	cat $(build)/pole/report.txt
+
+# The verdict of signoff is the last line that this target prints.
+test: all
+	$(TCLSH) tests/all.tcl
+	$(MAKE) --no-print-directory checks
+	@echo "OPEN ITEMS"; grep -v '^#' signoff/pending | grep -v '^$$' || true
+	$(SIGNOFF) run signoff/resonator.toml
+
+clean:
+	rm -rf $(build)

@@ -1,0 +1,115 @@
+Design review
+=============
+
+This table keeps the findings of the plan's design review and of the later review cases, with what we did about each. A finding whose part is not built yet names the release step that builds it. The release steps are those of the plan's release order.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - With the pole factor forced to 2 the cascode current falls to about 21 nA while both Gq pairs draw DC current from node pair A, so the benches lose their peak and the fault is caught for the wrong reason.
+     - high
+     - Gq gets its own PMOS sources mirrored from the bias cell, and the cascode current has a floor for the CMFB range and the peak signal current.
+     - Not built yet. Sizing (step 4) brings the tcltest at x = 2, and the resonator schematic (step 5) brings the fault entry.
+   * - R2
+     - The rule "smallest W that holds gm/ID near its weak-inversion value" asks for a cascode whose own transit frequency is far below the pole, and the Cn1 iteration diverges.
+     - high
+     - The cascode takes the current density that gives the least I4, and the iteration stops with an error when its loop gain passes 0.5. The hand-sized OTA already runs its cascode at 89 nA/um at L = 0.5 um.
+     - Not built yet. The tables (step 3) and sizing (step 4) bring the tcltest cases.
+   * - R3
+     - The paper's gm4/(4 pi Cn1) puts the pole 2.4 times below the folding node's real pole, so a 15% check of prediction against simulation fails on a sound design.
+     - high
+     - We predict the folding node's own pole from (gm4 + gmb4 + gds4)/(2 pi Cn1) and compare it with a simulation of the node's impedance. The paper's figure is printed beside it. See also B1 below.
+     - ``puctra pole`` in ``make test``, on the extracted netlist at tt, with tcltest cases just inside and outside 15% and at a factor of 2.
+   * - R4
+     - ``xschem -n -s -q -x`` comments out the top cell's .subckt line, so every LVS fails.
+     - high
+     - Cells are netlisted with ``--tcl "set top_is_subckt 1"``.
+     - ``puctra subckt`` in ``make test`` on every cell netlist, and tcltest cases for a commented header, swapped ports, another cell and an empty file.
+   * - R5
+     - The chart's closed-form check fails at Qi = 5, and unstable points below x of about 1.98 still read a finite Q.
+     - medium
+     - The closed-form check runs on the Qi = 10 and 20 curves, and unstable points are flagged and never used.
+     - Not built yet. Release 1 (step 2) brings the chart and its tests.
+   * - R6
+     - signoff runs spec runs and fault copies side by side, so 27 minutes on 8 cores become 76 to 117 minutes on 2 cores.
+     - high
+     - The budget is kept in core-minutes, at most 90 for ``make test``.
+     - The two-core run of ``make test`` recorded in doc/ota.md for this release.
+   * - R7
+     - Halving one 2 pF load raises f0 by only 1.155 times, so the fault escapes when f0 sits low in its band.
+     - medium
+     - Resize re-centres f0 at 100 nA within 2% of 100 kHz. Case 4 below shows that this re-centring must not run on a faulty copy.
+     - Not built yet. Resize and the fault arrive with the resonator layout (step 6).
+   * - R8
+     - The tables at VDS = 0.9 V overpredict the gain 2.3 times, and an untracked cascode gate lets the folding source's VSD fall to 0.12 V at fast_hot.
+     - medium
+     - The cascode gate comes from a replica of the cascode at the same current density, stacked under a long-L level device that holds the replica's source, and so the folding node, 0.35 V to 0.5 V below vdd. The ota bench prints vsd_fold_v and v_tail_v.
+     - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. Gain in V/V against the tool's prediction comes with sizing (step 4).
+   * - R9
+     - If the CACE path is chosen by its exit status, a crashing bench looks like "CACE does not run here" and the fallback hides it.
+     - medium
+     - The path is chosen once by a capability probe and recorded.
+     - Not built yet. The datasheet (step 7) brings the test with a failing bench.
+
+Found while building puctra_ota
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - B1
+     - The input pair's drain transcapacitance (cdg of about 3.5 fF with the kit's 40/60 charge partition, plus 1 fF of overlap) feeds the input straight into the folding node. With gm1 of 1.29 uS this is a right half-plane zero near 46 MHz, beside the folding pole near 62 MHz. The excess phase at f0 is therefore that of a single pole near 25 MHz, and the phase reaches -135 degrees at 20.6 MHz. A check of the bench's p2 against the folding pole alone fails by 2.4 times on a sound design.
+     - medium
+     - The ota bench reports p2 as the single pole with the excess phase seen at 1 MHz, which is what lifts Q. ``puctra pole`` predicts it from the pole and the zero together, and checks the folding pole on its own against the node's impedance. The resonator's Q budget must use this equivalent pole, which gives xp of about 27 instead of the plan's 50.
+     - ``puctra pole`` and its tcltest cases. The tool's prediction of the pole (step 4) must include the zero.
+   * - B2
+     - The kit's models bin a multi-finger device by its total width, and some bins fail their parameter checks (pfet_01v8 at W 3 to 5 um and L = 4 um gives a negative Vsat, and W = 0.42 um at L = 20 um a negative Pclm at ss). A mirror drawn as one wide device would also simulate with another bin than its extracted fingers.
+     - medium
+     - Every ratio is built from equal unit devices repeated with the kit device's multiplier, at sizes that load at every process corner.
+     - The spec runs at all four corners on the extracted netlist, which stop with an error on a broken bin.
+
+Cases of the second review
+--------------------------
+
+Each case was read against the plan and, where one block at one corner could show it, simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - what we found
+     - what we did
+     - state
+   * - 1
+     - It held for the plan. No locked row reads the startup bench, and the ac and ringdown benches see only the differential mode. A CM kick on puctra_ota at slow_cold settles to 1% in 19.7 us on the schematic, so the OTA's own CMFB loop is sound there.
+     - The project row ota_cm_settled holds the OTA's CM recovery at every locked corner after extraction. The rule for the resonator, rows on startup.settled at all four corners after extraction with a CM kick at the tuned ibias, is written into the pending row of the startup bench.
+     - Partly fixed, rest not built yet.
+   * - 2
+     - It held for the plan, which runs only the ac bench at the crossings. On the OTA schematic the gain stays from 68.8 dB to 71.6 dB at sf and fs at 1.62 V and 1.98 V, and at fast -40 C, with the folding source's VSD at least 0.306 V (sf at -40 C).
+     - The rule that every bench runs at every crossing and each figure is compared with its row is written into the pending row of the crossings.
+     - Not built yet.
+   * - 3
+     - It held for the plan. A DC sweep of puctra_ota at tt with its outputs held at vcm shows the OTA's describing-function Gm 7% low at 44 mV peak and 20% low at 82 mV peak, so the gyrator detunes before THD reaches 1%.
+     - The rule that the largest signal is where THD reaches 1% or the gain at a fixed 100 kHz falls 1 dB, whichever comes first, is written into the pending row of the dynamic-range row.
+     - Not built yet.
+   * - 4
+     - It held for the plan. Resize would re-centre a copy with a halved MiM back into the f0 window.
+     - The rule that resize stops with an error when a load node's MiM differs from the specification's Cnode, and that the fault is planted after resize, is written into the pending rows of resize and of the halved-MiM fault.
+     - Not built yet.

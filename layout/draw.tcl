@@ -1,0 +1,74 @@
+# Hold geometry in integer nanometres and turn it into microns only to paint it, so that
+# every edge stays on the 5 nm grid.
+
+proc microns {nanometres} {
+    format %.3f [expr {$nanometres / 1000.0}]
+}
+
+proc nanometres {value} {
+    expr {int(round($value * 1000.0))}
+}
+
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
+    paint $layer
+}
+
+proc paint_shapes {shapes shift_x shift_y} {
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        paint_box $layer [expr {$x0 + $shift_x}] [expr {$y0 + $shift_y}] [expr {$x1 + $shift_x}] [expr {$y1 + $shift_y}]
+    }
+}
+
+# VIAS
+# Via areas are Magic contact areas; the GDS writer cuts them into squares.
+
+proc via1_at {x y} {
+    paint_box via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+proc via2_at {x y} {
+    paint_box via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
+}
+
+# TAPS
+# A tap line is 410 nm of tap diffusion contacted up to metal1. Its contacts stop 600 nm
+# short of each end, so that lines can cross at ring corners without crowding them.
+
+set tap_width 410
+
+proc tap_line {tap contact x0 y0 x1 y1} {
+    paint_box $tap $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set middle [expr {($y0 + $y1) / 2}]
+        paint_box li $x0 [expr {$middle - 165}] $x1 [expr {$middle + 165}]
+        paint_box m1 $x0 [expr {$y0 + 5}] $x1 [expr {$y1 - 5}]
+        foreach layer [list $contact mcon] {
+            paint_box $layer [expr {$x0 + 600}] [expr {$middle - 85}] [expr {$x1 - 600}] [expr {$middle + 85}]
+        }
+    } else {
+        set middle [expr {($x0 + $x1) / 2}]
+        paint_box li [expr {$middle - 165}] $y0 [expr {$middle + 165}] $y1
+        paint_box m1 [expr {$x0 + 5}] $y0 [expr {$x1 - 5}] $y1
+        foreach layer [list $contact mcon] {
+            paint_box $layer [expr {$middle - 85}] [expr {$y0 + 600}] [expr {$middle + 85}] [expr {$y1 - 600}]
+        }
+    }
+}
+
+proc tap_ring {tap contact x0 y0 x1 y1} {
+    global tap_width
+    tap_line $tap $contact $x0 $y0 $x1 [expr {$y0 + $tap_width}]
+    tap_line $tap $contact $x0 [expr {$y1 - $tap_width}] $x1 $y1
+    tap_line $tap $contact $x0 $y0 [expr {$x0 + $tap_width}] $y1
+    tap_line $tap $contact [expr {$x1 - $tap_width}] $y0 $x1 $y1
+}
+
+# LABELS
+
+proc port_label {name layer x0 y0 x1 y1} {
+    box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
+    label $name c $layer
+    port make
+}

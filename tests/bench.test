@@ -1,0 +1,72 @@
+namespace eval bench_tests {
+    namespace import ::tcltest::*
+    variable root [file dirname [testsDirectory]]
+
+    # The committed ota bench, run on a stand-in cell whose inner nodes and outputs are set directly,
+    # so each figure's picking and threshold can be checked against known values.
+    proc run_bench {name stand_in} {
+        variable root
+        set handle [open [file join $root benches ota.spice]]
+        set bench [split [string trimright [read $handle]] \n]
+        close $handle
+        if {[string trim [lindex $bench end]] ne ".end"} { error "benches/ota.spice does not end with .end" }
+
+        set folder [file join $root build tests bench $name]
+        file mkdir $folder
+        set deck [file join $folder bench.spice]
+        set handle [open $deck w]
+        puts $handle [join [list {*}[lrange $bench 0 end-1] ".param vdd=1.8" \
+            ".subckt puctra_ota vdd vss ibias vcm inp inn outp outn" {*}$stand_in .ends .end] \n]
+        close $handle
+
+        catch {exec ngspice -b $deck 2>@1} output
+        set values {}
+        foreach line [split $output \n] {
+            if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} { dict set values $key $value }
+        }
+        return $values
+    }
+
+    proc fold_stand_in {fold_a fold_b} {
+        return [list "Vfold_a fold_a vss $fold_a" "Vfold_b fold_b vss $fold_b" "Vtail tail vss 0.25" \
+            "Rbias ibias vss 10meg" "Rp outp vss 1meg" "Rn outn vss 1meg"]
+    }
+
+    # A common mode that steps 50 mV over the kick and then decays with a time constant.
+    proc decay_stand_in {tau} {
+        set cm "0.9 + (time < 20u ? 0 : (time < 30u ? 0.05 * (time - 20u) / 10u : 0.05 * exp(-(time - 30u) / $tau)))"
+        return [list "Vfold_a fold_a vss 1.4" "Vfold_b fold_b vss 1.4" "Vtail tail vss 0.25" \
+            "Rbias ibias vss 10meg" "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
+    }
+
+    # FOLDING SOURCE HEADROOM
+    test vsd-least-a {the lower of two folding sources is reported, side a} -body {
+        dict get [run_bench vsd_a [fold_stand_in 1.45 1.35]] vsd_fold_v
+    } -result 3.500000e-01
+
+    test vsd-least-b {the lower of two folding sources is reported, side b} -body {
+        dict get [run_bench vsd_b [fold_stand_in 1.35 1.45]] vsd_fold_v
+    } -result 3.500000e-01
+
+    test tail-voltage {the tail node is reported as it is} -body {
+        dict get [run_bench tail [fold_stand_in 1.4 1.4]] v_tail_v
+    } -result 2.500000e-01
+
+    # COMMON-MODE SETTLING
+    # cm_late is exp(-120u / tau), which crosses 1% at tau = 120u / ln(100) = 26.06 us.
+    test cm-settled {a decay just faster than the limit settles} -body {
+        set values [run_bench cm_fast [decay_stand_in 25.5u]]
+        list [dict get $values cm_settled] [format %.0f [dict get $values cm_settle_us]]
+    } -result {1.000000e+00 117}
+
+    test cm-not-settled {a decay just slower than the limit does not} -body {
+        dict get [run_bench cm_slow [decay_stand_in 26.6u]] cm_settled
+    } -result 0.000000e+00
+
+    test cm-growing {a growing oscillation does not settle} -body {
+        set cm "0.9 + (time < 20u ? 0 : 0.05 * sin(2 * pi * 50k * (time - 20u)) * exp((time - 20u) / 100u))"
+        set stand_in [list "Vfold_a fold_a vss 1.4" "Vfold_b fold_b vss 1.4" "Vtail tail vss 0.25" \
+            "Rbias ibias vss 10meg" "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
+        dict get [run_bench cm_growing $stand_in] cm_settled
+    } -result 0.000000e+00
+}

@@ -1,0 +1,2 @@
+.subckt puctra_gq vdd vss ibias vcm inp inn outp outn
+.ends

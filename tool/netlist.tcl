@@ -1,0 +1,72 @@
+# SPICE READING
+# Logical lines of a SPICE file, continuations joined, comments and blank lines dropped.
+proc puctra::spice_lines {path} {
+    if {![file readable $path]} { error "cannot read netlist $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "$path: continuation line before any statement" }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# A SPICE number with an optional scale suffix, such as 2p, 1.5e-15 or 3meg.
+proc puctra::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set lower [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $lower -> mantissa suffix]} {
+        error "not a number: $text"
+    }
+    if {$suffix eq ""} { return [expr {double($mantissa)}] }
+    foreach {name scale} $scales {
+        if {[string match ${name}* $suffix]} { return [expr {$mantissa * $scale}] }
+    }
+    error "not a number: $text"
+}
+
+# SUBCIRCUIT HEADER
+# Pin names of an xschem symbol, in the order of its pin boxes.
+proc puctra::symbol_pins {path} {
+    if {![file readable $path]} { error "cannot read symbol $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 .*\{.*\mname=([^ \}]+)} $line -> name]} { lappend pins $name }
+    }
+    if {![llength $pins]} { error "symbol $path has no pins" }
+    return $pins
+}
+
+# The first statement of a cell netlist must be its .subckt line, with the symbol's pins in order.
+proc puctra::check_subckt {netlist symbol} {
+    set cell [file rootname [file tail $symbol]]
+    set pins [symbol_pins $symbol]
+    set lines [spice_lines $netlist]
+    if {![llength $lines]} { error "$netlist has no statements" }
+
+    set first [lindex $lines 0]
+    if {[string tolower [lindex $first 0]] ne ".subckt"} {
+        error "$netlist opens with '[string range $first 0 40]', not .subckt $cell"
+    }
+    if {[lindex $first 1] ne $cell} {
+        error "$netlist opens subcircuit [lindex $first 1], not $cell"
+    }
+    set ports [lsearch -all -inline -not -glob [lrange $first 2 end] *=*]
+    if {$ports ne $pins} {
+        error "$netlist ports are '$ports', the symbol's pins are '$pins'"
+    }
+    return "$cell: .subckt with ports $ports"
+}
