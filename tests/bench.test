@@ -27,16 +27,22 @@ namespace eval bench_tests {
         return $values
     }
 
-    proc fold_stand_in {fold_a fold_b} {
+    proc inner_nodes {fold_a fold_b} {
         return [list "Vfold_a fold_a vss $fold_a" "Vfold_b fold_b vss $fold_b" "Vtail tail vss 0.25" \
-            "Rbias ibias vss 10meg" "Rp outp vss 1meg" "Rn outn vss 1meg"]
+            "Vsink_a sink_a vss 0.15" "Vsink_b sink_b vss 0.17" "Rbias ibias vss 10meg"]
+    }
+
+    proc fold_stand_in {fold_a fold_b} {
+        return [list {*}[inner_nodes $fold_a $fold_b] "Rp outp vss 1meg" "Rn outn vss 1meg"]
+    }
+
+    proc common_mode_stand_in {cm} {
+        return [list {*}[inner_nodes 1.4 1.4] "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
     }
 
     # A common mode that steps 50 mV over the kick and then decays with a time constant.
     proc decay_stand_in {tau} {
-        set cm "0.9 + (time < 20u ? 0 : (time < 30u ? 0.05 * (time - 20u) / 10u : 0.05 * exp(-(time - 30u) / $tau)))"
-        return [list "Vfold_a fold_a vss 1.4" "Vfold_b fold_b vss 1.4" "Vtail tail vss 0.25" \
-            "Rbias ibias vss 10meg" "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
+        common_mode_stand_in "0.9 + (time < 20u ? 0 : (time < 30u ? 0.05 * (time - 20u) / 10u : 0.05 * exp(-(time - 30u) / $tau)))"
     }
 
     # FOLDING SOURCE HEADROOM
@@ -52,6 +58,10 @@ namespace eval bench_tests {
         dict get [run_bench tail [fold_stand_in 1.4 1.4]] v_tail_v
     } -result 2.500000e-01
 
+    test sink-voltage {the sink of side a is reported} -body {
+        dict get [run_bench sink [fold_stand_in 1.4 1.4]] v_sink_v
+    } -result 1.500000e-01
+
     # COMMON-MODE SETTLING
     # cm_late is exp(-120u / tau), which crosses 1% at tau = 120u / ln(100) = 26.06 us.
     test cm-settled {a decay just faster than the limit settles} -body {
@@ -64,9 +74,8 @@ namespace eval bench_tests {
     } -result 0.000000e+00
 
     test cm-growing {a growing oscillation does not settle} -body {
-        set cm "0.9 + (time < 20u ? 0 : 0.05 * sin(2 * pi * 50k * (time - 20u)) * exp((time - 20u) / 100u))"
-        set stand_in [list "Vfold_a fold_a vss 1.4" "Vfold_b fold_b vss 1.4" "Vtail tail vss 0.25" \
-            "Rbias ibias vss 10meg" "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
+        set stand_in [common_mode_stand_in \
+            "0.9 + (time < 20u ? 0 : 0.05 * sin(2 * pi * 50k * (time - 20u)) * exp((time - 20u) / 100u))"]
         dict get [run_bench cm_growing $stand_in] cm_settled
     } -result 0.000000e+00
 }

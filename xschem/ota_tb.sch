@@ -66,9 +66,10 @@ if vsd_fold_b lt vsd_fold_a
   let vsd_fold_v = vsd_fold_b
 end
 let v_tail_v = v(xdut.tail)
+let v_sink_v = v(xdut.sink_a)
 let idd_ua = -i(Vdd) * 1e6
 let vout_cm_v = (v(outp) + v(outn)) / 2
-print vsd_fold_v v_tail_v idd_ua vout_cm_v
+print vsd_fold_v v_tail_v v_sink_v idd_ua vout_cm_v
 
 * OPEN-LOOP RESPONSE
 * p2 is the single pole that gives the excess phase seen at 1 MHz, which is what lifts Q in the resonator.
