@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set, and it must name the folder that holds sky130A)
+endif
 PDK ?= sky130A
 export PDK_ROOT PDK
 

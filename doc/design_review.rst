@@ -44,7 +44,7 @@ Findings of the plan's review
      - signoff runs spec runs and fault copies side by side, so 27 minutes on 8 cores become 76 to 117 minutes on 2 cores.
      - high
      - The budget is kept in core-minutes, at most 90 for ``make test``.
-     - The two-core run of ``make test`` recorded in doc/ota.md for this release.
+     - The two-core run of ``make test`` recorded in doc/ota.md for this release, 0.85 core-minutes.
    * - R7
      - Halving one 2 pF load raises f0 by only 1.155 times, so the fault escapes when f0 sits low in its band.
      - medium
@@ -53,7 +53,7 @@ Findings of the plan's review
    * - R8
      - The tables at VDS = 0.9 V overpredict the gain 2.3 times, and an untracked cascode gate lets the folding source's VSD fall to 0.12 V at fast_hot.
      - medium
-     - The cascode gate comes from a replica of the cascode at the same current density, stacked under a long-L level device that holds the replica's source, and so the folding node, 0.35 V to 0.5 V below vdd. The ota bench prints vsd_fold_v and v_tail_v.
+     - The cascode gate comes from a replica of the cascode at the same current density, stacked under seven long-L level devices that hold the replica's source, and so the folding node, 0.35 V to 0.51 V below vdd. The ota bench prints vsd_fold_v and v_tail_v.
      - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. Gain in V/V against the tool's prediction comes with sizing (step 4).
    * - R9
      - If the CACE path is chosen by its exit status, a crashing bench looks like "CACE does not run here" and the fallback hides it.
@@ -79,7 +79,7 @@ Found while building puctra_ota
      - The ota bench reports p2 as the single pole with the excess phase seen at 1 MHz, which is what lifts Q. ``puctra pole`` predicts it from the pole and the zero together, and checks the folding pole on its own against the node's impedance. The resonator's Q budget must use this equivalent pole, which gives xp of about 27 instead of the plan's 50.
      - ``puctra pole`` and its tcltest cases. The tool's prediction of the pole (step 4) must include the zero.
    * - B2
-     - The kit's models bin a multi-finger device by its total width, and some bins fail their parameter checks (pfet_01v8 at W 3 to 5 um and L = 4 um gives a negative Vsat, and W = 0.42 um at L = 20 um a negative Pclm at ss). A mirror drawn as one wide device would also simulate with another bin than its extracted fingers.
+     - The kit's models bin a multi-finger device by its total width, so a mirror drawn as one wide device simulates with another bin than its extracted fingers. Some combinations also fail their parameter checks. A pfet_01v8 of W 4 um in eight fingers at L = 4 um gets a negative Vsat, and a single W = 0.42 um, L = 20 um pfet a negative Pclm at ss.
      - medium
      - Every ratio is built from equal unit devices repeated with the kit device's multiplier, at sizes that load at every process corner.
      - The spec runs at all four corners on the extracted netlist, which stop with an error on a broken bin.
@@ -98,15 +98,15 @@ Each case was read against the plan and, where one block at one corner could sho
      - what we did
      - state
    * - 1
-     - It held for the plan. No locked row reads the startup bench, and the ac and ringdown benches see only the differential mode. A CM kick on puctra_ota at slow_cold settles to 1% in 19.7 us on the schematic, so the OTA's own CMFB loop is sound there.
+     - It held for the plan. No locked row reads the startup bench, and the ac and ringdown benches see only the differential mode. A 50 mV CM kick on the extracted puctra_ota settles to 1% in 20 us to 25 us at the four locked corners (doc/ota.md), so the OTA's own CMFB loop is sound.
      - The project row ota_cm_settled holds the OTA's CM recovery at every locked corner after extraction. The rule for the resonator, rows on startup.settled at all four corners after extraction with a CM kick at the tuned ibias, is written into the pending row of the startup bench.
      - Partly fixed, rest not built yet.
    * - 2
-     - It held for the plan, which runs only the ac bench at the crossings. On the OTA schematic the gain stays from 68.8 dB to 71.6 dB at sf and fs at 1.62 V and 1.98 V, and at fast -40 C, with the folding source's VSD at least 0.306 V (sf at -40 C).
+     - It held for the plan, which runs only the ac bench at the crossings. We ran the ota bench once on the extracted puctra_ota of commit 96d5351 at sf and fs at both supply ends and both temperature ends, fast at -40 C and slow at 85 C and 1.62 V, with ngspice decks that are not kept. The gain stayed from 68.8 dB to 71.5 dB and the folding source kept at least 0.33 V (sf, -40 C, 1.62 V), so the OTA itself does not show the case yet.
      - The rule that every bench runs at every crossing and each figure is compared with its row is written into the pending row of the crossings.
      - Not built yet.
    * - 3
-     - It held for the plan. A DC sweep of puctra_ota at tt with its outputs held at vcm shows the OTA's describing-function Gm 7% low at 44 mV peak and 20% low at 82 mV peak, so the gyrator detunes before THD reaches 1%.
+     - It held for the plan. A DC sweep of the extracted puctra_ota of commit 96d5351 at tt, with its outputs held at vcm and run once with an ngspice deck that is not kept, gives a describing-function Gm 7.0% low at 44 mV peak and 20.0% low at 82 mV peak. The gyrator therefore detunes before THD reaches 1%.
      - The rule that the largest signal is where THD reaches 1% or the gain at a fixed 100 kHz falls 1 dB, whichever comes first, is written into the pending row of the dynamic-range row.
      - Not built yet.
    * - 4

@@ -1,13 +1,23 @@
-# SPICE READING
-# Logical lines of a SPICE file, continuations joined, comments and blank lines dropped.
-proc puctra::spice_lines {path} {
-    if {![file readable $path]} { error "cannot read netlist $path" }
+# FILES
+proc puctra::read_text {path what} {
+    if {![file readable $path]} { error "cannot read $what $path" }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
 
+proc puctra::write_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# SPICE READING
+# Logical lines of a SPICE file, continuations joined, comments and blank lines dropped.
+proc puctra::spice_lines {path} {
     set lines {}
-    foreach raw [split $text \n] {
+    foreach raw [split [read_text $path netlist] \n] {
         set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "*"} { continue }
         if {[string index $line 0] eq "+"} {
@@ -37,13 +47,8 @@ proc puctra::spice_number {text} {
 # SUBCIRCUIT HEADER
 # Pin names of an xschem symbol, in the order of its pin boxes.
 proc puctra::symbol_pins {path} {
-    if {![file readable $path]} { error "cannot read symbol $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
     set pins {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path symbol] \n] {
         if {[regexp {^B 5 .*\{.*\mname=([^ \}]+)} $line -> name]} { lappend pins $name }
     }
     if {![llength $pins]} { error "symbol $path has no pins" }

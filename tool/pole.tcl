@@ -191,11 +191,7 @@ proc puctra::compare_frequency {what simulated hand {tolerance 0.15}} {
 # RUN
 # The bench's circuit without its control block, so the runs see the same sources and loads.
 proc puctra::bench_circuit {bench} {
-    if {![file readable $bench]} { error "cannot read bench $bench" }
-    set handle [open $bench]
-    set lines [split [read $handle] \n]
-    close $handle
-
+    set lines [split [read_text $bench bench] \n]
     set circuit {}
     foreach line [lrange $lines 1 end] {
         if {[string match -nocase .control* [string trim $line]]} { break }
@@ -208,11 +204,7 @@ proc puctra::bench_circuit {bench} {
 
 # A copy of the cell netlist with a unit AC current into one node, for the node's own impedance.
 proc puctra::probed_netlist {netlist cell node copy} {
-    if {![file readable $netlist]} { error "cannot read netlist $netlist" }
-    set handle [open $netlist]
-    set lines [split [read $handle] \n]
-    close $handle
-
+    set lines [split [read_text $netlist netlist] \n]
     set inside 0
     set placed 0
     set probed {}
@@ -227,9 +219,7 @@ proc puctra::probed_netlist {netlist cell node copy} {
         lappend probed $line
     }
     if {!$placed} { error "$netlist has no subcircuit $cell to probe" }
-    set handle [open $copy w]
-    puts $handle [join $probed \n]
-    close $handle
+    write_text $copy [join $probed \n]
 }
 
 proc puctra::deck_head {bench corner title} {
@@ -241,21 +231,15 @@ proc puctra::deck_head {bench corner title} {
 }
 
 proc puctra::run_ngspice {deck lines} {
-    set handle [open $deck w]
-    puts $handle [join $lines \n]
-    close $handle
+    write_text $deck [join $lines \n]
 
     # stderr goes to its own file, since its notes would otherwise break printed lines apart
     set messages [file rootname $deck].err
     if {[catch {exec ngspice -b $deck 2> $messages} output]} {
         error "ngspice failed on $deck: [lindex [split $output \n] end]"
     }
-    set log [open [file rootname $deck].out w]
-    puts $log $output
-    close $log
-    set handle [open $messages]
-    set notes [read $handle]
-    close $handle
+    write_text [file rootname $deck].out $output
+    set notes [read_text $messages "ngspice messages"]
     foreach line [split "$output\n$notes" \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "ngspice on $deck: $line" }
     }

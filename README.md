@@ -15,7 +15,7 @@ The first cell is built: the folded-cascode OTA puctra_ota, hand-sized from the 
 
 ## What the project needs
 
-- The SKY130 kit sky130A under `PDK_ROOT` (default /opt/pdk).
+- The SKY130 kit sky130A in the folder that `PDK_ROOT` names.
 - ngspice, xschem, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command of this workplace, which judges DRC, LVS, extraction and the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending.
 - Tcl 8.6 with tcltest, and GNU Make. `.ci/run` installs these.

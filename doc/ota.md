@@ -40,13 +40,13 @@ Each ratio is built from equal units repeated with the kit device's multiplier. 
 
 The plan asks for a PMOS cascode gate that comes from a replica of the cascode at the same current density, so that the folding sources keep at least 0.3 V at every corner (design review, R8). M4r is that replica, one cascode unit at 37.5 nA, diode-connected onto vcasp. Its source sits on a stack of seven pfets of W 0.42 um and L 10 um whose gates are also on vcasp. The stack runs in strong inversion and so drops the difference between its own VSG and the replica's, 0.35 V to 0.51 V. Since the replica matches M4 in density and body bias, the folding nodes sit where the replica's source sits.
 
-The drop rises with temperature by about 1 mV/K, because the weak-inversion replica's VSG falls faster than the stack's. The coldest corners set the stack length. With six units the folding source kept only 0.306 V at sf and -40 C on the schematic, so we use seven.
+The drop rises with temperature by about 1.3 mV/K between slow_cold and slow_hot, because the weak-inversion replica's VSG falls faster than the stack's. The coldest corners therefore set the stack length. A first schematic with six units left the folding source 0.31 V at sf and -40 C, in a probe run that is not kept, so we use seven.
 
-The NMOS cascode gate comes from the same arrangement, M5r over five nfets of W 0.42 um and L 8 um, which leaves the sinks about 0.1 V to 0.15 V.
+The NMOS cascode gate comes from the same arrangement, M5r over five nfets of W 0.42 um and L 8 um. It leaves the sinks 0.13 V to 0.19 V (v_sink_v below), enough for saturation in weak inversion.
 
 ## Results after extraction
 
-All figures below come from `make test` at commit 89504b5 (signoff's ota bench on the extracted netlist, with 2 pF on each output). The locked row ota_gain asks for at least 50 dB, and the project rows ota_fold_headroom and ota_cm_settled ask for at least 0.3 V and a settled common mode.
+All figures below come from `make test` at commit 96d5351 (signoff's ota bench on the extracted netlist, with 2 pF on each output). The locked row ota_gain asks for at least 50 dB, and the project rows ota_fold_headroom and ota_cm_settled ask for at least 0.3 V and a settled common mode.
 
 | figure | tt | slow_cold | fast_hot | slow_hot |
 | --- | --- | --- | --- | --- |
@@ -57,17 +57,18 @@ All figures below come from `make test` at commit 89504b5 (signoff's ota bench o
 | p2_mhz | 18.35 | 20.16 | 16.71 | 16.34 |
 | vsd_fold_v | 0.437 | 0.349 | 0.493 | 0.511 |
 | v_tail_v | 0.367 | 0.224 | 0.352 | 0.471 |
+| v_sink_v | 0.153 | 0.129 | 0.172 | 0.186 |
 | vout_cm_v | 0.926 | 0.831 | 0.832 | 1.021 |
 | idd_ua, ibias included | 0.681 | 0.658 | 0.678 | 0.691 |
 | cm_settle_us | 22.2 | 20.2 | 23.1 | 24.9 |
 
 - The supply current at tt is 0.681 uA against the 0.6625 uA of the branch table, 2.7% more.
-- The output common mode sits 26 mV to 31 mV above vcm, because the CMFB loop has finite gain against the mirror errors of its unequal drain voltages. This is small against the output range.
+- The output common mode sits 20 mV to 31 mV above vcm, because the CMFB loop has finite gain against the mirror errors of its unequal drain voltages. This is small against the output range.
 - p2 is the single pole that gives the excess phase seen at 1 MHz. It is lower than the folding node's own pole because of the input pair's zero (design review, B1). At Qi = 9.1 and 100 kHz, 18.35 MHz gives a pole factor of about 20 and lifts Q by about 11%, which is slightly more than the delta of 0.10. The sizing step has to count the zero and the extracted wiring.
 
 ## Second pole by hand
 
-`tool/puctra pole` reads the extracted netlist, sums the capacitance on fold_a, takes the operating point at tt, and compares two hand figures with simulation. The same `make test` at commit 89504b5 gives the following.
+`tool/puctra pole` reads the extracted netlist, sums the capacitance on fold_a, takes the operating point at tt, and compares two hand figures with simulation. The same `make test` at commit 96d5351 gives the following.
 
 | figure | value |
 | --- | --- |
@@ -97,4 +98,4 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass in 
 
 ## Run time
 
-`make test` on a clean clone, started by `.ci/run` under `taskset -c 0,1` with an empty HOME at commit 89504b5, took 32.8 s of wall time and 41.5 s of processor time, about 0.7 core-minutes against the plan's 90. On all eight cores of this machine `make test` took 18.5 s.
+`make test` on a clean clone, started by `.ci/run` under `taskset -c 0,1` with an empty HOME at commit 96d5351, took 39.4 s of wall time and 50.5 s of processor time, about 0.85 core-minutes against the plan's 90. After `make clean` on all eight cores of this machine, `make test` took 27.8 s.
