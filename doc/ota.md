@@ -17,7 +17,7 @@ puctra_ota is the gyrator's transconductor, a fully differential folded-cascode 
 
 The input pair M1a and M1b folds into the PMOS folding sources M3a and M3b. The PMOS cascodes M4a and M4b carry the signal to the outputs, and each output is pulled down by an NMOS cascode M5 over a fixed sink and a CM control device. The CMFB amplifier is two NMOS pairs that compare outp and outn with vcm. Their sensing drains meet in a PMOS diode, which is mirrored into the NMOS diode that sets the CM control gates. A rising output common mode therefore sinks more current and pulls it back.
 
-Every bias current comes from ibias through NMOS units of W 1 um and L 8 um, 12.5 nA each at ibias = 100 nA. The PMOS branches mirror the diode M3d, which one of those units feeds.
+Every bias current comes from ibias through NMOS units of W 1 um and L 8 um, 12.5 nA each at ibias = 100 nA. The folding sources and the vcasn feed mirror the PMOS diode M3d, which two of those units feed.
 
 | branch | devices | current at ibias = 100 nA |
 | --- | --- | --- |
