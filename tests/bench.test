@@ -6,19 +6,16 @@ namespace eval bench_tests {
     # so each figure's picking and threshold can be checked against known values.
     proc run_bench {name stand_in} {
         variable root
-        set handle [open [file join $root benches ota.spice]]
-        set bench [split [string trimright [read $handle]] \n]
-        close $handle
+        set bench [split [string trimright [puctra::read_text [file join $root benches ota.spice] bench]] \n]
         if {[string trim [lindex $bench end]] ne ".end"} { error "benches/ota.spice does not end with .end" }
 
         set folder [file join $root build tests bench $name]
         file mkdir $folder
         set deck [file join $folder bench.spice]
-        set handle [open $deck w]
-        puts $handle [join [list {*}[lrange $bench 0 end-1] ".param vdd=1.8" \
+        puctra::write_text $deck [join [list {*}[lrange $bench 0 end-1] ".param vdd=1.8" \
             ".subckt puctra_ota vdd vss ibias vcm inp inn outp outn" {*}$stand_in .ends .end] \n]
-        close $handle
 
+        # The stand-in breaks the AC measures, so lines that do not parse are passed over here.
         catch {exec ngspice -b $deck 2>@1} output
         set values {}
         foreach line [split $output \n] {
