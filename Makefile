@@ -16,9 +16,23 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota
 
-.PHONY: all netlist benches gds extract checks test clean
+.PHONY: all paper chart netlist benches gds extract checks test clean
+.DELETE_ON_ERROR:
 
-all: netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+all: paper chart netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+
+# TOOL
+paper:
+	./tool/puctra paper
+
+# The chart gate fails the command after the chart is written, and make then deletes the chart
+# so that the next run sweeps again.
+chart: $(build)/chart/chart.csv
+
+$(build)/chart/chart.csv: tool/chart.spice $(wildcard tool/*.tcl)
+	@mkdir -p $(@D)
+	./tool/puctra chart $(@D) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
+	cat $(@D)/report.txt
 
 # XSCHEM
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so make one first.

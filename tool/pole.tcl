@@ -70,28 +70,6 @@ proc puctra::operating_point_script {instance devices} {
     return $script
 }
 
-# Tcl reads NaN and Inf as doubles, so only a plain decimal form counts as a number.
-proc puctra::decimal {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-# Values printed by ngspice as "name = number".
-proc puctra::printed_values {text} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![decimal $value]} { error "ngspice printed '$line', which does not parse" }
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
-
-proc puctra::printed {values name} {
-    if {![dict exists $values $name]} { error "ngspice printed no value for $name" }
-    return [dict get $values $name]
-}
-
 # SECOND POLE BY HAND
 # The folding node's own pole, from the cascode's source conductance over everything on the node,
 # and the input pair's drain transcapacitance, which adds a right half-plane zero near that pole.
@@ -172,10 +150,6 @@ proc puctra::second_pole {devices values couplings roles} {
         p2_paper_mhz [expr {$transconductance / (4 * $pi * $capacitance) / 1e6}]]
 }
 
-proc puctra::positive {value} {
-    return [expr {[decimal $value] && $value > 0}]
-}
-
 # A simulated frequency must lie within a tolerance of the hand value, as a ratio.
 proc puctra::compare_frequency {what simulated hand {tolerance 0.15}} {
     if {![positive $simulated]} { error "$what simulated '$simulated' is not a frequency" }
@@ -228,22 +202,6 @@ proc puctra::deck_head {bench corner title} {
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     return [list "* $title" ".lib $models $process" ".temp $temp" ".param vdd=$vdd" \
         {*}[bench_circuit $bench]]
-}
-
-proc puctra::run_ngspice {deck lines} {
-    write_text $deck [join $lines \n]
-
-    # stderr goes to its own file, since its notes would otherwise break printed lines apart
-    set messages [file rootname $deck].err
-    if {[catch {exec ngspice -b $deck 2> $messages} output]} {
-        error "ngspice failed on $deck: [lindex [split $output \n] end]"
-    }
-    write_text [file rootname $deck].out $output
-    set notes [read_text $messages "ngspice messages"]
-    foreach line [split "$output\n$notes" \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "ngspice on $deck: $line" }
-    }
-    return [printed_values $output]
 }
 
 proc puctra::pole_report {netlist bench folder} {

@@ -6,17 +6,34 @@ namespace eval puctra {
 }
 
 source [file join $puctra::root netlist.tcl]
+source [file join $puctra::root ngspice.tcl]
 source [file join $puctra::root pole.tcl]
+source [file join $puctra::root resonator.tcl]
+source [file join $puctra::root chart.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
-    return "usage: puctra subckt NETLIST SYMBOL\n       puctra pole NETLIST BENCH FOLDER"
+    return [join {
+        "usage: puctra paper"
+        "       puctra chart FOLDER ?JOBS?"
+        "       puctra subckt NETLIST SYMBOL"
+        "       puctra pole NETLIST BENCH FOLDER"} \n]
 }
 
 proc puctra::main {argv} {
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
     switch -- $command {
+        paper {
+            if {[llength $arguments] != 0} { error [usage] }
+            puts [join [paper_case] \n]
+        }
+        chart {
+            if {[llength $arguments] ni {1 2}} { error [usage] }
+            lassign $arguments folder jobs
+            if {$jobs eq ""} { set jobs [exec nproc] }
+            puts [join [chart_report $folder $jobs] \n]
+        }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }
             lassign $arguments netlist symbol

@@ -2,23 +2,23 @@
 
 Puctra is a Tcl sizing tool for gm-C resonators in SKY130. It turns a resonator specification (f0, Q, the tolerable rise of Q, load capacitance) into OTA requirements and then into sizes of nfet_01v8 and pfet_01v8 devices in weak inversion. We prove it on a 100 kHz gyrator resonator for a coin-cell tone detector, built from two identical folded-cascode OTAs with 2 pF MiM capacitors on each node, tuned by ibias, with Q from 8 to 12.5 and at most 3 uA.
 
-The first cell is built: the folded-cascode OTA puctra_ota, hand-sized from the first-cut budget, drawn in Magic and signed off with its open-loop bench. doc/ota.md has its figures. The sizing tool and the resonator come next, in the order of the plan.
+The first cell is built: the folded-cascode OTA puctra_ota, hand-sized from the first-cut budget, drawn in Magic and signed off with its open-loop bench. doc/ota.md has its figures. The tool's first release is built too. It holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate, and doc/chart.md has the chart. The tables, the sizing and the resonator come next, in the order of the plan.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every view of the design from source into build/: cell netlists from xschem, bench decks, and the GDS from the Magic generators |
+| `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, and builds every view of the design from source into build/: cell netlists from xschem, bench decks, and the GDS from the Magic generators |
 | `make test` | builds, runs our own tests and checks, prints the open items of signoff/pending, and runs `signoff run signoff/resonator.toml` |
 
-`make benches` refreshes the committed bench decks in benches/ after a testbench schematic changes.
+The tool's own commands are listed by `tool/puctra` without arguments. `make benches` refreshes the committed bench decks in benches/ after a testbench schematic changes.
 
 ## What the project needs
 
 - The SKY130 kit sky130A in the folder that `PDK_ROOT` names.
 - ngspice, xschem, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command of this workplace, which judges DRC, LVS, extraction and the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending.
-- Tcl 8.6 with tcltest, and GNU Make. `.ci/run` installs these.
+- Tcl 8.6 with tcltest, GNU Make and gnuplot. `.ci/run` installs these.
 
 ## Layout of the repository
 
