@@ -16,7 +16,7 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota
 
-.PHONY: all paper chart netlist benches gds extract checks test clean
+.PHONY: all paper chart pictures netlist benches gds extract checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -33,6 +33,9 @@ $(build)/chart/chart.csv: tool/chart.spice $(wildcard tool/*.tcl)
 	@mkdir -p $(@D)
 	./tool/puctra chart $(@D) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
 	cat $(@D)/report.txt
+
+pictures: chart
+	cp $(build)/chart/chart.png doc/chart.png
 
 # XSCHEM
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so make one first.

@@ -238,7 +238,7 @@ proc puctra::chart_plot {rows folder} {
     set script [list "set terminal pngcairo size 900,600" "set output 'chart.png'" \
         "set logscale xy" "set xrange \[1.5:100\]" "set xtics (1.5, 2, 3, 4, 5, 7, 10, 20, 30, 50, 100)" "set yrange \[1:100\]" "set grid" \
         "set xlabel 'pole factor x = w1 / (Qi w0)'" "set ylabel 'Q / Qi'" \
-        "set key top right"]
+        "set key top right" "set title 'Q/Qi of the ideal single-pole OTA gyrator, written by puctra chart'"]
     set plots {}
     foreach qi [chart_qis $rows] {
         foreach {kind wanted} {stable 1 unstable 0} {
