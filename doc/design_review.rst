@@ -39,7 +39,7 @@ Findings of the plan's review
      - The chart's closed-form check fails at Qi = 5, and unstable points below x of about 1.98 still read a finite Q.
      - medium
      - The closed-form check runs on the Qi = 10 and 20 curves, and unstable points are flagged and never used.
-     - Not built yet. Release 1 (step 2) brings the chart and its tests.
+     - ``puctra chart`` in ``make``, which flags each point from its pz poles and runs the closed-form check on the Qi = 10 and 20 curves. tcltest cases for an unstable recorded point, an unstable point that would otherwise answer the lookup, delta just inside and outside each end of the stable branch, delta = 3 giving x = 2.66 and delta of 0 failing. doc/chart.md has the figures.
    * - R6
      - signoff runs spec runs and fault copies side by side, so 27 minutes on 8 cores become 76 to 117 minutes on 2 cores.
      - high
@@ -60,6 +60,23 @@ Findings of the plan's review
      - medium
      - The path is chosen once by a capability probe and recorded.
      - Not built yet. The datasheet (step 7) brings the test with a failing bench.
+
+Found while writing the plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - finding
+     - what we did
+     - covered by
+   * - The chart gate sits on the curve. Q/Qi at x = 10 is 1.2493 at Qi = 10 when w0 and Qi are measured, and 1.2501 when normalised by the design Qi.
+     - Each chart point measures w0 and Qi with the pole absent and places w1 from them. The 3 dB points are found over three zooms of 20,000 steps, and a point whose Q still moves by 1e-4 over the last zoom fails. We measure 1.249364 at Qi = 10 and 1.2499 on the worst curve, Qi = 20.
+     - The gate in ``puctra chart``, with tcltest cases at 1.25, at 1.2501, for the worst curve in either order, and for a recorded point whose Q moves over the last zoom.
+   * - An AC response cannot see a right half-plane pole pair.
+     - The chart flags such points from their pz poles. For the resonator it stays with the ringdown bench.
+     - For the chart, the stability tests above. The ringdown bench is not built yet (step 5).
 
 Found while building puctra_ota
 -------------------------------
