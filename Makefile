@@ -16,10 +16,10 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota
 
-.PHONY: all paper chart pictures netlist benches gds extract checks test clean
+.PHONY: all paper chart tables pictures netlist benches gds extract checks test clean
 .DELETE_ON_ERROR:
 
-all: paper chart netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+all: paper chart tables netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
 
 # TOOL
 paper:
@@ -29,10 +29,18 @@ paper:
 # so that the next run sweeps again.
 chart: $(build)/chart/chart.csv
 
-$(build)/chart/chart.csv: tool/chart.spice $(wildcard tool/*.tcl)
+$(build)/chart/chart.csv: tool/chart.spice tool/chart.tcl tool/ngspice.tcl
 	@mkdir -p $(@D)
 	./tool/puctra chart $(@D) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
 	cat $(@D)/report.txt
+
+tables: $(build)/gmid/report.txt
+
+$(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
+	@mkdir -p $(@D)
+	./tool/puctra tables $(@D) > $@ || { cat $@; exit 1; }
+	./tool/puctra tables --summary $(@D) >> $@
+	cat $@
 
 pictures: chart
 	cp $(build)/chart/chart.png doc/chart.png

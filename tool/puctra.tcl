@@ -10,12 +10,15 @@ source [file join $puctra::root ngspice.tcl]
 source [file join $puctra::root pole.tcl]
 source [file join $puctra::root resonator.tcl]
 source [file join $puctra::root chart.tcl]
+source [file join $puctra::root gmid.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
     return [join {
         "usage: puctra paper"
         "       puctra chart FOLDER ?JOBS?"
+        "       puctra tables FOLDER ?JOBS?"
+        "       puctra tables --summary FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"} \n]
 }
@@ -33,6 +36,17 @@ proc puctra::main {argv} {
             lassign $arguments folder jobs
             if {$jobs eq ""} { set jobs [exec nproc] }
             puts [join [chart_report $folder $jobs] \n]
+        }
+        tables {
+            if {[lindex $arguments 0] eq "--summary"} {
+                if {[llength $arguments] != 2} { error [usage] }
+                puts [join [tables_summary [lindex $arguments 1]] \n]
+                return
+            }
+            if {[llength $arguments] ni {1 2}} { error [usage] }
+            lassign $arguments folder jobs
+            if {$jobs eq ""} { set jobs [exec nproc] }
+            puts [join [tables_report $folder $jobs] \n]
         }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }

@@ -2,13 +2,13 @@
 
 Puctra is a Tcl sizing tool for gm-C resonators in SKY130. It turns a resonator specification (f0, Q, the tolerable rise of Q, load capacitance) into OTA requirements and then into sizes of nfet_01v8 and pfet_01v8 devices in weak inversion. We prove it on a 100 kHz gyrator resonator for a coin-cell tone detector, built from two identical folded-cascode OTAs with 2 pF MiM capacitors on each node, tuned by ibias, with Q from 8 to 12.5 and at most 3 uA.
 
-The first cell is built: the folded-cascode OTA puctra_ota, hand-sized from the first-cut budget, drawn in Magic and signed off with its open-loop bench. doc/ota.md has its figures. The tool's first release is built too. It holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate, and doc/chart.md has the chart. The tables, the sizing and the resonator come next, in the order of the plan.
+The first cell is built: the folded-cascode OTA puctra_ota, hand-sized from the first-cut budget, drawn in Magic and signed off with its open-loop bench. doc/ota.md has its figures. The tool's first release is built too. It holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate, and doc/chart.md has the chart. The gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff and their lookup come with the second release, and doc/tables.md has them. The sizing and the resonator come next, in the order of the plan.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, and builds every view of the design from source into build/: cell netlists from xschem, bench decks, and the GDS from the Magic generators |
+| `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, builds and checks the gm/ID tables, and builds every view of the design from source into build/: cell netlists from xschem, bench decks, and the GDS from the Magic generators |
 | `make test` | builds, runs our own tests and checks, prints the open items of signoff/pending, and runs `signoff run signoff/resonator.toml` |
 
 The tool's own commands are listed by `tool/puctra` without arguments. `make benches` refreshes the committed bench decks in benches/ after a testbench schematic changes.
