@@ -24,7 +24,7 @@ Findings of the plan's review
      - The rule "smallest W that holds gm/ID near its weak-inversion value" asks for a cascode whose own transit frequency is far below the pole, and the Cn1 iteration diverges.
      - high
      - The cascode takes the current density that gives the least I4, and the iteration stops with an error when its loop gain passes 0.5. The hand-sized OTA already runs its cascode at 89 nA/um at L = 0.5 um.
-     - Not built yet. The tables (step 3) and sizing (step 4) bring the tcltest cases.
+     - The tables (step 3) carry cgs_w and csb_w from the source's row and ``puctra::highest_gm_id``, with its tcltest cases. Sizing (step 4) brings the least-I4 search and its cases.
    * - R3
      - The paper's gm4/(4 pi Cn1) puts the pole 2.4 times below the folding node's real pole, so a 15% check of prediction against simulation fails on a sound design.
      - high
@@ -54,7 +54,7 @@ Findings of the plan's review
      - The tables at VDS = 0.9 V overpredict the gain 2.3 times, and an untracked cascode gate lets the folding source's VSD fall to 0.12 V at fast_hot.
      - medium
      - The cascode gate comes from a replica of the cascode at the same current density, stacked under seven long-L level devices that hold the replica's source, and so the folding node, 0.35 V to 0.51 V below vdd. The ota bench prints vsd_fold_v and v_tail_v.
-     - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. Gain in V/V against the tool's prediction comes with sizing (step 4).
+     - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. The tables sweep VDS from 0.05 V to 1.8 V and VSB to 0.5 V, and ``puctra tables`` checks the folding source's ro at VSD 0.9 V and 0.25 V against the plan (doc/tables.md). Gain in V/V against the tool's prediction comes with sizing (step 4).
    * - R9
      - If the CACE path is chosen by its exit status, a crashing bench looks like "CACE does not run here" and the fallback hides it.
      - medium

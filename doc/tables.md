@@ -1,0 +1,96 @@
+# The gm/ID tables
+
+The sizing step reads every device from tables of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 rather than from a model of its own. The tables carry VDS, VSB, gmb and the source capacitances because the gain rests on the folding source's VSD (R8) and the cascode pole on Cgs4 + Csb4 (R2, R3).
+
+## The sweep
+
+`puctra tables build/gmid` writes one ngspice deck for each corner and temperature, over the kit's libs.tech/combined/sky130.lib.spice, and runs them in their own folders under build/gmid/run/, one thread each, spread over the cores.
+
+| corner | temperatures |
+| --- | --- |
+| tt | 27 C |
+| ss | -40 C, 85 C |
+| ff | -40 C, 85 C |
+
+Each deck holds one device of W = 2 um for each L of 0.15, 0.5, 1, 2, 4 and 8 um, for both types, with the source on ground. It sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.35 and 1.8 V and VSB of 0, 0.25 and 0.5 V, and writes each device's operating-point parameters with wrdata. The pfet is driven with negative voltages, so its table holds VSG, VSD and VBS as positive numbers.
+
+Tcl turns the raw sweeps into build/gmid/{nfet,pfet}_{tt_27,ss_n40,ss_85,ff_n40,ff_85}.csv. The first line names the device, corner, temperature and ngspice version. The tables are never committed.
+
+## Columns
+
+Every value is in SI units, and a value per W is per metre of width, so id_w in A/m reads directly as uA/um.
+
+| column | meaning |
+| --- | --- |
+| l | drawn length in um, since one file holds all six |
+| vgs, vds, vsb | bias magnitudes in V |
+| id_w | drain current over W |
+| gm_id, gmb_gm, gm_gds | gm/ID, gmb/gm and gm/gds |
+| cgg_w | gate capacitance, the intrinsic cgg plus the three overlaps, over W |
+| cgs_w | the source's capacitance to the gate, -csg plus the source overlap, over W |
+| cgd_w | the gate's capacitance to the drain, -cgd plus the drain overlap, over W |
+| csb_w | the source's capacitance to the bulk, -csb plus the source junction, over W |
+| cdb_w | the drain's capacitance to the bulk, -cdb plus the drain junction, over W |
+| ft | gm/(2 pi Cgg) |
+
+We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. cgs_w and csb_w come from the source's row of the capacitance matrix, since the cascode pole sees the source node. Junction capacitances are those of the kit's default source and drain areas, which the deck leaves unset, and the extracted layout supplies the real ones later.
+
+## The lookup
+
+`puctra::table_lookup TABLE QUANTITY L VDS VSB BY VALUE` returns a quantity where gm/ID (BY gm_id) or the current density (BY id_w) takes a value. At each of the eight grid nodes around L, VDS and VSB it solves along VGS, linearly in gm/ID or in log ID, and it then interpolates the eight results linearly in L, VDS and VSB.
+
+Only the branch from the gm/ID peak upwards in VGS is solved. Below the peak, leakage bends gm/ID down again, and a second solution there would be meaningless. `puctra::highest_gm_id TABLE L VDS VSB FT` returns the highest gm/ID on that branch whose fT meets a bound.
+
+Each stops with an error that names the value and the range when L, VDS, VSB, gm/ID or the density lies outside the swept grid, when a table is missing, or when a line of it does not parse.
+
+## Checks
+
+All figures in this section come from `taskset -c 0,1 ./tool/puctra tables build/gmid` and `./tool/puctra tables --summary build/gmid` at commit f05c2c9.
+
+### Second method
+
+At every corner, the nfet at L 1 um and 51 nA and the pfet at L 4 um and 282 nA, both at VDS 0.9 V and VSB 0, run again as a single device at the VGS that the table gives. gm and gds come from AC currents at 1 kHz, and Cgg from the gate current. Each ratio of table to single device must lie within 2%.
+
+| device | corner | gm/ID | gm/gds | Cgg | fT |
+| --- | --- | --- | --- | --- | --- |
+| nfet | tt 27 C | 1.0001 | 1.0002 | 1.0000 | 1.0034 |
+| nfet | ss -40 C | 1.0001 | 1.0004 | 1.0000 | 1.0054 |
+| nfet | ss 85 C | 1.0001 | 1.0002 | 1.0000 | 1.0018 |
+| nfet | ff -40 C | 1.0001 | 1.0004 | 1.0000 | 1.0060 |
+| nfet | ff 85 C | 1.0001 | 1.0002 | 1.0000 | 1.0016 |
+| pfet | tt 27 C | 1.0005 | 1.0002 | 1.0003 | 1.0002 |
+| pfet | ss -40 C | 1.0007 | 1.0001 | 1.0004 | 1.0002 |
+| pfet | ss 85 C | 1.0005 | 1.0001 | 1.0003 | 1.0003 |
+| pfet | ff -40 C | 1.0008 | 1.0000 | 1.0004 | 1.0003 |
+| pfet | ff 85 C | 1.0005 | 1.0003 | 1.0003 | 1.0002 |
+
+### Hand check at tt, 27 C
+
+These are the probe values of the plan's first-cut budget and headroom notes. The check fails outside 5% on gm/ID, 30 mV on VGS and 25% on ro, which catches a factor of 2 and an ro read at the wrong VSD.
+
+| device | bias | quantity | table | plan |
+| --- | --- | --- | --- | --- |
+| nfet, W 2 um, L 1 um | 51 nA, VDS 0.9 V | gm/ID | 24.38 per volt | 24.4 |
+| nfet, W 2 um, L 1 um | 51 nA, VDS 0.9 V | VGS | 0.482 V | 0.48 V |
+| pfet, W 2 um, L 4 um | 282 nA, VSD 0.9 V | ro | 360 Mohm | 361 Mohm |
+| pfet, W 2 um, L 4 um | 282 nA, VSD 0.25 V | ro | 43.7 Mohm | 42 Mohm |
+
+VSD 0.25 V lies between the swept 0.2 V and 0.3 V, so the last line also shows the interpolation in VDS.
+
+### Summary
+
+`puctra tables --summary` prints the pfet's weak-inversion plateau at L 0.5 um and VSD 0.9 V, and the nfet's gm/ID at 51 nA at L 1 um and VDS 0.9 V, for each corner.
+
+| corner | pfet gm/ID at 20 nA | 50 nA | 100 nA | 200 nA | nfet gm/ID at 51 nA |
+| --- | --- | --- | --- | --- | --- |
+| tt 27 C | 17.6 | 17.1 | 17.1 | 17.1 | 24.38 |
+| ss -40 C | 20.7 | 21.2 | 21.6 | 21.7 | 28.65 |
+| ss 85 C | 17.2 | 15.9 | 15.4 | 15.0 | 21.07 |
+| ff -40 C | 20.7 | 21.1 | 21.5 | 21.6 | 28.83 |
+| ff 85 C | 17.2 | 15.9 | 15.3 | 15.0 | 21.09 |
+
+At 85 C the nfet's gm/ID is 14% below tt, which is the fall that the plan's budget assumes for slow_hot.
+
+## Cost
+
+The 15 ngspice runs (5 sweeps and 10 single devices) took 51.4 s of wall time on two cores, with 1.32 core-minutes of CPU for the whole command and 1.02 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.1 of the plan's 6 core-minutes for tables and chart.
