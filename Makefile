@@ -16,10 +16,10 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota
 
-.PHONY: all paper chart tables pictures netlist benches gds extract checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract checks test clean
 .DELETE_ON_ERROR:
 
-all: paper chart tables netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
 
 # TOOL
 paper:
@@ -42,6 +42,11 @@ $(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
 	./tool/puctra tables --summary $(@D) >> $@
 	cat $@
 
+sizing: $(build)/sizing/sizes.tcl
+
+$(build)/sizing/sizes.tcl: spec/resonator.tcl $(build)/gmid/report.txt $(build)/chart/chart.csv tool/sizing.tcl
+	./tool/puctra size $< $(build)/gmid $(build)/chart/chart.csv $(@D)
+
 pictures: chart
 	cp $(build)/chart/chart.png doc/chart.png
 
@@ -51,10 +56,20 @@ $(build)/xschem/xschemrc: Makefile
 	@mkdir -p $(@D) $(HOME)/.xschem
 	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(kit_xschemrc) $(CURDIR)/xschem > $@
 
+# VIEWS
+$(build)/views/%.sch: $(build)/sizing/sizes.tcl tool/views.tcl
+	./tool/puctra views $< $(@D)
+
+views: $(foreach c,$(cells),$(build)/views/$(c).sch)
+	cp $^ xschem/
+
 netlist: $(foreach c,$(cells),$(build)/netlist/$(c).spice)
 
-$(build)/netlist/%.spice: xschem/%.sch xschem/%.sym $(build)/xschem/xschemrc
+# xschem orders the subcircuit's ports by the cell's symbol only when the symbol sits beside
+# the schematic, so the symbol is copied there first.
+$(build)/netlist/%.spice: $(build)/views/%.sch xschem/%.sym $(build)/xschem/xschemrc
 	@mkdir -p $(@D)
+	cp xschem/$*.sym $(<D)/
 	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
@@ -75,7 +90,7 @@ benches: $(foreach b,$(benches),$(build)/benches/$(b).spice)
 # LAYOUT
 gds: $(foreach c,$(cells),$(build)/gds/$(c).gds)
 
-$(build)/gds/%.gds: layout/%.tcl layout/*.tcl spec/%_sizes.tcl
+$(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
@@ -88,12 +103,16 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 	$(SIGNOFF) extract signoff/resonator.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-checks: netlist extract $(foreach b,$(benches),$(build)/benches/$(b).spice)
+checks: netlist extract sizing $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
 	  || { cat $(build)/pole/report.txt; exit 1; }
 	cat $(build)/pole/report.txt
+	@mkdir -p $(build)/compare
+	./tool/puctra compare $(build)/sizing/predictions.tcl $(build)/extracted/puctra_ota.spice benches/ota.spice \
+	  $(build)/compare > $(build)/compare/report.txt || { cat $(build)/compare/report.txt; exit 1; }
+	cat $(build)/compare/report.txt
 
 # The verdict of signoff is the last line that this target prints.
 test: all

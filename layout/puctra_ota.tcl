@@ -1,6 +1,6 @@
 set layout_dir [file dirname [file normalize [info script]]]
 set project_dir [file dirname $layout_dir]
-source $project_dir/spec/puctra_ota_sizes.tcl
+source $project_dir/build/sizing/sizes.tcl
 source $layout_dir/draw.tcl
 source $layout_dir/rows.tcl
 source $layout_dir/routing.tcl

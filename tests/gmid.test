@@ -36,7 +36,7 @@ namespace eval gmid_tests {
     # SWEEP ROWS
     test sweep-columns {the table columns from one raw nfet point, by hand} -body {
         lmap value [lindex [puctra::sweep_rows [file join $cases sweep_small.txt] 1] 0] { format %.5g $value }
-    } -result {1 0.5 0.9 0.25 0.05 25 0.2 250 4e-09 1.75e-09 2.505e-10 7.5e-10 4.5e-10 4.9735e+07}
+    } -result {1 0.5 0.9 0.25 0.05 25 0.2 250 4e-09 1.75e-09 1.25e-09 7.5e-10 4.005e-10 4.9735e+07}
 
     test sweep-pfet-signs {a pfet point with negative voltages and current gives the same magnitudes} -body {
         lassign [puctra::sweep_rows [file join $cases sweep_small.txt] 1] nfet pfet
@@ -95,13 +95,17 @@ namespace eval gmid_tests {
     } -result 1.46e-09
 
     # LOOKUP ACROSS THE GRID
-    test lookup-trilinear {between every grid node, 10 L + 100 VDS + 1000 VSB by hand} -body {
-        format %.4f [puctra::table_lookup [small] gm_gds 1.5 0.5 0.25 gm_id 20]
-    } -result 315.0000
+    test lookup-trilinear {between every grid node, (L + VDS + VSB) 1e-10 by hand} -body {
+        format %.4g [puctra::table_lookup [small] csb_w 1.5 0.5 0.25 gm_id 20]
+    } -result 2.25e-10
 
     test lookup-grid-node {on a grid node the node's own value} -body {
         format %.4f [puctra::table_lookup [small] gm_gds 2 0.9 0.5 gm_id 20]
     } -result 610.0000
+
+    test lookup-gain-geometric {gm/gds between the nodes is their geometric mean} -body {
+        format %.4f [puctra::table_lookup [small] gm_gds 1.5 0.5 0.25 gm_id 20]
+    } -result 169.0102
 
     # LOOKUP LIMITS
     test limit-l-low {L just under the swept range fails} -body {

@@ -7,7 +7,7 @@ namespace eval puctra {
     variable table_corners {{tt 27} {ss -40} {ss 85} {ff -40} {ff 85}}
     variable table_devices {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}
     variable table_columns {l vgs vds vsb id_w gm_id gmb_gm gm_gds cgg_w cgs_w cgd_w csb_w cdb_w ft}
-    variable device_parameters {id gm gds gmbs cgg csg csb cgd cdb capbs capbd cgso cgdo cgbo}
+    variable device_parameters {id gm gds gmbs cgg csg css cdg cdd capbs capbd cgso cgdo cgbo}
 }
 
 # A corner and temperature as a file name, such as ss_n40 for ss at -40 C.
@@ -38,6 +38,15 @@ proc puctra::device_vector {device index parameter} {
     return "@m.x${device}$index.m[dict get $table_devices $device]\[$parameter\]"
 }
 
+# Source and drain diffusion as the kit's xschem symbols and Magic's extraction give a single
+# finger, 0.29 um long. The kit's models set the scale to microns, so the numbers carry no unit.
+proc puctra::diffusion {} {
+    variable table_width
+    set area [expr {$table_width * 0.29}]
+    set perimeter [expr {2 * ($table_width + 0.29)}]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 # SWEEP DECK
 # Both devices sit with their source on ground. The pfet's gate, drain and bulk voltages are
 # negative, so its table holds VSG, VSD and VBS as positive numbers.
@@ -57,7 +66,7 @@ proc puctra::table_deck {process temp} {
         set index 0
         foreach length $table_lengths {
             incr index
-            lappend lines "X${device}$index d_$device g_$device 0 b_$device $model W=$table_width L=$length nf=1"
+            lappend lines "X${device}$index d_$device g_$device 0 b_$device $model W=$table_width L=$length nf=1 [diffusion]"
             set vectors [list v(d_$device) v(b_$device)]
             foreach parameter $device_parameters {
                 lappend vectors [device_vector $device $index $parameter]
@@ -77,6 +86,9 @@ proc puctra::table_deck {process temp} {
 }
 
 # RAW SWEEPS TO TABLE ROWS
+# The source's capacitance is split into its part to the gate and the rest, which add up to
+# what the node sees with the gate held. The drain's column holds that whole, and cgd_w is
+# the drain's charge per volt on the gate, which matters only where the gate moves.
 # wrdata writes the sweep voltage, then the drain and bulk voltages and the device parameters,
 # with a line of names before each appended sweep.
 proc puctra::sweep_rows {path length} {
@@ -101,8 +113,9 @@ proc puctra::sweep_rows {path length} {
         }
         lappend rows [list $length [expr {abs($vg)}] [expr {abs($vd)}] [expr {abs($vb)}] \
             [expr {$current / $width}] [expr {$gm / $current}] [expr {$gmbs / $gm}] [expr {$gm / $gds}] \
-            [expr {$gate / $width}] [expr {($cgso - $csg) / $width}] [expr {($cgdo - $cgd) / $width}] \
-            [expr {($capbs - $csb) / $width}] [expr {($capbd - $cdb) / $width}] [expr {$gm / ($twopi * $gate)}]]
+            [expr {$gate / $width}] [expr {($cgso - $csg) / $width}] [expr {($cgdo - $cdg) / $width}] \
+            [expr {($css + $csg + $capbs) / $width}] [expr {($cdd + $capbd + $cgdo) / $width}] \
+            [expr {$gm / ($twopi * $gate)}]]
     }
     return $rows
 }
@@ -201,13 +214,16 @@ proc puctra::read_table {path} {
 # LOOKUP
 # A quantity at L, VDS and VSB where gm/ID or the current density id_w takes a value. Each of
 # the eight surrounding grid nodes is solved along VGS, then the results are interpolated
-# linearly in L, VDS and VSB.
+# linearly in L, VDS and VSB. gm/gds is interpolated in its logarithm, since in weak inversion
+# it grows about exponentially with VDS until the drain saturates, and a straight line between
+# 0.1 V and 0.2 V would overstate it.
 proc puctra::table_lookup {table quantity length vds vsb by value} {
     variable table_columns
     if {$quantity ni $table_columns} { error "the tables have no column $quantity" }
     if {$by ni {gm_id id_w}} { error "a lookup is by gm_id or id_w, not $by" }
     if {![decimal $value] || $value <= 0} { error "$by must be a positive number, not '$value'" }
-    return [interpolate_nodes $table $length $vds $vsb [list puctra::solve_node $quantity $by $value]]
+    set scale [expr {$quantity eq "gm_gds" ? "log" : "linear"}]
+    return [interpolate_nodes $table $length $vds $vsb [list puctra::solve_node $quantity $by $value] $scale]
 }
 
 # The highest gm/ID at which fT still meets a bound.
@@ -216,7 +232,7 @@ proc puctra::highest_gm_id {table length vds vsb ft_least} {
     return [interpolate_nodes $table $length $vds $vsb [list puctra::node_highest_gm_id $ft_least]]
 }
 
-proc puctra::interpolate_nodes {table length vds vsb solver} {
+proc puctra::interpolate_nodes {table length vds vsb solver {scale linear}} {
     set brackets {}
     foreach {axis value} [list l $length vds $vds vsb $vsb] {
         lappend brackets [bracket [dict get $table axes $axis] $value $axis [dict get $table path]]
@@ -229,11 +245,13 @@ proc puctra::interpolate_nodes {table length vds vsb solver} {
                 set weight [expr {$l_weight * $vds_weight * $vsb_weight}]
                 if {$weight == 0} { continue }
                 set rows [dict get $table groups [list $l_value $vds_value $vsb_value]]
-                set total [expr {$total + $weight * [{*}$solver $rows "L $l_value, VDS $vds_value, VSB $vsb_value"]}]
+                set value [{*}$solver $rows "L $l_value, VDS $vds_value, VSB $vsb_value"]
+                if {$scale eq "log"} { set value [expr {log($value)}] }
+                set total [expr {$total + $weight * $value}]
             }
         }
     }
-    return $total
+    return [expr {$scale eq "log" ? exp($total) : $total}]
 }
 
 # The two grid values around a value, each with its linear weight.
@@ -327,7 +345,7 @@ proc puctra::single_device_deck {device process temp length vgs vds vsb} {
         ".lib [kit_models] $process" ".temp $temp" \
         "Vg g 0 dc [expr {$sign * $vgs}] ac 1" "Vd d 0 dc [expr {$sign * $vds}] ac 0" \
         "Vb b 0 [expr {-$sign * $vsb}]" \
-        "Xdevice d g 0 b $model W=$table_width L=$length nf=1" \
+        "Xdevice d g 0 b $model W=$table_width L=$length nf=1 [diffusion]" \
         .control "set num_threads=1" op \
         "let current = abs(i(Vd))" "print current" \
         "ac lin 1 1k 1k" \
@@ -464,4 +482,31 @@ proc puctra::tables_report {folder jobs} {
     set runs [expr {$runs + [dict get $built runs]}]
     return [list [format "%d ngspice runs, %.2f core-minutes" $runs [expr {$seconds / 60}]] \
         {*}$lines {*}[hand_check $folder]]
+}
+
+# The range of gm/ID or id_w that a lookup at L, VDS and VSB can solve, over every grid node
+# that it interpolates between.
+proc puctra::table_span {table length vds vsb by} {
+    variable table_columns
+    set column [lsearch -exact $table_columns $by]
+    set low -Inf
+    set high Inf
+    set brackets {}
+    foreach {axis value} [list l $length vds $vds vsb $vsb] {
+        lappend brackets [bracket [dict get $table axes $axis] $value $axis [dict get $table path]]
+    }
+    lassign $brackets along_l along_vds along_vsb
+    foreach {l_value l_weight} $along_l {
+        foreach {vds_value vds_weight} $along_vds {
+            foreach {vsb_value vsb_weight} $along_vsb {
+                if {$l_weight * $vds_weight * $vsb_weight == 0} { continue }
+                set values [lmap row [physical_branch [dict get $table groups [list $l_value $vds_value $vsb_value]]] {
+                    lindex $row $column
+                }]
+                set low [expr {max($low, [tcl::mathfunc::min {*}$values])}]
+                set high [expr {min($high, [tcl::mathfunc::max {*}$values])}]
+            }
+        }
+    }
+    return [list $low $high]
 }

@@ -204,7 +204,7 @@ proc puctra::deck_head {bench corner title} {
         {*}[bench_circuit $bench]]
 }
 
-proc puctra::pole_report {netlist bench folder} {
+proc puctra::pole_figures {netlist bench folder} {
     set corner {process tt temp 27 vdd 1.8}
     set node [node_elements $netlist puctra_ota fold_a]
     set devices [dict get $node devices]
@@ -238,8 +238,15 @@ proc puctra::pole_report {netlist bench folder} {
 
     set roles {cascode_gate vcasp input_gate inp other_input inn mirror fold_b}
     set pole [second_pole $devices $values [dict get $node couplings] $roles]
-    set fold_simulated [printed $impedance fold_pole_mhz]
-    set p2_simulated [printed $values p2_mhz]
+    dict set pole fold_simulated_mhz [printed $impedance fold_pole_mhz]
+    dict set pole p2_simulated_mhz [printed $values p2_mhz]
+    return $pole
+}
+
+proc puctra::pole_report {netlist bench folder} {
+    set pole [pole_figures $netlist $bench $folder]
+    set fold_simulated [dict get $pole fold_simulated_mhz]
+    set p2_simulated [dict get $pole p2_simulated_mhz]
     set fold_ratio [compare_frequency "folding node pole" $fold_simulated [dict get $pole fold_pole_mhz]]
     set p2_ratio [compare_frequency p2 $p2_simulated [dict get $pole p2_hand_mhz]]
 

@@ -11,6 +11,9 @@ source [file join $puctra::root pole.tcl]
 source [file join $puctra::root resonator.tcl]
 source [file join $puctra::root chart.tcl]
 source [file join $puctra::root gmid.tcl]
+source [file join $puctra::root views.tcl]
+source [file join $puctra::root sizing.tcl]
+source [file join $puctra::root compare.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -19,8 +22,11 @@ proc puctra::usage {} {
         "       puctra chart FOLDER ?JOBS?"
         "       puctra tables FOLDER ?JOBS?"
         "       puctra tables --summary FOLDER"
+        "       puctra size SPEC TABLES CHART FOLDER"
+        "       puctra compare PREDICTIONS NETLIST BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
-        "       puctra pole NETLIST BENCH FOLDER"} \n]
+        "       puctra pole NETLIST BENCH FOLDER"
+        "       puctra views SIZES FOLDER"} \n]
 }
 
 proc puctra::main {argv} {
@@ -48,6 +54,14 @@ proc puctra::main {argv} {
             if {$jobs eq ""} { set jobs [exec nproc] }
             puts [join [tables_report $folder $jobs] \n]
         }
+        size {
+            if {[llength $arguments] != 4} { error [usage] }
+            puts [join [size_command {*}$arguments] \n]
+        }
+        compare {
+            if {[llength $arguments] != 4} { error [usage] }
+            puts [join [compare_report {*}$arguments] \n]
+        }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }
             lassign $arguments netlist symbol
@@ -56,6 +70,10 @@ proc puctra::main {argv} {
         pole {
             if {[llength $arguments] != 3} { error [usage] }
             puts [join [pole_report {*}$arguments] \n]
+        }
+        views {
+            if {[llength $arguments] != 2} { error [usage] }
+            puts [views_report {*}$arguments]
         }
         default { error [usage] }
     }

@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2 written by puctra views}
 G {}
 K {}
 V {}
@@ -48,7 +48,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 280 0 0 {name=Msink_a
 W=1
 L=8
 nf=1
-mult=9
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -64,7 +64,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 280 0 0 {name=Msink_b
 W=1
 L=8
 nf=1
-mult=9
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -80,7 +80,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 280 0 0 {name=Mcm_a
 W=1
 L=8
 nf=1
-mult=3
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -96,7 +96,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 280 0 0 {name=Mcm_b
 W=1
 L=8
 nf=1
-mult=3
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -128,7 +128,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1820 280 0 0 {name=Mvcasp_feed
 W=1
 L=8
 nf=1
-mult=3
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -224,7 +224,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 60 0 0 {name=M5a
 W=0.42
 L=1
 nf=1
-mult=6
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -240,7 +240,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 60 0 0 {name=M5b
 W=0.42
 L=1
 nf=1
-mult=6
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -352,7 +352,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 260 -600 0 0 {name=M3a
 W=0.5
 L=4
 nf=1
-mult=8
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -368,7 +368,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 -600 0 0 {name=M3b
 W=0.5
 L=4
 nf=1
-mult=8
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -540,7 +540,7 @@ C {devices/lab_pin.sym} 1580 -570 2 0 {name=l129 lab=stack_p3}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l130 lab=vcasp}
 C {devices/lab_pin.sym} 1580 -630 2 0 {name=l131 lab=stack_p2}
 C {devices/lab_pin.sym} 1580 -600 2 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 -600 0 0 {name=Mlevel_p4
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -820 0 0 {name=Mlevel_p4
 W=0.42
 L=10
 nf=1
@@ -552,11 +552,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 -570 2 0 {name=l133 lab=stack_p4}
-C {devices/lab_pin.sym} 1800 -600 0 0 {name=l134 lab=vcasp}
-C {devices/lab_pin.sym} 1840 -630 2 0 {name=l135 lab=stack_p3}
-C {devices/lab_pin.sym} 1840 -600 2 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -820 0 0 {name=Mlevel_p5
+C {devices/lab_pin.sym} 1060 -790 2 0 {name=l133 lab=stack_p4}
+C {devices/lab_pin.sym} 1020 -820 0 0 {name=l134 lab=vcasp}
+C {devices/lab_pin.sym} 1060 -850 2 0 {name=l135 lab=stack_p3}
+C {devices/lab_pin.sym} 1060 -820 2 0 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -820 0 0 {name=Mlevel_p5
 W=0.42
 L=10
 nf=1
@@ -568,42 +568,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 -790 2 0 {name=l137 lab=stack_p5}
-C {devices/lab_pin.sym} 1020 -820 0 0 {name=l138 lab=vcasp}
-C {devices/lab_pin.sym} 1060 -850 2 0 {name=l139 lab=stack_p4}
-C {devices/lab_pin.sym} 1060 -820 2 0 {name=l140 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -820 0 0 {name=Mlevel_p6
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 -790 2 0 {name=l141 lab=stack_p6}
-C {devices/lab_pin.sym} 1280 -820 0 0 {name=l142 lab=vcasp}
-C {devices/lab_pin.sym} 1320 -850 2 0 {name=l143 lab=stack_p5}
-C {devices/lab_pin.sym} 1320 -820 2 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -820 0 0 {name=Mlevel_p7
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 -790 2 0 {name=l145 lab=replica_p}
-C {devices/lab_pin.sym} 1540 -820 0 0 {name=l146 lab=vcasp}
-C {devices/lab_pin.sym} 1580 -850 2 0 {name=l147 lab=stack_p6}
-C {devices/lab_pin.sym} 1580 -820 2 0 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 1320 -790 2 0 {name=l137 lab=replica_p}
+C {devices/lab_pin.sym} 1280 -820 0 0 {name=l138 lab=vcasp}
+C {devices/lab_pin.sym} 1320 -850 2 0 {name=l139 lab=stack_p4}
+C {devices/lab_pin.sym} 1320 -820 2 0 {name=l140 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=Mlevel_n1
 W=0.42
 L=8
@@ -616,10 +584,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 690 2 0 {name=l149 lab=stack_n1}
-C {devices/lab_pin.sym} 1020 720 0 0 {name=l150 lab=vcasn}
-C {devices/lab_pin.sym} 1060 750 2 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1060 720 2 0 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 1060 690 2 0 {name=l141 lab=stack_n1}
+C {devices/lab_pin.sym} 1020 720 0 0 {name=l142 lab=vcasn}
+C {devices/lab_pin.sym} 1060 750 2 0 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1060 720 2 0 {name=l144 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 720 0 0 {name=Mlevel_n2
 W=0.42
 L=8
@@ -632,10 +600,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 690 2 0 {name=l153 lab=stack_n2}
-C {devices/lab_pin.sym} 1280 720 0 0 {name=l154 lab=vcasn}
-C {devices/lab_pin.sym} 1320 750 2 0 {name=l155 lab=stack_n1}
-C {devices/lab_pin.sym} 1320 720 2 0 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 1320 690 2 0 {name=l145 lab=stack_n2}
+C {devices/lab_pin.sym} 1280 720 0 0 {name=l146 lab=vcasn}
+C {devices/lab_pin.sym} 1320 750 2 0 {name=l147 lab=stack_n1}
+C {devices/lab_pin.sym} 1320 720 2 0 {name=l148 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=Mlevel_n3
 W=0.42
 L=8
@@ -648,10 +616,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 690 2 0 {name=l157 lab=stack_n3}
-C {devices/lab_pin.sym} 1540 720 0 0 {name=l158 lab=vcasn}
-C {devices/lab_pin.sym} 1580 750 2 0 {name=l159 lab=stack_n2}
-C {devices/lab_pin.sym} 1580 720 2 0 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1580 690 2 0 {name=l149 lab=stack_n3}
+C {devices/lab_pin.sym} 1540 720 0 0 {name=l150 lab=vcasn}
+C {devices/lab_pin.sym} 1580 750 2 0 {name=l151 lab=stack_n2}
+C {devices/lab_pin.sym} 1580 720 2 0 {name=l152 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=Mlevel_n4
 W=0.42
 L=8
@@ -664,10 +632,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 470 2 0 {name=l161 lab=stack_n4}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=l162 lab=vcasn}
-C {devices/lab_pin.sym} 1060 530 2 0 {name=l163 lab=stack_n3}
-C {devices/lab_pin.sym} 1060 500 2 0 {name=l164 lab=vss}
+C {devices/lab_pin.sym} 1060 470 2 0 {name=l153 lab=stack_n4}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l154 lab=vcasn}
+C {devices/lab_pin.sym} 1060 530 2 0 {name=l155 lab=stack_n3}
+C {devices/lab_pin.sym} 1060 500 2 0 {name=l156 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=Mlevel_n5
 W=0.42
 L=8
@@ -680,7 +648,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 470 2 0 {name=l165 lab=replica_n}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=l166 lab=vcasn}
-C {devices/lab_pin.sym} 1320 530 2 0 {name=l167 lab=stack_n4}
-C {devices/lab_pin.sym} 1320 500 2 0 {name=l168 lab=vss}
+C {devices/lab_pin.sym} 1320 470 2 0 {name=l157 lab=replica_n}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l158 lab=vcasn}
+C {devices/lab_pin.sym} 1320 530 2 0 {name=l159 lab=stack_n4}
+C {devices/lab_pin.sym} 1320 500 2 0 {name=l160 lab=vss}

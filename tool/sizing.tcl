@@ -1,0 +1,633 @@
+# SPECIFICATION
+namespace eval puctra {
+    variable spec_numbers {f0 q delta load vdd ibias bias_unit fold_wiring fold_coupling}
+    variable spec_names {kit nfet pfet}
+}
+
+# The specification is Tcl that sets the dict resonator. It runs in a safe interpreter.
+proc puctra::read_spec {path} {
+    set text [read_text $path specification]
+    set child [interp create -safe]
+    set failed [catch {$child eval $text} message]
+    if {!$failed && ![$child eval {info exists resonator}]} {
+        set failed 1
+        set message "it does not set resonator"
+    }
+    if {!$failed} { set spec [$child eval {set resonator}] }
+    interp delete $child
+    if {$failed} { error "specification $path: $message" }
+    return [check_spec $spec]
+}
+
+proc puctra::check_spec {spec} {
+    variable spec_numbers
+    variable spec_names
+    if {[catch {dict size $spec}]} { error "the specification is not a dict" }
+    foreach key [concat $spec_names $spec_numbers] {
+        if {![dict exists $spec $key]} { error "the specification has no $key" }
+    }
+    foreach key $spec_numbers {
+        if {![positive [dict get $spec $key]]} {
+            error "the specification's $key must be a positive number, not '[dict get $spec $key]'"
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set kit [file join $::env(PDK_ROOT) [dict get $spec kit]]
+    set devices [file join $kit libs.tech combined continuous models_fet.spice]
+    if {![file readable $devices]} { error "the specification's kit [dict get $spec kit] is not in $::env(PDK_ROOT)" }
+    set text [read_text $devices "the kit's device models"]
+    foreach key {nfet pfet} {
+        set device [dict get $spec $key]
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $device]\\s" $text]} {
+            error "the specification's $key $device is not a device of [dict get $spec kit]"
+        }
+    }
+    if {[dict get $spec ibias] / [dict get $spec bias_unit] != round([dict get $spec ibias] / [dict get $spec bias_unit])} {
+        error "the specification's ibias is not a whole number of bias units"
+    }
+    return $spec
+}
+
+# RULES
+# Unit devices and planned voltages that the sizing keeps. Every current is a whole number of
+# bias units, and every ratio is a count of equal devices (design review, B2).
+namespace eval puctra {
+    variable rules [dict create \
+        input_length 1 input_unit 2 input_peak_share 0.95 input_count_limit 8 \
+        supply_low_share 0.9 tail_headroom 0.2 \
+        mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_unit_units 2 \
+        cascode_p_length 0.5 cascode_p_least_width 0.42 cascode_count 4 cascode_longest 8 \
+        cascode_n {w 0.42 l 1} \
+        level_p {w 0.42 l 10} level_n {w 0.42 l 8} \
+        cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.25 \
+        fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
+        planned_fold 0.45 planned_sink 0.15 \
+        loop_gain_limit 0.5 iteration_limit 50 stack_limit 20]
+}
+
+proc puctra::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc puctra::whole_units {current unit} {
+    return [expr {int(ceil($current / $unit - 1e-9))}]
+}
+
+# TABLE ACCESS
+proc puctra::lookup {tables device corner quantity length vds vsb by value} {
+    set table [read_table [table_path $tables $device {*}$corner]]
+    return [table_lookup $table $quantity $length $vds $vsb $by $value]
+}
+
+proc puctra::ro {tables device corner length vds vsb current width} {
+    set density [expr {$current / ($width * 1e-6)}]
+    set gain [lookup $tables $device $corner gm_gds $length $vds $vsb id_w $density]
+    set ratio [lookup $tables $device $corner gm_id $length $vds $vsb id_w $density]
+    return [expr {$gain / ($ratio * $current)}]
+}
+
+# INPUT PAIR
+# The pair's source follows vcm down by one VGS, which sets its body bias, so the tail voltage
+# is solved with the lookup.
+proc puctra::input_bias {spec tables corner vdd current width} {
+    set length [rule input_length]
+    set vcm [expr {$vdd / 2.0}]
+    set fold [expr {$vdd - [rule planned_fold]}]
+    set density [expr {$current / ($width * 1e-6)}]
+    set tail 0.3
+    for {set step 0} {$step < 8} {incr step} {
+        set vgs [lookup $tables nfet $corner vgs $length [expr {$fold - $tail}] $tail id_w $density]
+        set tail [expr {$vcm - $vgs}]
+    }
+    set ratio [lookup $tables nfet $corner gm_id $length [expr {$fold - $tail}] $tail id_w $density]
+    return [dict create vgs $vgs tail $tail fold $fold density $density gm_id $ratio gm [expr {$ratio * $current}]]
+}
+
+# The tail takes the least whole number of units for gm1 at 95% of the weak-inversion peak
+# gm/ID. The pair then widens until it meets gm1 at tt and leaves the tail sink its headroom
+# at the cold corner with the low supply.
+proc puctra::size_input {spec tables gm1} {
+    set unit [dict get $spec bias_unit]
+    set vdd [dict get $spec vdd]
+    set length [rule input_length]
+    set planned_tail 0.35
+    set table [read_table [table_path $tables nfet tt 27]]
+    set peak [highest_gm_id $table $length [expr {$vdd - [rule planned_fold] - $planned_tail}] $planned_tail 1]
+    set target [expr {[rule input_peak_share] * $peak}]
+    set tail_units [expr {2 * [whole_units [expr {$gm1 / $target}] $unit]}]
+    set current [expr {$tail_units * $unit / 2.0}]
+
+    set cold_vdd [expr {$vdd * [rule supply_low_share]}]
+    for {set count 1} {$count <= [rule input_count_limit]} {incr count} {
+        set width [expr {$count * [rule input_unit]}]
+        set typical [input_bias $spec $tables {tt 27} $vdd $current $width]
+        set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width]
+        if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
+            return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
+                width $width peak $peak cold_tail [dict get $cold tail]]]
+        }
+    }
+    error [format "no input pair of up to %d units of W %s um meets gm1 of %.3f uS with %.0f nA and a cold tail of %.2f V" \
+        [rule input_count_limit] [rule input_unit] [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [rule tail_headroom]]
+}
+
+# CASCODE
+# Everything on the folding node but the cascode itself: the drains of the input device and
+# the folding source, and the wiring with its coupling to the other folding node counted
+# twice, since the signal is differential.
+proc puctra::rest_capacitance {spec tables input fold_current} {
+    set corner {tt 27}
+    set vdd [dict get $spec vdd]
+    set fold_node [dict get $input fold]
+    set tail [dict get $input tail]
+    set density [dict get $input density]
+    set input_part [lookup $tables nfet $corner cdb_w [rule input_length] [expr {$fold_node - $tail}] $tail id_w $density]
+    set mirror [rule mirror_p]
+    set fold_width [expr {$fold_current / [pmos_unit_current $spec] * [dict get $mirror w]}]
+    set fold_density [expr {[pmos_unit_current $spec] / ([dict get $mirror w] * 1e-6)}]
+    set fold_part [lookup $tables pfet $corner cdb_w [dict get $mirror l] [rule planned_fold] 0 id_w $fold_density]
+    return [expr {$input_part * [dict get $input width] * 1e-6 + $fold_part * $fold_width * 1e-6 \
+        + [dict get $spec fold_wiring] + [dict get $spec fold_coupling]}]
+}
+
+proc puctra::pmos_unit_current {spec} {
+    return [expr {[rule pmos_unit_units] * [dict get $spec bias_unit]}]
+}
+
+# The cascode's bias, looked up with the folding node at its planned place: its source sits
+# planned_fold below vdd, which is also its body bias, and its drain at vcm.
+proc puctra::cascode_bias {spec} {
+    set vdd [dict get $spec vdd]
+    return [list [expr {$vdd - [rule planned_fold] - $vdd / 2.0}] [rule planned_fold]]
+}
+
+# The paper's relation f1 = gm4/(4 pi Cn1) at a cascode current, width and length.
+proc puctra::paper_pole {spec tables current width length rest} {
+    lassign [cascode_bias $spec] vds vsb
+    set density [expr {$current / ($width * 1e-6)}]
+    set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
+    set own 0.0
+    foreach quantity {cgs_w csb_w} {
+        set own [expr {$own + [lookup $tables pfet {tt 27} $quantity $length $vds $vsb id_w $density]}]
+    }
+    return [expr {$ratio * $current / (4 * acos(-1) * ($rest + $own * $width * 1e-6))}]
+}
+
+# For each density the current that meets the pole is I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)),
+# with the loop gain g = 2 f1/fTs of the cascode's own Cgs4 + Csb4 (design review, R2). The
+# least I4 over the branch sets the density.
+proc puctra::least_cascode_current {spec tables f1 rest} {
+    set table [read_table [table_path $tables pfet tt 27]]
+    set length [rule cascode_p_length]
+    lassign [cascode_bias $spec] vds vsb
+    lassign [table_span $table $length $vds $vsb id_w] low high
+    set best {}
+    set least_gain Inf
+    set steps 200
+    for {set step 0} {$step <= $steps} {incr step} {
+        set density [expr {$low * pow($high / $low, $step / double($steps))}]
+        set ratio [table_lookup $table gm_id $length $vds $vsb id_w $density]
+        set own [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
+            + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
+        set transit [expr {$ratio * $density / (2 * acos(-1) * $own)}]
+        set gain [expr {2 * $f1 / $transit}]
+        set least_gain [expr {min($least_gain, $gain)}]
+        if {$gain >= [rule loop_gain_limit]} { continue }
+        set current [expr {4 * acos(-1) * $f1 * $rest / ($ratio * (1 - $gain))}]
+        if {$best eq "" || $current < [dict get $best current]} {
+            set best [dict create current $current density $density gm_id $ratio loop_gain $gain transit $transit]
+        }
+    }
+    if {$best eq ""} {
+        error [format "the pole target f1 of %.4g MHz passes what the cascode can reach: its loop gain 2 f1/fTs is at least %.3f, above %s, at every density" \
+            [expr {$f1 / 1e6}] $least_gain [rule loop_gain_limit]]
+    }
+    return $best
+}
+
+proc puctra::check_loop_gain {gain} {
+    if {$gain > [rule loop_gain_limit]} {
+        error [format "the cascode iteration's loop gain %.3f passes %s" $gain [rule loop_gain_limit]]
+    }
+}
+
+# The fixed point of I4 and Cn1 at one density. The folding source's drain grows with I4, so
+# the loop gain adds its share to the cascode's own 2 f1/fTs. The iteration stops with an
+# error when that gain passes the limit or after the step limit.
+proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
+    set first [dict get $input current]
+    set slope [expr {([rest_capacitance $spec $tables $input [expr {$first + 1e-9}]] \
+        - [rest_capacitance $spec $tables $input $first]) / 1e-9}]
+    set gain [expr {4 * acos(-1) * $f1 * ($slope + $own / $density) / $ratio}]
+    check_loop_gain $gain
+    set current 0.0
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
+        set rest [rest_capacitance $spec $tables $input [expr {$first + $current}]]
+        set next [expr {4 * acos(-1) * $f1 * ($rest + $own * $current / $density) / $ratio}]
+        if {abs($next - $current) <= 1e-6 * $next} {
+            return [dict create current $next rest $rest steps $step loop_gain $gain]
+        }
+        set current $next
+    }
+    error "the cascode iteration did not settle in [rule iteration_limit] steps"
+}
+
+# The least-I4 density sets the cascode unless its width falls under four least units. The
+# replica is one unit, so four units keep its current to a quarter of I4, and at that width
+# the least current that meets the pole is found by bisection. Where the floor binds, the
+# extra current goes with a higher density, and a longer L once the least width is reached,
+# so that the paper's relation still puts the pole at f1.
+proc puctra::size_cascode {spec tables input f1} {
+    set unit [dict get $spec bias_unit]
+    set input_units [expr {int(round([dict get $input current] / $unit))}]
+    set length [rule cascode_p_length]
+    set count [rule cascode_count]
+    set least_width [rule cascode_p_least_width]
+    set rest [rest_capacitance $spec $tables $input [expr {2 * [dict get $input current]}]]
+    set least [least_cascode_current $spec $tables $f1 $rest]
+    set density [dict get $least density]
+    set table [read_table [table_path $tables pfet tt 27]]
+    lassign [cascode_bias $spec] vds vsb
+    set own [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
+        + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
+    set settled [cascode_iteration $spec $tables $input $f1 $density [dict get $least gm_id] $own]
+    set pole_current [dict get $settled current]
+    set width [expr {$pole_current / $density * 1e6}]
+    set reason "the least I4 that meets f1, at [format %.0f [expr {$density * 1e3}]] nA/um"
+    if {$width < $count * $least_width} {
+        set width [expr {$count * $least_width}]
+        set pole_current [bisect_current $spec $tables $input $width $length $f1 $pole_current]
+        set reason "the least I4 that meets f1 with four units of the least width"
+    }
+    set pole_units [whole_units $pole_current $unit]
+
+    # peak signal current and CMFB range
+    set floor_units 1
+    while {$floor_units < $input_units + [control_units $floor_units]} { incr floor_units }
+
+    # Whole units in equal devices of at least the least width, at least four of them. Where
+    # the floor binds there are exactly four, so that the replica's current still lifts its
+    # stack.
+    set step [rule pmos_unit_units]
+    set binds [expr {$floor_units > $pole_units}]
+    set units [expr {max($pole_units, $floor_units)}]
+    while 1 {
+        set current [expr {$units * $unit}]
+        set rest [rest_capacitance $spec $tables $input [expr {[dict get $input current] + $current}]]
+        if {!($units % $step) && !(($input_units + $units) % $step)} {
+            set fits {}
+            set most [expr {$binds ? $count : $units}]
+            for {set tried $count} {$tried <= $most} {incr tried} {
+                if {$units % $tried} { continue }
+                set trial [expr {max($width, $tried * $least_width)}]
+                if {$binds || [paper_pole $spec $tables $current $trial $length $rest] >= $f1} {
+                    set fits $tried
+                    break
+                }
+            }
+            if {$fits ne ""} { break }
+        }
+        incr units
+    }
+    set count $fits
+
+    set width [expr {max($width, $count * $least_width)}]
+    if {$binds} {
+        set reason "the floor of I1 and the CMFB range, with the pole held at f1"
+        set width [expr {$count * $least_width}]
+        set longest [rule cascode_longest]
+        if {[paper_pole $spec $tables $current $width $length $rest] <= $f1} {
+            set width [bisect_size $spec $tables $current $rest $f1 width $width [expr {64 * $width}] $length]
+        } elseif {[paper_pole $spec $tables $current $width $longest $rest] <= $f1} {
+            set length [bisect_size $spec $tables $current $rest $f1 length $length $longest $width]
+        } else {
+            set length $longest
+            set width [bisect_size $spec $tables $current $rest $f1 width $width [expr {64 * $width}] $length]
+        }
+    }
+    set unit_width [expr {max($least_width, round($width / $count * 100) / 100.0)}]
+    return [dict create units $units current $current pole_units $pole_units floor_units $floor_units \
+        binds $binds length [expr {round($length * 100) / 100.0}] count $count unit_width $unit_width \
+        per_unit [expr {$units / $count}] least $least settled $settled rest $rest reason $reason]
+}
+
+# The least cascode current that meets f1 at a fixed width, by bisection over a fixed count.
+proc puctra::bisect_current {spec tables input width length f1 low} {
+    set high [expr {$low * 64}]
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set rest [rest_capacitance $spec $tables $input [expr {[dict get $input current] + $middle}]]
+        if {[paper_pole $spec $tables $middle $width $length $rest] < $f1} { set low $middle } else { set high $middle }
+    }
+    return $high
+}
+
+proc puctra::control_units {units} {
+    return [expr {max(1, int(round($units * [rule cm_share])))}]
+}
+
+# The width or length at which the paper's pole falls to f1, by bisection over a fixed count.
+# Both lower the pole as they grow.
+proc puctra::bisect_size {spec tables current rest f1 what low high other} {
+    if {[pole_at $spec $tables $current $rest $what $high $other] > $f1} {
+        error [format "no cascode %s up to %.3g um brings the pole down to %.4g MHz" $what $high [expr {$f1 / 1e6}]]
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set size [expr {($low + $high) / 2.0}]
+        if {[pole_at $spec $tables $current $rest $what $size $other] > $f1} { set low $size } else { set high $size }
+    }
+    return $high
+}
+
+proc puctra::pole_at {spec tables current rest what size other} {
+    if {$what eq "width"} { return [paper_pole $spec $tables $current $size $other $rest] }
+    return [paper_pole $spec $tables $current $other $size $rest]
+}
+
+# CASCODE GATE STACKS
+# A replica of the cascode at its density sits on a series stack of long devices that share
+# its gate. The stack acts as one device of the summed length, and at such lengths the current
+# scales as W/L, so it is looked up at L 8 um with its density scaled by the length. The stack
+# carries the replica's VGS drop, and the main cascode, at its own VDS with the output at vcm,
+# puts the folding node or the sink one VGS above the gate.
+proc puctra::stack_voltage {tables device corner vdd replica replica_current main main_current level count} {
+    set replica_density [expr {$replica_current / ([dict get $replica w] * 1e-6)}]
+    set main_density [expr {$main_current / ([dict get $main w] * 1e-6)}]
+    set scaled [expr {$replica_current / ([dict get $level w] * 1e-6) * $count * [dict get $level l] / 8.0}]
+    set output [expr {$vdd / 2.0}]
+    set voltage 0.3
+    set replica_drop 0.3
+    set gate 0.8
+    for {set step 0} {$step < 12} {incr step} {
+        for {set inner 0} {$inner < 4} {incr inner} {
+            set gate [lookup $tables $device $corner vgs [dict get $replica l] [clamp $gate 0.05 1.8] \
+                [clamp $replica_drop 0 0.5] id_w $replica_density]
+        }
+        set stack [lookup $tables $device $corner vgs 8 [clamp $replica_drop 0.05 1.8] 0 id_w $scaled]
+        set replica_drop [expr {$stack - $gate}]
+        set main_gate [lookup $tables $device $corner vgs [dict get $main l] \
+            [clamp [expr {$vdd - $voltage - $output}] 0.05 1.8] [clamp $voltage 0 0.5] id_w $main_density]
+        set voltage [expr {$stack - $main_gate}]
+    }
+    return $voltage
+}
+
+proc puctra::clamp {value low high} {
+    return [expr {min(max($value, $low), $high)}]
+}
+# The fewest stack devices that keep a headroom at both cold tables with the low supply,
+# where the drop is least.
+proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
+    set vdd [expr {[dict get $spec vdd] * [rule supply_low_share]}]
+    for {set count 1} {$count <= [rule stack_limit]} {incr count} {
+        set least Inf
+        foreach corner {{ss -40} {ff -40}} {
+            set least [expr {min($least, [stack_voltage $tables $device $corner $vdd $replica $replica_current \
+                $main $main_current $level $count])}]
+        }
+        if {$least >= $headroom} { return [list $count $least] }
+    }
+    error "no stack of up to [rule stack_limit] devices keeps $headroom V at the cold corners"
+}
+
+# WHOLE OTA
+proc puctra::size_ota {spec tables chart} {
+    set qi [intrinsic_q [dict get $spec q] [dict get $spec delta]]
+    set x [dict get [pole_factor [read_chart $chart] [dict get $spec delta]] x]
+    return [size_ota_at $spec $tables $qi $x]
+}
+
+proc puctra::size_ota_at {spec tables qi x} {
+    set unit [dict get $spec bias_unit]
+    set vdd [dict get $spec vdd]
+    set f0 [dict get $spec f0]
+    set pmos [rule pmos_unit_units]
+    set gm1 [input_device_gm $f0 [dict get $spec load]]
+    set f1 [pole_target $f0 $qi $x]
+
+    # A pole target past the cascode's reach stops here, before the input pair is sized.
+    least_cascode_current $spec $tables $f1 [dict get $spec fold_wiring]
+    set input [size_input $spec $tables $gm1]
+    set cascode [size_cascode $spec $tables $input $f1]
+    set input_units [expr {[dict get $input tail_units] / 2}]
+    set units [dict get $cascode units]
+    set control [control_units $units]
+    set per_unit [dict get $cascode per_unit]
+    set cascode_unit [dict create w [dict get $cascode unit_width] l [dict get $cascode length]]
+    set cascode_width [expr {[dict get $cascode count] * [dict get $cascode unit_width]}]
+    set sink_cascodes [expr {$units / $pmos}]
+    set cascode_n [rule cascode_n]
+
+    lassign [stack_count $spec $tables pfet $cascode_unit [expr {$per_unit * $unit}] \
+        [dict create w $cascode_width l [dict get $cascode length]] [dict get $cascode current] \
+        [rule level_p] [expr {[rule fold_headroom] + [rule fold_margin]}]] level_p cold_fold
+    lassign [stack_count $spec $tables nfet $cascode_n [pmos_unit_current $spec] \
+        [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]] \
+        [dict get $cascode current] [rule level_n] [rule sink_headroom]] level_n cold_sink
+
+    set mirror_n [rule mirror_n]
+    set mirror_p [rule mirror_p]
+    set sizes [dict create]
+    set reasons [dict create]
+    set add {{key model size m reason {series 0}} {
+        upvar sizes sizes reasons reasons
+        dict set sizes $key [dict merge [dict create model $model] $size [dict create m $m] \
+            [expr {$series ? [dict create series $series] : {}}]]
+        dict set reasons $key $reason
+    }}
+    set reference [expr {int(round([dict get $spec ibias] / $unit))}]
+    apply $add reference nfet_01v8 $mirror_n $reference "ibias in bias units of [format %.1f [expr {$unit * 1e9}]] nA"
+    apply $add tail nfet_01v8 $mirror_n [dict get $input tail_units] \
+        "2 I1 in whole units, I1 at 95% of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
+    apply $add sink nfet_01v8 $mirror_n [expr {$units - $control}] "I4 less the CM control share"
+    apply $add cm_control nfet_01v8 $mirror_n $control "a quarter of I4, the CMFB's range"
+    apply $add cmfb_diode nfet_01v8 $mirror_n $pmos "the CMFB output of one PMOS unit"
+    apply $add vbp_feed nfet_01v8 $mirror_n $pmos "one PMOS unit into the folding source diode"
+    apply $add vcasp_feed nfet_01v8 $mirror_n $per_unit "the current of one cascode unit, for the replica"
+    apply $add cmfb_tail nfet_01v8 $mirror_n [rule cmfb_pair_units] "one PMOS unit for each CMFB pair"
+    apply $add input nfet_01v8 [dict create w [rule input_unit] l [rule input_length]] [dict get $input count] \
+        "gm1 at tt and a tail of [format %.2f [dict get $input cold_tail]] V at the cold corner, at least [rule tail_headroom] V"
+    apply $add fold_diode pfet_01v8 $mirror_p 1 "the PMOS unit of [format %.0f [expr {[pmos_unit_current $spec] * 1e9}]] nA"
+    apply $add fold pfet_01v8 $mirror_p [expr {($input_units + $units) / $pmos}] "I1 + I4 in PMOS units"
+    apply $add vcasn_feed pfet_01v8 $mirror_p 1 "one PMOS unit into the NMOS cascode replica"
+    apply $add cascode_p pfet_01v8 $cascode_unit [dict get $cascode count] [dict get $cascode reason]
+    apply $add replica_p pfet_01v8 $cascode_unit 1 "one cascode unit at the cascode's density"
+    apply $add level_p pfet_01v8 [rule level_p] 1 \
+        "the fewest that leave the folding source [format %.3f $cold_fold] V at the cold corners, at least [expr {[rule fold_headroom] + [rule fold_margin]}] V" $level_p
+    apply $add cascode_n nfet_01v8 $cascode_n $sink_cascodes "I4 in PMOS units, one replica's current each"
+    apply $add replica_n nfet_01v8 $cascode_n 1 "one NMOS cascode unit"
+    apply $add level_n nfet_01v8 [rule level_n] 1 \
+        "the fewest that leave the sinks [format %.3f $cold_sink] V at the cold corners, at least [rule sink_headroom] V" $level_n
+    apply $add cmfb_input nfet_01v8 [rule cmfb_input] 1 "the CMFB pairs, fixed"
+    apply $add cmfb_load pfet_01v8 $mirror_p 1 "one PMOS unit a side"
+
+    set predictions [predict_ota $spec $tables $sizes $input $cascode $qi $f1]
+    return [dict create sizes $sizes reasons $reasons predictions $predictions qi $qi x $x f1 $f1 \
+        gm1 $gm1 input $input cascode $cascode]
+}
+
+# PREDICTIONS AT TT
+proc puctra::sizing_warnings {xp rise delta} {
+    set warnings {}
+    if {$xp < 2.5} { lappend warnings [format "xp of %.2f is near the chart's pole at 2" $xp] }
+    if {$rise - 1 > 2 * $delta} {
+        lappend warnings [format "the predicted Q rise of %.3f is more than twice delta" [expr {$rise - 1}]]
+    }
+    return $warnings
+}
+
+proc puctra::device_width {sizes key} {
+    return [expr {[dict get $sizes $key w] * [dict get $sizes $key m]}]
+}
+
+proc puctra::small_signal {tables device length vds vsb current width} {
+    set corner {tt 27}
+    set density [expr {$current / ($width * 1e-6)}]
+    set values [dict create]
+    foreach quantity {gm_id gmb_gm gm_gds cgs_w csb_w cgd_w cdb_w} {
+        dict set values $quantity [lookup $tables $device $corner $quantity $length $vds $vsb id_w $density]
+    }
+    set gm [expr {[dict get $values gm_id] * $current}]
+    dict set values gm $gm
+    dict set values gmb [expr {[dict get $values gmb_gm] * $gm}]
+    dict set values ro [expr {[dict get $values gm_gds] / $gm}]
+    return $values
+}
+
+proc puctra::parallel {a b} {
+    return [expr {$a * $b / ($a + $b)}]
+}
+
+proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
+    set unit [dict get $spec bias_unit]
+    set vdd [dict get $spec vdd]
+    set f0 [dict get $spec f0]
+    set pi [expr {acos(-1)}]
+    set output [expr {$vdd / 2.0}]
+    set input_current [dict get $input current]
+    set current [dict get $cascode current]
+    set pmos [pmos_unit_current $spec]
+
+    set fold [stack_voltage $tables pfet {tt 27} $vdd [dict create w [dict get $sizes replica_p w] \
+        l [dict get $sizes replica_p l]] [expr {[dict get $sizes vcasp_feed m] * $unit}] \
+        [dict create w [device_width $sizes cascode_p] l [dict get $sizes cascode_p l]] $current \
+        [rule level_p] [dict get $sizes level_p series]]
+    set sink [stack_voltage $tables nfet {tt 27} $vdd [dict create w [dict get $sizes replica_n w] \
+        l [dict get $sizes replica_n l]] $pmos \
+        [dict create w [device_width $sizes cascode_n] l [dict get $sizes cascode_n l]] $current \
+        [rule level_n] [dict get $sizes level_n series]]
+    set fold_node [expr {$vdd - $fold}]
+    set tail [dict get $input tail]
+
+    set m1 [small_signal $tables nfet [dict get $sizes input l] [expr {$fold_node - $tail}] $tail \
+        $input_current [device_width $sizes input]]
+    set m3 [small_signal $tables pfet [dict get $sizes fold l] $fold 0 \
+        [expr {$input_current + $current}] [device_width $sizes fold]]
+    set m4 [small_signal $tables pfet [dict get $sizes cascode_p l] [expr {$fold_node - $output}] $fold \
+        $current [device_width $sizes cascode_p]]
+    set m5 [small_signal $tables nfet [dict get $sizes cascode_n l] [expr {$output - $sink}] $sink \
+        $current [device_width $sizes cascode_n]]
+    set sinks [small_signal $tables nfet [dict get $sizes sink l] $sink 0 $current \
+        [expr {[dict get $sizes sink w] * ([dict get $sizes sink m] + [dict get $sizes cm_control m])}]]
+
+    # gain
+    set ro4 [dict get $m4 ro]
+    set ro5 [dict get $m5 ro]
+    set up [expr {$ro4 + (1 + ([dict get $m4 gm] + [dict get $m4 gmb]) * $ro4) \
+        * [parallel [dict get $m1 ro] [dict get $m3 ro]]}]
+    set down [expr {$ro5 + (1 + ([dict get $m5 gm] + [dict get $m5 gmb]) * $ro5) * [dict get $sinks ro]}]
+    set gm1 [dict get $m1 gm]
+    set gain [expr {$gm1 * [parallel $up $down]}]
+
+    # second pole
+    set own [expr {([dict get $m4 cgs_w] + [dict get $m4 csb_w]) * [device_width $sizes cascode_p] * 1e-6}]
+    set node [expr {[dict get $m1 cdb_w] * [device_width $sizes input] * 1e-6 \
+        + [dict get $m3 cdb_w] * [device_width $sizes fold] * 1e-6 + [dict get $spec fold_wiring] \
+        + [dict get $spec fold_coupling] + $own}]
+    set conductance [expr {[dict get $m4 gm] + [dict get $m4 gmb] + 1 / $ro4}]
+    set fold_pole [expr {$conductance / (2 * $pi * $node)}]
+    set feedforward [expr {[dict get $m1 cgd_w] * [device_width $sizes input] * 1e-6}]
+    set zero [expr {$gm1 / (2 * $pi * $feedforward)}]
+    set p2 [expr {1 / (1 / $fold_pole + 1 / $zero)}]
+    set xp [expr {$p2 / ($qi * $f0)}]
+    set rise [expr {$xp > 2 ? [closed_form $xp] : Inf}]
+
+    # supply current, ibias included
+    set supply [expr {[dict get $spec ibias] + 2 * ($input_current + $current) + $pmos \
+        + [dict get $sizes vcasp_feed m] * $unit + $pmos + 3 * $pmos}]
+
+    set warnings [sizing_warnings $xp $rise [dict get $spec delta]]
+    return [dict create qi $qi f0_hz $f0 gain_vv $gain gm1_us [expr {$gm1 * 1e6}] cn1_ff [expr {$node * 1e15}] \
+        fold_pole_mhz [expr {$fold_pole / 1e6}] zero_mhz [expr {$zero / 1e6}] p2_mhz [expr {$p2 / 1e6}] \
+        paper_pole_mhz [expr {[dict get $m4 gm] / (4 * $pi * $node) / 1e6}] \
+        xp $xp q_rise $rise q [expr {$qi * $rise}] idd_ua [expr {$supply * 1e6}] \
+        vsd_fold_v $fold v_sink_v $sink v_tail_v $tail warnings $warnings]
+}
+
+# WRITERS
+proc puctra::sizes_text {spec_path sizes} {
+    set lines [list "# written by puctra size from $spec_path" "set puctra_ota_sizes \[dict create \\"]
+    dict for {key size} $sizes {
+        lappend lines [format "    %-12s {%s} \\" $key [join [lmap {name value} $size {
+            list $name [expr {[string is double -strict $value] ? [format %g $value] : $value}]
+        }]]]
+    }
+    lappend lines "\]"
+    return [join $lines \n]
+}
+
+proc puctra::predictions_text {spec_path predictions} {
+    set lines [list "# written by puctra size from $spec_path" "set predictions \[dict create \\"]
+    dict for {key value} $predictions {
+        if {$key eq "warnings"} { continue }
+        lappend lines [format "    %-16s %.6g \\" $key $value]
+    }
+    lappend lines "\]"
+    return [join $lines \n]
+}
+
+proc puctra::sizing_report {spec_path spec result} {
+    set predictions [dict get $result predictions]
+    set gain [gain_bound [dict get $predictions gain_vv] [dict get $spec q]]
+    set lines [list "<!-- written by puctra size from $spec_path -->" "# Sizes of puctra_ota" "" \
+        [format "The specification asks for f0 of %g kHz with Q %g and a tolerable rise of %g on a differential load of %g pF. Gm is %.4f uS and each input device needs gm1 = 2 Gm = %.4f uS. Qi is %.4f, the chart gives x = %.3f, and the pole target is f1 = %.3f MHz." \
+            [expr {[dict get $spec f0] / 1e3}] [dict get $spec q] [dict get $spec delta] \
+            [expr {[dict get $spec load] * 1e12}] [expr {[differential_gm [dict get $spec f0] [dict get $spec load]] * 1e6}] \
+            [expr {[dict get $result gm1] * 1e6}] [dict get $result qi] [dict get $result x] [expr {[dict get $result f1] / 1e6}]] \
+        "" "## Devices" "" "| device | model | W (um) | L (um) | m | series | sized by |" "| --- | --- | --- | --- | --- | --- | --- |"]
+    dict for {key size} [dict get $result sizes] {
+        lappend lines [format "| %s | %s | %g | %g | %d | %s | %s |" $key [dict get $size model] [dict get $size w] \
+            [dict get $size l] [dict get $size m] [expr {[dict exists $size series] ? [dict get $size series] : ""}] \
+            [dict get $result reasons $key]]
+    }
+    lappend lines "" "## Predictions at tt" "" "| figure | value |" "| --- | --- |"
+    foreach {key label} {gain_vv "gain, V/V" gm1_us "gm1, uS" cn1_ff "Cn1 in differential mode, fF" \
+            fold_pole_mhz "folding node pole, MHz" zero_mhz "input pair zero, MHz" p2_mhz "equivalent pole p2, MHz" \
+            paper_pole_mhz "the paper's gm4/(4 pi Cn1), MHz" xp "physical pole factor xp" q_rise "Q/Qi at xp" \
+            q "predicted Q" idd_ua "supply current with ibias, uA" vsd_fold_v "folding source VSD, V" \
+            v_sink_v "sink VDS, V" v_tail_v "tail voltage, V"} {
+        lappend lines [format "| %s | %.4g |" $label [dict get $predictions $key]]
+    }
+    lappend lines "" [format "The gain bounds Q at A/2 = %.0f against the target of %g." [dict get $gain bound] [dict get $spec q]]
+    if {![dict get $gain met]} { lappend lines "The OTA gain is below 2 Q." }
+    foreach warning [dict get $predictions warnings] { lappend lines "" "Warning: $warning." }
+    return [join $lines \n]
+}
+
+# COMMAND
+proc puctra::size_command {spec_path tables chart folder} {
+    set spec [read_spec $spec_path]
+    set result [size_ota $spec $tables $chart]
+    file mkdir $folder
+    write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict get $result sizes]]
+    write_text [file join $folder predictions.tcl] [predictions_text $spec_path [dict get $result predictions]]
+    write_text [file join $folder report.md] [sizing_report $spec_path $spec $result]
+    set predictions [dict get $result predictions]
+    set lines [list [format "x %.3f, f1 %.3f MHz, I4 %.1f nA, gain %.0f V/V, p2 %.2f MHz, xp %.2f, Q %.3f, supply %.4f uA" \
+        [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
+        [dict get $predictions gain_vv] [dict get $predictions p2_mhz] [dict get $predictions xp] \
+        [dict get $predictions q] [dict get $predictions idd_ua]]]
+    foreach warning [dict get $predictions warnings] { lappend lines "warning: $warning" }
+    return $lines
+}

@@ -1,6 +1,6 @@
 # puctra_ota
 
-puctra_ota is the gyrator's transconductor, a fully differential folded-cascode OTA with an NMOS input pair. It takes its reference current on its own ibias pin and makes every other bias inside, so a bench needs only a current source. This release hand-sizes it from the plan's first-cut budget. The sizes live in spec/puctra_ota_sizes.tcl, which the Magic generator reads and which the sizing tool will later replace.
+puctra_ota is the gyrator's transconductor, a fully differential folded-cascode OTA with an NMOS input pair. It takes its reference current on its own ibias pin and makes every other bias inside, so a bench needs only a current source. Its first release was hand-sized from the plan's first-cut budget, and this note keeps the figures of that release. The hand sizes are now a test case, tests/cases/sizes_hand.tcl, and the cell is built from the sizes of `puctra size` (doc/sizing.md), which keep the circuit below and change the cascode branch.
 
 ## Ports
 

@@ -28,12 +28,12 @@ Every value is in SI units, and a value per W is per metre of width, so id_w in 
 | gm_id, gmb_gm, gm_gds | gm/ID, gmb/gm and gm/gds |
 | cgg_w | gate capacitance, the intrinsic cgg plus the three overlaps, over W |
 | cgs_w | the source's capacitance to the gate, -csg plus the source overlap, over W |
-| cgd_w | the gate's capacitance to the drain, -cgd plus the drain overlap, over W |
-| csb_w | the source's capacitance to the bulk, -csb plus the source junction, over W |
-| cdb_w | the drain's capacitance to the bulk, -cdb plus the drain junction, over W |
+| cgd_w | the drain's charge per volt on the gate, -cdg plus the drain overlap, over W, which feeds the input into the folding node (design review, B1) |
+| csb_w | the rest of the source's capacitance, css + csg plus the source junction, over W |
+| cdb_w | the whole capacitance of the drain node with the other terminals held, cdd plus the drain junction and overlap, over W |
 | ft | gm/(2 pi Cgg) |
 
-We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. cgs_w and csb_w come from the source's row of the capacitance matrix, since the cascode pole sees the source node. Junction capacitances are those of the kit's default source and drain areas, which the deck leaves unset, and the extracted layout supplies the real ones later.
+We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. All four come from the rows of the source and the drain in the capacitance matrix. With its gate held, a source node sees cgs_w + csb_w, which is the plan's Cgs4 + Csb4 for the cascode, and a drain node sees cdb_w. The kit's charge partition makes the drain's row nonreciprocal. In saturation cdd is near zero while -cdg is several femtofarads, so the drain's capacitance to the gate is kept apart as cgd_w and is used only for the input pair's zero. Junction capacitances are those of the kit's default source and drain areas, which the deck leaves unset, and the extracted layout supplies the real ones later.
 
 ## The lookup
 
