@@ -19,12 +19,12 @@ Findings of the plan's review
      - With the pole factor forced to 2 the cascode current falls to about 21 nA while both Gq pairs draw DC current from node pair A, so the benches lose their peak and the fault is caught for the wrong reason.
      - high
      - Gq gets its own PMOS sources mirrored from the bias cell, and the cascode current has a floor for the CMFB range and the peak signal current.
-     - Not built yet. Sizing (step 4) brings the tcltest at x = 2, and the resonator schematic (step 5) brings the fault entry.
+     - The tcltest factor-2 sizes the block at x = 2. The floor binds, the paper's pole lands at f1 within 2%, the predicted Q is 16.6 and the tool warns (tests/sizing.test, with the warning's limits just inside and outside). The resonator schematic (step 5) brings the fault entry and the DC balance of node pair A.
    * - R2
      - The rule "smallest W that holds gm/ID near its weak-inversion value" asks for a cascode whose own transit frequency is far below the pole, and the Cn1 iteration diverges.
      - high
      - The cascode takes the current density that gives the least I4, and the iteration stops with an error when its loop gain passes 0.5. The hand-sized OTA already runs its cascode at 89 nA/um at L = 0.5 um.
-     - The tables (step 3) carry cgs_w and csb_w from the source's row and ``puctra::highest_gm_id``, with its tcltest cases. Sizing (step 4) brings the least-I4 search and its cases.
+     - The tables (step 3) carry cgs_w and csb_w from the source's row and ``puctra::highest_gm_id``, with its tcltest cases. ``puctra size`` searches the least I4 over the cascode's densities, with the folding source's growth counted in the loop gain. The tcltests loop-gain-inside and loop-gain-outside hold the limit, iteration-steps the step limit, and unreachable a pole target of 20 GHz.
    * - R3
      - The paper's gm4/(4 pi Cn1) puts the pole 2.4 times below the folding node's real pole, so a 15% check of prediction against simulation fails on a sound design.
      - high
@@ -54,7 +54,7 @@ Findings of the plan's review
      - The tables at VDS = 0.9 V overpredict the gain 2.3 times, and an untracked cascode gate lets the folding source's VSD fall to 0.12 V at fast_hot.
      - medium
      - The cascode gate comes from a replica of the cascode at the same current density, stacked under seven long-L level devices that hold the replica's source, and so the folding node, 0.35 V to 0.51 V below vdd. The ota bench prints vsd_fold_v and v_tail_v.
-     - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. The tables sweep VDS from 0.05 V to 1.8 V and VSB to 0.5 V, and ``puctra tables`` checks the folding source's ro at VSD 0.9 V and 0.25 V against the plan (doc/tables.md). Gain in V/V against the tool's prediction comes with sizing (step 4).
+     - The project row ota_fold_headroom (at least 0.3 V) at every locked corner after extraction. The tables sweep VDS from 0.05 V to 1.8 V and VSB to 0.5 V, and ``puctra tables`` checks the folding source's ro at VSD 0.9 V and 0.25 V against the plan (doc/tables.md). ``puctra compare`` holds the tool's gain in V/V and its vsd_fold_v within 15% of the ota bench at tt (doc/sizing.md).
    * - R9
      - If the CACE path is chosen by its exit status, a crashing bench looks like "CACE does not run here" and the fallback hides it.
      - medium
@@ -91,10 +91,10 @@ Found while building puctra_ota
      - fix, or the reason for none
      - covered by
    * - B1
-     - The input pair's drain transcapacitance (cdg of about 3.5 fF with the kit's 40/60 charge partition, plus 1 fF of overlap) feeds the input straight into the folding node. With gm1 of 1.29 uS this is a right half-plane zero near 46 MHz, beside the folding pole near 62 MHz. The excess phase at f0 is therefore that of a single pole near 25 MHz, and the phase reaches -135 degrees at 20.6 MHz. A check of the bench's p2 against the folding pole alone fails by 2.4 times on a sound design.
+     - The input pair's drain transcapacitance (cdg of about 3.5 fF with the kit's 40/60 charge partition, plus 1 fF of overlap) feeds the input straight into the folding node. On the extracted hand-sized cell (doc/ota.md, ``make test`` at commit 96d5351) this is a right half-plane zero near 44 MHz beside the folding pole near 39 MHz. The excess phase at f0 is therefore that of a single pole near 18 MHz, and xp is about 20. A check of the bench's p2 against the folding pole alone fails by about 2 times on a sound design.
      - medium
-     - The ota bench reports p2 as the single pole with the excess phase seen at 1 MHz, which is what lifts Q. ``puctra pole`` predicts it from the pole and the zero together, and checks the folding pole on its own against the node's impedance. The resonator's Q budget must use this equivalent pole, which gives xp of about 27 instead of the plan's 50.
-     - ``puctra pole`` and its tcltest cases. The tool's prediction of the pole (step 4) must include the zero.
+     - The ota bench reports p2 as the single pole with the excess phase seen at 1 MHz, which is what lifts Q. ``puctra pole`` predicts it from the pole and the zero together, and checks the folding pole on its own against the node's impedance. The resonator's Q budget must use this equivalent pole.
+     - ``puctra pole`` and its tcltest cases. ``puctra size`` predicts the folding pole, the zero and p2 from 1/p2 = 1/fp + 1/fz, and ``puctra compare`` holds each within 15% of the extracted cell (doc/sizing.md).
    * - B2
      - The kit's models bin a multi-finger device by its total width, so a mirror drawn as one wide device simulates with another bin than its extracted fingers. Some combinations also fail their parameter checks. A pfet_01v8 of W 4 um in eight fingers at L = 4 um gets a negative Vsat, and a single W = 0.42 um, L = 20 um pfet a negative Pclm at ss.
      - medium

@@ -1,0 +1,95 @@
+# Sizing puctra_ota
+
+`puctra size spec/resonator.tcl build/gmid build/chart/chart.csv build/sizing` turns the resonator specification into the sizes of puctra_ota. It writes build/sizing/sizes.tcl, which the Magic generator and `puctra views` read, build/sizing/report.md with the requirement that sized each device, and build/sizing/predictions.tcl. The circuit is the one of doc/ota.md, and only its sizes come from the tool.
+
+Unless a line says otherwise, every figure here comes from `make clean; make test` at commit d39c5ab on this machine.
+
+## The specification
+
+spec/resonator.tcl is a Tcl dict that the tool reads in a safe interpreter.
+
+| key | value | meaning |
+| --- | --- | --- |
+| kit, nfet, pfet | sky130A, sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | checked against the kit under PDK_ROOT |
+| f0 | 100 kHz | resonance frequency |
+| q, delta | 10, 0.10 | target Q and its tolerable rise |
+| load | 1 pF | differential load C, so Cnode is 2 pF |
+| vdd | 1.8 V | nominal supply, 0.9 of it at the cold corner |
+| ibias, bias_unit | 100 nA, 12.5 nA | reference current and the unit of every current |
+| fold_wiring, fold_coupling | 5.41 fF, 1.22 fF | extracted wiring on fold_a, and its part to fold_b |
+
+A missing key, a value that is not a positive number, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key.
+
+The wiring figures come from the extracted tool-sized cell (`puctra pole` in this run). The cell was first sized with the hand-sized cell's 4.85 fF from doc/ota.md, and both values give the same sizes.
+
+## The order of sizing
+
+The tool follows the plan and looks every device up in the gm/ID tables (doc/tables.md) at its planned VDS and VSB.
+
+1. Gm = w0 C = 0.6283 uS, so each input device needs gm1 = 1.2566 uS. Qi = Q/(1 + delta) = 9.0909, the chart gives x = 21.988 for delta = 0.10, and f1 = x Qi f0 = 19.99 MHz.
+2. The input pair takes the least whole number of units for gm1 at 95% of its weak-inversion peak gm/ID, which is 8 units of tail (50 nA a device). It then widens in units of W 2 um until it meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V. Two units give gm1 = 1.308 uS and a cold tail of 0.222 V.
+3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps. Here g is 0.28.
+4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
+5. The I4 floor is I1 plus the CM control share, 5 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
+6. The folding source carries I1 + I4 in PMOS units of 25 nA. The sinks carry I4, of which the CM control device takes a quarter. The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
+7. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
+
+## Sizes
+
+| device | model | W (um) | L (um) | m | sized by | hand size |
+| --- | --- | --- | --- | --- | --- | --- |
+| reference, tail | nfet | 1 | 8 | 8, 8 | ibias, and 2 I1 | same |
+| sink, cm_control | nfet | 1 | 8 | 15, 5 | I4 with a quarter for CM control | 9, 3 |
+| vbp_feed, cmfb_diode, cmfb_tail | nfet | 1 | 8 | 2 each | one PMOS unit | same |
+| vcasp_feed | nfet | 1 | 8 | 5 | one cascode unit's current | 3 |
+| input | nfet | 2 | 1 | 2 | gm1 and the cold tail | same |
+| fold | pfet | 0.5 | 4 | 12 | I1 + I4 | 8 |
+| fold_diode, vcasn_feed, cmfb_load | pfet | 0.5 | 4 | 1 each | the PMOS unit | same |
+| cascode_p, replica_p | pfet | 0.42 | 0.5 | 4, 1 | least I4 for f1 in four units | same widths, 150 nA |
+| level_p | pfet | 0.42 | 10 | 5 in series | 0.396 V of folding headroom at the cold corners | 7 in series |
+| cascode_n, replica_n | nfet | 0.42 | 1 | 10, 1 | I4 in PMOS units | 6, 1 |
+| level_n | nfet | 0.42 | 8 | 5 in series | 0.114 V of sink headroom at the cold corners | same |
+| cmfb_input | nfet | 1 | 1 | 1 | fixed | same |
+
+The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand design was sized with the plan's 7.4 fF for Crest, while the tables with the junctions of drawn devices and the extracted wiring give Cn1 of 15 fF in differential mode. At 150 nA the paper's pole was 16.3 MHz, below its 20 MHz target, and the tool now meets the target. The replica then carries 62.5 nA, so five level devices give the headroom that seven gave at 37.5 nA. The cell grows from 1474.9 um2 to 2111.9 um2.
+
+## Predictions against the extracted cell
+
+`puctra compare` runs the ota bench at tt on the extracted cell, and `puctra pole` the folding node's impedance. Each ratio must lie within 15%.
+
+| figure | predicted | simulated | ratio |
+| --- | --- | --- | --- |
+| gain, V/V | 2101 | 2230 | 0.942 |
+| folding node pole, MHz | 54.36 | 54.57 | 0.996 |
+| input pair zero, MHz | 46.0 | 43.81, by hand from the extracted operating point | 1.050 |
+| equivalent pole p2, MHz | 24.92 | 22.04 | 1.131 |
+| physical pole factor xp | 27.41 | 24.24 | 1.131 |
+| Q/Qi at xp | 1.079 | 1.090 | 0.990 |
+| supply current with ibias, uA | 0.8875 | 0.9095 | 0.976 |
+| folding source VSD, V | 0.462 | 0.445 | 1.039 |
+
+p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.74 MHz by hand, 1.077 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
+
+## Sign-off on the tool's sizes
+
+signoff runs the ota bench on the extracted cell at the four locked corners.
+
+| figure | tt | slow_cold | fast_hot | slow_hot |
+| --- | --- | --- | --- | --- |
+| dc_gain_db | 66.97 | 65.41 | 66.63 | 67.16 |
+| p2_mhz | 22.04 | 24.03 | 19.96 | 19.66 |
+| vsd_fold_v | 0.445 | 0.361 | 0.498 | 0.520 |
+| v_tail_v | 0.367 | 0.224 | 0.352 | 0.471 |
+| v_sink_v | 0.153 | 0.129 | 0.172 | 0.186 |
+| idd_ua, ibias included | 0.909 | 0.879 | 0.906 | 0.924 |
+| cm_settle_us | 10.6 | 9.6 | 10.7 | 11.9 |
+
+ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, both rebuilt entries and both faults pass.
+
+## Other specifications
+
+The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF the input current rises by 1.5 and 2 times. Q of 5 and 15 take less and more cascode current. A pole target of 20 GHz (f0 of 100 MHz) stops with the loop-gain error, which names the pole target. At 200 kHz or Q of 20, where f1 is 40 MHz, the loop gain with the folding source's drain counted is 0.53, so the tool stops there too. Its PMOS units of W 0.5 um and L 4 um would have to change to reach those specifications.
+
+## Run time
+
+With the tables and the chart built, `puctra size` took 5.3 s of wall time. `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90.
