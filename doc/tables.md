@@ -12,7 +12,7 @@ The sizing step reads every device from tables of sky130_fd_pr__nfet_01v8 and sk
 | ss | -40 C, 85 C |
 | ff | -40 C, 85 C |
 
-Each deck holds one device of W = 2 um for each L of 0.15, 0.5, 1, 2, 4 and 8 um, for both types, with the source on ground. It sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.35 and 1.8 V and VSB of 0, 0.25 and 0.5 V, and writes each device's operating-point parameters with wrdata. The pfet is driven with negative voltages, so its table holds VSG, VSD and VBS as positive numbers.
+Each deck holds one device of W = 2 um for each L of 0.15, 0.5, 1, 2, 4 and 8 um, for both types, with the source on ground. Each device gets the source and drain diffusion that the kit's xschem symbols and Magic's extraction give a single finger, 0.29 um long, so its junctions are those of a drawn device. It sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.35 and 1.8 V and VSB of 0, 0.25 and 0.5 V, and writes each device's operating-point parameters with wrdata. The pfet is driven with negative voltages, so its table holds VSG, VSD and VBS as positive numbers.
 
 Tcl turns the raw sweeps into build/gmid/{nfet,pfet}_{tt_27,ss_n40,ss_85,ff_n40,ff_85}.csv. The first line names the device, corner, temperature and ngspice version. The tables are never committed.
 
@@ -33,11 +33,11 @@ Every value is in SI units, and a value per W is per metre of width, so id_w in 
 | cdb_w | the whole capacitance of the drain node with the other terminals held, cdd plus the drain junction and overlap, over W |
 | ft | gm/(2 pi Cgg) |
 
-We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. All four come from the rows of the source and the drain in the capacitance matrix. With its gate held, a source node sees cgs_w + csb_w, which is the plan's Cgs4 + Csb4 for the cascode, and a drain node sees cdb_w. The kit's charge partition makes the drain's row nonreciprocal. In saturation cdd is near zero while -cdg is several femtofarads, so the drain's capacitance to the gate is kept apart as cgd_w and is used only for the input pair's zero. Junction capacitances are those of the kit's default source and drain areas, which the deck leaves unset, and the extracted layout supplies the real ones later.
+We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. All four come from the rows of the source and the drain in the capacitance matrix. With its gate held, a source node sees cgs_w + csb_w, which is the plan's Cgs4 + Csb4 for the cascode, and a drain node sees cdb_w. The kit's charge partition makes the drain's row nonreciprocal. In saturation cdd is near zero while -cdg is several femtofarads, so the drain's capacitance to the gate is kept apart as cgd_w and is used only for the input pair's zero.
 
 ## The lookup
 
-`puctra::table_lookup TABLE QUANTITY L VDS VSB BY VALUE` returns a quantity where gm/ID (BY gm_id) or the current density (BY id_w) takes a value. At each of the eight grid nodes around L, VDS and VSB it solves along VGS, linearly in gm/ID or in log ID, and it then interpolates the eight results linearly in L, VDS and VSB.
+`puctra::table_lookup TABLE QUANTITY L VDS VSB BY VALUE` returns a quantity where gm/ID (BY gm_id) or the current density (BY id_w) takes a value. At each of the eight grid nodes around L, VDS and VSB it solves along VGS, linearly in gm/ID or in log ID, and it then interpolates the eight results linearly in L, VDS and VSB. gm/gds is interpolated in its logarithm, since in weak inversion it grows about exponentially with VDS until the drain saturates.
 
 Only the branch from the gm/ID peak upwards in VGS is solved. Below the peak, leakage bends gm/ID down again, and a second solution there would be meaningless. `puctra::highest_gm_id TABLE L VDS VSB FT` returns the highest gm/ID on that branch whose fT meets a bound.
 
@@ -45,7 +45,7 @@ Each stops with an error that names the value and the range when L, VDS, VSB, gm
 
 ## Checks
 
-All figures in this section come from `taskset -c 0,1 ./tool/puctra tables build/gmid` and `./tool/puctra tables --summary build/gmid` at commit f05c2c9.
+All figures in this section come from `make clean; make test` at commit d39c5ab, which writes both `puctra tables` and `puctra tables --summary` into build/gmid/report.txt.
 
 ### Second method
 
@@ -73,9 +73,9 @@ These are the probe values of the plan's first-cut budget and headroom notes. Th
 | nfet, W 2 um, L 1 um | 51 nA, VDS 0.9 V | gm/ID | 24.38 per volt | 24.4 |
 | nfet, W 2 um, L 1 um | 51 nA, VDS 0.9 V | VGS | 0.482 V | 0.48 V |
 | pfet, W 2 um, L 4 um | 282 nA, VSD 0.9 V | ro | 360 Mohm | 361 Mohm |
-| pfet, W 2 um, L 4 um | 282 nA, VSD 0.25 V | ro | 43.7 Mohm | 42 Mohm |
+| pfet, W 2 um, L 4 um | 282 nA, VSD 0.25 V | ro | 33.1 Mohm | 42 Mohm |
 
-VSD 0.25 V lies between the swept 0.2 V and 0.3 V, so the last line also shows the interpolation in VDS.
+VSD 0.25 V lies between the swept 0.2 V and 0.3 V, so the last line also shows the interpolation in VDS. There ro rises from 15.2 Mohm to 71.8 Mohm, and a single-device run at 0.25 V, in a probe that is not kept, gave 38.8 Mohm. The logarithmic interpolation reads 15% low there and a linear one would read 13% high. We keep the logarithm for the sinks, which sit between 0.1 V and 0.2 V. On the hand-sized cell it brought the gain prediction from 1.25 times the bench to 0.97 times, in probes that are not kept.
 
 ### Summary
 
@@ -93,4 +93,4 @@ At 85 C the nfet's gm/ID is 14% below tt, which is the fall that the plan's budg
 
 ## Cost
 
-The 15 ngspice runs (5 sweeps and 10 single devices) took 51.4 s of wall time on two cores, with 1.32 core-minutes of CPU for the whole command and 1.02 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.1 of the plan's 6 core-minutes for tables and chart.
+At commit f05c2c9, under `taskset -c 0,1 ./tool/puctra tables build/gmid`, the 15 ngspice runs (5 sweeps and 10 single devices) took 51.4 s of wall time on two cores, with 1.32 core-minutes of CPU for the whole command and 1.02 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.1 of the plan's 6 core-minutes for tables and chart.
