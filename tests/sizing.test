@@ -151,7 +151,7 @@ namespace eval sizing_tests {
 
     test predictions-missing {a missing predictions file fails} -body {
         puctra::read_predictions [file join $cases absent.tcl]
-    } -returnCodes error -match glob -result {predictions *absent.tcl: cannot read predictions *absent.tcl}
+    } -returnCodes error -match glob -result {cannot read predictions *absent.tcl}
 
     # WRITERS
     test sizes-round-trip {the sizes file reads back as the sizes} -body {

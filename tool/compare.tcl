@@ -1,15 +1,6 @@
 # PREDICTIONS AGAINST THE BENCH
 proc puctra::read_predictions {path} {
-    set child [interp create -safe]
-    set failed [catch {$child eval [read_text $path predictions]} message]
-    if {!$failed && ![$child eval {info exists predictions}]} {
-        set failed 1
-        set message "it does not set predictions"
-    }
-    if {!$failed} { set predictions [$child eval {set predictions}] }
-    interp delete $child
-    if {$failed} { error "predictions $path: $message" }
-    return $predictions
+    return [read_setting $path predictions predictions]
 }
 
 # The ota bench's own control block, run on the extracted cell at tt.

@@ -7,6 +7,20 @@ proc puctra::read_text {path what} {
     return $text
 }
 
+# A variable that a Tcl file sets, read in a safe interpreter so the file can run no command
+# that touches the machine.
+proc puctra::read_setting {path what name} {
+    set text [read_text $path $what]
+    set child [interp create -safe]
+    try {
+        if {[catch {$child eval $text} message]} { error "$path does not evaluate: $message" }
+        if {![$child eval [list info exists $name]]} { error "$path does not set $name" }
+        return [$child eval [list set $name]]
+    } finally {
+        interp delete $child
+    }
+}
+
 proc puctra::write_text {path text} {
     set handle [open $path w]
     puts $handle $text

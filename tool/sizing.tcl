@@ -4,19 +4,8 @@ namespace eval puctra {
     variable spec_names {kit nfet pfet}
 }
 
-# The specification is Tcl that sets the dict resonator. It runs in a safe interpreter.
 proc puctra::read_spec {path} {
-    set text [read_text $path specification]
-    set child [interp create -safe]
-    set failed [catch {$child eval $text} message]
-    if {!$failed && ![$child eval {info exists resonator}]} {
-        set failed 1
-        set message "it does not set resonator"
-    }
-    if {!$failed} { set spec [$child eval {set resonator}] }
-    interp delete $child
-    if {$failed} { error "specification $path: $message" }
-    return [check_spec $spec]
+    return [check_spec [read_setting $path specification resonator]]
 }
 
 proc puctra::check_spec {spec} {

@@ -49,15 +49,7 @@ namespace eval puctra {
 
 # SIZES
 proc puctra::read_sizes {path} {
-    set text [read_text $path "sizes file"]
-    set child [interp create -safe]
-    try {
-        if {[catch {$child eval $text} message]} { error "$path does not evaluate: $message" }
-        if {![$child eval {info exists puctra_ota_sizes}]} { error "$path does not set puctra_ota_sizes" }
-        set sizes [$child eval {set puctra_ota_sizes}]
-    } finally {
-        interp delete $child
-    }
+    set sizes [read_setting $path "sizes file" puctra_ota_sizes]
     if {[catch {dict size $sizes}]} { error "puctra_ota_sizes in $path is not a dict" }
     return $sizes
 }

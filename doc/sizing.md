@@ -92,4 +92,4 @@ The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF
 
 ## Run time
 
-With the tables and the chart built, `puctra size` took 5.3 s of wall time. `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90.
+With the tables and the chart built, `puctra size` took 5.3 s of wall time. `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90. On a clean clone at commit b877dd6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 167.6 s of wall time and 234.8 s of processor time, about 3.9 core-minutes with the package installs.
