@@ -14,7 +14,7 @@ kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 cells := puctra_ota
-benches := ota
+benches := ota ac
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract checks test clean
 .DELETE_ON_ERROR:
@@ -57,22 +57,37 @@ $(build)/xschem/xschemrc: Makefile
 	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(kit_xschemrc) $(CURDIR)/xschem > $@
 
 # VIEWS
-$(build)/views/%.sch: $(build)/sizing/sizes.tcl tool/views.tcl
-	./tool/puctra views $< $(@D)
+# Only puctra_ota has a layout yet, so the schematics cover more cells than the layout does.
+view_cells := puctra_ota puctra_gq puctra_bias puctra_resonator
+schematics := $(foreach c,$(view_cells),$(build)/views/$(c).sch)
 
-views: $(foreach c,$(cells),$(build)/views/$(c).sch)
+# One run of puctra views writes every cell, and the resonator takes its pin points from the symbols.
+$(schematics) &: $(build)/sizing/sizes.tcl tool/views.tcl $(foreach c,$(view_cells),xschem/$(c).sym)
+	./tool/puctra views $< $(build)/views
+
+views: $(schematics)
 	cp $^ xschem/
 
-netlist: $(foreach c,$(cells),$(build)/netlist/$(c).spice)
-
-# xschem orders the subcircuit's ports by the cell's symbol only when the symbol sits beside
-# the schematic, so the symbol is copied there first.
-$(build)/netlist/%.spice: $(build)/views/%.sch xschem/%.sym $(build)/xschem/xschemrc
+$(build)/views/%.sym: xschem/%.sym
 	@mkdir -p $(@D)
-	cp xschem/$*.sym $(<D)/
-	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	cp $< $@
+
+netlist: $(foreach c,$(view_cells),$(build)/netlist/$(c).spice)
+
+# xschem orders a subcircuit's ports by the cell's symbol only when the symbol sits beside the
+# schematic, and it takes a child's schematic from beside the child's symbol. So every symbol is
+# copied into build/views, and that folder is searched before xschem/, whose schematics may be
+# older than the build's. A child without a schematic becomes an empty subcircuit, which fails.
+$(build)/netlist/%.spice: $(build)/views/%.sch $(foreach c,$(view_cells),$(build)/views/$(c).sym) \
+    $(build)/xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(<D):$$XSCHEM_LIBRARY_PATH' \
 	  -o $(@D) -N $(@F) $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@awk '/^\.subckt/ { cell = $$2; empty = 1 } /^[^*.]/ { empty = 0 } \
+	  /^\.ends/ && empty { print "xschem wrote an empty subcircuit " cell " into $@"; failed = 1 } \
+	  END { exit failed }' $@ || { rm -f $@; exit 1; }
 
 # The committed bench decks are the top level of each testbench, with a title line that names
 # this rule. signoff supplies the cells and models.
@@ -104,14 +119,15 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 checks: netlist extract sizing $(foreach b,$(benches),$(build)/benches/$(b).spice)
-	$(foreach c,$(cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
+	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
 	  || { cat $(build)/pole/report.txt; exit 1; }
 	cat $(build)/pole/report.txt
 	@mkdir -p $(build)/compare
 	./tool/puctra compare $(build)/sizing/predictions.tcl $(build)/extracted/puctra_ota.spice benches/ota.spice \
-	  $(build)/compare > $(build)/compare/report.txt || { cat $(build)/compare/report.txt; exit 1; }
+	  $(build)/netlist/puctra_resonator.spice benches/ac.spice $(build)/compare > $(build)/compare/report.txt \
+	  || { cat $(build)/compare/report.txt; exit 1; }
 	cat $(build)/compare/report.txt
 
 # The verdict of signoff is the last line that this target prints.

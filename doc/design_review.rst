@@ -101,6 +101,24 @@ Found while building puctra_ota
      - Every ratio is built from equal unit devices repeated with the kit device's multiplier, at sizes that load at every process corner.
      - The spec runs at all four corners on the extracted netlist, which stop with an error on a broken bin.
 
+Found while building the resonator schematic
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - B3
+     - The first sizing fed each ratioed mirror from a single unit: the OTA's folding source diode against twelve folding units, the bias cell's mirror and PMOS diode, and the damping cell's reference. In 2 of 40 mismatch samples at tt (``signoff sim`` of the ac bench on the schematic, in a run that is not kept) the folding sources of OTA2 carried 30% more than their share. That passed the CMFB's range, node pair B rose to 1.65 V, and Q fell to 4.0 and 5.0, so q_yield read 0.925 against 0.95. The tails' single units also spread f0 at 100 nA with a sigma of 8.4%.
+     - high
+     - No mirror gives more than four times its diode, and each diode that heads a chain takes four units. The folding source diode is now three PMOS units, and the bias cell's mirror, its PMOS diode and the damping cell's reference four units each. This costs about 0.17 uA at tt.
+     - The q_yield row over the 40 samples on the schematic, and the rules in ``puctra size`` (tests/block.test).
+
 Cases of the second review
 --------------------------
 

@@ -157,7 +157,7 @@ namespace eval sizing_tests {
     test sizes-round-trip {the sizes file reads back as the sizes} -body {
         set sizes [dict get [built] sizes]
         set child [interp create -safe]
-        $child eval [puctra::sizes_text spec/resonator.tcl $sizes]
+        $child eval [puctra::sizes_text spec/resonator.tcl [dict create puctra_ota_sizes $sizes]]
         set read [$child eval {set puctra_ota_sizes}]
         interp delete $child
         expr {[dict get $read level_p series] == [dict get $sizes level_p series]

@@ -3,10 +3,17 @@ namespace eval views_tests {
     variable cases [file join [testsDirectory] cases]
     variable root [file dirname [testsDirectory]]
     variable work [file join $root build tests views]
+    variable resonator_case [file join $cases sizes_resonator.tcl]
+    variable resonator_built 0
 
     proc spec_sizes {} {
         variable cases
-        return [puctra::read_sizes [file join $cases sizes_hand.tcl]]
+        return [puctra::read_sizes [file join $cases sizes_hand.tcl] puctra_ota]
+    }
+
+    proc case_sizes {cell} {
+        variable resonator_case
+        return [puctra::read_sizes $resonator_case $cell]
     }
 
     proc stacked {series_p series_n} {
@@ -21,42 +28,176 @@ namespace eval views_tests {
         return $message
     }
 
+    # A cell of a folder netlisted as make netlist does it. xschem orders the subcircuit's ports
+    # by the symbol only when it sits next to the schematic, and it takes a child's schematic from
+    # beside the first symbol of that name on its path, so the folder goes first on the path.
+    proc netlisted {folder cell} {
+        variable root
+        set rcfile [file join $root build xschem xschemrc]
+        if {![file readable $rcfile]} { error "cannot read $rcfile, which make netlist writes" }
+        file delete [file join $folder $cell.spice]
+        set path "set XSCHEM_LIBRARY_PATH [file normalize $folder]:\$XSCHEM_LIBRARY_PATH"
+        exec xschem -n -s -q -x --rcfile $rcfile --tcl "set top_is_subckt 1; set undo_type memory; $path" \
+            -o $folder -N $cell.spice [file join $folder $cell.sch]
+        return [puctra::spice_lines [file join $folder $cell.spice]]
+    }
+
     # The level devices of a written schematic as xschem netlists them, name and terminals.
-    # xschem orders the subcircuit's ports by the symbol only when it sits next to the schematic.
     proc netlisted_levels {sizes name} {
         variable root
         variable work
-        set rcfile [file join $root build xschem xschemrc]
-        if {![file readable $rcfile]} { error "cannot read $rcfile, which make netlist writes" }
         set folder [file join $work $name]
         file mkdir $folder
         puctra::write_text [file join $folder puctra_ota.sch] [puctra::ota_schematic $sizes]
         file copy -force [file join $root xschem puctra_ota.sym] $folder
-        file delete [file join $folder puctra_ota.spice]
-        exec xschem -n -s -q -x --rcfile $rcfile --tcl {set top_is_subckt 1; set undo_type memory} \
-            -o $folder -N puctra_ota.spice [file join $folder puctra_ota.sch]
         set levels {}
-        foreach line [puctra::spice_lines [file join $folder puctra_ota.spice]] {
+        foreach line [netlisted $folder puctra_ota] {
             if {[string match XMlevel_* $line]} { lappend levels [lrange $line 0 4] }
         }
         return $levels
     }
 
+    # The resonator case written by the command beside our symbols and netlisted, once a run.
+    proc resonator_netlist {cell} {
+        variable root
+        variable work
+        variable resonator_case
+        variable resonator_built
+        set folder [file join $work resonator]
+        if {!$resonator_built} {
+            file delete -force $folder
+            puctra::views_report $resonator_case $folder
+            foreach name {puctra_ota puctra_gq puctra_bias puctra_resonator} {
+                file copy [file join $root xschem $name.sym] $folder
+            }
+            foreach name {puctra_ota puctra_gq puctra_bias puctra_resonator} { netlisted $folder $name }
+            set resonator_built 1
+        }
+        return [puctra::spice_lines [file join $folder $cell.spice]]
+    }
+
+    # The statements inside one subcircuit of a netlist.
+    proc subckt_body {lines cell} {
+        set inside 0
+        set body {}
+        foreach line $lines {
+            switch -- [string tolower [lindex $line 0]] {
+                .subckt { set inside [expr {[lindex $line 1] eq $cell}] }
+                .ends { set inside 0 }
+                default { if {$inside} { lappend body $line } }
+            }
+        }
+        return $body
+    }
+
+    # Each device as its name, terminals, model and size, sorted.
+    proc device_lines {lines} {
+        lsort [lmap line $lines {
+            concat [lrange $line 0 5] [regexp -all -inline {\m(?:W|L|mult)=\S+} $line]
+        }]
+    }
+
+    # A sizes file with the dicts of the resonator case, where a changed dict replaces its own
+    # and an empty one is left out.
+    proc written_case {name changes} {
+        variable work
+        set lines {}
+        foreach cell {puctra_ota puctra_gq puctra_bias puctra_load} {
+            set sizes [case_sizes $cell]
+            if {[dict exists $changes $cell]} { set sizes [dict get $changes $cell] }
+            if {$sizes ne ""} { lappend lines [list set ${cell}_sizes $sizes] }
+        }
+        file mkdir $work
+        set path [file join $work $name.tcl]
+        puctra::write_text $path [join $lines \n]
+        return $path
+    }
+
     # WRITING
     test views-hand {the schematic from the hand sizes equals its stored copy} -body {
-        set written [file join $work spec]
-        puctra::views_report [file join $cases sizes_hand.tcl] $written
-        expr {[puctra::read_text [file join $written puctra_ota.sch] schematic]
+        set written [file join $work hand puctra_ota.sch]
+        file mkdir [file dirname $written]
+        puctra::write_text $written [puctra::ota_schematic [spec_sizes]]
+        expr {[puctra::read_text $written schematic]
             eq [puctra::read_text [file join $cases puctra_ota_hand.sch] schematic]}
     } -result 1
 
-    test views-first-line {the first line names the command} -body {
-        lindex [split [puctra::ota_schematic [spec_sizes]] \n] 0
-    } -result {v {xschem version=3.4.5 file_version=1.2 written by puctra views}}
+    test views-first-line {the first line of each schematic names the command} -body {
+        lsort -unique [list \
+            [lindex [split [puctra::ota_schematic [spec_sizes]] \n] 0] \
+            [lindex [split [puctra::gq_schematic [case_sizes puctra_gq]] \n] 0] \
+            [lindex [split [puctra::bias_schematic [case_sizes puctra_bias]] \n] 0] \
+            [lindex [split [puctra::resonator_schematic [case_sizes puctra_load]] \n] 0]]
+    } -result {{v {xschem version=3.4.5 file_version=1.2 written by puctra views}}}
 
-    test views-report {the command reports the devices and stacks} -body {
-        puctra::views_report [file join $cases sizes_hand.tcl] [file join $work spec]
-    } -match glob -result {*puctra_ota.sch: 42 devices, level_p 7 and level_n 5 in series}
+    test views-report {the command writes the four cells and reports each} -body {
+        set folder [file join $work report]
+        file delete -force $folder
+        set report [puctra::views_report $resonator_case $folder]
+        list [string map [list $folder/ {}] $report] [lsort [glob -tails -directory $folder *]]
+    } -result {{puctra_ota.sch: 40 devices, level_p 5 and level_n 5 in series
+puctra_gq.sch: 9 devices
+puctra_bias.sch: 6 devices
+puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch puctra_ota.sch puctra_resonator.sch}}
+
+    # DAMPING CELL, BIAS CELL AND RESONATOR
+    test bias-devices {puctra_bias mirrors ibias into pbias and the three references} -body {
+        device_lines [subckt_body [resonator_netlist puctra_bias] puctra_bias]
+    } -result {{XMdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=8} {XMmirror pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMref_a ref_a pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=8} {XMref_b ref_b pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=8} {XMref_gq ref_gq pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1}}
+
+    test gq-devices {puctra_gq has the input pair, the damping pair, their tails and sources} -body {
+        device_lines [subckt_body [resonator_netlist puctra_gq] puctra_gq]
+    } -result {{XMdamp_a outp outp tail_damp vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMdamp_b outn outn tail_damp vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMdiode ref ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMin_a outn inp tail_in vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMin_b outp inn tail_in vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMsource_n outn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMsource_p outp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMtail_damp tail_damp ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMtail_in tail_in ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1}}
+
+    test resonator-cells {the resonator wires its cells, with OTA2's outputs crossed onto node pair B} -body {
+        lsort [lsearch -all -inline -regexp [subckt_body [resonator_netlist puctra_resonator] puctra_resonator] {puctra_\w+$}]
+    } -result {{Xbias vdd vss ibias pbias ref_a ref_b ref_gq puctra_bias} {Xgq vdd vss ref_gq pbias inp inn outp outn puctra_gq} {Xota1 vdd vss ref_a vcm b_p b_n outp outn puctra_ota} {Xota2 vdd vss ref_b vcm outp outn b_n b_p puctra_ota}}
+
+    test resonator-loads {each node of both pairs has count MiM units to vss} -body {
+        set units {}
+        set kinds {}
+        foreach line [subckt_body [resonator_netlist puctra_resonator] puctra_resonator] {
+            if {![string match *cap_mim* $line]} { continue }
+            dict incr units [lindex $line 1]
+            lappend kinds [lrange $line 2 end]
+        }
+        list [lsort -stride 2 $units] [lsort -unique $kinds]
+    } -result {{b_n 4 b_p 4 outn 4 outp 4} {{vss sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1}}}
+
+    test resonator-load-count {a count of 2 gives two units a node} -body {
+        regexp -all -inline {Cload_\w+} [puctra::resonator_schematic [dict replace [case_sizes puctra_load] count 2]]
+    } -result {Cload_outp1 Cload_outp2 Cload_outn1 Cload_outn2 Cload_b_p1 Cload_b_p2 Cload_b_n1 Cload_b_n2}
+
+    test resonator-nothing-ideal {every element is a kit device or one instance of our cells} -body {
+        set lines [resonator_netlist puctra_resonator]
+        set elements [lsearch -all -inline -not -glob $lines .*]
+        list [lsort -unique [lmap line $elements { string index $line 0 }]] \
+            [lsearch -all -inline -regexp $elements {^X(bias|gq|ota).*=}]
+    } -result {X {}}
+
+    # The top is checked as make checks a cell netlist, and each child must be the cell's own netlist.
+    test resonator-children {the resonator carries each child with its symbol's ports} -body {
+        set lines [resonator_netlist puctra_resonator]
+        set cells {}
+        foreach line $lines {
+            if {[lindex $line 0] ne ".subckt"} { continue }
+            set cell [lindex $line 1]
+            set own [resonator_netlist $cell]
+            lappend cells $cell [expr {[lrange $line 2 end] eq [puctra::symbol_pins [file join $root xschem $cell.sym]]}] \
+                [expr {[subckt_body $lines $cell] eq [subckt_body $own $cell]}]
+        }
+        list [puctra::check_subckt [file join $work resonator puctra_resonator.spice] [file join $root xschem puctra_resonator.sym]] $cells
+    } -result {{puctra_resonator: .subckt with ports vdd vss ibias vcm inp inn outp outn} {puctra_resonator 1 1 puctra_bias 1 1 puctra_gq 1 1 puctra_ota 1 1}}
+
+    test symbols-pins {the new symbols have their pins in order, with directions} -body {
+        lmap cell {puctra_gq puctra_bias puctra_resonator} {
+            regexp -all -inline {name=\w+ dir=\w+} [puctra::read_text [file join $root xschem $cell.sym] symbol]
+        }
+    } -result {{{name=vdd dir=inout} {name=vss dir=inout} {name=ref dir=in} {name=pbias dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=pbias dir=out} {name=ref_a dir=out} {name=ref_b dir=out} {name=ref_gq dir=out}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=vcm dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}}}
+
+    test cell-pins {an instance that leaves a pin of its symbol open fails} -body {
+        puctra::cell_text Xbias puctra_bias 0 0 {vdd vss ibias pbias ref_a ref_b} 0
+    } -returnCodes error -result {Xbias connects pins 'vdd vss ibias pbias ref_a ref_b', and puctra_bias.sym has 'vdd vss ibias pbias ref_a ref_b ref_gq'}
 
     # LEVEL STACKS
     test stack-names {six and four series devices} -body {
@@ -93,8 +234,22 @@ namespace eval views_tests {
     } -returnCodes error -match glob -result {*sizes_no_level_n.tcl: puctra_ota_sizes has no level_n}
 
     test sizes-safe {a sizes file runs without exec or file access} -body {
-        puctra::read_sizes [file join $cases sizes_exec.tcl]
+        puctra::read_sizes [file join $cases sizes_exec.tcl] puctra_ota
     } -returnCodes error -match glob -result {*sizes_exec.tcl does not evaluate: invalid command name "exec"}
+
+    test sizes-no-dict {a sizes file without one of the new dicts fails, names it and writes nothing} -body {
+        lmap cell {puctra_gq puctra_bias puctra_load} {
+            set folder [file join $work no_$cell]
+            file delete -force $folder
+            set message [failure { puctra::views_report [written_case no_$cell [list $cell {}]] $folder }]
+            list [regsub {^.*/} $message {}] [file exists $folder]
+        }
+    } -result {{{no_puctra_gq.tcl does not set puctra_gq_sizes} 0} {{no_puctra_bias.tcl does not set puctra_bias_sizes} 0} {{no_puctra_load.tcl does not set puctra_load_sizes} 0}}
+
+    test sizes-new-key {a sizes file without damping fails and names both} -body {
+        set path [written_case no_damping [list puctra_gq [dict remove [case_sizes puctra_gq] damping]]]
+        puctra::views_report $path [file join $work no_damping]
+    } -returnCodes error -match glob -result {*no_damping.tcl: puctra_gq_sizes has no damping}
 
     # SIZES DICT
     test dict-every-key {each key left out fails and is named} -body {
@@ -121,6 +276,38 @@ namespace eval views_tests {
             failure { puctra::ota_schematic $sizes }
         }
     } -result {{input in puctra_ota_sizes has w '2u', not a positive number} {sink in puctra_ota_sizes has l '0', not a positive number} {fold in puctra_ota_sizes has m '2.5', not a count} {level_n in puctra_ota_sizes has series '0', not a count}}
+
+    test dict-new-keys {each key of the new dicts left out fails and is named} -body {
+        set misses {}
+        set keys 0
+        foreach {cell draw} {puctra_gq gq_schematic puctra_bias bias_schematic puctra_load resonator_schematic} {
+            set sizes [case_sizes $cell]
+            dict for {key size} $sizes {
+                incr keys
+                set message [failure { puctra::$draw [dict remove $sizes $key] }]
+                if {$message ne "${cell}_sizes has no $key"} { lappend misses $key $message }
+            }
+        }
+        list $keys $misses
+    } -result {12 {}}
+
+    test dict-new-fields {each field of a new device or of the MiM unit left out fails and is named} -body {
+        set gq [case_sizes puctra_gq]
+        set loads [case_sizes puctra_load]
+        concat [lmap field {model w l m} {
+            failure { puctra::gq_schematic [dict replace $gq damping [dict remove [dict get $gq damping] $field]] }
+        }] [lmap field {model w l} {
+            failure { puctra::resonator_schematic [dict replace $loads unit [dict remove [dict get $loads unit] $field]] }
+        }]
+    } -result {{damping in puctra_gq_sizes has no model} {damping in puctra_gq_sizes has no w} {damping in puctra_gq_sizes has no l} {damping in puctra_gq_sizes has no m} {unit in puctra_load_sizes has no model} {unit in puctra_load_sizes has no w} {unit in puctra_load_sizes has no l}}
+
+    test dict-loads-garbled {a load that is not a count of MiM units fails} -body {
+        set loads [case_sizes puctra_load]
+        list [failure { puctra::resonator_schematic [dict replace $loads count 0] }] \
+            [failure { puctra::resonator_schematic [dict replace $loads count 2.5] }] \
+            [failure { puctra::resonator_schematic [dict replace $loads unit {model nfet_01v8 w 15.66 l 15.66}] }] \
+            [failure { puctra::resonator_schematic [dict replace $loads unit {model cap_mim_m3_1 w 15.66 l 15f}] }]
+    } -result {{count in puctra_load_sizes is '0', not a count} {count in puctra_load_sizes is '2.5', not a count} {unit in puctra_load_sizes has model 'nfet_01v8', not a MiM capacitor} {unit in puctra_load_sizes has l '15f', not a positive number}}
 
     test dict-polarity {a pfet where the circuit has an nfet fails} -body {
         set sizes [spec_sizes]

@@ -1,6 +1,6 @@
 # PREDICTIONS AGAINST THE BENCH
-proc puctra::read_predictions {path} {
-    return [read_setting $path predictions predictions]
+proc puctra::read_predictions {path {name predictions}} {
+    return [read_setting $path predictions $name]
 }
 
 # The ota bench's own control block, run on the extracted cell at tt.
@@ -63,5 +63,61 @@ proc puctra::compare_report {predictions_path netlist bench folder} {
         lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $value $ratio]
     }
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
+    return [list $lines [dict create gain_vv [dict get $simulated gain_vv] p2_mhz $p2]]
+}
+
+# BLOCK AGAINST THE AC BENCH
+# The hand Q takes gm1 and gmd from the resonator's operating point at the tuned ibias, and
+# the OTA gain and p2 from the ota bench on the extracted cell.
+proc puctra::compare_block {predictions_path ota netlist bench folder} {
+    set predictions [read_predictions $predictions_path block_predictions]
+    file mkdir $folder
+    set corner {process tt temp 27 vdd 1.8}
+    set deck [deck_head $bench $corner "ac bench at tt on the puctra_resonator schematic"]
+    lappend deck ".include [file normalize $netlist]" {*}[bench_control $bench] .end
+    set figures [run_ngspice [file join $folder bench.spice] $deck]
+    set tuned [printed $figures ibias_tuned_na]
+
+    set deck [deck_head $bench $corner "operating point of puctra_resonator at the tuned ibias"]
+    set deck [lmap line $deck { regsub {^\.param\s+ibias_na\s*=.*$} $line ".param ibias_na=$tuned" }]
+    set devices {input_a xota1.xm1a input_b xota1.xm1b damping_a xgq.xmdamp_a damping_b xgq.xmdamp_b}
+    lappend deck ".include [file normalize $netlist]" .control "set num_threads=1" op
+    dict for {name path} $devices {
+        lappend deck "let $name = @m.xdut.$path.msky130_fd_pr__nfet_01v8\[gm\]" "print $name"
+    }
+    lappend deck .endc .end
+    set values [run_ngspice [file join $folder operating_point.spice] $deck]
+
+    set gm1 [expr {([printed $values input_a] + [printed $values input_b]) / 2.0}]
+    set gmd [expr {([printed $values damping_a] + [printed $values damping_b]) / 2.0}]
+    set hand [hand_q $gm1 $gmd [dict get $ota gain_vv] [dict get $ota p2_mhz] 100e3]
+    set simulated [printed $figures q_100k]
+
+    set lines {}
+    set misses {}
+    foreach {key label} {f0_at_100n_khz "f0 at 100 nA, kHz" q_100k "Q at 100 kHz" idd_ua "supply current at the tuned ibias, uA"} {
+        set value [printed $figures $key]
+        set predicted [printed $predictions $key]
+        if {[catch {compare_prediction $label $predicted $value} ratio]} {
+            lappend misses $ratio
+            set ratio [expr {double($predicted) / $value}]
+        }
+        lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $value $ratio]
+    }
+    if {[catch {compare_prediction "Q by hand" $hand $simulated 0.10} ratio]} {
+        lappend misses $ratio
+        set ratio [expr {$hand / $simulated}]
+    }
+    lappend lines [format "Q by hand from gm1 %.4f uS, gmd %.4f uS, A %.0f and p2 %.2f MHz: %.4g, simulated %.4g, ratio %.3f" \
+        [expr {$gm1 * 1e6}] [expr {$gmd * 1e6}] [dict get $ota gain_vv] [dict get $ota p2_mhz] $hand $simulated $ratio]
+    if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
     return $lines
+}
+
+# 1/Qi = gmd/gm1 + 2/A, lifted by the closed form of the pole chart at xp = p2/(Qi f0).
+proc puctra::hand_q {gm1 gmd gain p2_mhz f0} {
+    set qi [expr {1.0 / ($gmd / $gm1 + 2.0 / $gain)}]
+    set xp [expr {$p2_mhz * 1e6 / ($qi * $f0)}]
+    if {$xp <= 2} { error [format "xp of %.3f leaves no stable Q by hand" $xp] }
+    return [expr {$qi * [closed_form $xp]}]
 }

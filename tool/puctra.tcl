@@ -13,6 +13,7 @@ source [file join $puctra::root chart.tcl]
 source [file join $puctra::root gmid.tcl]
 source [file join $puctra::root views.tcl]
 source [file join $puctra::root sizing.tcl]
+source [file join $puctra::root block.tcl]
 source [file join $puctra::root compare.tcl]
 
 # COMMAND LINE
@@ -23,7 +24,7 @@ proc puctra::usage {} {
         "       puctra tables FOLDER ?JOBS?"
         "       puctra tables --summary FOLDER"
         "       puctra size SPEC TABLES CHART FOLDER"
-        "       puctra compare PREDICTIONS NETLIST BENCH FOLDER"
+        "       puctra compare PREDICTIONS OTA_NETLIST OTA_BENCH NETLIST AC_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra views SIZES FOLDER"} \n]
@@ -59,8 +60,11 @@ proc puctra::main {argv} {
             puts [join [size_command {*}$arguments] \n]
         }
         compare {
-            if {[llength $arguments] != 4} { error [usage] }
-            puts [join [compare_report {*}$arguments] \n]
+            if {[llength $arguments] != 6} { error [usage] }
+            lassign $arguments predictions ota_netlist ota_bench netlist bench folder
+            lassign [compare_report $predictions $ota_netlist $ota_bench [file join $folder ota]] lines ota
+            puts [join $lines \n]
+            puts [join [compare_block $predictions $ota $netlist $bench [file join $folder block]] \n]
         }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }

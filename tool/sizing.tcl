@@ -39,7 +39,9 @@ proc puctra::check_spec {spec} {
 
 # RULES
 # Unit devices and planned voltages that the sizing keeps. Every current is a whole number of
-# bias units, and every ratio is a count of equal devices (design review, B2).
+# bias units, and every ratio is a count of equal devices (design review, B2). No mirror gives
+# more than four times its diode, and the diodes that head a chain take four units, so that one
+# device's mismatch is not multiplied into the whole branch.
 namespace eval puctra {
     variable rules [dict create \
         input_length 1 input_unit 2 input_peak_share 0.95 input_count_limit 8 \
@@ -51,7 +53,8 @@ namespace eval puctra {
         cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.25 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
         planned_fold 0.45 planned_sink 0.15 \
-        loop_gain_limit 0.5 iteration_limit 50 stack_limit 20]
+        loop_gain_limit 0.5 iteration_limit 50 stack_limit 20 \
+        gq_length 8 least_width 0.42 load_units 4 mirror_ratio 4 head_units 4]
 }
 
 proc puctra::rule {name} {
@@ -432,13 +435,16 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add sink nfet_01v8 $mirror_n [expr {$units - $control}] "I4 less the CM control share"
     apply $add cm_control nfet_01v8 $mirror_n $control "a quarter of I4, the CMFB's range"
     apply $add cmfb_diode nfet_01v8 $mirror_n $pmos "the CMFB output of one PMOS unit"
-    apply $add vbp_feed nfet_01v8 $mirror_n $pmos "one PMOS unit into the folding source diode"
+    set fold_count [expr {($input_units + $units) / $pmos}]
+    set fold_diode [expr {int(ceil($fold_count / double([rule mirror_ratio])))}]
+    apply $add vbp_feed nfet_01v8 $mirror_n [expr {$fold_diode * $pmos}] "the folding source diode's PMOS units"
     apply $add vcasp_feed nfet_01v8 $mirror_n $per_unit "the current of one cascode unit, for the replica"
     apply $add cmfb_tail nfet_01v8 $mirror_n [rule cmfb_pair_units] "one PMOS unit for each CMFB pair"
     apply $add input nfet_01v8 [dict create w [rule input_unit] l [rule input_length]] [dict get $input count] \
         "gm1 at tt and a tail of [format %.2f [dict get $input cold_tail]] V at the cold corner, at least [rule tail_headroom] V"
-    apply $add fold_diode pfet_01v8 $mirror_p 1 "the PMOS unit of [format %.0f [expr {[pmos_unit_current $spec] * 1e9}]] nA"
-    apply $add fold pfet_01v8 $mirror_p [expr {($input_units + $units) / $pmos}] "I1 + I4 in PMOS units"
+    apply $add fold_diode pfet_01v8 $mirror_p $fold_diode \
+        "a quarter of the folding source at most, in PMOS units of [format %.0f [expr {[pmos_unit_current $spec] * 1e9}]] nA"
+    apply $add fold pfet_01v8 $mirror_p $fold_count "I1 + I4 in PMOS units"
     apply $add vcasn_feed pfet_01v8 $mirror_p 1 "one PMOS unit into the NMOS cascode replica"
     apply $add cascode_p pfet_01v8 $cascode_unit [dict get $cascode count] [dict get $cascode reason]
     apply $add replica_p pfet_01v8 $cascode_unit 1 "one cascode unit at the cascode's density"
@@ -543,8 +549,8 @@ proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
     set rise [expr {$xp > 2 ? [closed_form $xp] : Inf}]
 
     # supply current, ibias included
-    set supply [expr {[dict get $spec ibias] + 2 * ($input_current + $current) + $pmos \
-        + [dict get $sizes vcasp_feed m] * $unit + $pmos + 3 * $pmos}]
+    set supply [expr {[dict get $spec ibias] + 2 * ($input_current + $current) \
+        + [dict get $sizes fold_diode m] * $pmos + [dict get $sizes vcasp_feed m] * $unit + $pmos + 3 * $pmos}]
 
     set warnings [sizing_warnings $xp $rise [dict get $spec delta]]
     return [dict create qi $qi f0_hz $f0 gain_vv $gain gm1_us [expr {$gm1 * 1e6}] cn1_ff [expr {$node * 1e15}] \
@@ -555,36 +561,46 @@ proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
 }
 
 # WRITERS
-proc puctra::sizes_text {spec_path sizes} {
-    set lines [list "# written by puctra size from $spec_path" "set puctra_ota_sizes \[dict create \\"]
-    dict for {key size} $sizes {
-        lappend lines [format "    %-12s {%s} \\" $key [join [lmap {name value} $size {
-            list $name [expr {[string is double -strict $value] ? [format %g $value] : $value}]
-        }]]]
+proc puctra::sizes_text {spec_path cells} {
+    set lines [list "# written by puctra size from $spec_path"]
+    dict for {name sizes} $cells {
+        lappend lines "set $name \[dict create \\"
+        dict for {key size} $sizes {
+            if {[llength $size] == 1} {
+                lappend lines [format "    %-12s %s \\" $key $size]
+                continue
+            }
+            lappend lines [format "    %-12s {%s} \\" $key [join [lmap {field value} $size {
+                list $field [expr {[string is double -strict $value] ? [format %g $value] : $value}]
+            }]]]
+        }
+        lappend lines "\]"
     }
-    lappend lines "\]"
     return [join $lines \n]
 }
 
-proc puctra::predictions_text {spec_path predictions} {
-    set lines [list "# written by puctra size from $spec_path" "set predictions \[dict create \\"]
-    dict for {key value} $predictions {
-        if {$key eq "warnings"} { continue }
-        lappend lines [format "    %-16s %.6g \\" $key $value]
+proc puctra::predictions_text {spec_path sets} {
+    set lines [list "# written by puctra size from $spec_path"]
+    dict for {name predictions} $sets {
+        lappend lines "set $name \[dict create \\"
+        dict for {key value} $predictions {
+            if {$key eq "warnings"} { continue }
+            lappend lines [format "    %-16s %.6g \\" $key $value]
+        }
+        lappend lines "\]"
     }
-    lappend lines "\]"
     return [join $lines \n]
 }
 
 proc puctra::sizing_report {spec_path spec result} {
     set predictions [dict get $result predictions]
     set gain [gain_bound [dict get $predictions gain_vv] [dict get $spec q]]
-    set lines [list "<!-- written by puctra size from $spec_path -->" "# Sizes of puctra_ota" "" \
+    set lines [list "<!-- written by puctra size from $spec_path -->" "# Sizes of the resonator" "" \
         [format "The specification asks for f0 of %g kHz with Q %g and a tolerable rise of %g on a differential load of %g pF. Gm is %.4f uS and each input device needs gm1 = 2 Gm = %.4f uS. Qi is %.4f, the chart gives x = %.3f, and the pole target is f1 = %.3f MHz." \
             [expr {[dict get $spec f0] / 1e3}] [dict get $spec q] [dict get $spec delta] \
             [expr {[dict get $spec load] * 1e12}] [expr {[differential_gm [dict get $spec f0] [dict get $spec load]] * 1e6}] \
             [expr {[dict get $result gm1] * 1e6}] [dict get $result qi] [dict get $result x] [expr {[dict get $result f1] / 1e6}]] \
-        "" "## Devices" "" "| device | model | W (um) | L (um) | m | series | sized by |" "| --- | --- | --- | --- | --- | --- | --- |"]
+        "" "## OTA, puctra_ota" "" "| device | model | W (um) | L (um) | m | series | sized by |" "| --- | --- | --- | --- | --- | --- | --- |"]
     dict for {key size} [dict get $result sizes] {
         lappend lines [format "| %s | %s | %g | %g | %d | %s | %s |" $key [dict get $size model] [dict get $size w] \
             [dict get $size l] [dict get $size m] [expr {[dict exists $size series] ? [dict get $size series] : ""}] \
@@ -598,6 +614,24 @@ proc puctra::sizing_report {spec_path spec result} {
             v_sink_v "sink VDS, V" v_tail_v "tail voltage, V"} {
         lappend lines [format "| %s | %.4g |" $label [dict get $predictions $key]]
     }
+    foreach {cell title} {gq "Damping and input cell, puctra_gq" bias "Bias cell, puctra_bias"} {
+        lappend lines "" "## $title" "" "| device | model | W (um) | L (um) | m | sized by |" "| --- | --- | --- | --- | --- | --- |"
+        dict for {key size} [dict get $result $cell sizes] {
+            lappend lines [format "| %s | %s | %g | %g | %d | %s |" $key [dict get $size model] [dict get $size w] \
+                [dict get $size l] [dict get $size m] [dict get $result $cell reasons $key]]
+        }
+    }
+    set loads [dict get $result loads]
+    set unit [dict get $loads sizes unit]
+    set block [dict get $result block]
+    lappend lines "" "## Loads" "" [format "Each node has %d units of %s, %g um by %g um, which the kit's nominal ca and dw put at %.4f pF a node." \
+        [dict get $loads sizes count] [dict get $unit model] [dict get $unit w] [dict get $unit l] [expr {[dict get $loads expected] * 1e12}]]
+    lappend lines "" "## Predictions of the block at tt" "" "| figure | value |" "| --- | --- |"
+    foreach {key label} {f0_at_100n_khz "f0 at ibias = 100 nA, kHz" ibias_tuned_na "ibias for 100 kHz, nA" \
+            gmd_us "gmd, uS" qi_block "Qi from gmd and the OTA gain" q_100k "Q at 100 kHz" \
+            idd_ua "supply current at the tuned ibias, uA" node_pf "capacitance of a node with its devices, pF"} {
+        lappend lines [format "| %s | %.4g |" $label [dict get $block $key]]
+    }
     lappend lines "" [format "The gain bounds Q at A/2 = %.0f against the target of %g." [dict get $gain bound] [dict get $spec q]]
     if {![dict get $gain met]} { lappend lines "The OTA gain is below 2 Q." }
     foreach warning [dict get $predictions warnings] { lappend lines "" "Warning: $warning." }
@@ -608,15 +642,29 @@ proc puctra::sizing_report {spec_path spec result} {
 proc puctra::size_command {spec_path tables chart folder} {
     set spec [read_spec $spec_path]
     set result [size_ota $spec $tables $chart]
+    set gq [size_gq $spec $tables $result]
+    set bias [size_bias $spec [dict get $result sizes]]
+    set loads [size_loads $spec]
+    set block [predict_block $spec $tables $result $gq $loads]
+    dict set result gq $gq
+    dict set result bias $bias
+    dict set result loads $loads
+    dict set result block $block
     file mkdir $folder
-    write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict get $result sizes]]
-    write_text [file join $folder predictions.tcl] [predictions_text $spec_path [dict get $result predictions]]
+    write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict create \
+        puctra_ota_sizes [dict get $result sizes] puctra_gq_sizes [dict get $gq sizes] \
+        puctra_bias_sizes [dict get $bias sizes] puctra_load_sizes [dict get $loads sizes]]]
+    write_text [file join $folder predictions.tcl] [predictions_text $spec_path \
+        [dict create predictions [dict get $result predictions] block_predictions $block]]
     write_text [file join $folder report.md] [sizing_report $spec_path $spec $result]
     set predictions [dict get $result predictions]
     set lines [list [format "x %.3f, f1 %.3f MHz, I4 %.1f nA, gain %.0f V/V, p2 %.2f MHz, xp %.2f, Q %.3f, supply %.4f uA" \
         [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
         [dict get $predictions gain_vv] [dict get $predictions p2_mhz] [dict get $predictions xp] \
         [dict get $predictions q] [dict get $predictions idd_ua]]]
+    lappend lines [format "block: f0 at 100 nA %.2f kHz, tuned ibias %.1f nA, Q %.3f, supply %.3f uA, loads %.3f pF a node" \
+        [dict get $block f0_at_100n_khz] [dict get $block ibias_tuned_na] [dict get $block q_100k] \
+        [dict get $block idd_ua] [expr {[dict get $loads expected] * 1e12}]]
     foreach warning [dict get $predictions warnings] { lappend lines "warning: $warning" }
     return $lines
 }

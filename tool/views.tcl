@@ -47,28 +47,85 @@ namespace eval puctra {
     }
 }
 
+# PUCTRA_BIAS, PUCTRA_GQ AND PUCTRA_RESONATOR SCHEMATICS
+namespace eval puctra {
+    variable bias_pins {iopin vdd iopin vss ipin ibias opin pbias opin ref_a opin ref_b opin ref_gq}
+
+    # name       key           x     y     drain      gate       source     body
+    variable bias_devices {
+        Mdiode       diode         0     280   ibias      ibias      vss        vss
+        Mmirror      mirror        260   280   pbias      ibias      vss        vss
+        Mpdiode      pdiode        0     -200  pbias      pbias      vdd        vdd
+        Mref_a       reference     260   -200  ref_a      pbias      vdd        vdd
+        Mref_b       reference     520   -200  ref_b      pbias      vdd        vdd
+        Mref_gq      gq_reference  780   -200  ref_gq     pbias      vdd        vdd
+    }
+
+    variable gq_pins {iopin vdd iopin vss ipin ref ipin pbias ipin inp ipin inn opin outp opin outn}
+
+    # name       key           x     y     drain      gate       source     body
+    variable gq_devices {
+        Mdiode       diode         0     280   ref        ref        vss        vss
+        Mtail_in     tail          260   280   tail_in    ref        vss        vss
+        Mtail_damp   tail          520   280   tail_damp  ref        vss        vss
+        Min_a        input         0     60    outn       inp        tail_in    vss
+        Min_b        input         260   60    outp       inn        tail_in    vss
+        Mdamp_a      damping       520   60    outp       outp       tail_damp  vss
+        Mdamp_b      damping       780   60    outn       outn       tail_damp  vss
+        Msource_p    source        0     -200  outp       pbias      vdd        vdd
+        Msource_n    source        260   -200  outn       pbias      vdd        vdd
+    }
+
+    # The resonator's labels must land on the pins of the symbols that xschem will place, so the
+    # tool takes the pin points from our committed symbols.
+    variable symbol_folder [file join [file dirname $root] xschem]
+    variable resonator_pins {iopin vdd iopin vss ipin ibias ipin vcm ipin inp ipin inn opin outp opin outn}
+
+    # Node pair A is outp and outn, node pair B is b_p and b_n, and OTA2 drives B crossed.
+    # name     symbol       x     y     pins, a bare pin on the net of its own name
+    variable resonator_cells {
+        Xbias    puctra_bias  0     -400  {vdd vss ibias pbias ref_a ref_b ref_gq}
+        Xgq      puctra_gq    0     0     {vdd vss ref=ref_gq pbias inp inn outp outn}
+        Xota1    puctra_ota   500   -400  {vdd vss ibias=ref_a vcm inp=b_p inn=b_n outp outn}
+        Xota2    puctra_ota   500   0     {vdd vss ibias=ref_b vcm inp=outp inn=outn outp=b_n outn=b_p}
+    }
+    variable load_nodes {outp outn b_p b_n}
+}
+
 # SIZES
-proc puctra::read_sizes {path} {
-    set sizes [read_setting $path "sizes file" puctra_ota_sizes]
-    if {[catch {dict size $sizes}]} { error "puctra_ota_sizes in $path is not a dict" }
+proc puctra::read_sizes {path cell} {
+    set sizes [read_setting $path "sizes file" ${cell}_sizes]
+    if {[catch {dict size $sizes}]} { error "${cell}_sizes in $path is not a dict" }
     return $sizes
 }
 
-proc puctra::device_size {sizes key fields} {
-    if {![dict exists $sizes $key]} { error "puctra_ota_sizes has no $key" }
+proc puctra::device_size {sizes cell key fields} {
+    set name ${cell}_sizes
+    if {![dict exists $sizes $key]} { error "$name has no $key" }
     set size [dict get $sizes $key]
-    if {[catch {dict size $size}]} { error "$key in puctra_ota_sizes is not a dict" }
+    if {[catch {dict size $size}]} { error "$key in $name is not a dict" }
     foreach field $fields {
-        if {![dict exists $size $field]} { error "$key in puctra_ota_sizes has no $field" }
+        if {![dict exists $size $field]} { error "$key in $name has no $field" }
         set value [dict get $size $field]
         if {$field in {w l} && ![positive $value]} {
-            error "$key in puctra_ota_sizes has $field '$value', not a positive number"
+            error "$key in $name has $field '$value', not a positive number"
         }
         if {$field in {m series} && ![regexp {^[1-9][0-9]*$} $value]} {
-            error "$key in puctra_ota_sizes has $field '$value', not a count"
+            error "$key in $name has $field '$value', not a count"
         }
     }
     return $size
+}
+
+proc puctra::load_size {loads} {
+    set unit [device_size $loads puctra_load unit {model w l}]
+    if {![string match cap_mim_* [dict get $unit model]]} {
+        error "unit in puctra_load_sizes has model '[dict get $unit model]', not a MiM capacitor"
+    }
+    if {![dict exists $loads count]} { error "puctra_load_sizes has no count" }
+    set count [dict get $loads count]
+    if {![regexp {^[1-9][0-9]*$} $count]} { error "count in puctra_load_sizes is '$count', not a count" }
+    return [list $unit $count]
 }
 
 # DRAWING
@@ -108,27 +165,39 @@ proc puctra::stack_places {count row grows} {
     return $places
 }
 
-proc puctra::ota_schematic {sizes} {
+# The version line and the cell's ports, one under another at the left.
+proc puctra::schematic_start {pins} {
     variable schematic_version
+    set lines [list "v {$schematic_version written by puctra views}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set index 0
+    foreach {kind net} $pins {
+        lappend lines "C {devices/$kind.sym} -300 [expr {-600 + 40 * $index}] 0 0 {name=p[incr index] lab=$net}"
+    }
+    return $lines
+}
+
+proc puctra::device_rows {cell devices sizes} {
+    set lines {}
+    set label 0
+    foreach {name key x y drain gate source body} $devices {
+        set size [device_size $sizes $cell $key {model w l m}]
+        lassign [device_text $name $x $y $size $drain $gate $source $body $label] text label
+        lappend lines {*}$text
+    }
+    return [list $lines $label]
+}
+
+proc puctra::ota_schematic {sizes} {
     variable ota_pins
     variable ota_devices
     variable ota_stacks
 
-    set lines [list "v {$schematic_version written by puctra views}" "G {}" "K {}" "V {}" "S {}" "E {}"]
-    set index 0
-    foreach {kind net} $ota_pins {
-        lappend lines "C {devices/$kind.sym} -300 [expr {-600 + 40 * $index}] 0 0 {name=p[incr index] lab=$net}"
-    }
-
-    set label 0
-    foreach {name key x y drain gate source body} $ota_devices {
-        set size [device_size $sizes $key {model w l m}]
-        lassign [device_text $name $x $y $size $drain $gate $source $body $label] text label
-        lappend lines {*}$text
-    }
+    set lines [schematic_start $ota_pins]
+    lassign [device_rows puctra_ota $ota_devices $sizes] rows label
+    lappend lines {*}$rows
 
     foreach {key prefix inner gate rail top row grows} $ota_stacks {
-        set size [device_size $sizes $key {model w l m series}]
+        set size [device_size $sizes puctra_ota $key {model w l m series}]
         set count [dict get $size series]
         set step 0
         foreach {x y} [stack_places $count $row $grows] {
@@ -142,14 +211,116 @@ proc puctra::ota_schematic {sizes} {
     return [join $lines \n]
 }
 
+proc puctra::bias_schematic {sizes} {
+    variable bias_pins
+    variable bias_devices
+    set lines [schematic_start $bias_pins]
+    lappend lines {*}[lindex [device_rows puctra_bias $bias_devices $sizes] 0]
+    return [join $lines \n]
+}
+
+proc puctra::gq_schematic {sizes} {
+    variable gq_pins
+    variable gq_devices
+    set lines [schematic_start $gq_pins]
+    lappend lines {*}[lindex [device_rows puctra_gq $gq_devices $sizes] 0]
+    return [join $lines \n]
+}
+
+# HIERARCHY
+# Pin names and the centres of their pin boxes, from one of our committed symbols.
+proc puctra::symbol_points {cell} {
+    variable symbol_folder
+    set path [file join $symbol_folder $cell.sym]
+    set points {}
+    foreach line [split [read_text $path symbol] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*\mname=([^ \}]+)} $line -> x1 y1 x2 y2 name]} {
+            dict set points $name [list [format %g [expr {($x1 + $x2) / 2.0}]] [format %g [expr {($y1 + $y2) / 2.0}]]]
+        }
+    }
+    if {![dict size $points]} { error "symbol $path has no pins" }
+    return $points
+}
+
+# One of our cells with a net label on each pin. Every pin of the symbol must be named.
+proc puctra::cell_text {name cell x y pins label} {
+    set points [symbol_points $cell]
+    set nets {}
+    foreach pin $pins {
+        lassign [split $pin =] pin net
+        if {$net eq ""} { set net $pin }
+        dict set nets $pin $net
+    }
+    if {[lsort [dict keys $nets]] ne [lsort [dict keys $points]]} {
+        error "$name connects pins '[dict keys $nets]', and $cell.sym has '[dict keys $points]'"
+    }
+    set lines [list "C {$cell.sym} $x $y 0 0 {name=$name}"]
+    dict for {pin point} $points {
+        lassign $point pin_x pin_y
+        set rotation [expr {$pin_x > 0 ? 2 : 0}]
+        lappend lines "C {devices/lab_pin.sym} [expr {$x + $pin_x}] [expr {$y + $pin_y}] $rotation 0 {name=l[incr label] lab=[dict get $nets $pin]}"
+    }
+    return [list $lines $label]
+}
+
+proc puctra::resonator_schematic {loads} {
+    variable resonator_pins
+    variable resonator_cells
+    variable load_nodes
+
+    lassign [load_size $loads] unit count
+    set lines [schematic_start $resonator_pins]
+    set label 0
+    foreach {name cell x y pins} $resonator_cells {
+        lassign [cell_text $name $cell $x $y $pins $label] text label
+        lappend lines {*}$text
+    }
+
+    # loads, top plate on the node
+    set x 0
+    foreach node $load_nodes {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "C {sky130_fd_pr/[dict get $unit model].sym} $x 400 0 0 \{name=Cload_$node$index" \
+                "W=[dict get $unit w]" "L=[dict get $unit l]" MF=1 model=[dict get $unit model] spiceprefix=X "\}" \
+                "C {devices/lab_pin.sym} $x 370 2 0 {name=l[incr label] lab=$node}" \
+                "C {devices/lab_pin.sym} $x 430 2 0 {name=l[incr label] lab=vss}"
+            incr x 80
+        }
+    }
+    return [join $lines \n]
+}
+
 # COMMAND
+# Every cell is drawn before any file is written, so that a bad sizes file leaves no new view.
 proc puctra::views_report {sizes_path folder} {
-    set sizes [read_sizes $sizes_path]
-    if {[catch {ota_schematic $sizes} text]} { error "$sizes_path: $text" }
+    set drawings {}
+    foreach {cell sizes_name draw} {
+        puctra_ota        puctra_ota   ota_schematic
+        puctra_gq         puctra_gq    gq_schematic
+        puctra_bias       puctra_bias  bias_schematic
+        puctra_resonator  puctra_load  resonator_schematic
+    } {
+        set sizes [read_sizes $sizes_path $sizes_name]
+        if {[catch {$draw $sizes} text]} { error "$sizes_path: $text" }
+        set devices [regexp -all -line {^C \{sky130_fd_pr/} $text]
+        set summary "$devices devices"
+        if {$cell eq "puctra_ota"} {
+            append summary [format ", level_p %d and level_n %d in series" \
+                [dict get $sizes level_p series] [dict get $sizes level_n series]]
+        }
+        if {$cell eq "puctra_resonator"} {
+            set summary "[regexp -all -line {^C \{puctra_} $text] cells and $devices MiM units"
+        }
+        dict set drawings $cell [list $text $summary]
+    }
+
     file mkdir $folder
-    set path [file join $folder puctra_ota.sch]
-    write_text $path $text
-    set devices [regexp -all -line {^C \{sky130_fd_pr/} $text]
-    return [format "%s: %d devices, level_p %d and level_n %d in series" $path $devices \
-        [dict get $sizes level_p series] [dict get $sizes level_n series]]
+    set lines {}
+    dict for {cell drawing} $drawings {
+        lassign $drawing text summary
+        set path [file join $folder $cell.sch]
+        write_text $path $text
+        lappend lines "$path: $summary"
+    }
+    return [join $lines \n]
 }

@@ -112,7 +112,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 280 0 0 {name=Mvbp_feed
 W=1
 L=8
 nf=1
-mult=2
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -336,7 +336,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M3d
 W=0.5
 L=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

@@ -1,0 +1,144 @@
+* written by make benches from xschem/ac_tb.sch
+**.subckt ac_tb
+xdut vdd 0 ibias vcm inp inn outp outn puctra_resonator
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias {ibias_na*1e-9}
+Vinp inp vcm dc 0 ac 0.5
+Vinn inn vcm dc 0 ac -0.5
+**** begin user architecture code
+
+
+.param ibias_na=100
+.control
+set num_threads=1
+* Each analysis opens a new plot that hides the vectors of the last, so what outlives an analysis
+* is kept in variables. A measure that finds nothing leaves its vector as it was, so each crossing
+* starts at 0 and reads as missing.
+
+* RESPONSE AT 100 NA
+* A peak counts as found when the response falls 3 dB on each side of it within the sweep. Each
+* crossing is the last of its kind in the sweep and must lie on its side of the peak. A window
+* that starts at the peak is avoided, since ngspice misplaces a crossing in the grid step next to
+* the window's start.
+ac dec 100 3k 3meg
+let response = mag(v(outp) - v(outn))
+meas ac peak max response
+meas ac f_peak max_at response
+let corner = peak / sqrt(2)
+let f_low = 0
+let f_high = 0
+meas ac f_low when response=corner rise=last
+meas ac f_high when response=corner fall=last
+let found = f_low gt 0 and f_low lt f_peak and f_high gt f_peak
+set found = $&found
+let start = f_peak / 1.05
+let stop = f_peak * 1.05
+ac lin 401 $&start $&stop
+let response = mag(v(outp) - v(outn))
+meas ac f_peak max_at response
+if $found
+  let f0_at_100n_khz = f_peak / 1e3
+  print f0_at_100n_khz
+else
+  echo no peak with a 3 dB fall on each side at 100 nA
+end
+
+* TUNING
+* The run at 100 nA splits the range, and eight halvings of the rest leave a bracket under 0.5%,
+* whose middle is the tuned ibias.
+* A step needs only the side of 100 kHz that the peak is on, which the slope of the response
+* there tells in one short analysis.
+set low_na = 30
+set high_na = 300
+set low_measured = 0
+set high_measured = 0
+if f_peak lt 100e3
+  set low_na = 100
+  set low_measured = 1
+else
+  set high_na = 100
+  set high_measured = 1
+end
+repeat 8
+  let middle = sqrt($low_na * $high_na)
+  set middle_na = $&middle
+  alterparam ibias_na = $middle_na
+  reset
+  ac lin 3 99.9k 100.1k
+  let response = mag(v(outp) - v(outn))
+  if response[2] gt response[0]
+    set high_na = $middle_na
+    set high_measured = 1
+  else
+    set low_na = $middle_na
+    set low_measured = 1
+  end
+end
+
+* Q AT 100 KHZ
+let tuned = sqrt($low_na * $high_na)
+set tuned_na = $&tuned
+alterparam ibias_na = $tuned_na
+reset
+op
+let supply = -i(Vdd) * 1e6
+set supply_ua = $&supply
+ac dec 100 3k 3meg
+let response = mag(v(outp) - v(outn))
+meas ac peak max response
+meas ac f_peak max_at response
+let corner = peak / sqrt(2)
+let f_low = 0
+let f_high = 0
+meas ac f_low when response=corner rise=last
+meas ac f_high when response=corner fall=last
+let found = f_low gt 0 and f_low lt f_peak and f_high gt f_peak
+
+* The zoom spans three coarse widths in 4000 steps, so one step moves Q by less than 0.1% while
+* the coarse width is within a third of the true one.
+if found
+  let width = f_high - f_low
+  let start = f_low - width
+  if start lt f_low / 2
+    let start = f_low / 2
+  end
+  let stop = f_high + width
+  ac lin 4001 $&start $&stop
+  let response = mag(v(outp) - v(outn))
+  meas ac peak max response
+  meas ac f_peak max_at response
+  let corner = peak / sqrt(2)
+  let f_low = 0
+  let f_high = 0
+  meas ac f_low when response=corner rise=last
+  meas ac f_high when response=corner fall=last
+  let found = f_low gt 0 and f_low lt f_peak and f_high gt f_peak
+end
+
+* FIGURES AT 100 KHZ
+* The tuned run counts as one more step. 100 kHz lies inside the range only when some run has seen
+* the peak on each side of it.
+if f_peak lt 100e3
+  set low_measured = 1
+else
+  set high_measured = 1
+end
+let q_in_window = 0
+if found and $low_measured and $high_measured
+  let ibias_tuned_na = $tuned_na
+  let f0_tuned_khz = f_peak / 1e3
+  let q_100k = f_peak / (f_high - f_low)
+  let idd_ua = $supply_ua
+  let q_in_window = q_100k ge 8 and q_100k le 12.5
+  print ibias_tuned_na f0_tuned_khz q_100k idd_ua
+else
+  echo no peak with a 3 dB fall on each side at 100 kHz from 30 nA to 300 nA
+end
+print q_in_window
+.endc
+
+
+**** end user architecture code
+**.ends
+.end

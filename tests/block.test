@@ -1,0 +1,92 @@
+namespace eval block_tests {
+    namespace import ::tcltest::*
+    variable root [file dirname [testsDirectory]]
+    variable tables [file join $root build gmid]
+
+    proc spec {} {
+        variable root
+        return [puctra::read_spec [file join $root spec resonator.tcl]]
+    }
+
+    proc ota {} {
+        variable root
+        variable tables
+        return [puctra::size_ota [spec] $tables [file join $root build chart chart.csv]]
+    }
+
+    # DAMPING CELL
+    test gq-damping-q {1/Qd = 1/Qi - 2/A by hand} -body {
+        set ota [ota]
+        set gq [puctra::size_gq [spec] $::block_tests::tables $ota]
+        set hand [expr {1 / (1 / [dict get $ota qi] - 2 / [dict get $ota predictions gain_vv])}]
+        expr {abs([dict get $gq damping_q] / $hand - 1) < 1e-9}
+    } -result 1
+
+    test gq-gmd {gmd lies within 2% of gm1/Qd, and the tail is one bias unit} -body {
+        set ota [ota]
+        set gq [puctra::size_gq [spec] $::block_tests::tables $ota]
+        list [expr {abs([dict get $gq gmd] / [dict get $gq target_gmd] - 1) < 0.02}] [dict get $gq current] \
+            [dict get $gq sizes tail m]
+    } -result {1 6.25e-9 1}
+
+    test gq-no-damping {an OTA gain below 2 Qi leaves no damping} -body {
+        set ota [ota]
+        dict set ota predictions gain_vv 18
+        puctra::size_gq [spec] $::block_tests::tables $ota
+    } -returnCodes error -result {the OTA gain of 18 V/V leaves no damping for Qi of 9.091, since 2/A passes 1/Qi}
+
+    # BIAS CELL
+    test bias-units {the references repeat the OTA's reference count} -body {
+        set sizes [dict get [puctra::size_bias [spec] [dict get [ota] sizes]] sizes]
+        list [dict get $sizes diode m] [dict get $sizes reference m] [dict get $sizes gq_reference m] [dict get $sizes pdiode m]
+    } -result {8 8 4 4}
+
+    # LOADS
+    test mim-kit {the kit's nominal MiM parameters} -body {
+        puctra::mim_parameters [spec]
+    } -result {area 2e-15 edge 0.15}
+
+    test mim-garbled {a garbled parameter line fails} -body {
+        puctra::parse_mim ".param sw_cap_mim_ca = {oops}\n.param sw_cap_mim_dw = {1.5e-07}" kit.spice
+    } -returnCodes error -result {kit.spice has no sw_cap_mim_ca that parses}
+
+    test mim-missing {a missing parameter fails} -body {
+        puctra::parse_mim ".param sw_cap_mim_ca = {2e-15+corner_factor*0.0}" kit.spice
+    } -returnCodes error -result {kit.spice has no sw_cap_mim_dw that parses}
+
+    test loads-unit {four units of 15.66 um hold 2 pF, by hand 4 x 2 fF/um2 x 15.81 um squared} -body {
+        set loads [puctra::size_loads [spec]]
+        list [dict get $loads sizes unit w] [format %.4f [expr {[dict get $loads expected] * 1e12}]]
+    } -result {15.66 1.9996}
+
+    # BLOCK PREDICTIONS
+    test block-f0 {f0 at 100 nA is Gm over 2 pi C, with C half a node} -body {
+        variable tables
+        set ota [ota]
+        set gq [puctra::size_gq [spec] $tables $ota]
+        set loads [puctra::size_loads [spec]]
+        set block [puctra::predict_block [spec] $tables $ota $gq $loads]
+        set hand [expr {[dict get $ota predictions gm1_us] * 1e-6 / 2 / (2 * acos(-1) * [dict get $block node_pf] * 1e-12 / 2) / 1e3}]
+        list [expr {abs([dict get $block f0_at_100n_khz] / $hand - 1) < 1e-9}] \
+            [expr {abs([dict get $block ibias_tuned_na] * [dict get $block f0_at_100n_khz] / 1e4 - 1) < 1e-9}]
+    } -result {1 1}
+
+    # HAND Q
+    test hand-q {Q by hand from gm1, gmd, A and p2} -body {
+        set qi [expr {1.0 / (0.1 / 1.0 + 2.0 / 2000)}]
+        set hand [expr {$qi / (1 - 2 / (20e6 / ($qi * 100e3)))}]
+        expr {abs([puctra::hand_q 1e-6 0.1e-6 2000 20 100e3] / $hand - 1) < 1e-12}
+    } -result 1
+
+    test hand-q-unstable {a p2 that puts xp at or under 2 fails} -body {
+        puctra::hand_q 1e-6 0.1e-6 2000 1.8 100e3
+    } -returnCodes error -result {xp of 1.818 leaves no stable Q by hand}
+
+    test hand-q-inside {a hand Q 9.9% over the bench passes the 10% check} -body {
+        format %.3f [puctra::compare_prediction "Q by hand" 10.99 10 0.10]
+    } -result 1.099
+
+    test hand-q-outside {a hand Q 10.1% under the bench fails the 10% check} -body {
+        puctra::compare_prediction "Q by hand" 8.99 10 0.10
+    } -returnCodes error -result {Q by hand predicted 8.99 is 0.899 times the simulated 10, outside 10%}
+}
