@@ -2,7 +2,7 @@
 
 `puctra size spec/resonator.tcl build/gmid build/chart/chart.csv build/sizing` turns the resonator specification into the sizes of puctra_ota. It writes build/sizing/sizes.tcl, which the Magic generator and `puctra views` read, build/sizing/report.md with the requirement that sized each device, and build/sizing/predictions.tcl. The circuit is the one of doc/ota.md, and only its sizes come from the tool.
 
-Unless a line says otherwise, every figure here comes from `make clean; make test` at commit d39c5ab on this machine.
+Unless a line says otherwise, every figure here comes from `make test` at commit bc569f1 on this machine.
 
 ## The specification
 
@@ -31,7 +31,7 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps. Here g is 0.28.
 4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
 5. The I4 floor is I1 plus the CM control share, 5 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
-6. The folding source carries I1 + I4 in PMOS units of 25 nA. The sinks carry I4, of which the CM control device takes a quarter. The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
+6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks carry I4, of which the CM control device takes a quarter. The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
 7. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
 
 ## Sizes
@@ -40,11 +40,13 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 | --- | --- | --- | --- | --- | --- | --- |
 | reference, tail | nfet | 1 | 8 | 8, 8 | ibias, and 2 I1 | same |
 | sink, cm_control | nfet | 1 | 8 | 15, 5 | I4 with a quarter for CM control | 9, 3 |
-| vbp_feed, cmfb_diode, cmfb_tail | nfet | 1 | 8 | 2 each | one PMOS unit | same |
+| vbp_feed | nfet | 1 | 8 | 6 | the folding source diode's three PMOS units | 2 |
+| cmfb_diode, cmfb_tail | nfet | 1 | 8 | 2 each | one PMOS unit | same |
 | vcasp_feed | nfet | 1 | 8 | 5 | one cascode unit's current | 3 |
 | input | nfet | 2 | 1 | 2 | gm1 and the cold tail | same |
 | fold | pfet | 0.5 | 4 | 12 | I1 + I4 | 8 |
-| fold_diode, vcasn_feed, cmfb_load | pfet | 0.5 | 4 | 1 each | the PMOS unit | same |
+| fold_diode | pfet | 0.5 | 4 | 3 | a quarter of the folding source at most | 1 |
+| vcasn_feed, cmfb_load | pfet | 0.5 | 4 | 1 each | the PMOS unit | same |
 | cascode_p, replica_p | pfet | 0.42 | 0.5 | 4, 1 | least I4 for f1 in four units | same widths, 150 nA |
 | level_p | pfet | 0.42 | 10 | 5 in series | 0.396 V of folding headroom at the cold corners | 7 in series |
 | cascode_n, replica_n | nfet | 0.42 | 1 | 10, 1 | I4 in PMOS units | 6, 1 |
@@ -60,15 +62,15 @@ The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
 | gain, V/V | 2101 | 2230 | 0.942 |
-| folding node pole, MHz | 54.36 | 54.57 | 0.996 |
+| folding node pole, MHz | 54.36 | 55.01 | 0.988 |
 | input pair zero, MHz | 46.0 | 43.81, by hand from the extracted operating point | 1.050 |
-| equivalent pole p2, MHz | 24.92 | 22.04 | 1.131 |
-| physical pole factor xp | 27.41 | 24.24 | 1.131 |
-| Q/Qi at xp | 1.079 | 1.090 | 0.990 |
-| supply current with ibias, uA | 0.8875 | 0.9095 | 0.976 |
+| equivalent pole p2, MHz | 24.92 | 21.88 | 1.139 |
+| physical pole factor xp | 27.41 | 24.07 | 1.139 |
+| Q/Qi at xp | 1.079 | 1.091 | 0.989 |
+| supply current with ibias, uA | 0.9375 | 0.9611 | 0.975 |
 | folding source VSD, V | 0.462 | 0.445 | 1.039 |
 
-p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.74 MHz by hand, 1.077 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
+p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.74 MHz by hand, 1.085 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
 
 ## Sign-off on the tool's sizes
 
@@ -77,14 +79,14 @@ signoff runs the ota bench on the extracted cell at the four locked corners.
 | figure | tt | slow_cold | fast_hot | slow_hot |
 | --- | --- | --- | --- | --- |
 | dc_gain_db | 66.97 | 65.41 | 66.63 | 67.16 |
-| p2_mhz | 22.04 | 24.03 | 19.96 | 19.66 |
+| p2_mhz | 21.88 | 23.87 | 19.81 | 19.51 |
 | vsd_fold_v | 0.445 | 0.361 | 0.498 | 0.520 |
 | v_tail_v | 0.367 | 0.224 | 0.352 | 0.471 |
 | v_sink_v | 0.153 | 0.129 | 0.172 | 0.186 |
-| idd_ua, ibias included | 0.909 | 0.879 | 0.906 | 0.924 |
-| cm_settle_us | 10.6 | 9.6 | 10.7 | 11.9 |
+| idd_ua, ibias included | 0.961 | 0.929 | 0.958 | 0.977 |
+| cm_settle_us | 10.3 | 9.3 | 10.4 | 11.6 |
 
-ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, both rebuilt entries and both faults pass.
+ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, the rebuilt entries and both faults pass.
 
 ## Other specifications
 
@@ -92,4 +94,4 @@ The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF
 
 ## Run time
 
-With the tables and the chart built, `puctra size` took 5.3 s of wall time. `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90. On a clean clone at commit b877dd6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 167.6 s of wall time and 234.8 s of processor time, about 3.9 core-minutes with the package installs.
+At commit d39c5ab, with the tables and the chart built, `puctra size` took 5.3 s of wall time, and `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90. On a clean clone at commit b877dd6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 167.6 s of wall time and 234.8 s of processor time, about 3.9 core-minutes with the package installs.

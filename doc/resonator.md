@@ -1,0 +1,87 @@
+# puctra_resonator
+
+puctra_resonator is the 100 kHz gyrator resonator of the tone detector, a fully differential gm-C biquad. Two puctra_ota cells form the gyrator, a damping and input cell sets Q and the input gain, a bias cell feeds all three from the ibias pin, and each of the four nodes carries 2 pF of MiM to vss. Every cell is sized by `puctra size spec/resonator.tcl` and written by `puctra views`. This note covers the schematic. The layout comes later.
+
+Unless a line says otherwise, every figure here comes from `make test` at commit bc569f1, with the ac bench run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
+
+## Ports
+
+| port | direction | meaning |
+| --- | --- | --- |
+| vdd | supply | 1.8 V, from 1.62 V to 1.98 V |
+| vss | supply | ground and substrate |
+| ibias | input | tuning current sunk by the block, 100 nA nominal |
+| vcm | input | common-mode reference, vdd/2, gates only |
+| inp, inn | input | differential tone input around vcm |
+| outp, outn | output | bandpass output, node pair A |
+
+## Circuit
+
+- OTA1 drives node pair A (outp, outn) from node pair B (b_p, b_n). OTA2 drives B from A with its outputs crossed, so the loop is a gyrator.
+- puctra_gq holds two NMOS pairs with one bias unit of tail each. The damping pair has its gates and drains on node pair A, which makes it a conductance across A, and the input pair takes inp and inn into A with the same gm, for 0 dB at f0. Two PMOS sources, one bias unit each and mirrored from the bias cell, return the two drain currents of each node, so the cell puts no net DC current into A.
+- puctra_bias takes ibias into an NMOS diode of eight units and mirrors four units into a PMOS diode. Its PMOS outputs give each OTA its reference of 100 nA and the damping cell a reference of four units.
+- Each node has four units of cap_mim_m3_1 with the top plate on the node.
+
+With weak inversion throughout, f0 follows ibias and Q is a ratio of mirrored currents, gm1/gmd, so Q holds over tuning and corners.
+
+## Sizes
+
+The OTA's sizes are in doc/sizing.md. For the other cells, `puctra size` gives these.
+
+| cell | device | model | W (um) | L (um) | m | sized by |
+| --- | --- | --- | --- | --- | --- | --- |
+| puctra_gq | diode | nfet | 1 | 8 | 4 | the reference, four units |
+| puctra_gq | tail | nfet | 1 | 8 | 1 | one bias unit for each pair |
+| puctra_gq | input, damping | nfet | 0.42 | 8 | 1 | gmd = gm1/Qd at the least width and the longest L |
+| puctra_gq | source | pfet | 0.5 | 4 | 1 | the two drain currents of a node |
+| puctra_bias | diode | nfet | 1 | 8 | 8 | ibias in bias units |
+| puctra_bias | mirror, pdiode | nfet, pfet | 1, 0.5 | 8, 4 | 4 | the head of the PMOS side |
+| puctra_bias | reference | pfet | 0.5 | 4 | 8 | an OTA's reference, ibias again |
+| puctra_bias | gq_reference | pfet | 0.5 | 4 | 4 | the damping cell's reference |
+| loads | unit | cap_mim_m3_1 | 15.66 | 15.66 | 4 a node | Cnode of 2 pF |
+
+The damping pair follows from 1/Qi = 1/Qd + 2/A. With Qi = 9.091 and the predicted gain of 2101 V/V, Qd is 9.170 and gmd is 0.1426 uS. At 6.25 nA that needs gm/ID of 22.8, a little narrower than the least width at L 8 um, so the tool takes the least width, which gives 0.1440 uS by the tables.
+
+The kit's MiM model is ca (W + dw)(L + dw) with ca = 2 fF/um2 and dw = 0.15 um at the nominal corner, so four units of 15.66 um put 1.9996 pF on each node.
+
+## The ac bench
+
+benches/ac.spice comes from xschem/ac_tb.sch. The ibias source is fed from vdd, so idd_ua includes ibias.
+
+- f0_at_100n_khz is the peak of the differential response at ibias = 100 nA.
+- A bisection on ibias from 30 nA to 300 nA brings the peak to 100 kHz and gives ibias_tuned_na and f0_tuned_khz. The run at 100 nA splits the range, and a fixed eight halvings follow, each asking only which side of 100 kHz the peak lies on.
+- q_100k is f0 over the 3 dB bandwidth at the tuned ibias, read on a linear grid of 4000 steps over three bandwidths, so one step moves Q by under 0.1%. q_in_window is 1 from 8 to 12.5.
+- A missing peak or crossing prints no tuned figure and a q_in_window of 0. tests/ac.test holds each figure on ideal stand-ins with known answers.
+
+## Results on the schematic
+
+| figure | tt | slow_cold | fast_hot | slow_hot | row |
+| --- | --- | --- | --- | --- | --- |
+| f0 at 100 nA, kHz | 105.48 | 103.33 | 103.10 | 83.68 | 90 to 110, at tt |
+| tuned ibias, nA | 94.29 | 96.53 | 96.99 | 121.04 | 30 to 300 |
+| f0 tuned, kHz | 99.91 | 100.09 | 100.20 | 99.87 | 98 to 102 |
+| q_100k | 9.995 | 10.226 | 9.822 | 10.021 | 8 to 12.5 |
+| supply current, uA | 2.107 | 2.017 | 2.147 | 2.772 | at most 3 |
+
+Every row of the ac bench is met at every locked corner. slow_hot needs the most ibias and draws the most current, 7.6% under the 3 uA row.
+
+### Mismatch
+
+Over the 40 fixed-seed mismatch samples at tt, q_100k has a mean of 9.976, a sigma of 0.534, a least of 9.023 and a greatest of 11.210, so all 40 lie in the window and q_yield is 1. f0 at 100 nA spreads from 93.4 kHz to 117.5 kHz with a sigma of 4.99 kHz, and the bisection retunes each sample to 100 kHz.
+
+The first sizing fed each ratioed mirror from a single unit, and 2 of 40 samples then lost Q to a folding source that passed the CMFB's range. Finding B3 in doc/design_review.rst has the case and the rule that fixed it.
+
+## Predictions and the hand check
+
+`puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
+
+| figure | predicted | simulated | ratio |
+| --- | --- | --- | --- |
+| f0 at 100 nA, kHz | 103.2 | 105.5 | 0.978 |
+| Q at 100 kHz | 9.706 | 9.995 | 0.971 |
+| supply current at the tuned ibias, uA | 2.036 | 2.107 | 0.966 |
+| Q by hand from gm1 1.276 uS, gmd 0.1344 uS, A 2230, p2 21.88 MHz | 10.30 | 9.995 | 1.031 |
+
+## Open items
+
+The layout of the resonator is not drawn yet, so each ac row stays on signoff/pending for its layout item while its schematic item passes. The ringdown and startup benches and the pole-factor fault come next.
