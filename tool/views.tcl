@@ -211,20 +211,21 @@ proc puctra::ota_schematic {sizes} {
     return [join $lines \n]
 }
 
-proc puctra::bias_schematic {sizes} {
-    variable bias_pins
-    variable bias_devices
-    set lines [schematic_start $bias_pins]
-    lappend lines {*}[lindex [device_rows puctra_bias $bias_devices $sizes] 0]
+# A cell of devices only, from its pin and device tables.
+proc puctra::leaf_schematic {name cell sizes} {
+    variable ${name}_pins
+    variable ${name}_devices
+    set lines [schematic_start [set ${name}_pins]]
+    lappend lines {*}[lindex [device_rows $cell [set ${name}_devices] $sizes] 0]
     return [join $lines \n]
 }
 
+proc puctra::bias_schematic {sizes} {
+    return [leaf_schematic bias puctra_bias $sizes]
+}
+
 proc puctra::gq_schematic {sizes} {
-    variable gq_pins
-    variable gq_devices
-    set lines [schematic_start $gq_pins]
-    lappend lines {*}[lindex [device_rows puctra_gq $gq_devices $sizes] 0]
-    return [join $lines \n]
+    return [leaf_schematic gq puctra_gq $sizes]
 }
 
 # HIERARCHY
