@@ -19,7 +19,7 @@ Findings of the plan's review
      - With the pole factor forced to 2 the cascode current falls to about 21 nA while both Gq pairs draw DC current from node pair A, so the benches lose their peak and the fault is caught for the wrong reason.
      - high
      - Gq gets its own PMOS sources mirrored from the bias cell, and the cascode current has a floor for the CMFB range and the peak signal current.
-     - The tcltest factor-2 sizes the block at x = 2. The floor binds, the paper's pole lands at f1 within 2%, the predicted Q is 16.6 and the tool warns (tests/sizing.test, with the warning's limits just inside and outside). The resonator schematic (step 5) brings the fault entry and the DC balance of node pair A.
+     - The tcltest factor-2 sizes the block at x = 2. The floor binds at 100 nA of cascode current, the paper's pole lands at f1 within 2%, the predicted Q is 16.6 and the tool warns (tests/sizing.test, with the warning's limits just inside and outside). The [[fault]] entry pole_factor_2 is caught by q_100k on the schematic, and a run of the patched copy (doc/resonator.md) shows node pair A at 0.928 V and q_100k of 25.8, so the fault is caught by Q and not by a lost peak.
    * - R2
      - The rule "smallest W that holds gm/ID near its weak-inversion value" asks for a cascode whose own transit frequency is far below the pole, and the Cn1 iteration diverges.
      - high

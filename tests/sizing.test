@@ -101,16 +101,19 @@ namespace eval sizing_tests {
     } -returnCodes error -result {the cascode iteration did not settle in 2 steps}
 
     # R1 POLE FACTOR 2
-    test factor-2 {at x = 2 the floor binds, the pole lands at x, Q passes 12.5 and the tool warns} -body {
+    # The patched copy of tests/faults/pole_factor_2.patch was simulated on the schematic once,
+    # in the run that doc/resonator.md records: node pair A sat at 0.928 V and q_100k was 25.8.
+    test factor-2 {at x = 2 the floor binds and keeps pair A fed, the pole lands at x, Q passes 13.75 and the tool warns} -body {
         variable root
         variable tables
         set spec [puctra::read_spec [file join $root spec resonator.tcl]]
         set result [puctra::size_ota_at $spec $tables [puctra::intrinsic_q 10 0.1] 2]
         set predictions [dict get $result predictions]
-        list [dict get $result cascode binds] \
+        set cascode [dict get $result cascode]
+        list [dict get $cascode binds] [expr {[dict get $cascode units] >= [dict get $cascode floor_units]}] \
             [expr {abs([dict get $predictions paper_pole_mhz] * 1e6 / [dict get $result f1] - 1) < 0.02}] \
-            [expr {[dict get $predictions q] > 12.5}] [llength [dict get $predictions warnings]]
-    } -result {1 1 1 1}
+            [expr {[dict get $predictions q] > 13.75}] [llength [dict get $predictions warnings]]
+    } -result {1 1 1 1 1}
 
     test warn-rise-inside {a rise of just under twice delta gives no warning} -body {
         puctra::sizing_warnings 10 1.199 0.1

@@ -82,6 +82,26 @@ The first sizing fed each ratioed mirror from a single unit, and 2 of 40 samples
 | supply current at the tuned ibias, uA | 2.036 | 2.107 | 0.966 |
 | Q by hand from gm1 1.276 uS, gmd 0.1344 uS, A 2230, p2 21.88 MHz | 10.30 | 9.995 | 1.031 |
 
+## The pole-factor fault
+
+tests/faults/pole_factor_2.patch forces the tool's pole factor to 2 after the chart lookup and after Qi is set, and its [[fault]] entry rebuilds the sizes and netlists and must fail q_100k on the schematic. Before the entry landed we ran the patched copy once. We applied the patch to a copy of commit fc199f6 with its built tables and chart, ran `make sizing views netlist` and `signoff sim signoff/resonator.toml ac --corner tt --schematic --samples 0`, and took the operating point at the tuned ibias in a deck that is not kept. The design column comes from the same deck on the netlist of commit fc199f6.
+
+| figure | patched copy | design |
+| --- | --- | --- |
+| cascode current, nA | 100, the floor | 253 |
+| cascode L, um | 8 | 0.5 |
+| PMOS level stack | 18 in series | 5 in series |
+| outp and outn, V | 0.928 and 0.928 | 0.925 and 0.925 |
+| damping cell's source against a damping device, nA | 12.27 against 6.08 | 12.22 against 6.05 |
+| f0 tuned, kHz | 99.98 | 99.91 |
+| q_100k | 25.82 | 9.995 |
+
+Node pair A stays at the common mode that the CMFB sets, the damping cell still balances its drain currents, and the peak is found and tuned. So the fault is caught by Q, as finding R1 asks, and not by a lost peak.
+
+## Run time
+
+On a clean clone at commit fc199f6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 222.1 s of wall time and 335.2 s of processor time, about 5.6 core-minutes with the package installs. The ac bench's 40 mismatch samples and four corners take most of the increase over doc/sizing.md.
+
 ## Open items
 
 The layout of the resonator is not drawn yet, so each ac row stays on signoff/pending for its layout item while its schematic item passes. The ringdown and startup benches and the pole-factor fault come next.
