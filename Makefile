@@ -14,7 +14,7 @@ kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 cells := puctra_ota
-benches := ota ac
+benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract checks test clean
 .DELETE_ON_ERROR:

@@ -119,6 +119,12 @@ Found while building the resonator schematic
      - No mirror gives more than four times its diode, and each diode that heads a chain takes four units. The folding source diode is now three PMOS units, and the bias cell's mirror, its PMOS diode and the damping cell's reference four units each. This costs about 0.17 uA at tt.
      - The q_yield row over the 40 samples on the schematic, and the rules in ``puctra size`` (tests/block.test).
 
+   * - B4
+     - The OTA's output common mode sat 20 mV to 27 mV above vcm at the four corners, so the resonator's startup bench, which asks for both node pairs within 10 mV of vcm, failed everywhere. The sinks run at 0.15 V against 0.5 V on their reference diode and lose 4% of their current, and the CMFB, whose CM control carried a quarter of the sinking units, had to make that up by moving the common mode about 1 mV for each nA.
+     - high
+     - The tool counts the sinking units from the currents that the mirrors give at their planned VDS at tt (``puctra::balance_units``), which leaves a residual under half a unit. The CM control device takes half the sinking units, which doubles the CMFB's loop gain at no cost in supply, and the CMFB mirror gives twice its sense current into a diode of four units. The common mode now sits 1 mV to 4 mV above vcm at the four corners.
+     - The project row startup_settled on the schematic at the four locked corners.
+
 Cases of the second review
 --------------------------
 
@@ -134,8 +140,8 @@ Each case was read against the plan and, where one block at one corner could sho
      - state
    * - 1
      - It held for the plan. No locked row reads the startup bench, and the ac and ringdown benches see only the differential mode. A 50 mV CM kick on the extracted puctra_ota settles to 1% in 20 us to 25 us at the four locked corners (doc/ota.md), so the OTA's own CMFB loop is sound.
-     - The project row ota_cm_settled holds the OTA's CM recovery at every locked corner after extraction. The rule for the resonator, rows on startup.settled at all four corners after extraction with a CM kick at the tuned ibias, is written into the pending row of the startup bench.
-     - Partly fixed, rest not built yet.
+     - The project row ota_cm_settled holds the OTA's CM recovery at every locked corner after extraction. The startup bench (benches/startup.spice, tests/startup.test) ramps vdd in 10 us at the tuned ibias and kicks both node pairs by about 50 mV, and the project row startup_settled holds it at the four locked corners (doc/resonator.md). The row's layout item waits for the resonator layout.
+     - Fixed on the schematic. The run after extraction waits for the layout.
    * - 2
      - It held for the plan, which runs only the ac bench at the crossings. We ran the ota bench once on the extracted puctra_ota of commit 96d5351 at sf and fs at both supply ends and both temperature ends, fast at -40 C and slow at 85 C and 1.62 V, with ngspice decks that are not kept. The gain stayed from 68.8 dB to 71.5 dB and the folding source kept at least 0.33 V (sf, -40 C, 1.62 V), so the OTA itself does not show the case yet.
      - The rule that every bench runs at every crossing and each figure is compared with its row is written into the pending row of the crossings.

@@ -95,7 +95,7 @@ build_row n_input [list \
 
 build_row p_fold [list \
     [list run load_ref cm_ref bottom [copies {cmfb_load vdd cm_ref}]] \
-    [list run load_sense cm_sense bottom [copies_of {{cmfb_load vdd cm_sense} {cmfb_load vdd vcmfb}}]] \
+    [list run load_sense cm_sense bottom [copies_of {{cmfb_load vdd cm_sense} {cmfb_mirror vdd vcmfb}}]] \
     [list run folds_a vbp bottom [copies_of {{fold_diode vdd vbp} {fold vdd fold_a}}]] \
     [list run cascodes vcasp bottom [copies_of {{cascode_p outn fold_a} {cascode_p outp fold_b}}]] \
     [list run folds_b vbp bottom [copies_of {{fold vdd fold_b} {vcasn_feed vdd vcasn}}]] \

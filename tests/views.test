@@ -260,7 +260,7 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
             if {$message ne "puctra_ota_sizes has no $key"} { lappend misses $key $message }
         }
         list [dict size $sizes] $misses
-    } -result {20 {}}
+    } -result {21 {}}
 
     test dict-every-field {each field of level_p left out fails and is named} -body {
         set sizes [spec_sizes]

@@ -15,6 +15,7 @@ source [file join $puctra::root views.tcl]
 source [file join $puctra::root sizing.tcl]
 source [file join $puctra::root block.tcl]
 source [file join $puctra::root compare.tcl]
+source [file join $puctra::root ringdown.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -27,6 +28,7 @@ proc puctra::usage {} {
         "       puctra compare PREDICTIONS OTA_NETLIST OTA_BENCH NETLIST AC_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
+        "       puctra ringdown ?WAVEFORM?"
         "       puctra views SIZES FOLDER"} \n]
 }
 
@@ -74,6 +76,10 @@ proc puctra::main {argv} {
         pole {
             if {[llength $arguments] != 3} { error [usage] }
             puts [join [pole_report {*}$arguments] \n]
+        }
+        ringdown {
+            if {[llength $arguments] > 1} { error [usage] }
+            puts [join [ringdown_report {*}$arguments] \n]
         }
         views {
             if {[llength $arguments] != 2} { error [usage] }

@@ -50,11 +50,11 @@ namespace eval puctra {
         cascode_p_length 0.5 cascode_p_least_width 0.42 cascode_count 4 cascode_longest 8 \
         cascode_n {w 0.42 l 1} \
         level_p {w 0.42 l 10} level_n {w 0.42 l 8} \
-        cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.25 \
+        cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.5 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
         planned_fold 0.45 planned_sink 0.15 \
         loop_gain_limit 0.5 iteration_limit 50 stack_limit 20 \
-        gq_length 8 least_width 0.42 load_units 4 mirror_ratio 4 head_units 4]
+        gq_length 8 least_width 0.42 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
 proc puctra::rule {name} {
@@ -383,6 +383,48 @@ proc puctra::stack_count {spec tables device replica replica_current main main_c
     error "no stack of up to [rule stack_limit] devices keeps $headroom V at the cold corners"
 }
 
+# CURRENT BALANCE
+# Each mirror copies its diode's VGS to a device at another VDS, and the sinks sit near 0.15 V
+# while their reference diode sits near 0.5 V, which loses about 4% of their current. The CMFB
+# makes up the difference by moving the output common mode, by about 1 mV for each nA. So the
+# sinking units are counted from the currents that the mirrors really give at tt.
+proc puctra::current_ratio {tables device length reference vds vsb density} {
+    set corner {tt 27}
+    set gate [lookup $tables $device $corner vgs $length $reference 0 id_w $density]
+    set low [expr {$density / 2}]
+    set high [expr {$density * 2}]
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lookup $tables $device $corner vgs $length $vds $vsb id_w $middle] < $gate} { set low $middle } else { set high $middle }
+    }
+    return [expr {sqrt($low * $high) / $density}]
+}
+
+proc puctra::balance_units {spec tables input fold_count replica replica_units main main_current level_p cascodes level_n} {
+    set unit [dict get $spec bias_unit]
+    set vdd [dict get $spec vdd]
+    set mirror_n [rule mirror_n]
+    set mirror_p [rule mirror_p]
+    set n_density [expr {$unit / ([dict get $mirror_n w] * 1e-6)}]
+    set p_density [expr {[pmos_unit_current $spec] / ([dict get $mirror_p w] * 1e-6)}]
+    set reference [lookup $tables nfet {tt 27} vgs [dict get $mirror_n l] 0.5 0 id_w $n_density]
+    set diode_p [lookup $tables pfet {tt 27} vgs [dict get $mirror_p l] 1.0 0 id_w $p_density]
+
+    set fold [stack_voltage $tables pfet {tt 27} $vdd $replica [expr {$replica_units * $unit}] \
+        [dict create w [dict get $main w] l [dict get $main l]] $main_current [rule level_p] $level_p]
+    set sink [stack_voltage $tables nfet {tt 27} $vdd [rule cascode_n] [pmos_unit_current $spec] \
+        [dict create w [expr {$cascodes * [dict get [rule cascode_n] w]}] l [dict get [rule cascode_n] l]] \
+        $main_current [rule level_n] $level_n]
+    set feed [current_ratio $tables nfet [dict get $mirror_n l] $reference [expr {$vdd - $diode_p}] 0 $n_density]
+    set source [current_ratio $tables pfet [dict get $mirror_p l] $diode_p $fold 0 $p_density]
+    set tail [current_ratio $tables nfet [dict get $mirror_n l] $reference [dict get $input tail] 0 $n_density]
+    set sinking [current_ratio $tables nfet [dict get $mirror_n l] $reference $sink 0 $n_density]
+
+    set folding [expr {$fold_count * [rule pmos_unit_units] * $feed * $source}]
+    set input_units [expr {[dict get $input tail_units] / 2.0 * $tail}]
+    return [expr {int(round(($folding - $input_units) / $sinking))}]
+}
+
 # WHOLE OTA
 proc puctra::size_ota {spec tables chart} {
     set qi [intrinsic_q [dict get $spec q] [dict get $spec delta]]
@@ -404,7 +446,6 @@ proc puctra::size_ota_at {spec tables qi x} {
     set cascode [size_cascode $spec $tables $input $f1]
     set input_units [expr {[dict get $input tail_units] / 2}]
     set units [dict get $cascode units]
-    set control [control_units $units]
     set per_unit [dict get $cascode per_unit]
     set cascode_unit [dict create w [dict get $cascode unit_width] l [dict get $cascode length]]
     set cascode_width [expr {[dict get $cascode count] * [dict get $cascode unit_width]}]
@@ -417,6 +458,13 @@ proc puctra::size_ota_at {spec tables qi x} {
     lassign [stack_count $spec $tables nfet $cascode_n [pmos_unit_current $spec] \
         [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]] \
         [dict get $cascode current] [rule level_n] [rule sink_headroom]] level_n cold_sink
+
+    set fold_count [expr {($input_units + $units) / $pmos}]
+    set fold_diode [expr {int(ceil($fold_count / double([rule mirror_ratio])))}]
+    set sinking [balance_units $spec $tables $input $fold_count $cascode_unit $per_unit \
+        [dict create w $cascode_width l [dict get $cascode length]] [dict get $cascode current] \
+        $level_p $sink_cascodes $level_n]
+    set control [control_units $sinking]
 
     set mirror_n [rule mirror_n]
     set mirror_p [rule mirror_p]
@@ -432,11 +480,10 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add reference nfet_01v8 $mirror_n $reference "ibias in bias units of [format %.1f [expr {$unit * 1e9}]] nA"
     apply $add tail nfet_01v8 $mirror_n [dict get $input tail_units] \
         "2 I1 in whole units, I1 at 95% of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
-    apply $add sink nfet_01v8 $mirror_n [expr {$units - $control}] "I4 less the CM control share"
-    apply $add cm_control nfet_01v8 $mirror_n $control "a quarter of I4, the CMFB's range"
-    apply $add cmfb_diode nfet_01v8 $mirror_n $pmos "the CMFB output of one PMOS unit"
-    set fold_count [expr {($input_units + $units) / $pmos}]
-    set fold_diode [expr {int(ceil($fold_count / double([rule mirror_ratio])))}]
+    apply $add sink nfet_01v8 $mirror_n [expr {$sinking - $control}] \
+        "the folding current less I1 at the sinks' VDS, less the CM control share"
+    apply $add cm_control nfet_01v8 $mirror_n $control "half the sinking units, so that the CMFB's loop gain holds the common mode"
+    apply $add cmfb_diode nfet_01v8 $mirror_n [expr {[rule cmfb_gain] * $pmos}] "the CMFB mirror's PMOS units"
     apply $add vbp_feed nfet_01v8 $mirror_n [expr {$fold_diode * $pmos}] "the folding source diode's PMOS units"
     apply $add vcasp_feed nfet_01v8 $mirror_n $per_unit "the current of one cascode unit, for the replica"
     apply $add cmfb_tail nfet_01v8 $mirror_n [rule cmfb_pair_units] "one PMOS unit for each CMFB pair"
@@ -456,6 +503,7 @@ proc puctra::size_ota_at {spec tables qi x} {
         "the fewest that leave the sinks [format %.3f $cold_sink] V at the cold corners, at least [rule sink_headroom] V" $level_n
     apply $add cmfb_input nfet_01v8 [rule cmfb_input] 1 "the CMFB pairs, fixed"
     apply $add cmfb_load pfet_01v8 $mirror_p 1 "one PMOS unit a side"
+    apply $add cmfb_mirror pfet_01v8 $mirror_p [rule cmfb_gain] "twice the sense side, for the CMFB's loop gain"
 
     set predictions [predict_ota $spec $tables $sizes $input $cascode $qi $f1]
     return [dict create sizes $sizes reasons $reasons predictions $predictions qi $qi x $x f1 $f1 \
@@ -550,7 +598,8 @@ proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
 
     # supply current, ibias included
     set supply [expr {[dict get $spec ibias] + 2 * ($input_current + $current) \
-        + [dict get $sizes fold_diode m] * $pmos + [dict get $sizes vcasp_feed m] * $unit + $pmos + 3 * $pmos}]
+        + [dict get $sizes fold_diode m] * $pmos + [dict get $sizes vcasp_feed m] * $unit + $pmos \
+        + 2 * $pmos + [dict get $sizes cmfb_mirror m] * $pmos}]
 
     set warnings [sizing_warnings $xp $rise [dict get $spec delta]]
     return [dict create qi $qi f0_hz $f0 gain_vv $gain gm1_us [expr {$gm1 * 1e6}] cn1_ff [expr {$node * 1e15}] \

@@ -33,7 +33,7 @@ namespace eval puctra {
         Mvcasn_feed       vcasn_feed   780   -600  vcasn      vbp        vdd        vdd
         Mcmfb_load_sense  cmfb_load    2080  -600  cm_sense   cm_sense   vdd        vdd
         Mcmfb_load_ref    cmfb_load    2340  -600  cm_ref     cm_ref     vdd        vdd
-        Mcmfb_mirror      cmfb_load    2600  -600  vcmfb      cm_sense   vdd        vdd
+        Mcmfb_mirror      cmfb_mirror  2600  -600  vcmfb      cm_sense   vdd        vdd
         M4a               cascode_p    260   -380  outn       vcasp      fold_a     vdd
         M4b               cascode_p    520   -380  outp       vcasp      fold_b     vdd
         M4r               replica_p    1040  -380  vcasp      vcasp      replica_p  vdd

@@ -48,7 +48,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 280 0 0 {name=Msink_a
 W=1
 L=8
 nf=1
-mult=15
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -64,7 +64,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 280 0 0 {name=Msink_b
 W=1
 L=8
 nf=1
-mult=15
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -80,7 +80,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 280 0 0 {name=Mcm_a
 W=1
 L=8
 nf=1
-mult=5
+mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -96,7 +96,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 280 0 0 {name=Mcm_b
 W=1
 L=8
 nf=1
-mult=5
+mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -176,7 +176,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2600 280 0 0 {name=Mcmfb_diode
 W=1
 L=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -432,7 +432,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2600 -600 0 0 {name=Mcmfb_mirror
 W=0.5
 L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

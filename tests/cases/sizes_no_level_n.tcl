@@ -20,4 +20,5 @@ set puctra_ota_sizes [dict create \
     replica_n        {model nfet_01v8 w 0.42 l 1   m 1} \
     cmfb_input       {model nfet_01v8 w 1    l 1   m 1} \
     cmfb_load        {model pfet_01v8 w 0.5  l 4   m 1} \
+    cmfb_mirror      {model pfet_01v8 w 0.5  l 4   m 1} \
 ]
