@@ -89,4 +89,12 @@ namespace eval block_tests {
     test hand-q-outside {a hand Q 10.1% under the bench fails the 10% check} -body {
         puctra::compare_prediction "Q by hand" 8.99 10 0.10
     } -returnCodes error -result {Q by hand predicted 8.99 is 0.899 times the simulated 10, outside 10%}
+
+    test decay-inside {a q_decay 4.9% over q_100k passes the 5% check} -body {
+        format %.3f [puctra::compare_prediction "q_decay against q_100k" 10.49 10 0.05]
+    } -result 1.049
+
+    test decay-outside {a q_decay 5.1% under q_100k fails the 5% check} -body {
+        puctra::compare_prediction "q_decay against q_100k" 9.49 10 0.05
+    } -returnCodes error -result {q_decay against q_100k predicted 9.49 is 0.949 times the simulated 10, outside 5%}
 }

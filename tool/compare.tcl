@@ -69,7 +69,7 @@ proc puctra::compare_report {predictions_path netlist bench folder} {
 # BLOCK AGAINST THE AC BENCH
 # The hand Q takes gm1 and gmd from the resonator's operating point at the tuned ibias, and
 # the OTA gain and p2 from the ota bench on the extracted cell.
-proc puctra::compare_block {predictions_path ota netlist bench folder} {
+proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} {
     set predictions [read_predictions $predictions_path block_predictions]
     file mkdir $folder
     set corner {process tt temp 27 vdd 1.8}
@@ -110,6 +110,20 @@ proc puctra::compare_block {predictions_path ota netlist bench folder} {
     }
     lappend lines [format "Q by hand from gm1 %.4f uS, gmd %.4f uS, A %.0f and p2 %.2f MHz: %.4g, simulated %.4g, ratio %.3f" \
         [expr {$gm1 * 1e6}] [expr {$gmd * 1e6}] [dict get $ota gain_vv] [dict get $ota p2_mhz] $hand $simulated $ratio]
+
+    # ringdown, in its own folder since the deck writes its waveform where it runs
+    set run [file join $folder ringdown]
+    file mkdir $run
+    set deck [deck_head $ringdown $corner "ringdown bench at tt on the puctra_resonator schematic"]
+    lappend deck ".include [file normalize $netlist]" {*}[bench_control $ringdown] .end
+    write_text [file join $run ringdown.spice] [join $deck \n]
+    run_batch [list [file join $run ringdown.spice]] 1
+    set decay [dict get [ringdown_figures [file join $run ringdown.txt]] q_decay]
+    if {[catch {compare_prediction "q_decay against q_100k" $decay $simulated 0.05} ratio]} {
+        lappend misses $ratio
+        set ratio [expr {$decay / $simulated}]
+    }
+    lappend lines [format "q_decay from the ringdown bench %.4g against q_100k %.4g, ratio %.4f" $decay $simulated $ratio]
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
     return $lines
 }

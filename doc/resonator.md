@@ -2,7 +2,7 @@
 
 puctra_resonator is the 100 kHz gyrator resonator of the tone detector, a fully differential gm-C biquad. Two puctra_ota cells form the gyrator, a damping and input cell sets Q and the input gain, a bias cell feeds all three from the ibias pin, and each of the four nodes carries 2 pF of MiM to vss. Every cell is sized by `puctra size spec/resonator.tcl` and written by `puctra views`. This note covers the schematic. The layout comes later.
 
-Unless a line says otherwise, every figure here comes from `make test` at commit bc569f1, with the ac bench run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
+Unless a line says otherwise, every figure here comes from `make test` at commit ac162ef, with the benches run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
 
 ## Ports
 
@@ -53,34 +53,53 @@ benches/ac.spice comes from xschem/ac_tb.sch. The ibias source is fed from vdd, 
 - q_100k is f0 over the 3 dB bandwidth at the tuned ibias, read on a linear grid of 4000 steps over three bandwidths, so one step moves Q by under 0.1%. q_in_window is 1 from 8 to 12.5.
 - A missing peak or crossing prints no tuned figure and a q_in_window of 0. tests/ac.test holds each figure on ideal stand-ins with known answers.
 
+## The ringdown bench
+
+benches/ringdown.spice comes from xschem/ringdown_tb.sch. It tunes ibias with the ac bench's bisection, then drives inp and inn with a burst of five cycles at 100 kHz and 5 mV, and writes the free decay of outp - outn. `tool/puctra ringdown`, the bench's post script, takes the amplitude of each of 20 whole cycles after the burst, fits its logarithm against time, and gives q_decay = pi f0 / rate with f0 from the zero crossings. A growing envelope gives a negative q_decay, and one that falls by less than 0.1% over the 20 cycles is read as growth, so neither can fall inside the window. tests/ringdown.test holds the fit on RLC tanks of known Q, on Q just inside and outside 8 and 12.5, and on a growing oscillation.
+
+## The startup bench
+
+benches/startup.spice comes from xschem/startup_tb.sch. It finds the tuned ibias with the same bisection, then ramps vdd, vcm and ibias from 0 in 10 us. At 200 us it kicks both node pairs with 70 nA for 10 us, which lifts their common mode by 43 mV to 59 mV.
+
+- startup_us is the last time before the kick at which either pair's common mode comes back within 10 mV of vcm.
+- settled is 1 when both pairs are within 10 mV of vcm from 400 us to 600 us, both kicks moved their common mode by at least 25 mV, and the differential amplitude of A falls from 400 to 500 us to 500 to 600 us.
+- The project row startup_settled asks for settled of 1 at the four locked corners.
+
+The first OTA sizes left the common mode 20 mV to 27 mV above vcm, so the bench failed at every corner. Finding B4 in doc/design_review.rst has the fix, which counts the sinks from the mirror balance and puts half of them under CM control.
+
 ## Results on the schematic
 
 | figure | tt | slow_cold | fast_hot | slow_hot | row |
 | --- | --- | --- | --- | --- | --- |
-| f0 at 100 nA, kHz | 105.48 | 103.33 | 103.10 | 83.68 | 90 to 110, at tt |
-| tuned ibias, nA | 94.29 | 96.53 | 96.99 | 121.04 | 30 to 300 |
-| f0 tuned, kHz | 99.91 | 100.09 | 100.20 | 99.87 | 98 to 102 |
-| q_100k | 9.995 | 10.226 | 9.822 | 10.021 | 8 to 12.5 |
-| supply current, uA | 2.107 | 2.017 | 2.147 | 2.772 | at most 3 |
+| f0 at 100 nA, kHz | 105.19 | 103.10 | 102.82 | 83.43 | 90 to 110, at tt |
+| tuned ibias, nA | 94.74 | 96.53 | 96.99 | 121.56 | 30 to 300 |
+| f0 tuned, kHz | 100.06 | 99.85 | 99.93 | 99.98 | 98 to 102 |
+| q_100k | 9.994 | 10.227 | 9.822 | 10.021 | 8 to 12.5 |
+| q_decay | 9.996 | 10.228 | 9.824 | 10.023 | 8 to 12.5 |
+| q_decay over q_100k | 1.0001 | 1.0001 | 1.0002 | 1.0001 | |
+| startup_us | 35.2 | 37.6 | 31.0 | 30.9 | |
+| common mode of A above vcm, mV | 4.2 | 4.2 | 1.2 | 3.8 | within 10 |
+| settled | 1 | 1 | 1 | 1 | 1 |
+| supply current, uA | 2.156 | 2.055 | 2.187 | 2.834 | at most 3 |
 
-Every row of the ac bench is met at every locked corner. slow_hot needs the most ibias and draws the most current, 7.6% under the 3 uA row.
+Every row is met at every locked corner. slow_hot needs the most ibias and draws the most current, 5.5% under the 3 uA row.
 
 ### Mismatch
 
-Over the 40 fixed-seed mismatch samples at tt, q_100k has a mean of 9.976, a sigma of 0.534, a least of 9.023 and a greatest of 11.210, so all 40 lie in the window and q_yield is 1. f0 at 100 nA spreads from 93.4 kHz to 117.5 kHz with a sigma of 4.99 kHz, and the bisection retunes each sample to 100 kHz.
+Over the 40 fixed-seed mismatch samples at tt, q_100k has a mean of 9.974, a sigma of 0.528, a least of 9.015 and a greatest of 11.172, so all 40 lie in the window and q_yield is 1. f0 at 100 nA spreads from 92.9 kHz to 117.4 kHz with a sigma of 4.97 kHz, and the bisection retunes each sample to 100 kHz.
 
 The first sizing fed each ratioed mirror from a single unit, and 2 of 40 samples then lost Q to a folding source that passed the CMFB's range. Finding B3 in doc/design_review.rst has the case and the rule that fixed it.
 
 ## Predictions and the hand check
 
-`puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
+`puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It runs the ringdown bench there too and holds q_decay within 5% of q_100k, which it meets at 9.996 against 9.994. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
 
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
-| f0 at 100 nA, kHz | 103.2 | 105.5 | 0.978 |
-| Q at 100 kHz | 9.706 | 9.995 | 0.971 |
-| supply current at the tuned ibias, uA | 2.036 | 2.107 | 0.966 |
-| Q by hand from gm1 1.276 uS, gmd 0.1344 uS, A 2230, p2 21.88 MHz | 10.30 | 9.995 | 1.031 |
+| f0 at 100 nA, kHz | 103.2 | 105.2 | 0.981 |
+| Q at 100 kHz | 9.707 | 9.994 | 0.971 |
+| supply current at the tuned ibias, uA | 2.084 | 2.156 | 0.967 |
+| Q by hand from gm1 1.278 uS, gmd 0.1346 uS, A 2228, p2 21.92 MHz | 10.30 | 9.994 | 1.031 |
 
 ## The pole-factor fault
 
@@ -104,4 +123,4 @@ On a clean clone at commit fc199f6, `.ci/run` under `taskset -c 0,1` with an emp
 
 ## Open items
 
-The layout of the resonator is not drawn yet, so each ac row stays on signoff/pending for its layout item while its schematic item passes. The ringdown and startup benches and the pole-factor fault come next.
+The layout of the resonator is not drawn yet, so each row of the resonator stays on signoff/pending for its layout item while its schematic item passes. signoff's lock admits no pending row for startup_settled, which came after the lock, so that row's layout item stands as a tool: row until the layout is drawn.

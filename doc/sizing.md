@@ -2,7 +2,7 @@
 
 `puctra size spec/resonator.tcl build/gmid build/chart/chart.csv build/sizing` turns the resonator specification into the sizes of puctra_ota. It writes build/sizing/sizes.tcl, which the Magic generator and `puctra views` read, build/sizing/report.md with the requirement that sized each device, and build/sizing/predictions.tcl. The circuit is the one of doc/ota.md, and only its sizes come from the tool.
 
-Unless a line says otherwise, every figure here comes from `make test` at commit bc569f1 on this machine.
+Unless a line says otherwise, every figure here comes from `make test` at commit ac162ef on this machine.
 
 ## The specification
 
@@ -20,7 +20,7 @@ spec/resonator.tcl is a Tcl dict that the tool reads in a safe interpreter.
 
 A missing key, a value that is not a positive number, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key.
 
-The wiring figures come from the extracted tool-sized cell (`puctra pole` in this run). The cell was first sized with the hand-sized cell's 4.85 fF from doc/ota.md, and both values give the same sizes.
+The wiring figures come from `puctra pole` on the first extracted tool-sized cell, at commit d39c5ab. That cell was sized with the hand-sized cell's 4.85 fF from doc/ota.md, and both values give the same cascode. The cell of this run has 5.39 fF of wiring and the same 1.22 fF to fold_b.
 
 ## The order of sizing
 
@@ -31,7 +31,7 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps. Here g is 0.28.
 4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
 5. The I4 floor is I1 plus the CM control share, 5 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
-6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks carry I4, of which the CM control device takes a quarter. The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
+6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
 7. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
 
 ## Sizes
@@ -39,21 +39,23 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 | device | model | W (um) | L (um) | m | sized by | hand size |
 | --- | --- | --- | --- | --- | --- | --- |
 | reference, tail | nfet | 1 | 8 | 8, 8 | ibias, and 2 I1 | same |
-| sink, cm_control | nfet | 1 | 8 | 15, 5 | I4 with a quarter for CM control | 9, 3 |
+| sink, cm_control | nfet | 1 | 8 | 10, 11 | the mirror balance at tt, half under CM control | 9, 3 |
 | vbp_feed | nfet | 1 | 8 | 6 | the folding source diode's three PMOS units | 2 |
-| cmfb_diode, cmfb_tail | nfet | 1 | 8 | 2 each | one PMOS unit | same |
+| cmfb_tail | nfet | 1 | 8 | 2 each | one PMOS unit | same |
+| cmfb_diode | nfet | 1 | 8 | 4 | the CMFB mirror's two PMOS units | 2 |
 | vcasp_feed | nfet | 1 | 8 | 5 | one cascode unit's current | 3 |
 | input | nfet | 2 | 1 | 2 | gm1 and the cold tail | same |
 | fold | pfet | 0.5 | 4 | 12 | I1 + I4 | 8 |
 | fold_diode | pfet | 0.5 | 4 | 3 | a quarter of the folding source at most | 1 |
 | vcasn_feed, cmfb_load | pfet | 0.5 | 4 | 1 each | the PMOS unit | same |
+| cmfb_mirror | pfet | 0.5 | 4 | 2 | twice the sense side | 1, as a cmfb_load |
 | cascode_p, replica_p | pfet | 0.42 | 0.5 | 4, 1 | least I4 for f1 in four units | same widths, 150 nA |
 | level_p | pfet | 0.42 | 10 | 5 in series | 0.396 V of folding headroom at the cold corners | 7 in series |
 | cascode_n, replica_n | nfet | 0.42 | 1 | 10, 1 | I4 in PMOS units | 6, 1 |
 | level_n | nfet | 0.42 | 8 | 5 in series | 0.114 V of sink headroom at the cold corners | same |
 | cmfb_input | nfet | 1 | 1 | 1 | fixed | same |
 
-The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand design was sized with the plan's 7.4 fF for Crest, while the tables with the junctions of drawn devices and the extracted wiring give Cn1 of 15 fF in differential mode. At 150 nA the paper's pole was 16.3 MHz, below its 20 MHz target, and the tool now meets the target. The replica then carries 62.5 nA, so five level devices give the headroom that seven gave at 37.5 nA. The cell grows from 1474.9 um2 to 2111.9 um2.
+The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand design was sized with the plan's 7.4 fF for Crest, while the tables with the junctions of drawn devices and the extracted wiring give Cn1 of 15 fF in differential mode. At 150 nA the paper's pole was 16.3 MHz, below its 20 MHz target, and the tool now meets the target. The replica then carries 62.5 nA, so five level devices give the headroom that seven gave at 37.5 nA. The cell grows from 1474.9 um2 to 2329.3 um2, with the mirrors of findings B3 and B4.
 
 ## Predictions against the extracted cell
 
@@ -61,16 +63,16 @@ The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand
 
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
-| gain, V/V | 2101 | 2230 | 0.942 |
-| folding node pole, MHz | 54.36 | 55.01 | 0.988 |
+| gain, V/V | 2111 | 2228 | 0.947 |
+| folding node pole, MHz | 54.36 | 57.01 | 0.954 |
 | input pair zero, MHz | 46.0 | 43.81, by hand from the extracted operating point | 1.050 |
-| equivalent pole p2, MHz | 24.92 | 21.88 | 1.139 |
-| physical pole factor xp | 27.41 | 24.07 | 1.139 |
-| Q/Qi at xp | 1.079 | 1.091 | 0.989 |
-| supply current with ibias, uA | 0.9375 | 0.9611 | 0.975 |
+| equivalent pole p2, MHz | 24.92 | 21.92 | 1.136 |
+| physical pole factor xp | 27.41 | 24.12 | 1.136 |
+| Q/Qi at xp | 1.079 | 1.090 | 0.989 |
+| supply current with ibias, uA | 0.9625 | 0.9808 | 0.981 |
 | folding source VSD, V | 0.462 | 0.445 | 1.039 |
 
-p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.74 MHz by hand, 1.085 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
+p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.75 MHz by hand, 1.084 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
 
 ## Sign-off on the tool's sizes
 
@@ -78,13 +80,14 @@ signoff runs the ota bench on the extracted cell at the four locked corners.
 
 | figure | tt | slow_cold | fast_hot | slow_hot |
 | --- | --- | --- | --- | --- |
-| dc_gain_db | 66.97 | 65.41 | 66.63 | 67.16 |
-| p2_mhz | 21.88 | 23.87 | 19.81 | 19.51 |
+| dc_gain_db | 66.96 | 65.39 | 66.67 | 67.15 |
+| p2_mhz | 21.92 | 23.92 | 19.85 | 19.55 |
 | vsd_fold_v | 0.445 | 0.361 | 0.498 | 0.520 |
+| vout_cm_v | 0.904 | 0.814 | 0.811 | 0.995 |
 | v_tail_v | 0.367 | 0.224 | 0.352 | 0.471 |
 | v_sink_v | 0.153 | 0.129 | 0.172 | 0.186 |
-| idd_ua, ibias included | 0.961 | 0.929 | 0.958 | 0.977 |
-| cm_settle_us | 10.3 | 9.3 | 10.4 | 11.6 |
+| idd_ua, ibias included | 0.981 | 0.949 | 0.978 | 0.996 |
+| cm_settle_us | 8.1 | 7.5 | 9.2 | 8.9 |
 
 ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, the rebuilt entries and both faults pass.
 
