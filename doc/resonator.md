@@ -92,7 +92,7 @@ The first sizing fed each ratioed mirror from a single unit, and 2 of 40 samples
 
 ## Predictions and the hand check
 
-`puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It runs the ringdown bench there too and holds q_decay within 5% of q_100k, which it meets at 9.996 against 9.994. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
+`puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It runs the ringdown bench there too and holds q_decay within 5% of q_100k. In `make test` at commit 7e2a89f, which added that comparison, q_decay is 9.996 against a q_100k of 9.994, a ratio of 1.0001. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
 
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
@@ -119,7 +119,7 @@ Node pair A stays at the common mode that the CMFB sets, the damping cell still 
 
 ## Run time
 
-On a clean clone at commit fc199f6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 222.1 s of wall time and 335.2 s of processor time, about 5.6 core-minutes with the package installs. The ac bench's 40 mismatch samples and four corners take most of the increase over doc/sizing.md.
+On a clean clone at commit 7e2a89f, `.ci/run` under `taskset -c 0,1` with an empty HOME took 253.1 s of wall time and 375.7 s of processor time, about 6.3 core-minutes with the package installs, against the plan's 90. The ac bench's 40 mismatch samples and the four corners of the three resonator benches take most of the increase over doc/sizing.md.
 
 ## Open items
 
