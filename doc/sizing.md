@@ -30,7 +30,7 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 2. The input pair takes the least whole number of units for gm1 at 95% of its weak-inversion peak gm/ID, which is 8 units of tail (50 nA a device). It then widens in units of W 2 um until it meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V. Two units give gm1 = 1.308 uS and a cold tail of 0.222 V.
 3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps. Here g is 0.28.
 4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
-5. The I4 floor is I1 plus the CM control share, 5 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
+5. The I4 floor is I1 plus the CM control share, 8 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
 6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
 7. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
 
