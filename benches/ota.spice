@@ -6,8 +6,8 @@ Vcm vcm 0 {vdd/2}
 Ibias vdd ibias 100n
 Cload_p outp 0 2p m=1
 Cload_n outn 0 2p m=1
-Ikick_p 0 outp dc 0 pulse(0 20n 20u 100n 100n 10u 1)
-Ikick_n 0 outn dc 0 pulse(0 20n 20u 100n 100n 10u 1)
+Ikick_p 0 outp dc 0 pulse(0 70n 20u 100n 100n 10u 1)
+Ikick_n 0 outn dc 0 pulse(0 70n 20u 100n 100n 10u 1)
 Vid id 0 dc 0 ac 1
 Bservo servo 0 V = -(V(outp)-V(outn)) m=1
 Rservo servo_f servo 1e9 m=1
@@ -59,8 +59,9 @@ meas tran cm_settle when cm_norm=0.01 fall=last
 meas tran cm_late max cm_norm from=150u to=200u
 let cm_kick_mv = cm_kick * 1e3
 let cm_settle_us = (cm_settle - 30u) * 1e6
+* A kick under 25 mV leaves the loop untested, so it cannot count as settled.
 let cm_settled = 0
-if cm_late lt 0.01
+if cm_late lt 0.01 and cm_kick_mv ge 25
   let cm_settled = 1
 end
 print cm_kick_mv cm_settle_us cm_settled

@@ -81,7 +81,7 @@ else
 end
 
 * POWER-UP
-* vdd, vcm and ibias ramp together over the first 10 us. Equal pulses of 30 nA from 200 us to
+* vdd, vcm and ibias ramp together over the first 10 us. Equal pulses of 70 nA from 200 us to
 * 210 us lift the common mode of each node pair by about 50 mV.
 tran 200n 600u 0 200n
 let cm_a = (v(outp) + v(outn)) / 2 - v(vcm)

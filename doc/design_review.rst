@@ -122,8 +122,50 @@ Found while building the resonator schematic
    * - B4
      - The OTA's output common mode sat 20 mV to 27 mV above vcm at the four corners, so the resonator's startup bench, which asks for both node pairs within 10 mV of vcm, failed everywhere. The sinks run at 0.15 V against 0.5 V on their reference diode and lose 4% of their current, and the CMFB, whose CM control carried a quarter of the sinking units, had to make that up by moving the common mode about 1 mV for each nA.
      - high
-     - The tool counts the sinking units from the currents that the mirrors give at their planned VDS at tt (``puctra::balance_units``), which leaves a residual under half a unit. The CM control device takes half the sinking units, which doubles the CMFB's loop gain at no cost in supply, and the CMFB mirror gives twice its sense current into a diode of four units. The common mode now sits 1 mV to 4 mV above vcm at the four corners.
+     - The tool counts the sinking units from the currents that the mirrors give at their planned VDS at tt (``puctra::balance_units``), which leaves a residual under half a unit. The CM control device takes half the sinking units instead of the plan's quarter, and the CMFB mirror gives twice its sense current into a diode of four units, which raises the CMFB's loop gain 2.2 times. The second mirror unit costs 28 nA to 65 nA of supply. Without mismatch the common mode now sits 1 mV to 4 mV above vcm at the four locked corners. This changes the plan's sizing step 5, and a fresh review of B3 and B4 follows below.
      - The project row startup_settled on the schematic at the four locked corners.
+
+Review of findings B3 and B4
+----------------------------
+
+A fresh reviewer, given the plan and the change, ran copies of commit 4feed2d on the schematic at 28 crossings beside the four locked corners, with mismatch at tt and slow_cold, and a break of the CM loop. These runs are not kept. For comparison the reviewer also ran a copy with the OTA of commit b90afc6, the plan's quarter share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - fault
+     - failing case
+     - severity
+     - what we did
+     - state
+   * - V1
+     - At fs, 1.98 V and -40 C the common mode of node pair A sits 11.1 mV (cap low) and 10.4 mV (cap high) above vcm, so startup_settled reads 0. Over the 32 corners the common mode runs from -1.1 mV to 11.1 mV. The plan's quarter share runs from 15.4 mV to 39.4 mV and fails all 32. The balance is counted at tt and 1.8 V only, and the folding current rises with vdd through the VDS of vbp_feed.
+     - medium
+     - Nothing yet. One more sink unit would centre the range at -9.5 mV to 4.9 mV, with 0.5 mV to spare. A lasting fix is a balance centred over the tables' corners and both supply ends, with a vbp_feed less sensitive to vdd.
+     - Open. The crossings are on signoff/pending.
+   * - V2
+     - Over the 40 mismatch samples at tt only 14 of the startup runs settle within 10 mV of vcm, and 15 at slow_cold. The common mode of A has a sigma of 10.6 mV. The plan's share settles 3 of 40. q_yield stays 1.
+     - high
+     - Nothing yet. The locked and project rows hold the startup bench at the four corners without mismatch. Before startup_settled gets samples, the window has to follow from the headroom that it protects, or the imbalance has to shrink about threefold, which needs more CM transconductance and the vcmfb pole moved out first (V4).
+     - Open.
+   * - V3
+     - At fs, 1.62 V, 85 C and cap high, mismatch sample 36 draws 3.0007 uA against the 3 uA row. The plan's share draws 2.935 uA on the same seed. The second CMFB mirror unit adds 28 nA to 65 nA at every corner, so B4's first claim of no cost in supply was wrong.
+     - medium
+     - B4 now states the cost. The supply row at the crossings with mismatch waits for the crossings run.
+     - Open.
+   * - V4
+     - The CM loop stays stable, but its phase margin on the resonator falls from 75 to 81 degrees to 52.7 to 59.5 degrees, with a crossover of 103 kHz to 117 kHz. The second pole is at vcmfb, on the gates of 26 units of W 1 um and L 8 um.
+     - low
+     - None needed now. The loop break is to be run again after extraction and before any further rise in loop gain.
+     - Noted.
+   * - V5
+     - ota_cm_settled describes a 50 mV kick, but its 20 nA pulses lifted the OTA's common mode by only 12.7 mV to 16.3 mV with the higher loop gain. The startup bench's comment still named 30 nA pulses.
+     - low
+     - The ota bench now kicks with 70 nA, which lifts the common mode by 48.5 mV to 57.3 mV at the four corners on the extracted cell, and cm_settled needs a kick of at least 25 mV (tests cm-kick-enough and cm-kick-small). The comment is corrected.
+     - Fixed.
+
+The reviewer found sound the gain (64.96 dB to 68.03 dB over the 32 corners, within 0.1 dB of the plan's share), Q (9.72 to 10.38 at the 32 corners), the output noise, the common mode under 200 mV of differential input, a slow power-up with ibias arriving late, and the CMFB's range under mismatch.
 
 Cases of the second review
 --------------------------

@@ -37,9 +37,9 @@ namespace eval bench_tests {
         return [list {*}[inner_nodes 1.4 1.4] "Bp outp vss V = $cm" "Bn outn vss V = $cm"]
     }
 
-    # A common mode that steps 50 mV over the kick and then decays with a time constant.
-    proc decay_stand_in {tau} {
-        common_mode_stand_in "0.9 + (time < 20u ? 0 : (time < 30u ? 0.05 * (time - 20u) / 10u : 0.05 * exp(-(time - 30u) / $tau)))"
+    # A common mode that steps by a kick over 10 us and then decays with a time constant.
+    proc decay_stand_in {tau {kick 0.05}} {
+        common_mode_stand_in "0.9 + (time < 20u ? 0 : (time < 30u ? $kick * (time - 20u) / 10u : $kick * exp(-(time - 30u) / $tau)))"
     }
 
     # FOLDING SOURCE HEADROOM
@@ -68,6 +68,14 @@ namespace eval bench_tests {
 
     test cm-not-settled {a decay just slower than the limit does not} -body {
         dict get [run_bench cm_slow [decay_stand_in 26.6u]] cm_settled
+    } -result 0.000000e+00
+
+    test cm-kick-enough {a kick just over 25 mV that decays fast settles} -body {
+        dict get [run_bench cm_kick_enough [decay_stand_in 10u 0.0255]] cm_settled
+    } -result 1.000000e+00
+
+    test cm-kick-small {a kick just under 25 mV leaves the loop untested} -body {
+        dict get [run_bench cm_kick_small [decay_stand_in 10u 0.0245]] cm_settled
     } -result 0.000000e+00
 
     test cm-growing {a growing oscillation does not settle} -body {

@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 680 -270 0 0 {name=l16 lab=0}
 C {devices/capa.sym} 780 -300 0 0 {name=Cload_n value=2p m=1}
 C {devices/lab_pin.sym} 780 -330 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 780 -270 0 0 {name=l18 lab=0}
-C {devices/isource.sym} 880 -300 0 0 {name=Ikick_p value="dc 0 pulse(0 20n 20u 100n 100n 10u 1)"}
+C {devices/isource.sym} 880 -300 0 0 {name=Ikick_p value="dc 0 pulse(0 70n 20u 100n 100n 10u 1)"}
 C {devices/lab_pin.sym} 880 -330 0 0 {name=l19 lab=0}
 C {devices/lab_pin.sym} 880 -270 0 0 {name=l20 lab=outp}
-C {devices/isource.sym} 980 -300 0 0 {name=Ikick_n value="dc 0 pulse(0 20n 20u 100n 100n 10u 1)"}
+C {devices/isource.sym} 980 -300 0 0 {name=Ikick_n value="dc 0 pulse(0 70n 20u 100n 100n 10u 1)"}
 C {devices/lab_pin.sym} 980 -330 0 0 {name=l21 lab=0}
 C {devices/lab_pin.sym} 980 -270 0 0 {name=l22 lab=outn}
 C {devices/vsource.sym} 40 -160 0 0 {name=Vid value="dc 0 ac 1" savecurrent=false}
@@ -96,8 +96,9 @@ meas tran cm_settle when cm_norm=0.01 fall=last
 meas tran cm_late max cm_norm from=150u to=200u
 let cm_kick_mv = cm_kick * 1e3
 let cm_settle_us = (cm_settle - 30u) * 1e6
+* A kick under 25 mV leaves the loop untested, so it cannot count as settled.
 let cm_settled = 0
-if cm_late lt 0.01
+if cm_late lt 0.01 and cm_kick_mv ge 25
   let cm_settled = 1
 end
 print cm_kick_mv cm_settle_us cm_settled

@@ -65,7 +65,7 @@ benches/startup.spice comes from xschem/startup_tb.sch. It finds the tuned ibias
 - settled is 1 when both pairs are within 10 mV of vcm from 400 us to 600 us, both kicks moved their common mode by at least 25 mV, and the differential amplitude of A falls from 400 to 500 us to 500 to 600 us.
 - The project row startup_settled asks for settled of 1 at the four locked corners.
 
-The first OTA sizes left the common mode 20 mV to 27 mV above vcm, so the bench failed at every corner. Finding B4 in doc/design_review.rst has the fix, which counts the sinks from the mirror balance and puts half of them under CM control.
+The first OTA sizes left the common mode 20 mV to 27 mV above vcm, so the bench failed at every corner. Finding B4 in doc/design_review.rst has the fix, which counts the sinks from the mirror balance and puts half of them under CM control. A fresh review of that fix (V1 and V2 in the same file) found the 10 mV window still missed at fs, 1.98 V and -40 C, and in 26 of 40 mismatch samples at tt. Both stay open, since the row binds at the four locked corners without mismatch.
 
 ## Results on the schematic
 
