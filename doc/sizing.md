@@ -76,7 +76,7 @@ p2 is the least accurate figure. From the extracted operating point, `puctra pol
 
 ## Sign-off on the tool's sizes
 
-signoff runs the ota bench on the extracted cell at the four locked corners.
+signoff runs the ota bench on the extracted cell at the four locked corners. The cm_kick_mv and cm_settle_us lines come from `make test` at commit aea8c7d, after the bench's kick was raised to 70 nA (V5 in doc/design_review.rst), and the other lines are the same in both runs.
 
 | figure | tt | slow_cold | fast_hot | slow_hot |
 | --- | --- | --- | --- | --- |
@@ -87,7 +87,8 @@ signoff runs the ota bench on the extracted cell at the four locked corners.
 | v_tail_v | 0.367 | 0.224 | 0.352 | 0.471 |
 | v_sink_v | 0.153 | 0.129 | 0.172 | 0.186 |
 | idd_ua, ibias included | 0.981 | 0.949 | 0.978 | 0.996 |
-| cm_settle_us | 8.1 | 7.5 | 9.2 | 8.9 |
+| cm_kick_mv | 51.8 | 48.5 | 57.3 | 57.0 |
+| cm_settle_us | 8.1 | 7.4 | 9.1 | 8.9 |
 
 ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, the rebuilt entries and both faults pass.
 
