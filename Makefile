@@ -44,7 +44,8 @@ $(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
 
 sizing: $(build)/sizing/sizes.tcl
 
-$(build)/sizing/sizes.tcl: spec/resonator.tcl $(build)/gmid/report.txt $(build)/chart/chart.csv tool/sizing.tcl
+$(build)/sizing/sizes.tcl: spec/resonator.tcl $(build)/gmid/report.txt $(build)/chart/chart.csv \
+    tool/sizing.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl
 	./tool/puctra size $< $(build)/gmid $(build)/chart/chart.csv $(@D)
 
 pictures: chart

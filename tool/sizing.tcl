@@ -47,12 +47,12 @@ namespace eval puctra {
         input_length 1 input_unit 2 input_peak_share 0.95 input_count_limit 8 \
         supply_low_share 0.9 tail_headroom 0.2 \
         mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_unit_units 2 \
-        cascode_p_length 0.5 cascode_p_least_width 0.42 cascode_count 4 cascode_longest 8 \
+        cascode_p_length 0.5 cascode_count 4 cascode_longest 8 \
         cascode_n {w 0.42 l 1} \
         level_p {w 0.42 l 10} level_n {w 0.42 l 8} \
         cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.5 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
-        planned_fold 0.45 planned_sink 0.15 \
+        planned_fold 0.45 \
         loop_gain_limit 0.5 iteration_limit 50 stack_limit 20 \
         gq_length 8 least_width 0.42 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
@@ -70,13 +70,6 @@ proc puctra::whole_units {current unit} {
 proc puctra::lookup {tables device corner quantity length vds vsb by value} {
     set table [read_table [table_path $tables $device {*}$corner]]
     return [table_lookup $table $quantity $length $vds $vsb $by $value]
-}
-
-proc puctra::ro {tables device corner length vds vsb current width} {
-    set density [expr {$current / ($width * 1e-6)}]
-    set gain [lookup $tables $device $corner gm_gds $length $vds $vsb id_w $density]
-    set ratio [lookup $tables $device $corner gm_id $length $vds $vsb id_w $density]
-    return [expr {$gain / ($ratio * $current)}]
 }
 
 # INPUT PAIR
@@ -154,15 +147,19 @@ proc puctra::cascode_bias {spec} {
     return [list [expr {$vdd - [rule planned_fold] - $vdd / 2.0}] [rule planned_fold]]
 }
 
+# The cascode's own Cgs4 + Csb4 per width, which is what its source brings to the folding node.
+proc puctra::source_capacitance {table length vds vsb density} {
+    return [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
+        + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
+}
+
 # The paper's relation f1 = gm4/(4 pi Cn1) at a cascode current, width and length.
 proc puctra::paper_pole {spec tables current width length rest} {
+    set table [read_table [table_path $tables pfet tt 27]]
     lassign [cascode_bias $spec] vds vsb
     set density [expr {$current / ($width * 1e-6)}]
-    set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
-    set own 0.0
-    foreach quantity {cgs_w csb_w} {
-        set own [expr {$own + [lookup $tables pfet {tt 27} $quantity $length $vds $vsb id_w $density]}]
-    }
+    set ratio [table_lookup $table gm_id $length $vds $vsb id_w $density]
+    set own [source_capacitance $table $length $vds $vsb $density]
     return [expr {$ratio * $current / (4 * acos(-1) * ($rest + $own * $width * 1e-6))}]
 }
 
@@ -180,15 +177,14 @@ proc puctra::least_cascode_current {spec tables f1 rest} {
     for {set step 0} {$step <= $steps} {incr step} {
         set density [expr {$low * pow($high / $low, $step / double($steps))}]
         set ratio [table_lookup $table gm_id $length $vds $vsb id_w $density]
-        set own [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
-            + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
+        set own [source_capacitance $table $length $vds $vsb $density]
         set transit [expr {$ratio * $density / (2 * acos(-1) * $own)}]
         set gain [expr {2 * $f1 / $transit}]
         set least_gain [expr {min($least_gain, $gain)}]
         if {$gain >= [rule loop_gain_limit]} { continue }
         set current [expr {4 * acos(-1) * $f1 * $rest / ($ratio * (1 - $gain))}]
         if {$best eq "" || $current < [dict get $best current]} {
-            set best [dict create current $current density $density gm_id $ratio loop_gain $gain transit $transit]
+            set best [dict create current $current density $density gm_id $ratio own $own loop_gain $gain transit $transit]
         }
     }
     if {$best eq ""} {
@@ -235,15 +231,11 @@ proc puctra::size_cascode {spec tables input f1} {
     set input_units [expr {int(round([dict get $input current] / $unit))}]
     set length [rule cascode_p_length]
     set count [rule cascode_count]
-    set least_width [rule cascode_p_least_width]
+    set least_width [rule least_width]
     set rest [rest_capacitance $spec $tables $input [expr {2 * [dict get $input current]}]]
     set least [least_cascode_current $spec $tables $f1 $rest]
     set density [dict get $least density]
-    set table [read_table [table_path $tables pfet tt 27]]
-    lassign [cascode_bias $spec] vds vsb
-    set own [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
-        + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
-    set settled [cascode_iteration $spec $tables $input $f1 $density [dict get $least gm_id] $own]
+    set settled [cascode_iteration $spec $tables $input $f1 $density [dict get $least gm_id] [dict get $least own]]
     set pole_current [dict get $settled current]
     set width [expr {$pole_current / $density * 1e6}]
     set reason "the least I4 that meets f1, at [format %.0f [expr {$density * 1e3}]] nA/um"
@@ -368,6 +360,7 @@ proc puctra::stack_voltage {tables device corner vdd replica replica_current mai
 proc puctra::clamp {value low high} {
     return [expr {min(max($value, $low), $high)}]
 }
+
 # The fewest stack devices that keep a headroom at both cold tables with the low supply,
 # where the drop is least.
 proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
@@ -400,7 +393,7 @@ proc puctra::current_ratio {tables device length reference vds vsb density} {
     return [expr {sqrt($low * $high) / $density}]
 }
 
-proc puctra::balance_units {spec tables input fold_count replica replica_units main main_current level_p cascodes level_n} {
+proc puctra::balance_units {spec tables input fold_count fold sink} {
     set unit [dict get $spec bias_unit]
     set vdd [dict get $spec vdd]
     set mirror_n [rule mirror_n]
@@ -410,11 +403,6 @@ proc puctra::balance_units {spec tables input fold_count replica replica_units m
     set reference [lookup $tables nfet {tt 27} vgs [dict get $mirror_n l] 0.5 0 id_w $n_density]
     set diode_p [lookup $tables pfet {tt 27} vgs [dict get $mirror_p l] 1.0 0 id_w $p_density]
 
-    set fold [stack_voltage $tables pfet {tt 27} $vdd $replica [expr {$replica_units * $unit}] \
-        [dict create w [dict get $main w] l [dict get $main l]] $main_current [rule level_p] $level_p]
-    set sink [stack_voltage $tables nfet {tt 27} $vdd [rule cascode_n] [pmos_unit_current $spec] \
-        [dict create w [expr {$cascodes * [dict get [rule cascode_n] w]}] l [dict get [rule cascode_n] l]] \
-        $main_current [rule level_n] $level_n]
     set feed [current_ratio $tables nfet [dict get $mirror_n l] $reference [expr {$vdd - $diode_p}] 0 $n_density]
     set source [current_ratio $tables pfet [dict get $mirror_p l] $diode_p $fold 0 $p_density]
     set tail [current_ratio $tables nfet [dict get $mirror_n l] $reference [dict get $input tail] 0 $n_density]
@@ -447,23 +435,25 @@ proc puctra::size_ota_at {spec tables qi x} {
     set input_units [expr {[dict get $input tail_units] / 2}]
     set units [dict get $cascode units]
     set per_unit [dict get $cascode per_unit]
+    set current [dict get $cascode current]
     set cascode_unit [dict create w [dict get $cascode unit_width] l [dict get $cascode length]]
-    set cascode_width [expr {[dict get $cascode count] * [dict get $cascode unit_width]}]
+    set cascode_main [dict create w [expr {[dict get $cascode count] * [dict get $cascode unit_width]}] \
+        l [dict get $cascode length]]
     set sink_cascodes [expr {$units / $pmos}]
     set cascode_n [rule cascode_n]
+    set sink_main [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]]
+    set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current [rule level_p]]
+    set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current [rule level_n]]
 
-    lassign [stack_count $spec $tables pfet $cascode_unit [expr {$per_unit * $unit}] \
-        [dict create w $cascode_width l [dict get $cascode length]] [dict get $cascode current] \
-        [rule level_p] [expr {[rule fold_headroom] + [rule fold_margin]}]] level_p cold_fold
-    lassign [stack_count $spec $tables nfet $cascode_n [pmos_unit_current $spec] \
-        [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]] \
-        [dict get $cascode current] [rule level_n] [rule sink_headroom]] level_n cold_sink
+    lassign [stack_count $spec $tables pfet {*}$stack_p [expr {[rule fold_headroom] + [rule fold_margin]}]] \
+        level_p cold_fold
+    lassign [stack_count $spec $tables nfet {*}$stack_n [rule sink_headroom]] level_n cold_sink
+    set fold [stack_voltage $tables pfet {tt 27} $vdd {*}$stack_p $level_p]
+    set sink [stack_voltage $tables nfet {tt 27} $vdd {*}$stack_n $level_n]
 
     set fold_count [expr {($input_units + $units) / $pmos}]
     set fold_diode [expr {int(ceil($fold_count / double([rule mirror_ratio])))}]
-    set sinking [balance_units $spec $tables $input $fold_count $cascode_unit $per_unit \
-        [dict create w $cascode_width l [dict get $cascode length]] [dict get $cascode current] \
-        $level_p $sink_cascodes $level_n]
+    set sinking [balance_units $spec $tables $input $fold_count $fold $sink]
     set control [control_units $sinking]
 
     set mirror_n [rule mirror_n]
@@ -505,7 +495,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add cmfb_load pfet_01v8 $mirror_p 1 "one PMOS unit a side"
     apply $add cmfb_mirror pfet_01v8 $mirror_p [rule cmfb_gain] "twice the sense side, for the CMFB's loop gain"
 
-    set predictions [predict_ota $spec $tables $sizes $input $cascode $qi $f1]
+    set predictions [predict_ota $spec $tables $sizes $input $cascode $qi $f1 $fold $sink]
     return [dict create sizes $sizes reasons $reasons predictions $predictions qi $qi x $x f1 $f1 \
         gm1 $gm1 input $input cascode $cascode]
 }
@@ -542,7 +532,8 @@ proc puctra::parallel {a b} {
     return [expr {$a * $b / ($a + $b)}]
 }
 
-proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
+# fold and sink are the VSD of the folding source and the VDS of the sinks at tt.
+proc puctra::predict_ota {spec tables sizes input cascode qi f1 fold sink} {
     set unit [dict get $spec bias_unit]
     set vdd [dict get $spec vdd]
     set f0 [dict get $spec f0]
@@ -552,14 +543,6 @@ proc puctra::predict_ota {spec tables sizes input cascode qi f1} {
     set current [dict get $cascode current]
     set pmos [pmos_unit_current $spec]
 
-    set fold [stack_voltage $tables pfet {tt 27} $vdd [dict create w [dict get $sizes replica_p w] \
-        l [dict get $sizes replica_p l]] [expr {[dict get $sizes vcasp_feed m] * $unit}] \
-        [dict create w [device_width $sizes cascode_p] l [dict get $sizes cascode_p l]] $current \
-        [rule level_p] [dict get $sizes level_p series]]
-    set sink [stack_voltage $tables nfet {tt 27} $vdd [dict create w [dict get $sizes replica_n w] \
-        l [dict get $sizes replica_n l]] $pmos \
-        [dict create w [device_width $sizes cascode_n] l [dict get $sizes cascode_n l]] $current \
-        [rule level_n] [dict get $sizes level_n series]]
     set fold_node [expr {$vdd - $fold}]
     set tail [dict get $input tail]
 
