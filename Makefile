@@ -126,7 +126,8 @@ checks: netlist extract sizing $(foreach b,$(benches),$(build)/benches/$(b).spic
 	  || { cat $(build)/pole/report.txt; exit 1; }
 	cat $(build)/pole/report.txt
 	@mkdir -p $(build)/compare
-	./tool/puctra compare $(build)/sizing/predictions.tcl $(build)/extracted/puctra_ota.spice benches/ota.spice \
+	./tool/puctra compare $(build)/sizing/predictions.tcl $(build)/pole/pole.tcl \
+	  $(build)/extracted/puctra_ota.spice benches/ota.spice \
 	  $(build)/netlist/puctra_resonator.spice benches/ac.spice benches/ringdown.spice $(build)/compare \
 	  > $(build)/compare/report.txt \
 	  || { cat $(build)/compare/report.txt; exit 1; }

@@ -97,4 +97,30 @@ namespace eval block_tests {
     test decay-outside {a q_decay 5.1% under q_100k fails the 5% check} -body {
         puctra::compare_prediction "q_decay against q_100k" 9.49 10 0.05
     } -returnCodes error -result {q_decay against q_100k predicted 9.49 is 0.949 times the simulated 10, outside 5%}
+
+    # SETTINGS AND MISSES
+    test settings-round-trip {numbers written as settings read back} -setup {
+        variable root
+        set path [file join $root build tests block pole.tcl]
+        file mkdir [file dirname $path]
+        puctra::write_text $path [puctra::settings_text "tests/block.test" [dict create pole {p2_mhz 21.9241 zero_mhz 43.8}]]
+    } -body {
+        puctra::read_setting $path "pole figures" pole
+    } -result {p2_mhz 21.9241 zero_mhz 43.8}
+
+    test pole-file-missing {a missing pole file fails before any run} -body {
+        variable root
+        puctra::compare_report [file join $root build sizing predictions.tcl] [file join $root build tests absent.tcl] \
+            netlist bench [file join $root build tests block compare]
+    } -returnCodes error -match glob -result {cannot read pole figures *absent.tcl}
+
+    test miss-kept {a ratio outside its tolerance is kept as a miss and still returned} -body {
+        set misses {}
+        list [format %.3f [puctra::ratio_or_miss gain 1200 1000 0.15 misses]] [llength $misses]
+    } -result {1.200 1}
+
+    test miss-none {a ratio inside its tolerance leaves no miss} -body {
+        set misses {}
+        list [format %.3f [puctra::ratio_or_miss gain 1100 1000 0.15 misses]] [llength $misses]
+    } -result {1.100 0}
 }

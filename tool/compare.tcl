@@ -27,13 +27,25 @@ proc puctra::compare_prediction {what predicted simulated {tolerance 0.15}} {
     return $ratio
 }
 
-proc puctra::compare_report {predictions_path netlist bench folder} {
+# A ratio that passes its tolerance, or a miss kept in the caller's list, so that every line
+# is still reported before the command fails.
+proc puctra::ratio_or_miss {what predicted simulated tolerance misses_name} {
+    upvar $misses_name misses
+    if {[catch {compare_prediction $what $predicted $simulated $tolerance} ratio]} {
+        lappend misses $ratio
+        return [expr {double($predicted) / $simulated}]
+    }
+    return $ratio
+}
+
+# The pole figures come from the file that puctra pole wrote for the same extracted cell.
+proc puctra::compare_report {predictions_path pole_path netlist bench folder} {
     set predictions [read_predictions $predictions_path]
+    set pole [read_setting $pole_path "pole figures" pole]
     file mkdir $folder
     set deck [deck_head $bench {process tt temp 27 vdd 1.8} "ota bench at tt on the extracted puctra_ota"]
     lappend deck ".include [file normalize $netlist]" {*}[bench_control $bench] .end
     set bench_values [run_ngspice [file join $folder bench.spice] $deck]
-    set pole [pole_figures $netlist $bench [file join $folder pole]]
 
     set qi_f0 [expr {[printed $predictions qi] * [printed $predictions f0_hz]}]
     set p2 [dict get $pole p2_simulated_mhz]
@@ -56,10 +68,7 @@ proc puctra::compare_report {predictions_path netlist bench folder} {
     dict for {key label} $labels {
         set value [dict get $simulated $key]
         set predicted [printed $predictions $key]
-        if {[catch {compare_prediction $label $predicted $value} ratio]} {
-            lappend misses $ratio
-            set ratio [expr {double($predicted) / $value}]
-        }
+        set ratio [ratio_or_miss $label $predicted $value 0.15 misses]
         lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $value $ratio]
     }
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
@@ -98,16 +107,10 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     foreach {key label} {f0_at_100n_khz "f0 at 100 nA, kHz" q_100k "Q at 100 kHz" idd_ua "supply current at the tuned ibias, uA"} {
         set value [printed $figures $key]
         set predicted [printed $predictions $key]
-        if {[catch {compare_prediction $label $predicted $value} ratio]} {
-            lappend misses $ratio
-            set ratio [expr {double($predicted) / $value}]
-        }
+        set ratio [ratio_or_miss $label $predicted $value 0.15 misses]
         lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $value $ratio]
     }
-    if {[catch {compare_prediction "Q by hand" $hand $simulated 0.10} ratio]} {
-        lappend misses $ratio
-        set ratio [expr {$hand / $simulated}]
-    }
+    set ratio [ratio_or_miss "Q by hand" $hand $simulated 0.10 misses]
     lappend lines [format "Q by hand from gm1 %.4f uS, gmd %.4f uS, A %.0f and p2 %.2f MHz: %.4g, simulated %.4g, ratio %.3f" \
         [expr {$gm1 * 1e6}] [expr {$gmd * 1e6}] [dict get $ota gain_vv] [dict get $ota p2_mhz] $hand $simulated $ratio]
 
@@ -119,10 +122,7 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     write_text [file join $run ringdown.spice] [join $deck \n]
     run_batch [list [file join $run ringdown.spice]] 1
     set decay [dict get [ringdown_figures [file join $run ringdown.txt]] q_decay]
-    if {[catch {compare_prediction "q_decay against q_100k" $decay $simulated 0.05} ratio]} {
-        lappend misses $ratio
-        set ratio [expr {$decay / $simulated}]
-    }
+    set ratio [ratio_or_miss "q_decay against q_100k" $decay $simulated 0.05 misses]
     lappend lines [format "q_decay from the ringdown bench %.4g against q_100k %.4g, ratio %.4f" $decay $simulated $ratio]
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
     return $lines

@@ -21,6 +21,20 @@ proc puctra::read_setting {path what name} {
     }
 }
 
+# Dicts of numbers as a Tcl file that read_setting reads back, one variable each.
+proc puctra::settings_text {writer sets} {
+    set lines [list "# written by $writer"]
+    dict for {name values} $sets {
+        lappend lines "set $name \[dict create \\"
+        dict for {key value} $values {
+            if {$key eq "warnings"} { continue }
+            lappend lines [format "    %-20s %.6g \\" $key $value]
+        }
+        lappend lines "\]"
+    }
+    return [join $lines \n]
+}
+
 proc puctra::write_text {path text} {
     set handle [open $path w]
     puts $handle $text

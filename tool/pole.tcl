@@ -243,8 +243,10 @@ proc puctra::pole_figures {netlist bench folder} {
     return $pole
 }
 
+# The report also writes the figures to pole.tcl in the folder, for puctra compare.
 proc puctra::pole_report {netlist bench folder} {
     set pole [pole_figures $netlist $bench $folder]
+    write_text [file join $folder pole.tcl] [settings_text "puctra pole from $netlist" [dict create pole $pole]]
     set fold_simulated [dict get $pole fold_simulated_mhz]
     set p2_simulated [dict get $pole p2_simulated_mhz]
     set fold_ratio [compare_frequency "folding node pole" $fold_simulated [dict get $pole fold_pole_mhz]]

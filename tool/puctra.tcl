@@ -25,7 +25,7 @@ proc puctra::usage {} {
         "       puctra tables FOLDER ?JOBS?"
         "       puctra tables --summary FOLDER"
         "       puctra size SPEC TABLES CHART FOLDER"
-        "       puctra compare PREDICTIONS OTA_NETLIST OTA_BENCH NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
+        "       puctra compare PREDICTIONS POLE OTA_NETLIST OTA_BENCH NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra ringdown ?WAVEFORM?"
@@ -62,9 +62,9 @@ proc puctra::main {argv} {
             puts [join [size_command {*}$arguments] \n]
         }
         compare {
-            if {[llength $arguments] != 7} { error [usage] }
-            lassign $arguments predictions ota_netlist ota_bench netlist bench ringdown folder
-            lassign [compare_report $predictions $ota_netlist $ota_bench [file join $folder ota]] lines ota
+            if {[llength $arguments] != 8} { error [usage] }
+            lassign $arguments predictions pole ota_netlist ota_bench netlist bench ringdown folder
+            lassign [compare_report $predictions $pole $ota_netlist $ota_bench [file join $folder ota]] lines ota
             puts [join $lines \n]
             puts [join [compare_block $predictions $ota $netlist $bench $ringdown [file join $folder block]] \n]
         }

@@ -611,19 +611,6 @@ proc puctra::sizes_text {spec_path cells} {
     return [join $lines \n]
 }
 
-proc puctra::predictions_text {spec_path sets} {
-    set lines [list "# written by puctra size from $spec_path"]
-    dict for {name predictions} $sets {
-        lappend lines "set $name \[dict create \\"
-        dict for {key value} $predictions {
-            if {$key eq "warnings"} { continue }
-            lappend lines [format "    %-16s %.6g \\" $key $value]
-        }
-        lappend lines "\]"
-    }
-    return [join $lines \n]
-}
-
 proc puctra::sizing_report {spec_path spec result} {
     set predictions [dict get $result predictions]
     set gain [gain_bound [dict get $predictions gain_vv] [dict get $spec q]]
@@ -686,7 +673,7 @@ proc puctra::size_command {spec_path tables chart folder} {
     write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict create \
         puctra_ota_sizes [dict get $result sizes] puctra_gq_sizes [dict get $gq sizes] \
         puctra_bias_sizes [dict get $bias sizes] puctra_load_sizes [dict get $loads sizes]]]
-    write_text [file join $folder predictions.tcl] [predictions_text $spec_path \
+    write_text [file join $folder predictions.tcl] [settings_text "puctra size from $spec_path" \
         [dict create predictions [dict get $result predictions] block_predictions $block]]
     write_text [file join $folder report.md] [sizing_report $spec_path $spec $result]
     set predictions [dict get $result predictions]
