@@ -76,7 +76,7 @@ repeat 8
   end
 end
 
-* Q AT 100 KHZ
+* TUNED OPERATING POINT
 let tuned = sqrt($low_na * $high_na)
 set tuned_na = $&tuned
 alterparam ibias_na = $tuned_na
@@ -84,6 +84,33 @@ reset
 op
 let supply = -i(Vdd) * 1e6
 set supply_ua = $&supply
+
+* SYSTEMATIC OFFSET
+* Both inputs sit at vcm, so the differential voltage of each node pair at the operating point is
+* its output offset.
+let offset_a = abs(v(outp) - v(outn)) * 1e3
+let offset_b = abs(v(xdut.b_p) - v(xdut.b_n)) * 1e3
+set offset_a_mv = $&offset_a
+set offset_b_mv = $&offset_b
+
+* COMMON MODE AT 100 KHZ
+* The input is purely differential and vcm carries no signal, so half the sum of a pair is its
+* common-mode response.
+ac lin 1 100k 100k
+let differential_a = mag(v(outp) - v(outn))
+let differential_b = mag(v(xdut.b_p) - v(xdut.b_n))
+let common_a = mag(v(outp) + v(outn)) / 2
+let common_b = mag(v(xdut.b_p) + v(xdut.b_n)) / 2
+set responding = 0
+if differential_a gt 0 and differential_b gt 0
+  let ratio_a = common_a / differential_a
+  let ratio_b = common_b / differential_b
+  set cm_to_dm_a = $&ratio_a
+  set cm_to_dm_b = $&ratio_b
+  set responding = 1
+end
+
+* Q AT 100 KHZ
 ac dec 100 3k 3meg
 let response = mag(v(outp) - v(outn))
 meas ac peak max response
@@ -132,6 +159,18 @@ if found and $low_measured and $high_measured
   let idd_ua = $supply_ua
   let q_in_window = q_100k ge 8 and q_100k le 12.5
   print ibias_tuned_na f0_tuned_khz q_100k idd_ua
+  let offset_a_mv = $offset_a_mv
+  let offset_b_mv = $offset_b_mv
+  let offset_mv = (offset_a_mv + offset_b_mv + abs(offset_a_mv - offset_b_mv)) / 2
+  print offset_a_mv offset_b_mv offset_mv
+  if $responding
+    let cm_to_dm_a = $cm_to_dm_a
+    let cm_to_dm_b = $cm_to_dm_b
+    let cm_to_dm = (cm_to_dm_a + cm_to_dm_b + abs(cm_to_dm_a - cm_to_dm_b)) / 2
+    print cm_to_dm_a cm_to_dm_b cm_to_dm
+  else
+    echo a node pair has no differential response at 100 kHz
+  end
 else
   echo no peak with a 3 dB fall on each side at 100 kHz from 30 nA to 300 nA
 end

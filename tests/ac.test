@@ -1,7 +1,8 @@
 namespace eval ac_tests {
     namespace import ::tcltest::*
     variable root [file dirname [testsDirectory]]
-    variable figures {f0_at_100n_khz ibias_tuned_na f0_tuned_khz q_100k q_in_window idd_ua}
+    variable figures {f0_at_100n_khz ibias_tuned_na f0_tuned_khz q_100k q_in_window idd_ua
+        offset_a_mv offset_b_mv offset_mv cm_to_dm_a cm_to_dm_b cm_to_dm}
 
     # The 3 dB crossings are the only measures that the deck guards itself, and the only ones that
     # the ac bench's may_fail in signoff/resonator.toml should list.
@@ -51,20 +52,61 @@ namespace eval ac_tests {
         return [expr {abs($value / $expected - 1) < $tolerance}]
     }
 
+    # The max of a spec row in signoff/resonator.toml, so the limit cases follow the row.
+    proc row_max {name} {
+        variable root
+        set path [file join $root signoff resonator.toml]
+        set tables {}
+        foreach line [split [puctra::read_text $path "signoff table"] \n] {
+            set line [string trim $line]
+            if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
+                lappend tables [list $kind {}]
+            } elseif {[llength $tables] && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                lassign [lindex $tables end] kind fields
+                lset tables end [list $kind [dict replace $fields $key $value]]
+            }
+        }
+
+        foreach table $tables {
+            lassign $table kind fields
+            if {$kind ne "spec" || ![dict exists $fields name] || [dict get $fields name] ne "\"$name\""} { continue }
+            if {![dict exists $fields max]} { error "row $name in $path has no max" }
+            set max [dict get $fields max]
+            if {![puctra::positive $max]} { error "row $name in $path has max '$max', which is not a positive number" }
+            return $max
+        }
+        error "$path has no spec row $name"
+    }
+
     # STAND-INS
     # An ideal gyrator with C = 1 pF per node pair and Gm proportional to the ibias current, so
     # f0 scales with ibias from its value at 100 nA. The damping and input conductances are both
     # Gm / Q, which gives that Q and a peak gain of 1. The supply draws 14 times ibias, so idd is
     # 15 times ibias once ibias itself is counted.
-    proc gyrator {f0_khz q {outputs {outp outn}}} {
-        lassign $outputs p n
+    proc gyrator {f0_khz q {pair_a {outp outn}} {pair_b {b_p b_n}}} {
+        lassign $pair_a p n
+        lassign $pair_b bp bn
         set gm "[expr {2 * acos(-1) * $f0_khz * 1e3 * 1e-12 / 100e-9}] * i(Vsense)"
-        set drive "(V(b_p) - V(b_n) - (V($p) - V($n) - V(inp) + V(inn)) / $q)"
+        set drive "(V($bp) - V($bn) - (V($p) - V($n) - V(inp) + V(inn)) / $q)"
         return [list "Vsense ibias sense 0" "Rsense sense vss 1meg" "Fsupply vdd vss Vsense 14" \
             "Bp vss $p I = $gm * $drive" "Bn vss $n I = -$gm * $drive" \
-            "Bb_p vss b_p I = -$gm * (V($p) - V($n))" "Bb_n vss b_n I = $gm * (V($p) - V($n))" \
-            "Cp $p vss 2p" "Cn $n vss 2p" "Cb_p b_p vss 2p" "Cb_n b_n vss 2p" \
-            "Rp $p vcm 1t" "Rn $n vcm 1t" "Rb_p b_p vcm 1t" "Rb_n b_n vcm 1t"]
+            "Bb_p vss $bp I = -$gm * (V($p) - V($n))" "Bb_n vss $bn I = $gm * (V($p) - V($n))" \
+            "Cp $p vss 2p" "Cn $n vss 2p" "Cb_p $bp vss 2p" "Cb_n $bn vss 2p" \
+            "Rp $p vcm 1t" "Rn $n vcm 1t" "Rb_p $bp vcm 1t" "Rb_n $bn vcm 1t"]
+    }
+
+    # The gyrator on inner nodes, with each bench pair a copy of an inner pair. Each copy adds its
+    # offset in mV, half to each side, and a common mode of its ratio times the differential
+    # voltage, which leaves the differential response as it was.
+    proc copies {offsets ratios} {
+        set lines [gyrator 100 10 {a_p a_n} {c_p c_n}]
+        foreach {p n} {outp outn b_p b_n} {inner_p inner_n} {a_p a_n c_p c_n} offset $offsets ratio $ratios {
+            set half [expr {$offset / 2e3}]
+            set common "$ratio * (V($inner_p) - V($inner_n))"
+            lappend lines "Bcopy_$p $p vss V = V($inner_p) + $common + $half" \
+                "Bcopy_$n $n vss V = V($inner_n) + $common - $half"
+        }
+        return $lines
     }
 
     # The peak rises 1.6 dB above a feedthrough of the input, so neither side falls 3 dB.
@@ -85,7 +127,8 @@ namespace eval ac_tests {
 
     proc tuned_figures {values} {
         set present {}
-        foreach key {ibias_tuned_na f0_tuned_khz q_100k idd_ua} {
+        foreach key {ibias_tuned_na f0_tuned_khz q_100k idd_ua
+                offset_a_mv offset_b_mv offset_mv cm_to_dm_a cm_to_dm_b cm_to_dm} {
             if {[dict exists $values $key]} { lappend present $key }
         }
         return $present
@@ -168,11 +211,85 @@ namespace eval ac_tests {
     } -result {0 {} 0.000000e+00}
 
     test ac-flat {outputs that copy the inputs give no figures but q_in_window 0} -body {
-        set values [run_bench flat [list "Rsense ibias vss 1meg" "Bout_p outp vss V = V(inp)" "Bout_n outn vss V = V(inn)"]]
+        set values [run_bench flat [list "Rsense ibias vss 1meg" "Bout_p outp vss V = V(inp)" "Bout_n outn vss V = V(inn)" \
+            "Rb_p b_p vcm 1meg" "Rb_n b_n vcm 1meg"]]
         list [dict exists $values f0_at_100n_khz] [tuned_figures $values] [dict get $values q_in_window]
     } -result {0 {} 0.000000e+00}
 
     test ac-open {undriven outputs fail the run} -body {
         run_bench open [list "Rsense ibias vss 1meg"]
     } -returnCodes error -match glob -result {ngspice on *}
+
+    # SYSTEMATIC OFFSET
+    test ac-offset-a-worse {each pair's offset is its own, and offset_mv is pair A's when A is worse} -body {
+        set values [run_bench offset_a_worse [copies {0.6 0.25} {0 0}]]
+        lmap key {offset_a_mv offset_b_mv offset_mv} expected {0.6 0.25 0.6} { near [dict get $values $key] $expected 1e-4 }
+    } -result {1 1 1}
+
+    test ac-offset-b-worse {offset_mv is pair B's when B is worse} -body {
+        set values [run_bench offset_b_worse [copies {0.15 0.8} {0 0}]]
+        lmap key {offset_a_mv offset_b_mv offset_mv} expected {0.15 0.8 0.8} { near [dict get $values $key] $expected 1e-4 }
+    } -result {1 1 1}
+
+    test ac-offset-past-limit {an offset 2% past the output_offset max is above it} -body {
+        set limit [row_max output_offset]
+        set values [run_bench offset_past [copies [list [expr {0.5 * $limit}] [expr {1.02 * $limit}]] {0 0}]]
+        expr {[dict get $values offset_mv] > $limit}
+    } -result 1
+
+    test ac-offset-inside-limit {an offset 2% inside the output_offset max is below it} -body {
+        set limit [row_max output_offset]
+        set values [run_bench offset_inside [copies [list [expr {0.98 * $limit}] [expr {0.5 * $limit}]] {0 0}]]
+        expr {[dict get $values offset_mv] < $limit}
+    } -result 1
+
+    # COMMON MODE
+    test ac-cm-a-worse {each pair's ratio is its own, and cm_to_dm is pair A's when A is worse} -body {
+        set values [run_bench cm_a_worse [copies {0 0} {0.03 0.012}]]
+        lmap key {cm_to_dm_a cm_to_dm_b cm_to_dm} expected {0.03 0.012 0.03} { near [dict get $values $key] $expected 1e-4 }
+    } -result {1 1 1}
+
+    test ac-cm-b-worse {cm_to_dm is pair B's when B is worse} -body {
+        set values [run_bench cm_b_worse [copies {0 0} {0.008 0.04}]]
+        lmap key {cm_to_dm_a cm_to_dm_b cm_to_dm} expected {0.008 0.04 0.04} { near [dict get $values $key] $expected 1e-4 }
+    } -result {1 1 1}
+
+    test ac-cm-past-limit {a ratio 2% past the cm_to_dm max is above it} -body {
+        set limit [row_max cm_to_dm]
+        set values [run_bench cm_past [copies {0 0} [list [expr {1.02 * $limit}] [expr {0.5 * $limit}]]]]
+        expr {[dict get $values cm_to_dm] > $limit}
+    } -result 1
+
+    test ac-cm-inside-limit {a ratio 2% inside the cm_to_dm max is below it} -body {
+        set limit [row_max cm_to_dm]
+        set values [run_bench cm_inside [copies {0 0} [list [expr {0.5 * $limit}] [expr {0.98 * $limit}]]]]
+        expr {[dict get $values cm_to_dm] < $limit}
+    } -result 1
+
+    # Pair B held at vcm by resistors has no differential response, so no ratio is printed.
+    test ac-cm-silent-pair {a pair without a differential response gives offsets but no ratios} -body {
+        set values [run_bench cm_silent [list {*}[gyrator 100 10 {outp outn} {c_p c_n}] "Rhold_p b_p vcm 1meg" "Rhold_n b_n vcm 1meg"]]
+        list [lmap key {offset_a_mv offset_b_mv offset_mv} { expr {[dict get $values $key] < 1e-6} }] \
+            [lmap key {cm_to_dm_a cm_to_dm_b cm_to_dm} { dict exists $values $key }]
+    } -result {{1 1 1} {0 0 0}}
+
+    # CLEAN GYRATOR
+    test ac-clean-offset {the symmetric gyrator's offset is far under the output_offset max} -body {
+        set values [run_bench f0_80k [gyrator 80 10]]
+        expr {[dict get $values offset_mv] < 1e-6 * [row_max output_offset]}
+    } -result 1
+
+    test ac-clean-cm {the symmetric gyrator's ratio is far under the cm_to_dm max} -body {
+        set values [run_bench f0_80k [gyrator 80 10]]
+        expr {[dict get $values cm_to_dm] < 1e-6 * [row_max cm_to_dm]}
+    } -result 1
+
+    # PAIR B
+    test ac-no-b_p {a stand-in without node b_p fails the run} -body {
+        run_bench no_b_p [gyrator 80 10 {outp outn} {c_p b_n}]
+    } -returnCodes error -match glob -result {ngspice on *xdut.b_p*}
+
+    test ac-no-b_n {a stand-in without node b_n fails the run} -body {
+        run_bench no_b_n [gyrator 80 10 {outp outn} {b_p c_n}]
+    } -returnCodes error -match glob -result {ngspice on *xdut.b_n*}
 }
