@@ -9,6 +9,10 @@ XSCHEM ?= xschem
 MAGIC ?= magic
 SIGNOFF ?= signoff
 
+# The chart, the tables and signoff each run this many simulations at once. Give it a share of
+# the cores when another make or signoff run goes beside this one.
+JOBS ?= $(shell nproc)
+
 build := build
 kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -31,14 +35,14 @@ chart: $(build)/chart/chart.csv
 
 $(build)/chart/chart.csv: tool/chart.spice tool/chart.tcl tool/ngspice.tcl
 	@mkdir -p $(@D)
-	./tool/puctra chart $(@D) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
+	./tool/puctra chart $(@D) $(JOBS) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
 	cat $(@D)/report.txt
 
 tables: $(build)/gmid/report.txt
 
 $(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
 	@mkdir -p $(@D)
-	./tool/puctra tables $(@D) > $@ || { cat $@; exit 1; }
+	./tool/puctra tables $(@D) $(JOBS) > $@ || { cat $@; exit 1; }
 	./tool/puctra tables --summary $(@D) >> $@
 	cat $@
 
@@ -75,12 +79,19 @@ $(build)/views/%.sym: xschem/%.sym
 
 netlist: $(foreach c,$(view_cells),$(build)/netlist/$(c).spice)
 
+# xschem writes every child into the parent's netlist, so a netlist follows the schematics of the
+# cells it embeds at any depth, read from the built schematic. Before the first run of puctra
+# views there is no schematic to read, and the netlist is made after the views all the same.
+children = $(filter $(view_cells),$(shell sed -n 's/^C {\([^/}]*\)\.sym}.*/\1/p' $(build)/views/$(1).sch 2>/dev/null))
+embedded = $(sort $(foreach c,$(call children,$(1)),$(c) $(call embedded,$(c))))
+
 # xschem orders a subcircuit's ports by the cell's symbol only when the symbol sits beside the
 # schematic, and it takes a child's schematic from beside the child's symbol. So every symbol is
 # copied into build/views, and that folder is searched before xschem/, whose schematics may be
 # older than the build's. A child without a schematic becomes an empty subcircuit, which fails.
-$(build)/netlist/%.spice: $(build)/views/%.sch $(foreach c,$(view_cells),$(build)/views/$(c).sym) \
-    $(build)/xschem/xschemrc
+.SECONDEXPANSION:
+$(build)/netlist/%.spice: $(build)/views/%.sch $$(foreach c,$$(call embedded,$$*),$(build)/views/$$(c).sch) \
+    $(foreach c,$(view_cells),$(build)/views/$(c).sym) $(build)/xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(<D):$$XSCHEM_LIBRARY_PATH' \
@@ -138,7 +149,7 @@ test: all
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory checks
 	@echo "OPEN ITEMS"; grep -v '^#' signoff/pending | grep -v '^$$' || true
-	$(SIGNOFF) run signoff/resonator.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/resonator.toml
 
 clean:
 	rm -rf $(build)

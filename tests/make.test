@@ -1,0 +1,71 @@
+namespace eval make_tests {
+    namespace import ::tcltest::*
+    variable root [file dirname [testsDirectory]]
+    variable cells {puctra_ota puctra_gq puctra_bias puctra_resonator}
+
+    # The make under test runs without the caller's MAKEFLAGS, so that a flag such as -B given to
+    # the make that runs this suite does not change its answer.
+    proc run_make {args} {
+        variable root
+        set saved {}
+        foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+            if {[info exists ::env($name)]} {
+                dict set saved $name $::env($name)
+                unset ::env($name)
+            }
+        }
+        try {
+            set status [catch {exec make -C $root --no-print-directory {*}$args 2>@1} output options]
+        } finally {
+            array set ::env $saved
+        }
+        if {!$status} { return [list 0 $output] }
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind ne "CHILDSTATUS"} { error $output }
+        return [list $code $output]
+    }
+
+    # The cells whose netlist the xschem command of make netlist would write, sorted.
+    proc netlisted {output} {
+        set commands [split [string map [list \\\n { }] $output] \n]
+        set written {}
+        foreach command $commands {
+            if {[regexp { -o build/netlist -N (\w+)\.spice } $command -> cell]} {
+                lappend written $cell
+            }
+        }
+        return [lsort $written]
+    }
+
+    proc touched {cell} {
+        lassign [run_make -n -W build/views/$cell.sch netlist] status output
+        list $status [netlisted $output]
+    }
+
+    # UP TO DATE
+    test make-current {after make, every cell netlist is up to date} -body {
+        lmap cell $cells { lindex [run_make -q build/netlist/$cell.spice] 0 }
+    } -result {0 0 0 0}
+
+    test make-netlist-idle {right after make, make netlist runs xschem for no cell} -body {
+        lassign [run_make -n netlist] status output
+        list $status [netlisted $output]
+    } -result {0 {}}
+
+    # CHILD SCHEMATICS
+    test make-touch-ota {an edit to the OTA's schematic netlists the OTA and the resonator again} -body {
+        touched puctra_ota
+    } -result {0 {puctra_ota puctra_resonator}}
+
+    test make-touch-gq {an edit to the damping cell's schematic leaves the OTA's netlist alone} -body {
+        touched puctra_gq
+    } -result {0 {puctra_gq puctra_resonator}}
+
+    test make-touch-bias {an edit to the bias cell's schematic netlists the resonator again} -body {
+        touched puctra_bias
+    } -result {0 {puctra_bias puctra_resonator}}
+
+    test make-touch-resonator {an edit to the resonator's schematic netlists no child} -body {
+        touched puctra_resonator
+    } -result {0 puctra_resonator}
+}
