@@ -2,7 +2,7 @@
 
 puctra_resonator is the 100 kHz gyrator resonator of the tone detector, a fully differential gm-C biquad. Two puctra_ota cells form the gyrator, a damping and input cell sets Q and the input gain, a bias cell feeds all three from the ibias pin, and each of the four nodes carries 2 pF of MiM to vss. Every cell is sized by `puctra size spec/resonator.tcl` and written by `puctra views`. This note covers the schematic. The layout comes later.
 
-Unless a line says otherwise, every figure here comes from `make test` at commit ac162ef, with the benches run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
+Unless a section says otherwise, every figure here comes from `make test` at commit ac162ef, with the benches run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
 
 ## Ports
 
@@ -51,7 +51,9 @@ benches/ac.spice comes from xschem/ac_tb.sch. The ibias source is fed from vdd, 
 - f0_at_100n_khz is the peak of the differential response at ibias = 100 nA.
 - A bisection on ibias from 30 nA to 300 nA brings the peak to 100 kHz and gives ibias_tuned_na and f0_tuned_khz. The run at 100 nA splits the range, and a fixed eight halvings follow, each asking only which side of 100 kHz the peak lies on.
 - q_100k is f0 over the 3 dB bandwidth at the tuned ibias, read on a linear grid of 4000 steps over three bandwidths, so one step moves Q by under 0.1%. q_in_window is 1 from 8 to 12.5.
-- A missing peak or crossing prints no tuned figure and a q_in_window of 0. tests/ac.test holds each figure on ideal stand-ins with known answers.
+- offset_mv is the larger differential voltage of the two node pairs at the operating point of the tuned ibias, with both inputs at vcm. offset_a_mv and offset_b_mv are printed beside it.
+- cm_to_dm is the larger ratio of common-mode to differential response of the two pairs at 100 kHz and the tuned ibias, for the bench's differential input. cm_to_dm_a and cm_to_dm_b are printed beside it.
+- A missing peak or crossing prints no tuned figure and a q_in_window of 0. tests/ac.test holds each figure on ideal stand-ins with known answers. For the offset and the ratio these are stand-ins with a known value on each pair, the worse pair in both orders, each limit just inside and just past, and a stand-in without node b_p or b_n, which fails the run.
 
 ## The ringdown bench
 
@@ -90,6 +92,22 @@ Over the 40 fixed-seed mismatch samples at tt, q_100k has a mean of 9.974, a sig
 
 The first sizing fed each ratioed mirror from a single unit, and 2 of 40 samples then lost Q to a folding source that passed the CMFB's range. Finding B3 in doc/design_review.rst has the case and the rule that fixed it.
 
+## Offset and common-mode balance
+
+The two halves of every cell are drawn alike, so a sound design has no systematic output offset and gives no common-mode response to a differential input. A fixed-seed draw of netlist faults found two faults that passed every other row (S1 in doc/design_review.rst), so two project rows now hold both on the worse node pair at the four locked corners, without mismatch. The figures of this section come from `make test` at commit 66057e1, run by `.ci/run` on a clean clone.
+
+| row | figure | limit | reason |
+| --- | --- | --- | --- |
+| output_offset | ac.offset_mv | at most 1 mV | Mismatch alone spreads the offset with an rms of 6.5 mV on A and 7.6 mV on B over the 40 samples at tt. A systematic 1 mV adds about 1% to that in quadrature, and one sink unit less on one side of an OTA gives about ten times as much. |
+| cm_to_dm | ac.cm_to_dm | at most 0.05 | A common-mode response r times the differential one makes one node of the pair swing 1 + 2r times its half of the differential swing, so the largest signal that fits the output range falls by that factor. 0.05 gives up at most 10% of the range, and mismatch alone reaches 0.035 over the 40 samples. |
+
+| figure | tt | slow_cold | fast_hot | slow_hot | row |
+| --- | --- | --- | --- | --- | --- |
+| offset of the worse pair, mV | 6.7e-9 | 2.4e-9 | 4.1e-9 | 8.5e-9 | at most 1 |
+| cm_to_dm of the worse pair | 3.3e-12 | 4.2e-12 | 1.4e-12 | 1.5e-11 | at most 0.05 |
+
+Both sit at the solver's rounding. Over the 40 mismatch samples of the q_yield run, offset_mv spreads from 2.0 mV to 17.9 mV, and the least cm_to_dm is 0.00086. Neither row takes samples, so these figures gate nothing.
+
 ## Predictions and the hand check
 
 `puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It runs the ringdown bench there too and holds q_decay within 5% of q_100k. In `make test` at commit 7e2a89f, which added that comparison, q_decay is 9.996 against a q_100k of 9.994, a ratio of 1.0001. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
@@ -117,10 +135,39 @@ tests/faults/pole_factor_2.patch forces the tool's pole factor to 2 after the ch
 
 Node pair A stays at the common mode that the CMFB sets, the damping cell still balances its drain currents, and the peak is found and tuned. So the fault is caught by Q, as finding R1 asks, and not by a lost peak.
 
+## The offset and common-mode faults
+
+Each fault class of S1 is planted as a patch that changes the schematic written by `puctra views` and the layout generator alike. puctra_ota's LVS therefore still passes, and only the new row can catch the fault.
+
+| fault | patch | what it changes | caught by |
+| --- | --- | --- | --- |
+| missing_sink_unit | tests/faults/missing_sink_unit.patch | side b of puctra_ota gets 9 sink units against 10 on side a | output_offset on the schematic |
+| one_sided_cmfb | tests/faults/one_sided_cmfb.patch | one CMFB input has its gate on vcm instead of outn, so the CMFB senses outp alone | cm_to_dm on the schematic |
+
+Before the entries landed we ran each patched copy once. We cloned commit 66057e1 beside its build, applied the patch, and ran `make netlist gds` and `signoff run signoff/resonator.toml --only drc,lvs,pex,spec`. In both copies DRC, LVS and extraction of puctra_ota passed, and every row passed except the fault's own.
+
+| figure | corner | missing_sink_unit | one_sided_cmfb |
+| --- | --- | --- | --- |
+| offset of the worse pair, mV | tt | 10.28 | 1.7e-9 |
+| | slow_cold | 8.74 | 9.3e-10 |
+| | fast_hot | 12.09 | 1.2e-8 |
+| | slow_hot | 12.07 | 3.7e-9 |
+| cm_to_dm of the worse pair | tt | 0.0056 | 0.334 |
+| | slow_cold | 0.0053 | 0.307 |
+| | fast_hot | 0.0036 | 0.351 |
+| | slow_hot | 0.0049 | 0.338 |
+| q_100k | four corners | 9.75 to 10.15 | 9.93 to 10.31 |
+
+In `make test` at commit 66057e1, signoff's faults check catches missing_sink_unit by output_offset (8.74 mV to 12.09 mV) and one_sided_cmfb by cm_to_dm (0.307 to 0.351), at all four corners.
+
 ## Run time
 
-On a clean clone at commit 7e2a89f, `.ci/run` under `taskset -c 0,1` with an empty HOME took 253.1 s of wall time and 375.7 s of processor time, about 6.3 core-minutes with the package installs, against the plan's 90. The ac bench's 40 mismatch samples and the four corners of the three resonator benches take most of the increase over doc/sizing.md.
+On a clean clone at commit 66057e1, `.ci/run` under `taskset -c 0,1` with an empty HOME took 275.8 s of wall time and 423.6 s of processor time, about 7.1 core-minutes with the package installs, against the plan's 90. At commit 7e2a89f the same run took 253.1 s and 375.7 s. The ac bench's 40 mismatch samples and the four corners of the three resonator benches take most of the time beyond doc/sizing.md.
 
 ## Open items
 
-The layout of the resonator is not drawn yet, so each row of the resonator stays on signoff/pending for its layout item while its schematic item passes. signoff's lock admits no pending row for startup_settled, which came after the lock, so that row's layout item stands as a tool: row until the layout is drawn.
+The layout of the resonator is not drawn yet, so each row of the resonator stays on signoff/pending for its layout item while its schematic item passes.
+
+- The locked pending list now carries startup_settled, so its row has a plain reason.
+- output_offset and cm_to_dm came after the lock, which admits only tool: rows for them. Their layout items stand as tool: rows until the layout is drawn, and signoff's lock check notes them as not yet confirmed on the locked list.
+- The ac and startup benches probe b_p and b_n inside the block, so the resonator's layout must label both nets in its top cell.
