@@ -144,7 +144,7 @@ Each fault class of S1 is planted as a patch that changes the schematic written 
 | missing_sink_unit | tests/faults/missing_sink_unit.patch | side b of puctra_ota gets 9 sink units against 10 on side a | output_offset on the schematic |
 | one_sided_cmfb | tests/faults/one_sided_cmfb.patch | one CMFB input has its gate on vcm instead of outn, so the CMFB senses outp alone | cm_to_dm on the schematic |
 
-Before the entries landed we ran each patched copy once. We cloned commit 66057e1 beside its build, applied the patch, and ran `make netlist gds` and `signoff run signoff/resonator.toml --only drc,lvs,pex,spec`. In both copies DRC, LVS and extraction of puctra_ota passed, and every row passed except the fault's own.
+We ran each patched copy once on the work tree before the entries were committed, and again on a clone of commit 66057e1 with its build copied in. Each run applied the patch, then ran `make netlist gds` and `signoff run signoff/resonator.toml --only drc,lvs,pex,spec`. Both runs gave the same figures, and the table comes from the second. In both copies DRC, LVS and extraction of puctra_ota passed, and every row passed except the fault's own.
 
 | figure | corner | missing_sink_unit | one_sided_cmfb |
 | --- | --- | --- | --- |
