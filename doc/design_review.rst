@@ -215,12 +215,12 @@ A fixed-seed draw of ten netlist faults on the resonator schematic (seed 2026122
      - One sink unit less on one side of puctra_ota gave 9.27 mV of DC differential offset on node pair A and 10.28 mV on B at tt, against about 4e-9 mV on the clean design. The common mode of A sat 7.77 mV above vcm, inside the startup bench's 10 mV window, and Q stayed from 9.75 to 10.15.
      - medium
      - The ac bench prints the output offset of each node pair at the tuned ibias, and the project row output_offset holds the worse pair to at most 1 mV at the four locked corners (doc/resonator.md gives the reason).
-     - The row on the schematic, the [[fault]] entry missing_sink_unit (caught at all four corners, 8.74 mV to 12.09 mV, in ``make test`` at commit 66057e1), and the tcltests ac-offset-* on stand-ins.
+     - The row on the schematic, the [[fault]] entry missing_sink_unit, caught at all four corners (doc/resonator.md has the run and its figures), and the tcltests ac-offset-* on stand-ins.
    * - S1, CMFB
      - With one CMFB input gate moved from an output to vcm, the CMFB senses one output only. The ratio of common-mode to differential response of each node pair at 100 kHz was 0.335 against 4.6e-12 clean, and Q stayed from 9.93 to 10.31.
      - medium
      - The ac bench prints that ratio for each pair at 100 kHz and the tuned ibias, and the project row cm_to_dm holds the worse pair to at most 0.05 at the four locked corners.
-     - The row on the schematic, the [[fault]] entry one_sided_cmfb (caught at all four corners, 0.307 to 0.351, in ``make test`` at commit 66057e1), and the tcltests ac-cm-* on stand-ins.
+     - The row on the schematic, the [[fault]] entry one_sided_cmfb, caught at all four corners (doc/resonator.md has the run and its figures), and the tcltests ac-cm-* on stand-ins.
    * - S4
      - build/netlist/puctra_resonator.spice embeds every child cell, but its rule listed only its own schematic, so an edit to a child's schematic in build/views left the resonator netlist unchanged.
      - low

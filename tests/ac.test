@@ -56,22 +56,10 @@ namespace eval ac_tests {
     proc row_max {name} {
         variable root
         set path [file join $root signoff resonator.toml]
-        set tables {}
-        foreach line [split [puctra::read_text $path "signoff table"] \n] {
-            set line [string trim $line]
-            if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-                lappend tables [list $kind {}]
-            } elseif {[llength $tables] && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-                lassign [lindex $tables end] kind fields
-                lset tables end [list $kind [dict replace $fields $key $value]]
-            }
-        }
-
-        foreach table $tables {
-            lassign $table kind fields
-            if {$kind ne "spec" || ![dict exists $fields name] || [dict get $fields name] ne "\"$name\""} { continue }
-            if {![dict exists $fields max]} { error "row $name in $path has no max" }
-            set max [dict get $fields max]
+        set text [puctra::read_text $path "signoff table"]
+        foreach table [lrange [split [string map [list {[[} \x01] $text] \x01] 1 end] {
+            if {![string match "spec\]\]*" $table] || ![regexp -line "^name = \"$name\"\$" $table]} { continue }
+            if {![regexp -line {^max = (\S+)$} $table -> max]} { error "row $name in $path has no max" }
             if {![puctra::positive $max]} { error "row $name in $path has max '$max', which is not a positive number" }
             return $max
         }

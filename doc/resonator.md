@@ -158,7 +158,7 @@ We ran each patched copy once on the work tree before the entries were committed
 | | slow_hot | 0.0049 | 0.338 |
 | q_100k | four corners | 9.75 to 10.15 | 9.93 to 10.31 |
 
-In `make test` at commit 66057e1, signoff's faults check catches missing_sink_unit by output_offset (8.74 mV to 12.09 mV) and one_sided_cmfb by cm_to_dm (0.307 to 0.351), at all four corners.
+In `make test` at commit 66057e1, signoff's faults check catches each fault by its row at all four corners, with the figures of the table above.
 
 ## Run time
 
