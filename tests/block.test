@@ -60,15 +60,15 @@ namespace eval block_tests {
     } -result {15.66 1.9996}
 
     # BLOCK PREDICTIONS
-    test block-f0 {f0 at 100 nA is Gm over 2 pi C, with C half a node} -body {
+    test block-f0 {f0 at the specification's ibias is Gm over 2 pi C, with C half a node} -body {
         variable tables
         set ota [ota]
         set gq [puctra::size_gq [spec] $tables $ota]
         set loads [puctra::size_loads [spec]]
         set block [puctra::predict_block [spec] $tables $ota $gq $loads]
         set hand [expr {[dict get $ota predictions gm1_us] * 1e-6 / 2 / (2 * acos(-1) * [dict get $block node_pf] * 1e-12 / 2) / 1e3}]
-        list [expr {abs([dict get $block f0_at_100n_khz] / $hand - 1) < 1e-9}] \
-            [expr {abs([dict get $block ibias_tuned_na] * [dict get $block f0_at_100n_khz] / 1e4 - 1) < 1e-9}]
+        list [expr {abs([dict get $block f0_at_ibias_khz] / $hand - 1) < 1e-9}] \
+            [expr {abs([dict get $block ibias_tuned_na] * [dict get $block f0_at_ibias_khz] / 1e4 - 1) < 1e-9}]
     } -result {1 1}
 
     # HAND Q
@@ -113,6 +113,25 @@ namespace eval block_tests {
         puctra::compare_report [file join $root build sizing predictions.tcl] [file join $root build tests absent.tcl] \
             netlist bench [file join $root build tests block compare]
     } -returnCodes error -match glob -result {cannot read pole figures *absent.tcl}
+
+    test compare-old-predictions {block predictions that name no ibias fail before any run} -setup {
+        variable root
+        set path [file join $root build tests block old_predictions.tcl]
+        file mkdir [file dirname $path]
+        puctra::write_text $path [puctra::settings_text "tests/block.test" [dict create block_predictions {f0_at_100n_khz 103.2}]]
+    } -body {
+        puctra::compare_block $path {} netlist bench ringdown [file join $root build tests block compare_old]
+    } -returnCodes error -match glob -result {*old_predictions.tcl names no ibias and f0 for its block predictions, so an older puctra size wrote it}
+
+    test compare-other-ibias {block predictions at 150 nA fail before any run, since the bench runs at 100 nA} -setup {
+        variable root
+        set path [file join $root build tests block other_predictions.tcl]
+        file mkdir [file dirname $path]
+        puctra::write_text $path [puctra::settings_text "tests/block.test" \
+            [dict create block_predictions {ibias_na 150 f0_khz 100 f0_at_ibias_khz 151.3}]]
+    } -body {
+        puctra::compare_block $path {} netlist bench ringdown [file join $root build tests block compare_other]
+    } -returnCodes error -result {the ac bench runs at ibias 100 nA and f0 100 kHz, and the predictions are for 150 nA and 100 kHz}
 
     test miss-kept {a ratio outside its tolerance is kept as a miss and still returned} -body {
         set misses {}

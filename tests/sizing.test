@@ -12,6 +12,23 @@ namespace eval sizing_tests {
         return [puctra::size_ota [puctra::read_spec [file join $cases spec_$name.tcl]] $tables $chart]
     }
 
+    proc resonator {name} {
+        variable cases
+        variable tables
+        variable chart
+        return [puctra::size_resonator [puctra::read_spec [file join $cases spec_$name.tcl]] $tables $chart]
+    }
+
+    proc with_rules {changes body} {
+        set saved $puctra::rules
+        set puctra::rules [dict merge $saved $changes]
+        try {
+            uplevel 1 $body
+        } finally {
+            set puctra::rules $saved
+        }
+    }
+
     proc built {} {
         variable root
         variable tables
@@ -44,6 +61,20 @@ namespace eval sizing_tests {
     test spec-missing-file {a missing specification fails} -body {
         puctra::read_spec [file join $cases absent.tcl]
     } -returnCodes error -match glob -result {cannot read specification *absent.tcl}
+
+    test spec-units-rounded {an ibias whose quotient by the unit is whole to a millionth reads} -body {
+        list [puctra::whole_number [expr {120e-9 / 40e-9}]] [puctra::whole_number 3.0000009] [puctra::whole_number 2.9999991]
+    } -result {1 1 1}
+
+    test spec-units-past {a quotient just over a millionth from whole is refused, above and below} -body {
+        list [puctra::whole_number 3.0000011] [puctra::whole_number 2.9999989]
+    } -result {0 0}
+
+    test spec-units-refused {an ibias of 120.0001 nA in units of 40 nA is not a whole number of units} -body {
+        set spec [puctra::read_spec [file join $cases spec_ibias_120n.tcl]]
+        dict set spec ibias 120.0001e-9
+        puctra::check_spec $spec
+    } -returnCodes error -result {the specification's ibias is not a whole number of bias units}
 
     # THE BLOCK
     test block-hand-units {the block's sizes keep the hand design's tail and input pair} -body {
@@ -80,25 +111,67 @@ namespace eval sizing_tests {
 
     test unreachable {a pole target past the cascode's reach names the requirement} -body {
         sized f0_unreachable
-    } -returnCodes error -match glob -result {the pole target f1 of * MHz passes what the cascode can reach*}
+    } -returnCodes error -match glob -result {cascode_p, sized for the pole target f1 of * MHz: the pole target f1 of * MHz passes what the cascode can reach*}
 
     # R2 LOOP GAIN
     test loop-gain-inside {a loop gain just under 0.5 passes} -body {
-        puctra::check_loop_gain 0.499
+        puctra::check_loop_gain 0.499 0.2
     } -result {}
 
     test loop-gain-outside {a loop gain just over 0.5 stops the iteration} -body {
-        puctra::check_loop_gain 0.501
-    } -returnCodes error -result {the cascode iteration's loop gain 0.501 passes 0.5}
+        puctra::check_loop_gain 0.501 0.2
+    } -returnCodes error -result {the cascode iteration's loop gain 0.501 passes 0.5 (rule loop_gain_limit), and 0.200 of it is the drain of the folding source (fold) in PMOS units of W 0.5 um (rule mirror_p)}
 
-    test iteration-steps {an iteration that does not settle in its step limit fails} -setup {
-        variable saved $puctra::rules
-        dict set puctra::rules iteration_limit 2
-    } -body {
-        built
-    } -cleanup {
-        set puctra::rules $saved
-    } -returnCodes error -result {the cascode iteration did not settle in 2 steps}
+    # BOUNDS
+    test bound-input-past {the input pair's tail at 12 passes, just under what it needs, stops the tool} -body {
+        with_rules {iteration_limit 12} { built }
+    } -returnCodes error -result {input, sized for gm1 at 0.95 of the peak gm/ID and a cold tail of 0.2 V: the tail voltage did not settle within 12 passes (rule iteration_limit)}
+
+    test bound-stack-past {a gate stack at 20 passes, just under what it needs, stops the tool} -body {
+        with_rules {iteration_limit 20} { built }
+    } -returnCodes error -match glob -result {level_n, sized for the sinks' headroom of 0.11 V at the cold corners: the stack of 1 did not settle at ss, -40 C within 20 passes (rule iteration_limit)}
+
+    test bound-stack-inside {24 passes size the block} -body {
+        with_rules {iteration_limit 24} { dict get [built] cascode units }
+    } -result 20
+
+    test bound-damping-past {the damping pair's tail at 2 passes stops the tool} -body {
+        variable root
+        variable tables
+        set ota [built]
+        with_rules {iteration_limit 2} {
+            puctra::size_gq [puctra::read_spec [file join $root spec resonator.tcl]] $tables $ota
+        }
+    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on one bias unit a pair at L 8: the tail voltage did not settle within 2 passes (rule iteration_limit)}
+
+    test bound-floor-past {the I4 floor at 3 passes, one under what it needs, stops the tool} -body {
+        with_rules {search_limit 3} { built }
+    } -returnCodes error -result {cascode_p, sized for the pole target f1 of 19.99 MHz: the floor of I1 and the CMFB range was not found within 3 passes (rule search_limit)}
+
+    test bound-floor-inside {the I4 floor in 4 passes} -body {
+        with_rules {search_limit 4} { dict get [built] cascode floor_units }
+    } -result 8
+
+    test bound-units-past {the cascode's unit search at 2 passes, one under what it needs, stops the tool} -body {
+        with_rules {cm_share 0 search_limit 2} { built }
+    } -returnCodes error -result {cascode_p, sized for the pole target f1 of 19.99 MHz: no whole number of PMOS units from 18 bias units up, in 4 or more equal devices, meets f1 within 2 passes (rule search_limit)}
+
+    test bound-units-inside {the cascode's unit search in 3 passes} -body {
+        with_rules {cm_share 0 search_limit 3} { dict get [built] cascode units }
+    } -result 20
+
+    # STACKS OUTSIDE THE TABLES
+    test stack-outside {a stack of one leaves the NMOS replica under the tables' least VDS at ss and -40 C} -body {
+        variable tables
+        dict get [puctra::stack_voltage $tables nfet {ss -40} 1.62 {w 0.42 l 1} 25e-9 {w 4.2 l 1} 250e-9 {w 0.42 l 8} 1] inside
+    } -result 0
+
+    test stack-outside-refused {a stack outside the tables does not keep even a headroom that its voltage passes} -body {
+        variable root
+        variable tables
+        set spec [puctra::read_spec [file join $root spec resonator.tcl]]
+        lindex [puctra::stack_count $spec $tables nfet {w 0.42 l 1} 25e-9 {w 4.2 l 1} 250e-9 {w 0.42 l 8} 0.04] 0
+    } -result 2
 
     # R1 POLE FACTOR 2
     # The patched copy of tests/faults/pole_factor_2.patch was simulated on the schematic once,
@@ -114,6 +187,17 @@ namespace eval sizing_tests {
             [expr {abs([dict get $predictions paper_pole_mhz] * 1e6 / [dict get $result f1] - 1) < 0.02}] \
             [expr {[dict get $predictions q] > 13.75}] [llength [dict get $predictions warnings]]
     } -result {1 1 1 1 1}
+
+    test factor-2-refused {at x = 2 the block's predicted Q passes 11, and the PMOS cascode is named} -body {
+        variable root
+        variable tables
+        set spec [puctra::read_spec [file join $root spec resonator.tcl]]
+        set ota [puctra::size_ota_at $spec $tables [puctra::intrinsic_q 10 0.1] 2]
+        set gq [puctra::size_gq $spec $tables $ota]
+        set loads [puctra::size_loads $spec]
+        set block [puctra::predict_block $spec $tables $ota $gq $loads]
+        puctra::check_block $spec $block [puctra::block_reasons $spec $ota $gq $loads $block]
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 16.*, outside 9 to 11, and the PMOS cascode (cascode_p) sets it with the folding node's pole at *}
 
     test warn-rise-inside {a rise of just under twice delta gives no warning} -body {
         puctra::sizing_warnings 10 1.199 0.1
@@ -155,6 +239,141 @@ namespace eval sizing_tests {
     test predictions-missing {a missing predictions file fails} -body {
         puctra::read_predictions [file join $cases absent.tcl]
     } -returnCodes error -match glob -result {cannot read predictions *absent.tcl}
+
+    # THE REVIEW'S SPECIFICATIONS
+    # Each runs to its end under the tool's own bounds. Five stop with a message that names the
+    # device and rule, and f0 of 200 kHz sizes within its own prediction.
+    test review-bias-unit-50n {a half-tail of one 50 nA unit rounds up to a PMOS unit, and the input pair's f0 stops the tool} -body {
+        resonator bias_unit_50n
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 198.* kHz, outside 10% of 100 kHz, and the input pair (input) sets it with gm1 of * uS against the 1.2566 uS that f0 needs, since I1 of 100 nA is a whole number of PMOS units of 100 nA (rule pmos_unit_units)*}
+
+    test review-ibias-120n {120 nA reads as three units of 40 nA} -body {
+        expr {[dict get [puctra::read_spec [file join $cases spec_ibias_120n.tcl]] ibias] / 40e-9}
+    } -result 2.9999999999999996
+
+    test review-ibias-120n-sized {at 120 nA in units of 40 nA the input pair's I1 of 80 nA stops the tool} -body {
+        resonator ibias_120n
+    } -returnCodes error -match glob -result {*f0 at ibias 120 nA is predicted at * kHz, outside 10% of 100 kHz, and the input pair (input) sets it*I1 of 80 nA*}
+
+    test review-f0-200k {f0 of 200 kHz sizes, with the replica's VSB past 0.5 V, and meets its own prediction} -body {
+        set block [dict get [resonator f0_200k] block]
+        list [expr {abs([dict get $block f0_at_ibias_khz] / 200 - 1) <= 0.1}] \
+            [expr {[dict get $block q_at_f0] >= 9 && [dict get $block q_at_f0] <= 11}]
+    } -result {1 1}
+
+    test review-ibias-150n {at 150 nA in units of 37.5 nA both f0 and Q miss, and each names its device} -body {
+        resonator ibias_150n
+    } -returnCodes error -match glob -result {*f0 at ibias 150 nA is predicted at 151.* kHz*the input pair (input) sets it*. Q at f0 is predicted at 5.1*, outside 9 to 11, and the damping pair (damping) sets it*held at the least width of 0.42 um (rule least_width)*}
+
+    test review-q-12 {Q of 12 stops at the damping pair held at the least width} -body {
+        resonator q_12
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 9.69*, outside 10.8 to 13.2, and the damping pair (damping) sets it with gmd of * uS against the * uS that Qd of * needs, held at the least width of 0.42 um (rule least_width) on one bias unit a pair at L 8 (rule gq_length)}
+
+    test review-q-6 {Q of 6 asks the damping pair for a gm/ID past the tables, and the message names it} -body {
+        resonator q_6
+    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on one bias unit a pair at L 8: at tt, 27 C, gm_id 38.* is outside the swept range * at L 8.0, VDS 0.5, VSB 0.25}
+
+    test review-labels {the block line and report name the specification's f0 and ibias} -body {
+        variable root
+        variable cases
+        variable tables
+        variable chart
+        set folder [file join $root build tests sizing f0_200k]
+        set lines [puctra::size_command [file join $cases spec_f0_200k.tcl] $tables $chart $folder]
+        set report [puctra::read_text [file join $folder report.md] report]
+        list [string match "block: f0 at 200 nA * kHz, ibias for 200 kHz * nA,*" [lindex $lines 1]] \
+            [string match "*| f0 at ibias = 200 nA, kHz |*" $report] [string match "*| Q at 200 kHz |*" $report] \
+            [regexp {100 nA|100 kHz} "[lindex $lines 1] [string range $report [string first "## Predictions of the block" $report] end]"]
+    } -result {1 1 1 0}
+
+    # THE FRESH REVIEW'S SPECIFICATIONS
+    test fresh-stack-density {a stack whose density the tables reach only at a larger drop still settles and sizes} -body {
+        dict get [resonator fold_wiring_50f] sizes level_p series
+    } -result 2
+
+    test fresh-input-zero {a Q miss set by the input pair's zero names the input pair} -body {
+        resonator input_zero
+    } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.01*, outside 9.3 to 10.7, and the input pair (input) sets it with its zero at 15 MHz*}
+
+    test fresh-loop-gain {a loop gain set by the folding source's drain names it and its rule} -body {
+        resonator bias_unit_3n
+    } -returnCodes error -match glob -result {cascode_p, sized for *: the cascode iteration's loop gain 0.788 passes 0.5 (rule loop_gain_limit), and 0.688 of it is the drain of the folding source (fold)*}
+
+    test fresh-cold-tail {an input pair that meets gm1 but not its cold tail names the tail's rule} -body {
+        resonator vdd_1v62
+    } -returnCodes error -match glob -result {input, sized for *: no pair of up to 8 units *(rule tail_headroom). At 8 units gm1 is 1.382 uS and the cold tail 0.191 V}
+
+    test fresh-plan-grid {on tables swept to VSB 0.5 V as the plan has them, the block sizes as on the wider grid} -body {
+        variable root
+        variable tables
+        set narrow [file join $root build tests sizing plan_grid]
+        file mkdir $narrow
+        foreach path [glob -directory $tables *.csv] {
+            set lines [split [puctra::read_text $path table] \n]
+            set kept [lrange $lines 0 1]
+            foreach line [lrange $lines 2 end] {
+                if {[lindex [split $line ,] 3] <= 0.5} { lappend kept $line }
+            }
+            puctra::write_text [file join $narrow [file tail $path]] [join $kept \n]
+        }
+        set spec [puctra::read_spec [file join $root spec resonator.tcl]]
+        expr {[dict get [puctra::size_ota $spec $narrow $::sizing_tests::chart] sizes] eq [dict get [built] sizes]}
+    } -result 1
+
+    # CHECK OF THE BLOCK
+    proc block {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}}} {
+        return [dict merge [dict create f0_at_ibias_khz $f0 q_at_f0 $q] $factors]
+    }
+
+    proc check {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}}} {
+        set spec {f0 100e3 q 10 delta 0.1 ibias 100e-9}
+        set reasons {input "input" node "node" damping "damping" pole "pole"}
+        return [puctra::check_block $spec [block $f0 $q $factors] $reasons]
+    }
+
+    test check-inside {f0 9.9% off either way and Q just inside 9 to 11 pass} -body {
+        list [check 109.9 10] [check 90.1 10] [check 100 9.001] [check 100 10.999]
+    } -result {{} {} {} {}}
+
+    test check-edges {f0 at exactly 10% off either way and Q at either end of its window pass} -body {
+        list [check 110 10] [check 90 10] [check 100 9] [check 100 11]
+    } -result {{} {} {} {}}
+
+    test check-unstable {a pole that leaves no stable Q names the pole} -body {
+        check 100 Inf {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor Inf}
+    } -returnCodes error -result {the block's prediction misses the specification: Q at f0 is predicted at inf, outside 9 to 11, and pole}
+
+    test check-f0-high {f0 10.1% high stops the tool} -body {
+        check 110.1 10 {input_factor 1.101 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}
+    } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 110.10 kHz, outside 10% of 100 kHz, and input}
+
+    test check-f0-low {f0 10.1% low stops the tool} -body {
+        check 89.9 10 {input_factor 1.0 node_factor 0.899 damping_factor 1.0 pole_factor 1.0}
+    } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 89.90 kHz, outside 10% of 100 kHz, and node}
+
+    test check-q-low {Q just under 9 stops the tool} -body {
+        check 100 8.999
+    } -returnCodes error -match glob -result {*Q at f0 is predicted at 8.999, outside 9 to 11, and *}
+
+    test check-q-high {Q just over 11 stops the tool} -body {
+        check 100 11.001
+    } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.001, outside 9 to 11, and *}
+
+    test check-f0-furthest {the f0 factor furthest from 1 is named, in both orders} -body {
+        list [puctra::furthest {input_factor 1.2 node_factor 0.9}] [puctra::furthest {input_factor 0.9 node_factor 1.2}]
+    } -result {input_factor node_factor}
+
+    test check-q-furthest {the Q factor furthest from 1 is named, in both orders, below 1 as well as above} -body {
+        list [puctra::furthest {damping_factor 0.8 pole_factor 1.1}] [puctra::furthest {damping_factor 1.1 pole_factor 0.8}]
+    } -result {damping_factor pole_factor}
+
+    test check-garbled {a factor that is not a number fails} -body {
+        check 120 10 {input_factor nan node_factor 1.0 damping_factor 1.0 pole_factor 1.0}
+    } -returnCodes error -result {the factor input_factor is not a positive number, not 'nan'}
+
+    test check-missing {a block prediction without Q fails} -body {
+        puctra::check_block {f0 100e3 q 10 delta 0.1 ibias 100e-9} {f0_at_ibias_khz 100} {}
+    } -returnCodes error -result {key "q_at_f0" not known in dictionary}
 
     # WRITERS
     test sizes-round-trip {the sizes file reads back as the sizes} -body {

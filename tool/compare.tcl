@@ -78,8 +78,17 @@ proc puctra::compare_report {predictions_path pole_path netlist bench folder} {
 # BLOCK AGAINST THE AC BENCH
 # The hand Q takes gm1 and gmd from the resonator's operating point at the tuned ibias, and
 # the OTA gain and p2 from the ota bench on the extracted cell.
+# The ac bench measures f0 at 100 nA and tunes to 100 kHz, so it can judge only predictions
+# made for that ibias and f0.
 proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} {
     set predictions [read_predictions $predictions_path block_predictions]
+    if {![dict exists $predictions ibias_na] || ![dict exists $predictions f0_khz]} {
+        error "$predictions_path names no ibias and f0 for its block predictions, so an older puctra size wrote it"
+    }
+    if {[printed $predictions ibias_na] != 100 || [printed $predictions f0_khz] != 100} {
+        error [format "the ac bench runs at ibias 100 nA and f0 100 kHz, and the predictions are for %g nA and %g kHz" \
+            [printed $predictions ibias_na] [printed $predictions f0_khz]]
+    }
     file mkdir $folder
     set corner {process tt temp 27 vdd 1.8}
     set deck [deck_head $bench $corner "ac bench at tt on the puctra_resonator schematic"]
@@ -104,8 +113,9 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
 
     set lines {}
     set misses {}
-    foreach {key label} {f0_at_100n_khz "f0 at 100 nA, kHz" q_100k "Q at 100 kHz" idd_ua "supply current at the tuned ibias, uA"} {
-        set value [printed $figures $key]
+    foreach {key figure label} {f0_at_ibias_khz f0_at_100n_khz "f0 at 100 nA, kHz" q_at_f0 q_100k "Q at 100 kHz"
+            idd_ua idd_ua "supply current at the tuned ibias, uA"} {
+        set value [printed $figures $figure]
         set predicted [printed $predictions $key]
         set ratio [ratio_or_miss $label $predicted $value 0.15 misses]
         lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $value $ratio]

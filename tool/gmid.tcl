@@ -3,7 +3,7 @@ namespace eval puctra {
     variable table_width 2
     variable table_lengths {0.15 0.5 1 2 4 8}
     variable table_vds {0.05 0.1 0.2 0.3 0.5 0.9 1.35 1.8}
-    variable table_vsb {0 0.25 0.5}
+    variable table_vsb {0 0.25 0.5 0.7 0.9}
     variable table_corners {{tt 27} {ss -40} {ss 85} {ff -40} {ff 85}}
     variable table_devices {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}
     variable table_columns {l vgs vds vsb id_w gm_id gmb_gm gm_gds cgg_w cgs_w cgd_w csb_w cdb_w ft}

@@ -31,10 +31,16 @@ proc puctra::check_spec {spec} {
             error "the specification's $key $device is not a device of [dict get $spec kit]"
         }
     }
-    if {[dict get $spec ibias] / [dict get $spec bias_unit] != round([dict get $spec ibias] / [dict get $spec bias_unit])} {
+    if {![whole_number [expr {[dict get $spec ibias] / [dict get $spec bias_unit]}]]} {
         error "the specification's ibias is not a whole number of bias units"
     }
     return $spec
+}
+
+# A quotient of currents is whole when it lies within a millionth of an integer, since 120 nA
+# over 40 nA comes out as 2.9999999999999996 in floating point.
+proc puctra::whole_number {quotient} {
+    return [expr {abs($quotient - round($quotient)) <= 1e-6}]
 }
 
 # RULES
@@ -53,8 +59,8 @@ namespace eval puctra {
         cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.5 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
         planned_fold 0.45 \
-        loop_gain_limit 0.5 iteration_limit 50 stack_limit 20 \
-        gq_length 8 least_width 0.42 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
+        loop_gain_limit 0.5 iteration_limit 50 settled_voltage 1e-9 search_limit 200 stack_limit 20 \
+        gq_length 8 least_width 0.42 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
 proc puctra::rule {name} {
@@ -66,10 +72,38 @@ proc puctra::whole_units {current unit} {
     return [expr {int(ceil($current / $unit - 1e-9))}]
 }
 
+# NAMED RULES
+# Each sizing step runs inside the rule that sized its device, and an error that leaves it is
+# prefixed with the device and the rule once, by the innermost step.
+proc puctra::asking {device rule body} {
+    try {
+        set result [uplevel 1 $body]
+    } on return {result} {
+        return -level 2 $result
+    } trap {PUCTRA NAMED} {message} {
+        return -code error -errorcode {PUCTRA NAMED} $message
+    } on error {message} {
+        return -code error -errorcode {PUCTRA NAMED} "$device, $rule: $message"
+    }
+    return $result
+}
+
+proc puctra::bound_reached {what rule} {
+    error "$what within [puctra::rule $rule] passes (rule $rule)"
+}
+
 # TABLE ACCESS
 proc puctra::lookup {tables device corner quantity length vds vsb by value} {
+    return [in_table $tables $device $corner table_lookup $quantity $length $vds $vsb $by $value]
+}
+
+proc puctra::in_table {tables device corner command args} {
     set table [read_table [table_path $tables $device {*}$corner]]
-    return [table_lookup $table $quantity $length $vds $vsb $by $value]
+    if {[catch {$command $table {*}$args} message]} {
+        lassign $corner process temp
+        error "at $process, $temp C, $message"
+    }
+    return $message
 }
 
 # INPUT PAIR
@@ -81,40 +115,51 @@ proc puctra::input_bias {spec tables corner vdd current width} {
     set fold [expr {$vdd - [rule planned_fold]}]
     set density [expr {$current / ($width * 1e-6)}]
     set tail 0.3
-    for {set step 0} {$step < 8} {incr step} {
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
         set vgs [lookup $tables nfet $corner vgs $length [expr {$fold - $tail}] $tail id_w $density]
+        set last $tail
         set tail [expr {$vcm - $vgs}]
-    }
-    set ratio [lookup $tables nfet $corner gm_id $length [expr {$fold - $tail}] $tail id_w $density]
-    return [dict create vgs $vgs tail $tail fold $fold density $density gm_id $ratio gm [expr {$ratio * $current}]]
-}
-
-# The tail takes the least whole number of units for gm1 at 95% of the weak-inversion peak
-# gm/ID. The pair then widens until it meets gm1 at tt and leaves the tail sink its headroom
-# at the cold corner with the low supply.
-proc puctra::size_input {spec tables gm1} {
-    set unit [dict get $spec bias_unit]
-    set vdd [dict get $spec vdd]
-    set length [rule input_length]
-    set planned_tail 0.35
-    set table [read_table [table_path $tables nfet tt 27]]
-    set peak [highest_gm_id $table $length [expr {$vdd - [rule planned_fold] - $planned_tail}] $planned_tail 1]
-    set target [expr {[rule input_peak_share] * $peak}]
-    set tail_units [expr {2 * [whole_units [expr {$gm1 / $target}] $unit]}]
-    set current [expr {$tail_units * $unit / 2.0}]
-
-    set cold_vdd [expr {$vdd * [rule supply_low_share]}]
-    for {set count 1} {$count <= [rule input_count_limit]} {incr count} {
-        set width [expr {$count * [rule input_unit]}]
-        set typical [input_bias $spec $tables {tt 27} $vdd $current $width]
-        set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width]
-        if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
-            return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
-                width $width peak $peak cold_tail [dict get $cold tail]]]
+        if {[settled $tail $last]} {
+            set ratio [lookup $tables nfet $corner gm_id $length [expr {$fold - $tail}] $tail id_w $density]
+            return [dict create vgs $vgs tail $tail fold $fold density $density gm_id $ratio gm [expr {$ratio * $current}]]
         }
     }
-    error [format "no input pair of up to %d units of W %s um meets gm1 of %.3f uS with %.0f nA and a cold tail of %.2f V" \
-        [rule input_count_limit] [rule input_unit] [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [rule tail_headroom]]
+    bound_reached "the tail voltage did not settle" iteration_limit
+}
+
+proc puctra::settled {voltage last} {
+    return [expr {abs($voltage - $last) <= [rule settled_voltage]}]
+}
+
+# I1 takes the least whole number of PMOS units for gm1 at 95% of the weak-inversion peak
+# gm/ID, since the folding source carries I1 + I4 in PMOS units. The pair then widens until it
+# meets gm1 at tt and leaves the tail sink its headroom at the cold corner with the low supply.
+proc puctra::size_input {spec tables gm1} {
+    asking input "sized for gm1 at [rule input_peak_share] of the peak gm/ID and a cold tail of [rule tail_headroom] V" {
+        set vdd [dict get $spec vdd]
+        set length [rule input_length]
+        set planned_tail 0.35
+        set peak [in_table $tables nfet {tt 27} highest_gm_id $length \
+            [expr {$vdd - [rule planned_fold] - $planned_tail}] $planned_tail 1]
+        set target [expr {[rule input_peak_share] * $peak}]
+        set pmos_units [whole_units [expr {$gm1 / $target}] [pmos_unit_current $spec]]
+        set tail_units [expr {2 * $pmos_units * [rule pmos_unit_units]}]
+        set current [expr {$tail_units * [dict get $spec bias_unit] / 2.0}]
+
+        set cold_vdd [expr {$vdd * [rule supply_low_share]}]
+        for {set count 1} {$count <= [rule input_count_limit]} {incr count} {
+            set width [expr {$count * [rule input_unit]}]
+            set typical [input_bias $spec $tables {tt 27} $vdd $current $width]
+            set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width]
+            if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
+                return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
+                    width $width peak $peak cold_tail [dict get $cold tail]]]
+            }
+        }
+        error [format "no pair of up to %d units of W %s um (rule input_count_limit) meets gm1 of %.3f uS at tt with %.0f nA and keeps a cold tail of %s V (rule tail_headroom). At %d units gm1 is %.3f uS and the cold tail %.3f V" \
+            [rule input_count_limit] [rule input_unit] [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [rule tail_headroom] \
+            [rule input_count_limit] [expr {[dict get $typical gm] * 1e6}] [dict get $cold tail]]
+    }
 }
 
 # CASCODE
@@ -148,18 +193,17 @@ proc puctra::cascode_bias {spec} {
 }
 
 # The cascode's own Cgs4 + Csb4 per width, which is what its source brings to the folding node.
-proc puctra::source_capacitance {table length vds vsb density} {
-    return [expr {[table_lookup $table cgs_w $length $vds $vsb id_w $density] \
-        + [table_lookup $table csb_w $length $vds $vsb id_w $density]}]
+proc puctra::source_capacitance {tables length vds vsb density} {
+    return [expr {[lookup $tables pfet {tt 27} cgs_w $length $vds $vsb id_w $density] \
+        + [lookup $tables pfet {tt 27} csb_w $length $vds $vsb id_w $density]}]
 }
 
 # The paper's relation f1 = gm4/(4 pi Cn1) at a cascode current, width and length.
 proc puctra::paper_pole {spec tables current width length rest} {
-    set table [read_table [table_path $tables pfet tt 27]]
     lassign [cascode_bias $spec] vds vsb
     set density [expr {$current / ($width * 1e-6)}]
-    set ratio [table_lookup $table gm_id $length $vds $vsb id_w $density]
-    set own [source_capacitance $table $length $vds $vsb $density]
+    set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
+    set own [source_capacitance $tables $length $vds $vsb $density]
     return [expr {$ratio * $current / (4 * acos(-1) * ($rest + $own * $width * 1e-6))}]
 }
 
@@ -167,17 +211,16 @@ proc puctra::paper_pole {spec tables current width length rest} {
 # with the loop gain g = 2 f1/fTs of the cascode's own Cgs4 + Csb4 (design review, R2). The
 # least I4 over the branch sets the density.
 proc puctra::least_cascode_current {spec tables f1 rest} {
-    set table [read_table [table_path $tables pfet tt 27]]
     set length [rule cascode_p_length]
     lassign [cascode_bias $spec] vds vsb
-    lassign [table_span $table $length $vds $vsb id_w] low high
+    lassign [in_table $tables pfet {tt 27} table_span $length $vds $vsb id_w] low high
     set best {}
     set least_gain Inf
     set steps 200
     for {set step 0} {$step <= $steps} {incr step} {
         set density [expr {$low * pow($high / $low, $step / double($steps))}]
-        set ratio [table_lookup $table gm_id $length $vds $vsb id_w $density]
-        set own [source_capacitance $table $length $vds $vsb $density]
+        set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
+        set own [source_capacitance $tables $length $vds $vsb $density]
         set transit [expr {$ratio * $density / (2 * acos(-1) * $own)}]
         set gain [expr {2 * $f1 / $transit}]
         set least_gain [expr {min($least_gain, $gain)}]
@@ -188,15 +231,16 @@ proc puctra::least_cascode_current {spec tables f1 rest} {
         }
     }
     if {$best eq ""} {
-        error [format "the pole target f1 of %.4g MHz passes what the cascode can reach: its loop gain 2 f1/fTs is at least %.3f, above %s, at every density" \
+        error [format "the pole target f1 of %.4g MHz passes what the cascode can reach: its loop gain 2 f1/fTs is at least %.3f, above %s (rule loop_gain_limit), at every density" \
             [expr {$f1 / 1e6}] $least_gain [rule loop_gain_limit]]
     }
     return $best
 }
 
-proc puctra::check_loop_gain {gain} {
+proc puctra::check_loop_gain {gain fold_share} {
     if {$gain > [rule loop_gain_limit]} {
-        error [format "the cascode iteration's loop gain %.3f passes %s" $gain [rule loop_gain_limit]]
+        error [format "the cascode iteration's loop gain %.3f passes %s (rule loop_gain_limit), and %.3f of it is the drain of the folding source (fold) in PMOS units of W %g um (rule mirror_p)" \
+            $gain [rule loop_gain_limit] $fold_share [dict get [rule mirror_p] w]]
     }
 }
 
@@ -208,7 +252,7 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
     set slope [expr {([rest_capacitance $spec $tables $input [expr {$first + 1e-9}]] \
         - [rest_capacitance $spec $tables $input $first]) / 1e-9}]
     set gain [expr {4 * acos(-1) * $f1 * ($slope + $own / $density) / $ratio}]
-    check_loop_gain $gain
+    check_loop_gain $gain [expr {4 * acos(-1) * $f1 * $slope / $ratio}]
     set current 0.0
     for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
         set rest [rest_capacitance $spec $tables $input [expr {$first + $current}]]
@@ -218,7 +262,7 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
         }
         set current $next
     }
-    error "the cascode iteration did not settle in [rule iteration_limit] steps"
+    bound_reached "the fixed point of I4 and Cn1 did not settle" iteration_limit
 }
 
 # The least-I4 density sets the cascode unless its width falls under four least units. The
@@ -227,6 +271,12 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
 # extra current goes with a higher density, and a longer L once the least width is reached,
 # so that the paper's relation still puts the pole at f1.
 proc puctra::size_cascode {spec tables input f1} {
+    asking cascode_p "sized for the pole target f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
+        return [cascode_sizes $spec $tables $input $f1]
+    }
+}
+
+proc puctra::cascode_sizes {spec tables input f1} {
     set unit [dict get $spec bias_unit]
     set input_units [expr {int(round([dict get $input current] / $unit))}]
     set length [rule cascode_p_length]
@@ -247,32 +297,39 @@ proc puctra::size_cascode {spec tables input f1} {
     set pole_units [whole_units $pole_current $unit]
 
     # peak signal current and CMFB range
-    set floor_units 1
-    while {$floor_units < $input_units + [control_units $floor_units]} { incr floor_units }
+    set floor_units $input_units
+    for {set pass 1} {$floor_units < $input_units + [control_units $floor_units]} {incr pass} {
+        if {$pass > [rule search_limit]} {
+            bound_reached "the floor of I1 and the CMFB range was not found" search_limit
+        }
+        incr floor_units
+    }
 
-    # Whole units in equal devices of at least the least width, at least four of them. Where
-    # the floor binds there are exactly four, so that the replica's current still lifts its
-    # stack.
+    # Whole PMOS units in equal devices of at least the least width, at least four of them.
+    # Where the floor binds there are exactly four, so that the replica's current still lifts
+    # its stack.
     set step [rule pmos_unit_units]
     set binds [expr {$floor_units > $pole_units}]
-    set units [expr {max($pole_units, $floor_units)}]
-    while 1 {
+    set first [expr {max($pole_units, $floor_units)}]
+    set fits {}
+    for {set units $first} {$units < $first + [rule search_limit]} {incr units} {
+        if {$units % $step} { continue }
         set current [expr {$units * $unit}]
         set rest [rest_capacitance $spec $tables $input [expr {[dict get $input current] + $current}]]
-        if {!($units % $step) && !(($input_units + $units) % $step)} {
-            set fits {}
-            set most [expr {$binds ? $count : $units}]
-            for {set tried $count} {$tried <= $most} {incr tried} {
-                if {$units % $tried} { continue }
-                set trial [expr {max($width, $tried * $least_width)}]
-                if {$binds || [paper_pole $spec $tables $current $trial $length $rest] >= $f1} {
-                    set fits $tried
-                    break
-                }
+        set most [expr {$binds ? $count : $units}]
+        for {set tried $count} {$tried <= $most} {incr tried} {
+            if {$units % $tried} { continue }
+            set trial [expr {max($width, $tried * $least_width)}]
+            if {$binds || [paper_pole $spec $tables $current $trial $length $rest] >= $f1} {
+                set fits $tried
+                break
             }
-            if {$fits ne ""} { break }
         }
-        incr units
+        if {$fits ne ""} { break }
+    }
+    if {$fits eq ""} {
+        bound_reached "no whole number of PMOS units from $first bias units up, in $count or more equal devices, meets f1" \
+            search_limit
     }
     set count $fits
 
@@ -296,15 +353,28 @@ proc puctra::size_cascode {spec tables input f1} {
         per_unit [expr {$units / $count}] least $least settled $settled rest $rest reason $reason]
 }
 
-# The least cascode current that meets f1 at a fixed width, by bisection over a fixed count.
+# The least cascode current that meets f1 at a fixed width. The pole falls again at high
+# densities, where the folding source's drain grows with I4, so the current doubles until the
+# pole first meets f1, and bisection over a fixed count then closes on it.
 proc puctra::bisect_current {spec tables input width length f1 low} {
-    set high [expr {$low * 64}]
+    set high $low
+    for {set step 0} {[width_pole $spec $tables $input $width $length $high] < $f1} {incr step} {
+        if {$step == 6} {
+            error [format "the paper's pole at a width of %.3g um stays under f1 up to %.4g nA" $width [expr {$high * 1e9}]]
+        }
+        set low $high
+        set high [expr {$high * 2}]
+    }
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set rest [rest_capacitance $spec $tables $input [expr {[dict get $input current] + $middle}]]
-        if {[paper_pole $spec $tables $middle $width $length $rest] < $f1} { set low $middle } else { set high $middle }
+        if {[width_pole $spec $tables $input $width $length $middle] < $f1} { set low $middle } else { set high $middle }
     }
     return $high
+}
+
+proc puctra::width_pole {spec tables input width length current} {
+    set rest [rest_capacitance $spec $tables $input [expr {[dict get $input current] + $current}]]
+    return [paper_pole $spec $tables $current $width $length $rest]
 }
 
 proc puctra::control_units {units} {
@@ -334,7 +404,9 @@ proc puctra::pole_at {spec tables current rest what size other} {
 # its gate. The stack acts as one device of the summed length, and at such lengths the current
 # scales as W/L, so it is looked up at L 8 um with its density scaled by the length. The stack
 # carries the replica's VGS drop, and the main cascode, at its own VDS with the output at vcm,
-# puts the folding node or the sink one VGS above the gate.
+# puts the folding node or the sink one VGS above the gate. Near the least VDS the stack's VGS
+# falls steeply with its drop, and a plain iteration swings about the drop with a ratio near -1,
+# so each step moves the drop halfway.
 proc puctra::stack_voltage {tables device corner vdd replica replica_current main main_current level count} {
     set replica_density [expr {$replica_current / ([dict get $replica w] * 1e-6)}]
     set main_density [expr {$main_current / ([dict get $main w] * 1e-6)}]
@@ -343,37 +415,66 @@ proc puctra::stack_voltage {tables device corner vdd replica replica_current mai
     set voltage 0.3
     set replica_drop 0.3
     set gate 0.8
-    for {set step 0} {$step < 12} {incr step} {
-        for {set inner 0} {$inner < 4} {incr inner} {
-            set gate [lookup $tables $device $corner vgs [dict get $replica l] [clamp $gate 0.05 1.8] \
-                [clamp $replica_drop 0 0.5] id_w $replica_density]
-        }
-        set stack [lookup $tables $device $corner vgs 8 [clamp $replica_drop 0.05 1.8] 0 id_w $scaled]
-        set replica_drop [expr {$stack - $gate}]
-        set main_gate [lookup $tables $device $corner vgs [dict get $main l] \
-            [clamp [expr {$vdd - $voltage - $output}] 0.05 1.8] [clamp $voltage 0 0.5] id_w $main_density]
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
+        set last [list $gate $replica_drop $voltage]
+        set outside 0
+        set gate [held_vgs $tables $device $corner [dict get $replica l] $gate $replica_drop $replica_density outside]
+        set stack [held_vgs $tables $device $corner 8 $replica_drop 0 $scaled outside]
+        set replica_drop [expr {([lindex $last 1] + $stack - $gate) / 2}]
+        set main_drain [expr {$vdd - $voltage - $output}]
+        set main_gate [held_vgs $tables $device $corner [dict get $main l] $main_drain $voltage $main_density outside]
         set voltage [expr {$stack - $main_gate}]
+        if {[settled $gate [lindex $last 0]] && [settled $replica_drop [lindex $last 1]] && [settled $voltage [lindex $last 2]]} {
+            return [dict create voltage $voltage inside [expr {!$outside}]]
+        }
     }
-    return $voltage
+    bound_reached "the stack of $count did not settle at [lindex $corner 0], [lindex $corner 1] C" iteration_limit
 }
 
-proc puctra::clamp {value low high} {
-    return [expr {min(max($value, $low), $high)}]
+# A short stack drives its replica below the tables' least VDS, and a long one asks a density
+# that the tables reach only at a larger drop, where the iteration is still on its way. So the
+# bias and the density are held inside the table's grid while the iteration runs, and a stack
+# that settles with any of them held is marked as outside the tables.
+proc puctra::held_vgs {tables device corner length vds vsb density flag} {
+    upvar $flag outside
+    set axes [dict get [read_table [table_path $tables $device {*}$corner]] axes]
+    set held_vds [hold [dict get $axes vds] $vds]
+    set held_vsb [hold [dict get $axes vsb] $vsb]
+    lassign [in_table $tables $device $corner table_span $length $held_vds $held_vsb id_w] low high
+    set held_density [expr {min(max($density, $low), $high)}]
+    if {$held_vds != $vds || $held_vsb != $vsb || $held_density != $density} { set outside 1 }
+    return [lookup $tables $device $corner vgs $length $held_vds $held_vsb id_w $held_density]
+}
+
+proc puctra::hold {grid value} {
+    return [expr {min(max($value, [lindex $grid 0]), [lindex $grid end])}]
 }
 
 # The fewest stack devices that keep a headroom at both cold tables with the low supply,
-# where the drop is least.
+# where the drop is least. A stack that leaves the tables' range does not count as keeping it.
 proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
     set vdd [expr {[dict get $spec vdd] * [rule supply_low_share]}]
     for {set count 1} {$count <= [rule stack_limit]} {incr count} {
         set least Inf
+        set inside 1
         foreach corner {{ss -40} {ff -40}} {
-            set least [expr {min($least, [stack_voltage $tables $device $corner $vdd $replica $replica_current \
-                $main $main_current $level $count])}]
+            set stack [stack_voltage $tables $device $corner $vdd $replica $replica_current $main $main_current $level $count]
+            set least [expr {min($least, [dict get $stack voltage])}]
+            set inside [expr {$inside && [dict get $stack inside]}]
         }
-        if {$least >= $headroom} { return [list $count $least] }
+        if {$inside && $least >= $headroom} { return [list $count $least] }
     }
-    error "no stack of up to [rule stack_limit] devices keeps $headroom V at the cold corners"
+    error "no stack of up to [rule stack_limit] devices keeps $headroom V at the cold corners (rule stack_limit)"
+}
+
+# The stack's voltage at tt, which the predictions use, must lie inside the tables.
+proc puctra::typical_stack {tables device vdd replica replica_current main main_current level count} {
+    set stack [stack_voltage $tables $device {tt 27} $vdd $replica $replica_current $main $main_current $level $count]
+    if {![dict get $stack inside]} {
+        error [format "at tt, 27 C, the stack of %d leaves %.4f V, with a voltage outside the swept range of the tables" \
+            $count [dict get $stack voltage]]
+    }
+    return [dict get $stack voltage]
 }
 
 # CURRENT BALANCE
@@ -429,7 +530,9 @@ proc puctra::size_ota_at {spec tables qi x} {
     set f1 [pole_target $f0 $qi $x]
 
     # A pole target past the cascode's reach stops here, before the input pair is sized.
-    least_cascode_current $spec $tables $f1 [dict get $spec fold_wiring]
+    asking cascode_p "sized for the pole target f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
+        least_cascode_current $spec $tables $f1 [dict get $spec fold_wiring]
+    }
     set input [size_input $spec $tables $gm1]
     set cascode [size_cascode $spec $tables $input $f1]
     set input_units [expr {[dict get $input tail_units] / 2}]
@@ -445,15 +548,21 @@ proc puctra::size_ota_at {spec tables qi x} {
     set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current [rule level_p]]
     set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current [rule level_n]]
 
-    lassign [stack_count $spec $tables pfet {*}$stack_p [expr {[rule fold_headroom] + [rule fold_margin]}]] \
-        level_p cold_fold
-    lassign [stack_count $spec $tables nfet {*}$stack_n [rule sink_headroom]] level_n cold_sink
-    set fold [stack_voltage $tables pfet {tt 27} $vdd {*}$stack_p $level_p]
-    set sink [stack_voltage $tables nfet {tt 27} $vdd {*}$stack_n $level_n]
+    set fold_headroom [expr {[rule fold_headroom] + [rule fold_margin]}]
+    asking level_p "sized for the folding source's headroom of $fold_headroom V at the cold corners" {
+        lassign [stack_count $spec $tables pfet {*}$stack_p $fold_headroom] level_p cold_fold
+        set fold [typical_stack $tables pfet $vdd {*}$stack_p $level_p]
+    }
+    asking level_n "sized for the sinks' headroom of [rule sink_headroom] V at the cold corners" {
+        lassign [stack_count $spec $tables nfet {*}$stack_n [rule sink_headroom]] level_n cold_sink
+        set sink [typical_stack $tables nfet $vdd {*}$stack_n $level_n]
+    }
 
     set fold_count [expr {($input_units + $units) / $pmos}]
     set fold_diode [expr {int(ceil($fold_count / double([rule mirror_ratio])))}]
-    set sinking [balance_units $spec $tables $input $fold_count $fold $sink]
+    set sinking [asking sink "sized by the mirror balance at tt" {
+        balance_units $spec $tables $input $fold_count $fold $sink
+    }]
     set control [control_units $sinking]
 
     set mirror_n [rule mirror_n]
@@ -469,7 +578,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     set reference [expr {int(round([dict get $spec ibias] / $unit))}]
     apply $add reference nfet_01v8 $mirror_n $reference "ibias in bias units of [format %.1f [expr {$unit * 1e9}]] nA"
     apply $add tail nfet_01v8 $mirror_n [dict get $input tail_units] \
-        "2 I1 in whole units, I1 at 95% of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
+        "2 I1, I1 in whole PMOS units at up to 95% of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
     apply $add sink nfet_01v8 $mirror_n [expr {$sinking - $control}] \
         "the folding current less I1 at the sinks' VDS, less the CM control share"
     apply $add cm_control nfet_01v8 $mirror_n $control "half the sinking units, so that the CMFB's loop gain holds the common mode"
@@ -514,12 +623,14 @@ proc puctra::device_width {sizes key} {
     return [expr {[dict get $sizes $key w] * [dict get $sizes $key m]}]
 }
 
-proc puctra::small_signal {tables device length vds vsb current width} {
+proc puctra::small_signal {tables key device length vds vsb current width} {
     set corner {tt 27}
     set density [expr {$current / ($width * 1e-6)}]
     set values [dict create]
-    foreach quantity {gm_id gmb_gm gm_gds cgs_w csb_w cgd_w cdb_w} {
-        dict set values $quantity [lookup $tables $device $corner $quantity $length $vds $vsb id_w $density]
+    asking $key "in the predictions at tt" {
+        foreach quantity {gm_id gmb_gm gm_gds cgs_w csb_w cgd_w cdb_w} {
+            dict set values $quantity [lookup $tables $device $corner $quantity $length $vds $vsb id_w $density]
+        }
     }
     set gm [expr {[dict get $values gm_id] * $current}]
     dict set values gm $gm
@@ -546,15 +657,15 @@ proc puctra::predict_ota {spec tables sizes input cascode qi f1 fold sink} {
     set fold_node [expr {$vdd - $fold}]
     set tail [dict get $input tail]
 
-    set m1 [small_signal $tables nfet [dict get $sizes input l] [expr {$fold_node - $tail}] $tail \
+    set m1 [small_signal $tables input nfet [dict get $sizes input l] [expr {$fold_node - $tail}] $tail \
         $input_current [device_width $sizes input]]
-    set m3 [small_signal $tables pfet [dict get $sizes fold l] $fold 0 \
+    set m3 [small_signal $tables fold pfet [dict get $sizes fold l] $fold 0 \
         [expr {$input_current + $current}] [device_width $sizes fold]]
-    set m4 [small_signal $tables pfet [dict get $sizes cascode_p l] [expr {$fold_node - $output}] $fold \
+    set m4 [small_signal $tables cascode_p pfet [dict get $sizes cascode_p l] [expr {$fold_node - $output}] $fold \
         $current [device_width $sizes cascode_p]]
-    set m5 [small_signal $tables nfet [dict get $sizes cascode_n l] [expr {$output - $sink}] $sink \
+    set m5 [small_signal $tables cascode_n nfet [dict get $sizes cascode_n l] [expr {$output - $sink}] $sink \
         $current [device_width $sizes cascode_n]]
-    set sinks [small_signal $tables nfet [dict get $sizes sink l] $sink 0 $current \
+    set sinks [small_signal $tables sink nfet [dict get $sizes sink l] $sink 0 $current \
         [expr {[dict get $sizes sink w] * ([dict get $sizes sink m] + [dict get $sizes cm_control m])}]]
 
     # gain
@@ -645,10 +756,12 @@ proc puctra::sizing_report {spec_path spec result} {
     set block [dict get $result block]
     lappend lines "" "## Loads" "" [format "Each node has %d units of %s, %g um by %g um, which the kit's nominal ca and dw put at %.4f pF a node." \
         [dict get $loads sizes count] [dict get $unit model] [dict get $unit w] [dict get $unit l] [expr {[dict get $loads expected] * 1e12}]]
+    set ibias [format %g [dict get $block ibias_na]]
+    set f0 [format %g [dict get $block f0_khz]]
     lappend lines "" "## Predictions of the block at tt" "" "| figure | value |" "| --- | --- |"
-    foreach {key label} {f0_at_100n_khz "f0 at ibias = 100 nA, kHz" ibias_tuned_na "ibias for 100 kHz, nA" \
-            gmd_us "gmd, uS" qi_block "Qi from gmd and the OTA gain" q_100k "Q at 100 kHz" \
-            idd_ua "supply current at the tuned ibias, uA" node_pf "capacitance of a node with its devices, pF"} {
+    foreach {key label} [list f0_at_ibias_khz "f0 at ibias = $ibias nA, kHz" ibias_tuned_na "ibias for $f0 kHz, nA" \
+            gmd_us "gmd, uS" qi_block "Qi from gmd and the OTA gain" q_at_f0 "Q at $f0 kHz" \
+            idd_ua "supply current at the tuned ibias, uA" node_pf "capacitance of a node with its devices, pF"] {
         lappend lines [format "| %s | %.4g |" $label [dict get $block $key]]
     }
     lappend lines "" [format "The gain bounds Q at A/2 = %.0f against the target of %g." [dict get $gain bound] [dict get $spec q]]
@@ -658,21 +771,28 @@ proc puctra::sizing_report {spec_path spec result} {
 }
 
 # COMMAND
-proc puctra::size_command {spec_path tables chart folder} {
-    set spec [read_spec $spec_path]
+proc puctra::size_resonator {spec tables chart} {
     set result [size_ota $spec $tables $chart]
     set gq [size_gq $spec $tables $result]
-    set bias [size_bias $spec [dict get $result sizes]]
     set loads [size_loads $spec]
     set block [predict_block $spec $tables $result $gq $loads]
+    check_block $spec $block [block_reasons $spec $result $gq $loads $block]
     dict set result gq $gq
-    dict set result bias $bias
+    dict set result bias [size_bias $spec [dict get $result sizes]]
     dict set result loads $loads
     dict set result block $block
+    return $result
+}
+
+proc puctra::size_command {spec_path tables chart folder} {
+    set spec [read_spec $spec_path]
+    set result [size_resonator $spec $tables $chart]
+    set block [dict get $result block]
+    set loads [dict get $result loads]
     file mkdir $folder
     write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict create \
-        puctra_ota_sizes [dict get $result sizes] puctra_gq_sizes [dict get $gq sizes] \
-        puctra_bias_sizes [dict get $bias sizes] puctra_load_sizes [dict get $loads sizes]]]
+        puctra_ota_sizes [dict get $result sizes] puctra_gq_sizes [dict get $result gq sizes] \
+        puctra_bias_sizes [dict get $result bias sizes] puctra_load_sizes [dict get $loads sizes]]]
     write_text [file join $folder predictions.tcl] [settings_text "puctra size from $spec_path" \
         [dict create predictions [dict get $result predictions] block_predictions $block]]
     write_text [file join $folder report.md] [sizing_report $spec_path $spec $result]
@@ -681,9 +801,9 @@ proc puctra::size_command {spec_path tables chart folder} {
         [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
         [dict get $predictions gain_vv] [dict get $predictions p2_mhz] [dict get $predictions xp] \
         [dict get $predictions q] [dict get $predictions idd_ua]]]
-    lappend lines [format "block: f0 at 100 nA %.2f kHz, tuned ibias %.1f nA, Q %.3f, supply %.3f uA, loads %.3f pF a node" \
-        [dict get $block f0_at_100n_khz] [dict get $block ibias_tuned_na] [dict get $block q_100k] \
-        [dict get $block idd_ua] [expr {[dict get $loads expected] * 1e12}]]
+    lappend lines [format "block: f0 at %g nA %.2f kHz, ibias for %g kHz %.1f nA, Q %.3f, supply %.3f uA, loads %.3f pF a node" \
+        [dict get $block ibias_na] [dict get $block f0_at_ibias_khz] [dict get $block f0_khz] \
+        [dict get $block ibias_tuned_na] [dict get $block q_at_f0] [dict get $block idd_ua] [expr {[dict get $loads expected] * 1e12}]]
     foreach warning [dict get $predictions warnings] { lappend lines "warning: $warning" }
     return $lines
 }
