@@ -19,7 +19,7 @@ Findings of the plan's review
      - With the pole factor forced to 2 the cascode current falls to about 21 nA while both Gq pairs draw DC current from node pair A, so the benches lose their peak and the fault is caught for the wrong reason.
      - high
      - Gq gets its own PMOS sources mirrored from the bias cell, and the cascode current has a floor for the CMFB range and the peak signal current.
-     - The tcltest factor-2 sizes the block at x = 2. The floor binds at 100 nA of cascode current, the paper's pole lands at f1 within 2%, the predicted Q is 16.6 and the tool warns (tests/sizing.test, with the warning's limits just inside and outside). The [[fault]] entry pole_factor_2 is caught by q_100k on the schematic, and a run of the patched copy (doc/resonator.md) shows node pair A at 0.928 V and q_100k of 25.8, so the fault is caught by Q and not by a lost peak.
+     - The tcltest factor-2 sizes the block at x = 2. The floor binds at 100 nA of cascode current, the paper's pole lands at f1 within 2%, the predicted Q is 16.6 and the tool warns (tests/sizing.test, with the warning's limits just inside and outside). A run of the patched copy (doc/resonator.md) showed node pair A at 0.928 V and q_100k of 25.8, so the fault was caught by Q and not by a lost peak. Since the repairs to ``puctra size`` the tool refuses that sizing itself, and the fault long_cascode_written carries the catch by q_100k on the schematic (P8 below).
    * - R2
      - The rule "smallest W that holds gm/ID near its weak-inversion value" asks for a cascode whose own transit frequency is far below the pole, and the Cn1 iteration diverges.
      - high
@@ -226,3 +226,68 @@ A fixed-seed draw of ten netlist faults on the resonator schematic (seed 2026122
      - low
      - Each netlist depends on the schematics of every cell that it embeds, at any depth, read from the built schematic.
      - The tcltests make-touch-* in tests/make.test, which ask ``make -n -W`` what an edit to each schematic would rebuild.
+
+Review of the repairs to puctra size
+------------------------------------
+
+The repairs change the plan in three places. The tables sweep VSB to 0.9 V where the plan stops at 0.5 V, the input pair's I1 is a whole number of PMOS units, and ``puctra size`` stops where its own block prediction misses the specification, so the pole-factor fault is refused by the tool before any netlist exists. Two fresh reviewers, each given the plan and one change, ran the tool on specifications of their own and simulated the schematic at forced pole factors. Their runs are not kept. The first reviewer ran 107 specifications without a hang, none past 5,112 table lookups, and found the proof case's sizes unchanged on both the wider grid and the plan's grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - P1
+     - A gate stack started its iteration at a drop of 0.3 V. With 50 fF on the folding node at 1.7 V the PMOS stack's density lay past the table at that drop, and the tool stopped at its first lookup, although a stack of two settles inside the tables at 0.51 V.
+     - medium
+     - The stack's biases and density are held inside the table's grid while the iteration runs, and a stack that settles with anything held is marked outside the tables.
+     - The tcltest fresh-stack-density, which sizes that specification with two level devices.
+   * - P2
+     - At 1.65 V with delta 0.07 the input pair widens to eight units for its cold tail, and its zero at 15 MHz sets p2. The Q stop named the PMOS cascode, whose pole meets its target.
+     - medium
+     - The pole's reason names the input pair when its zero lies under the folding node's pole.
+     - The tcltest fresh-input-zero.
+   * - P3
+     - At a bias unit of 3.125 nA the loop-gain stop named the cascode and no rule, although 0.688 of the loop gain of 0.788 is the folding source's drain.
+     - low
+     - The message names loop_gain_limit and gives the folding source's share with its unit's rule.
+     - The tcltests fresh-loop-gain and loop-gain-outside.
+   * - P4
+     - At 1.62 V the input pair meets gm1 with eight units, but its cold tail is 0.191 V. The stop named gm1 and input_count_limit only.
+     - low
+     - The message names tail_headroom and gives gm1 and the cold tail at the last count.
+     - The tcltest fresh-cold-tail.
+   * - P5
+     - The stack held its biases to the tool's own grid, not to the table it read. On tables cut back to the plan's VSB of 0.5 V the proof case stopped at VSB 0.527 V.
+     - low
+     - The stack holds to the axes of the table that it reads.
+     - The tcltest fresh-plan-grid, which sizes the proof case on tables cut back to 0.5 V and finds the same sizes.
+   * - P6
+     - f0 of exactly 110 kHz failed the 10% check and 90 kHz passed, since 110/100 - 1 is a little over 0.1 in floating point.
+     - low
+     - The check compares f0 with the window's ends, as the Q check does.
+     - The tcltest check-edges, with check-f0-high and check-f0-low just outside.
+   * - P7
+     - A pole that leaves no stable Q gave a Q factor of Inf, and the check stopped with "not a positive number" instead of naming the pole.
+     - low
+     - An infinite factor counts as the furthest.
+     - The tcltest check-unstable.
+   * - P8
+     - No planted fault tested the Q rows once pole_factor_2 was refused by the tool. A cascode sized for x = 6 passed the tool with a predicted Q of 10.99 and only a warning, and on the schematic q_100k was 11.38 to 11.84 at the four corners while q_yield was 0.875.
+     - medium
+     - The fault long_cascode_written writes the cascode at L 8 um after the tool's check, which the prediction cannot see, and must fail q_100k on the schematic. pole_factor_2 must print "the PMOS cascode (cascode_p) sets it", since the reviewer found the plainer "Q at f0 is predicted at" printed by every Q stop, the damping pair's of Q 12 included.
+     - Both [[fault]] entries (doc/resonator.md has the run and its figures).
+   * - P9
+     - The prediction of Q falls behind the schematic as x falls. Simulated over predicted Q was 1.030 at the design's x, 1.053 at 6, 1.119 at 4, 1.215 at 3 and 1.561 at 2, where the predicted folding pole of 4.42 MHz lies above the cascode's own fT of 2.77 MHz.
+     - low
+     - None in this change. Every x from 2 to 5.5 is stopped by the tool, and at x = 6 the prediction is within 15% and q_yield fails on the schematic. A stop where the folding pole nears the cascode's fT is left for the release that makes the unit devices follow the specification.
+     - Not covered.
+   * - P10
+     - The plan's text disagrees with the tool: VSB to 0.5 V, the pole-factor fault caught by q_100k, sizing that accepts any x, I1 without PMOS units, and the 10% f0 window and Q window nowhere in it.
+     - low
+     - The plan is not ours to edit. doc/tables.md and doc/sizing.md give the tool's behaviour and its reasons, and doc/resonator.md the faults.
+     - Not covered.

@@ -121,7 +121,7 @@ Both sit at the solver's rounding. Over the 40 mismatch samples of the q_yield r
 
 ## The pole-factor fault
 
-tests/faults/pole_factor_2.patch forces the tool's pole factor to 2 after the chart lookup and after Qi is set, and its [[fault]] entry rebuilds the sizes and netlists and must fail q_100k on the schematic. Before the entry landed we ran the patched copy once. We applied the patch to a copy of commit fc199f6 with its built tables and chart, ran `make sizing views netlist` and `signoff sim signoff/resonator.toml ac --corner tt --schematic --samples 0`, and took the operating point at the tuned ibias in a deck that is not kept. The design column comes from the same deck on the netlist of commit fc199f6.
+tests/faults/pole_factor_2.patch forces the tool's pole factor to 2 after the chart lookup and after Qi is set. Until commit 9b26b27 its [[fault]] entry rebuilt the sizes and netlists and had to fail q_100k on the schematic. Before that entry landed we ran the patched copy once. We applied the patch to a copy of commit fc199f6 with its built tables and chart, ran `make sizing views netlist` and `signoff sim signoff/resonator.toml ac --corner tt --schematic --samples 0`, and took the operating point at the tuned ibias in a deck that is not kept. The design column comes from the same deck on the netlist of commit fc199f6.
 
 | figure | patched copy | design |
 | --- | --- | --- |
@@ -134,6 +134,10 @@ tests/faults/pole_factor_2.patch forces the tool's pole factor to 2 after the ch
 | q_100k | 25.82 | 9.995 |
 
 Node pair A stays at the common mode that the CMFB sets, the damping cell still balances its drain currents, and the peak is found and tuned. So the fault is caught by Q, as finding R1 asks, and not by a lost peak.
+
+Since commit 9b26b27 `puctra size` stops where its own block prediction misses the specification (doc/sizing.md). At x = 2 it predicts Q of 16.44 against the window of 9 to 11 and names the PMOS cascode, so no faulty netlist is made. The entry pole_factor_2 now runs `make sizing` on the patched copy and must print "the PMOS cascode (cascode_p) sets it".
+
+A fault of the same class that the prediction cannot see would still reach the schematic, so tests/faults/long_cascode_written.patch writes cascode_p and replica_p at L 8 um into sizes.tcl after the tool's check. Its entry rebuilds the sizes and netlists and must fail q_100k on the schematic. In `signoff run signoff/resonator.toml --only faults -v -j 4` on the working tree that became commit 9b26b27, its q_100k ran from 14.08 to 15.58 over the four locked corners, all outside 8 to 12.5, and pole_factor_2 exited with 2 and printed its phrase.
 
 ## The offset and common-mode faults
 

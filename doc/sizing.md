@@ -18,7 +18,7 @@ spec/resonator.tcl is a Tcl dict that the tool reads in a safe interpreter.
 | ibias, bias_unit | 100 nA, 12.5 nA | reference current and the unit of every current |
 | fold_wiring, fold_coupling | 5.41 fF, 1.22 fF | extracted wiring on fold_a, and its part to fold_b |
 
-A missing key, a value that is not a positive number, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key.
+A missing key, a value that is not a positive number, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key. The whole-units check allows a millionth of a unit, since 120 nA over 40 nA is 2.9999999999999996 in floating point.
 
 The wiring figures come from `puctra pole` on the first extracted tool-sized cell, at commit d39c5ab. That cell was sized with the hand-sized cell's 4.85 fF from doc/ota.md, and both values give the same cascode. The cell of this run has 5.39 fF of wiring and the same 1.22 fF to fold_b.
 
@@ -27,8 +27,8 @@ The wiring figures come from `puctra pole` on the first extracted tool-sized cel
 The tool follows the plan and looks every device up in the gm/ID tables (doc/tables.md) at its planned VDS and VSB.
 
 1. Gm = w0 C = 0.6283 uS, so each input device needs gm1 = 1.2566 uS. Qi = Q/(1 + delta) = 9.0909, the chart gives x = 21.988 for delta = 0.10, and f1 = x Qi f0 = 19.99 MHz.
-2. The input pair takes the least whole number of units for gm1 at 95% of its weak-inversion peak gm/ID, which is 8 units of tail (50 nA a device). It then widens in units of W 2 um until it meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V. Two units give gm1 = 1.308 uS and a cold tail of 0.222 V.
-3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps. Here g is 0.28.
+2. The input pair's I1 takes the least whole number of PMOS units (two bias units, 25 nA) for gm1 at 95% of its weak-inversion peak gm/ID, since the folding source carries I1 + I4 in PMOS units. That is 8 units of tail (50 nA a device). It then widens in units of W 2 um until it meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V. Two units give gm1 = 1.308 uS and a cold tail of 0.222 V.
+3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps, and the error says how much of g is the folding source's drain. Here g is 0.28.
 4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
 5. The I4 floor is I1 plus the CM control share, 8 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
 6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
@@ -92,9 +92,39 @@ signoff runs the ota bench on the extracted cell at the four locked corners. The
 
 ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled are met at every corner. DRC, LVS, extraction, the rebuilt entries and both faults pass.
 
+## Stops
+
+The tool stops with an error rather than write sizes that it cannot stand behind. Each message names the device by its key in the sizes, the rule that sized it, and for a lookup the corner.
+
+- Every loop is bounded by a count. The input pair's and the damping pair's tail voltages, the gate stacks and the fixed point of I4 and Cn1 settle to 1 nV or stop after 50 passes (rule iteration_limit). The searches over whole units stop after 200 passes (rule search_limit), and the stacks after 20 devices (rule stack_limit). The proof case needs at most 24 passes, in its gate stacks.
+- A lookup outside the tables stops with the value, the range and the grid point, prefixed by the device, the rule and the corner. The tables sweep VSB to 0.9 V (doc/tables.md).
+- A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool.
+- The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). Each figure is the product of two factors, gm1 against what f0 needs and the node's capacitance against the specification's load for f0, and the block's Qi against the sizing's Qi and the pole's lift against 1 + delta for Q. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
+
+The block line of `puctra size`, report.md and predictions.tcl name the specification's f0 and ibias. The block predictions carry ibias_na and f0_khz, and `puctra compare` refuses predictions for any other than the ac bench's 100 nA and 100 kHz.
+
 ## Other specifications
 
 The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF the input current rises by 1.5 and 2 times. Q of 5 and 15 take less and more cascode current. A pole target of 20 GHz (f0 of 100 MHz) stops with the loop-gain error, which names the pole target. At 200 kHz or Q of 20, where f1 is 40 MHz, the loop gain with the folding source's drain counted is 0.53, so the tool stops there too. Its PMOS units of W 0.5 um and L 4 um would have to change to reach those specifications.
+
+A review ran `puctra size` on six specifications at commit f9d8600, each spec/resonator.tcl with one or two keys changed, and a fresh review of the repairs added four more. Each is a tcltest in tests/sizing.test with its specification in tests/cases/. Before the repairs, the review's six ran at commit f9d8600, and fold_wiring_50f ran on the code of commit 6a80938 with the tables of commit 9b26b27. The outcomes below are from `./tool/puctra size tests/cases/spec_NAME.tcl build/gmid build/chart/chart.csv OUT` at commit 9b26b27.
+
+| specification | before the repairs | at commit 9b26b27 |
+| --- | --- | --- |
+| bias_unit_50n, bias unit 50 nA | no end, the unit search looped | stops. I1 rounds up to one PMOS unit of 100 nA, so f0 at 100 nA is 198.3 kHz and the input pair is named |
+| ibias_120n, 120 nA in units of 40 nA | refused as not a whole number of units | reads. I1 of 80 nA puts f0 at 160.8 kHz, and the input pair is named |
+| f0_200k, 200 kHz at 200 nA in units of 25 nA | a lookup past VSB 0.5 V that named no rule | sizes. f0 at 200 nA is 202.1 kHz and Q 10.08 |
+| ibias_150n, 150 nA in units of 37.5 nA | sized to a predicted Q of 5.13 with no warning | stops. f0 of 151.3 kHz names the input pair, and Q of 5.13 the damping pair at the least width |
+| q_12, Q of 12 | sized to a predicted Q of 9.69 with no warning | stops. Q of 9.69 lies outside 10.8 to 13.2, and the damping pair at the least width at L 8 is named |
+| q_6, Q of 6 | gm/ID of 38.26 past the table, naming no device | stops. The damping pair, its rule and tt are named with the same gm/ID |
+| fold_wiring_50f, 50 fF on the folding node at 1.7 V | a stack lookup past the table's density, naming no device | sizes, with two level devices in the PMOS stack. f0 at 100 nA is 104.9 kHz and Q 10.08 |
+| input_zero, 1.65 V with delta 0.07 | not run | stops. Q of 11.01 lies outside 9.3 to 10.7, and the input pair's zero at 15 MHz is named |
+| bias_unit_3n, bias unit 3.125 nA | not run | stops at the loop gain of 0.788, of which 0.688 is the folding source's drain |
+| vdd_1v62, 1.62 V | not run | stops. Eight input units meet gm1 but leave a cold tail of 0.191 V against 0.2 V |
+
+Five of the six review cases and three of the fresh review's still stop. Each stop is the tool's topology reaching its fixed unit devices, the damping pair's single bias unit at L 8 and the input pair's unit of W 2 um, and the release that makes those follow the specification is where they should size. fold_wiring_50f sizes to a supply current of 6.6 uA, which `puctra size` does not judge, against the specification's 3 uA.
+
+The proof case keeps its sizes. Its predictions move in the fifth digit because the gate stacks now run until they settle, where they stopped after 12 passes before. The gain goes from 2110.57 V/V to 2110.53 V/V and the sinks' VDS from 0.138121 V to 0.138119 V. The damping pair's line in report.md now gives the Qd that the least width reaches, 9.083 against the wanted 9.170.
 
 ## Run time
 

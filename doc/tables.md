@@ -12,7 +12,9 @@ The sizing step reads every device from tables of sky130_fd_pr__nfet_01v8 and sk
 | ss | -40 C, 85 C |
 | ff | -40 C, 85 C |
 
-Each deck holds one device of W = 2 um for each L of 0.15, 0.5, 1, 2, 4 and 8 um, for both types, with the source on ground. Each device gets the source and drain diffusion that the kit's xschem symbols and Magic's extraction give a single finger, 0.29 um long, so its junctions are those of a drawn device. It sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.35 and 1.8 V and VSB of 0, 0.25 and 0.5 V, and writes each device's operating-point parameters with wrdata. The pfet is driven with negative voltages, so its table holds VSG, VSD and VBS as positive numbers.
+Each deck holds one device of W = 2 um for each L of 0.15, 0.5, 1, 2, 4 and 8 um, for both types, with the source on ground. Each device gets the source and drain diffusion that the kit's xschem symbols and Magic's extraction give a single finger, 0.29 um long, so its junctions are those of a drawn device. It sweeps VGS from 0 to 1.8 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.3, 0.5, 0.9, 1.35 and 1.8 V and VSB of 0, 0.25, 0.5, 0.7 and 0.9 V, and writes each device's operating-point parameters with wrdata. The pfet is driven with negative voltages, so its table holds VSG, VSD and VBS as positive numbers.
+
+The plan sweeps VSB to 0.5 V. We sweep it to 0.9 V because a gate stack's replica sits on the stack's drop, and at f0 of 200 kHz the PMOS replica's VSB at tt is 0.63 V (tests/cases/spec_f0_200k.tcl). The added points leave every lookup between 0 and 0.5 V unchanged.
 
 Tcl turns the raw sweeps into build/gmid/{nfet,pfet}_{tt_27,ss_n40,ss_85,ff_n40,ff_85}.csv. The first line names the device, corner, temperature and ngspice version. The tables are never committed.
 
@@ -41,7 +43,7 @@ We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capa
 
 Only the branch from the gm/ID peak upwards in VGS is solved. Below the peak, leakage bends gm/ID down again, and a second solution there would be meaningless. `puctra::highest_gm_id TABLE L VDS VSB FT` returns the highest gm/ID on that branch whose fT meets a bound.
 
-Each stops with an error that names the value and the range when L, VDS, VSB, gm/ID or the density lies outside the swept grid, when a table is missing, or when a line of it does not parse.
+Each stops with an error that names the value and the range when L, VDS, VSB, gm/ID or the density lies outside the swept grid, when a table is missing, or when a line of it does not parse. During sizing the same error also names the device, the corner and the rule that asked for the value (doc/sizing.md).
 
 ## Checks
 
@@ -93,4 +95,4 @@ At 85 C the nfet's gm/ID is 14% below tt, which is the fall that the plan's budg
 
 ## Cost
 
-At commit f05c2c9, under `taskset -c 0,1 ./tool/puctra tables build/gmid`, the 15 ngspice runs (5 sweeps and 10 single devices) took 51.4 s of wall time on two cores, with 1.32 core-minutes of CPU for the whole command and 1.02 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.1 of the plan's 6 core-minutes for tables and chart.
+At commit 9b26b27, under `taskset -c 0,1 ./tool/puctra tables FOLDER 2` into an empty folder, the 15 ngspice runs (5 sweeps and 10 single devices) took 62.3 s of wall time on two cores, with 1.50 core-minutes of CPU for the whole command and 1.05 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.3 of the plan's 6 core-minutes for tables and chart. At commit f05c2c9, with VSB swept to 0.5 V, the same command took 51.4 s and 1.32 core-minutes.
