@@ -137,7 +137,6 @@ proc puctra::predict_block {spec tables ota gq loads} {
 # What each factor of the block's figures comes from, for the message of a miss.
 proc puctra::block_reasons {spec ota gq loads block} {
     set input [dict get $ota input]
-    set sizes [dict get $ota sizes]
     set predictions [dict get $ota predictions]
     set wanted_gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
     return [dict create \
@@ -149,12 +148,12 @@ proc puctra::block_reasons {spec ota gq loads block} {
         damping [format "the damping pair (damping) sets it with gmd of %.4f uS against the %.4f uS that Qd of %.3f needs, %s" \
             [dict get $block gmd_us] [expr {[dict get $gq target_gmd] * 1e6}] [dict get $gq damping_q] [dict get $gq limit]] \
         pole [format "%s, which puts p2 at %.3g MHz and xp at %.2f and lifts Q by %.4g against the planned %.3f" \
-            [pole_setter $ota $spec] [dict get $predictions p2_mhz] [dict get $block xp_block] \
+            [pole_setter $ota] [dict get $predictions p2_mhz] [dict get $block xp_block] \
             [expr {[dict get $block pole_factor] * (1 + [dict get $spec delta])}] [expr {1 + [dict get $spec delta]}]]]
 }
 
 # p2 joins the folding node's pole and the input pair's zero, and the lower of the two sets it.
-proc puctra::pole_setter {ota spec} {
+proc puctra::pole_setter {ota} {
     set predictions [dict get $ota predictions]
     if {[dict get $predictions zero_mhz] < [dict get $predictions fold_pole_mhz]} {
         return [format "the input pair (input) sets it with its zero at %.3g MHz, from %d devices of W %g um widened for gm1 and the cold tail (rules input_count_limit, tail_headroom)" \
