@@ -131,8 +131,8 @@ namespace eval sizing_tests {
         with_rules {iteration_limit 20} { built }
     } -returnCodes error -match glob -result {level_n, sized for the sinks' headroom of 0.11 V at the cold corners: the stack of 1 did not settle at ss, -40 C within 20 passes (rule iteration_limit)}
 
-    test bound-stack-inside {24 passes size the block} -body {
-        with_rules {iteration_limit 24} { dict get [built] cascode units }
+    test bound-stack-inside {21 passes size the block} -body {
+        with_rules {iteration_limit 21} { dict get [built] cascode units }
     } -result 20
 
     test bound-damping-past {the damping pair's tail at 2 passes stops the tool} -body {

@@ -137,7 +137,7 @@ Node pair A stays at the common mode that the CMFB sets, the damping cell still 
 
 Since commit 9b26b27 `puctra size` stops where its own block prediction misses the specification (doc/sizing.md). At x = 2 it predicts Q of 16.44 against the window of 9 to 11 and names the PMOS cascode, so no faulty netlist is made. The entry pole_factor_2 now runs `make sizing` on the patched copy and must print "the PMOS cascode (cascode_p) sets it".
 
-A fault of the same class that the prediction cannot see would still reach the schematic, so tests/faults/long_cascode_written.patch writes cascode_p and replica_p at L 8 um into sizes.tcl after the tool's check. Its entry rebuilds the sizes and netlists and must fail q_100k on the schematic. In `signoff run signoff/resonator.toml --only faults -v -j 4` on the working tree that became commit 9b26b27, its q_100k ran from 14.08 to 15.58 over the four locked corners, all outside 8 to 12.5, and pole_factor_2 exited with 2 and printed its phrase.
+A fault of the same class that the prediction cannot see would still reach the schematic, so tests/faults/long_cascode_written.patch writes cascode_p and replica_p at L 8 um into sizes.tcl after the tool's check. Its entry rebuilds the sizes and netlists and must fail q_100k on the schematic. In `signoff run signoff/resonator.toml --only faults -v -j 4` on the working tree before commit 9b26b27, whose patches differ from the committed ones only in their line numbers, its q_100k ran from 14.08 to 15.58 over the four locked corners, all outside 8 to 12.5, and pole_factor_2 exited with 2 and printed its phrase.
 
 ## The offset and common-mode faults
 

@@ -96,7 +96,7 @@ ota_gain (at least 50 dB), ota_fold_headroom (at least 0.3 V) and ota_cm_settled
 
 The tool stops with an error rather than write sizes that it cannot stand behind. Each message names the device by its key in the sizes, the rule that sized it, and for a lookup the corner.
 
-- Every loop is bounded by a count. The input pair's and the damping pair's tail voltages, the gate stacks and the fixed point of I4 and Cn1 settle to 1 nV or stop after 50 passes (rule iteration_limit). The searches over whole units stop after 200 passes (rule search_limit), and the stacks after 20 devices (rule stack_limit). The proof case needs at most 24 passes, in its gate stacks.
+- Every loop is bounded by a count. The input pair's and the damping pair's tail voltages, the gate stacks and the fixed point of I4 and Cn1 settle to 1 nV or stop after 50 passes (rule iteration_limit). The searches over whole units stop after 200 passes (rule search_limit), and the stacks after 20 devices (rule stack_limit). The proof case needs 21 passes, in its gate stacks.
 - A lookup outside the tables stops with the value, the range and the grid point, prefixed by the device, the rule and the corner. The tables sweep VSB to 0.9 V (doc/tables.md).
 - A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool.
 - The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). Each figure is the product of two factors, gm1 against what f0 needs and the node's capacitance against the specification's load for f0, and the block's Qi against the sizing's Qi and the pole's lift against 1 + delta for Q. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
@@ -122,7 +122,7 @@ A review ran `puctra size` on six specifications at commit f9d8600, each spec/re
 | bias_unit_3n, bias unit 3.125 nA | not run | stops at the loop gain of 0.788, of which 0.688 is the folding source's drain |
 | vdd_1v62, 1.62 V | not run | stops. Eight input units meet gm1 but leave a cold tail of 0.191 V against 0.2 V |
 
-Five of the six review cases and three of the fresh review's still stop. Each stop is the tool's topology reaching its fixed unit devices, the damping pair's single bias unit at L 8 and the input pair's unit of W 2 um, and the release that makes those follow the specification is where they should size. fold_wiring_50f sizes to a supply current of 6.6 uA, which `puctra size` does not judge, against the specification's 3 uA.
+Five of the six review cases and three of the fresh review's still stop. Each stop comes from a unit device that the tool still keeps fixed, such as the damping pair's single bias unit at L 8, the input pair's unit of W 2 um and the PMOS folding unit of W 0.5 um. The release that makes those follow the specification is where these cases should size. fold_wiring_50f sizes to a supply current of 6.6 uA, which `puctra size` does not judge, against the specification's 3 uA.
 
 The proof case keeps its sizes. Its predictions move in the fifth digit because the gate stacks now run until they settle, where they stopped after 12 passes before. The gain goes from 2110.57 V/V to 2110.53 V/V and the sinks' VDS from 0.138121 V to 0.138119 V. The damping pair's line in report.md now gives the Qd that the least width reaches, 9.083 against the wanted 9.170.
 
