@@ -123,9 +123,13 @@ namespace eval sizing_tests {
     } -returnCodes error -result {the cascode iteration's loop gain 0.501 passes 0.5 (rule loop_gain_limit), and 0.200 of it is the drain of the folding source (fold) in PMOS units of W 0.5 um (rule mirror_p)}
 
     # BOUNDS
-    test bound-input-past {the input pair's tail at 12 passes, just under what it needs, stops the tool} -body {
-        with_rules {iteration_limit 12} { built }
-    } -returnCodes error -result {input, sized for gm1 at 0.95 of the peak gm/ID and a cold tail of 0.2 V: the tail voltage did not settle within 12 passes (rule iteration_limit)}
+    test bound-input-past {the input pair's tail at 13 passes, one under what it needs, stops the tool} -body {
+        with_rules {iteration_limit 13} { built }
+    } -returnCodes error -result {input, sized for gm1 at 0.95 of the peak gm/ID and a cold tail of 0.2 V: the tail voltage did not settle within 13 passes (rule iteration_limit)}
+
+    test bound-input-inside {at 14 passes the input pair settles, and the next stop is a gate stack's} -body {
+        with_rules {iteration_limit 14} { built }
+    } -returnCodes error -match glob -result {level_p, *did not settle * within 14 passes (rule iteration_limit)}
 
     test bound-stack-past {a gate stack at 20 passes, just under what it needs, stops the tool} -body {
         with_rules {iteration_limit 20} { built }
@@ -360,16 +364,16 @@ namespace eval sizing_tests {
     } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.001, outside 9 to 11, and *}
 
     test check-f0-furthest {the f0 factor furthest from 1 is named, in both orders} -body {
-        list [puctra::furthest {input_factor 1.2 node_factor 0.9}] [puctra::furthest {input_factor 0.9 node_factor 1.2}]
-    } -result {input_factor node_factor}
+        list [puctra::furthest {input 1.2 node 0.9}] [puctra::furthest {input 0.9 node 1.2}]
+    } -result {input node}
 
     test check-q-furthest {the Q factor furthest from 1 is named, in both orders, below 1 as well as above} -body {
-        list [puctra::furthest {damping_factor 0.8 pole_factor 1.1}] [puctra::furthest {damping_factor 1.1 pole_factor 0.8}]
-    } -result {damping_factor pole_factor}
+        list [puctra::furthest {damping 0.8 pole 1.1}] [puctra::furthest {damping 1.1 pole 0.8}]
+    } -result {damping pole}
 
     test check-garbled {a factor that is not a number fails} -body {
         check 120 10 {input_factor nan node_factor 1.0 damping_factor 1.0 pole_factor 1.0}
-    } -returnCodes error -result {the factor input_factor is not a positive number, not 'nan'}
+    } -returnCodes error -result {the factor input is not a positive number, not 'nan'}
 
     test check-missing {a block prediction without Q fails} -body {
         puctra::check_block {f0 100e3 q 10 delta 0.1 ibias 100e-9} {f0_at_ibias_khz 100} {}

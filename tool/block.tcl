@@ -125,12 +125,11 @@ proc puctra::predict_block {spec tables ota gq loads} {
     set head [expr {[rule head_units] * $unit}]
     set supply [expr {[dict get $spec ibias] + $head + 2 * $ota_supply + 2 * $unit + $head}]
     set scale [expr {[dict get $spec f0] / $f0}]
-    set wanted_gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
     return [dict create ibias_na [expr {[dict get $spec ibias] * 1e9}] f0_khz [expr {[dict get $spec f0] / 1e3}] \
         f0_at_ibias_khz [expr {$f0 / 1e3}] ibias_tuned_na [expr {$scale * [dict get $spec ibias] * 1e9}] \
         qi_block $qi xp_block $xp q_at_f0 [expr {$qi * $rise}] idd_ua [expr {$scale * $supply * 1e6}] \
         node_pf [expr {$node * 1e12}] gmd_us [expr {[dict get $gq gmd] * 1e6}] \
-        input_factor [expr {$gm1 / $wanted_gm1}] node_factor [expr {2 * [dict get $spec load] / $node}] \
+        input_factor [expr {$gm1 / [dict get $ota gm1]}] node_factor [expr {2 * [dict get $spec load] / $node}] \
         damping_factor [expr {$qi / [dict get $ota qi]}] pole_factor [expr {$rise / (1 + [dict get $spec delta])}]]
 }
 
@@ -138,10 +137,9 @@ proc puctra::predict_block {spec tables ota gq loads} {
 proc puctra::block_reasons {spec ota gq loads block} {
     set input [dict get $ota input]
     set predictions [dict get $ota predictions]
-    set wanted_gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
     return [dict create \
         input [format "the input pair (input) sets it with gm1 of %.4f uS against the %.4f uS that f0 needs, since I1 of %.4g nA is a whole number of PMOS units of %.4g nA (rule pmos_unit_units) at up to %g of the peak gm/ID (rule input_peak_share), in %d devices of W %g um (rule input_unit)" \
-            [dict get $predictions gm1_us] [expr {$wanted_gm1 * 1e6}] [expr {[dict get $input current] * 1e9}] \
+            [dict get $predictions gm1_us] [expr {[dict get $ota gm1] * 1e6}] [expr {[dict get $input current] * 1e9}] \
             [expr {[pmos_unit_current $spec] * 1e9}] [rule input_peak_share] [dict get $input count] [rule input_unit]] \
         node [format "the load nodes set it with %.4f pF a node against the %.4g pF of the specification's load, from %d MiM units (rule load_units) and the devices on the node" \
             [dict get $block node_pf] [expr {2 * [dict get $spec load] * 1e12}] [dict get $loads sizes count]] \
@@ -187,10 +185,10 @@ proc puctra::check_block {spec block reasons} {
     set f0 [dict get $spec f0]
     set predicted [expr {[dict get $block f0_at_ibias_khz] * 1e3}]
     if {!($predicted >= $f0 * (1 - [rule f0_tolerance]) && $predicted <= $f0 * (1 + [rule f0_tolerance]))} {
-        set factor [furthest [dict filter $block key input_factor node_factor]]
+        set factor [furthest [dict create input [dict get $block input_factor] node [dict get $block node_factor]]]
         lappend misses [format "f0 at ibias %g nA is predicted at %.2f kHz, outside %g%% of %g kHz, and %s" \
             [expr {[dict get $spec ibias] * 1e9}] [dict get $block f0_at_ibias_khz] [expr {[rule f0_tolerance] * 100}] \
-            [expr {$f0 / 1e3}] [dict get $reasons [string map {_factor {}} $factor]]]
+            [expr {$f0 / 1e3}] [dict get $reasons $factor]]
     }
     set q [dict get $spec q]
     set delta [dict get $spec delta]
@@ -198,9 +196,9 @@ proc puctra::check_block {spec block reasons} {
     set high [expr {$q * (1 + $delta)}]
     set predicted [dict get $block q_at_f0]
     if {!($predicted >= $low && $predicted <= $high)} {
-        set factor [furthest [dict filter $block key damping_factor pole_factor]]
+        set factor [furthest [dict create damping [dict get $block damping_factor] pole [dict get $block pole_factor]]]
         lappend misses [format "Q at f0 is predicted at %.3f, outside %.4g to %.4g, and %s" \
-            $predicted $low $high [dict get $reasons [string map {_factor {}} $factor]]]
+            $predicted $low $high [dict get $reasons $factor]]
     }
     if {[llength $misses]} {
         error "the block's prediction misses the specification: [join $misses ". "]"

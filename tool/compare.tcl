@@ -77,9 +77,8 @@ proc puctra::compare_report {predictions_path pole_path netlist bench folder} {
 
 # BLOCK AGAINST THE AC BENCH
 # The hand Q takes gm1 and gmd from the resonator's operating point at the tuned ibias, and
-# the OTA gain and p2 from the ota bench on the extracted cell.
-# The ac bench measures f0 at 100 nA and tunes to 100 kHz, so it can judge only predictions
-# made for that ibias and f0.
+# the OTA gain and p2 from the ota bench on the extracted cell. The ac bench measures f0 at
+# 100 nA and tunes to 100 kHz, so it can judge only predictions made for that ibias and f0.
 proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} {
     set predictions [read_predictions $predictions_path block_predictions]
     if {![dict exists $predictions ibias_na] || ![dict exists $predictions f0_khz]} {
