@@ -14,13 +14,16 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
 build := build
+spec := spec/resonator.tcl
+tables_folder := $(build)/gmid
+chart_folder := $(build)/chart
 kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 cells := puctra_ota
 benches := ota ac ringdown startup
 
-.PHONY: all paper chart tables sizing views pictures netlist benches gds extract checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -31,16 +34,16 @@ paper:
 
 # The chart gate fails the command after the chart is written, and make then deletes the chart
 # so that the next run sweeps again.
-chart: $(build)/chart/chart.csv
+chart: $(chart_folder)/chart.csv
 
-$(build)/chart/chart.csv: tool/chart.spice tool/chart.tcl tool/ngspice.tcl
+$(chart_folder)/chart.csv: tool/chart.spice tool/chart.tcl tool/ngspice.tcl
 	@mkdir -p $(@D)
 	./tool/puctra chart $(@D) $(JOBS) > $(@D)/report.txt || { cat $(@D)/report.txt; exit 1; }
 	cat $(@D)/report.txt
 
-tables: $(build)/gmid/report.txt
+tables: $(tables_folder)/report.txt
 
-$(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
+$(tables_folder)/report.txt: tool/gmid.tcl tool/ngspice.tcl
 	@mkdir -p $(@D)
 	./tool/puctra tables $(@D) $(JOBS) > $@ || { cat $@; exit 1; }
 	./tool/puctra tables --summary $(@D) >> $@
@@ -48,12 +51,14 @@ $(build)/gmid/report.txt: tool/gmid.tcl tool/ngspice.tcl
 
 sizing: $(build)/sizing/sizes.tcl
 
-$(build)/sizing/sizes.tcl: spec/resonator.tcl $(build)/gmid/report.txt $(build)/chart/chart.csv \
-    tool/sizing.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl
-	./tool/puctra size $< $(build)/gmid $(build)/chart/chart.csv $(@D)
+# The block's prediction finds the devices on the load nodes in the schematics' tables, so
+# sizing follows tool/views.tcl as well.
+$(build)/sizing/sizes.tcl: $(spec) $(tables_folder)/report.txt $(chart_folder)/chart.csv \
+    tool/sizing.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl tool/views.tcl
+	./tool/puctra size $< $(tables_folder) $(chart_folder)/chart.csv $(@D)
 
 pictures: chart
-	cp $(build)/chart/chart.png doc/chart.png
+	cp $(chart_folder)/chart.png doc/chart.png
 
 # XSCHEM
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so make one first.
@@ -130,7 +135,27 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 	$(SIGNOFF) extract signoff/resonator.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-checks: netlist extract sizing $(foreach b,$(benches),$(build)/benches/$(b).spice)
+# LOAD NODES
+# puctra node measures the load nodes and the response on the sized schematic at the
+# predictions' ibias and compares them with the block's prediction.
+node: $(build)/node/report.txt
+	cat $<
+
+$(build)/node/report.txt: $(build)/sizing/sizes.tcl $(build)/netlist/puctra_resonator.spice benches/ac.spice \
+    tool/compare.tcl tool/pole.tcl tool/ngspice.tcl
+	@mkdir -p $(@D)
+	./tool/puctra node $(build)/sizing/predictions.tcl $(build)/netlist/puctra_resonator.spice benches/ac.spice \
+	  $(@D) > $@ || { cat $@; rm -f $@; exit 1; }
+
+# A specification of our own runs the chain up to puctra node in a folder of its own, on the
+# tables and chart of this build. The sub-make judges what it must rebuild.
+node_cases := wide_damping
+
+cases: tables chart
+	$(foreach c,$(node_cases),$(MAKE) --no-print-directory build=$(build)/cases/$(c) spec=tests/cases/spec_$(c).tcl \
+	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) node &&) true
+
+checks: netlist extract sizing node cases $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \

@@ -60,16 +60,99 @@ namespace eval block_tests {
     } -result {15.66 1.9996}
 
     # BLOCK PREDICTIONS
-    test block-f0 {f0 at the specification's ibias is Gm over 2 pi C, with C half a node} -body {
+    proc block {} {
         variable tables
         set ota [ota]
         set gq [puctra::size_gq [spec] $tables $ota]
-        set loads [puctra::size_loads [spec]]
-        set block [puctra::predict_block [spec] $tables $ota $gq $loads]
-        set hand [expr {[dict get $ota predictions gm1_us] * 1e-6 / 2 / (2 * acos(-1) * [dict get $block node_pf] * 1e-12 / 2) / 1e3}]
+        set nodes [puctra::block_nodes [spec] $tables $ota [dict get $gq sizes]]
+        return [list $ota $gq [puctra::predict_block [spec] $ota $gq [puctra::size_loads [spec]] $nodes]]
+    }
+
+    test block-f0 {f0 at the specification's ibias is gm1 over 2 pi sqrt(C_A C_B), with C_A and C_B a node} -body {
+        lassign [block] ota gq block
+        set hand [expr {[dict get $ota predictions gm1_us] * 1e-6 \
+            / (2 * acos(-1) * sqrt([dict get $block node_a_pf] * [dict get $block node_b_pf]) * 1e-12) / 1e3}]
         list [expr {abs([dict get $block f0_at_ibias_khz] / $hand - 1) < 1e-9}] \
             [expr {abs([dict get $block ibias_tuned_na] * [dict get $block f0_at_ibias_khz] / 1e4 - 1) < 1e-9}]
     } -result {1 1}
+
+    # By hand from the node equations (s C_A + G_A) v_A + Gm v_B = 0 and (s C_B + G_B) v_B = Gm v_A
+    # with differential conductances G_A = (gmd + go)/2 and G_B = go/2, go = gm1/A.
+    test block-qi-unequal {Qi with pair A heavier than pair B, by hand from the node equations} -body {
+        lassign [block] ota gq block
+        set gm1 [expr {[dict get $ota predictions gm1_us] * 1e-6}]
+        set output [expr {$gm1 / [dict get $ota predictions gain_vv]}]
+        set node_a [expr {[dict get $block node_a_pf] * 1e-12 / 2}]
+        set node_b [expr {[dict get $block node_b_pf] * 1e-12 / 2}]
+        set w0 [expr {$gm1 / 2 / sqrt($node_a * $node_b)}]
+        set hand [expr {$w0 / (([dict get $gq gmd] + $output) / 2 / $node_a + $output / 2 / $node_b)}]
+        expr {abs([dict get $block qi_block] / $hand - 1) < 1e-9}
+    } -result 1
+
+    # LOAD NODES
+    # The proof case's OTAs with puctra_gq's damping pair at another width.
+    proc node_with_damping {width} {
+        variable tables
+        set ota [ota]
+        set sizes [dict get [puctra::size_gq [spec] $tables $ota] sizes]
+        dict set sizes damping w $width
+        return [puctra::load_node [spec] $tables $ota $sizes outp]
+    }
+
+    proc damping_part {node} {
+        foreach device [dict get $node devices] {
+            if {[dict get $device key] eq "damping"} { return [expr {[dict get $device capacitance] * 1e15}] }
+        }
+        error "no damping device on the node"
+    }
+
+    test nodes-found {every device with a terminal on outp and b_p, from the schematics' tables} -body {
+        lmap node {outp b_p} {
+            lsort [lmap device [puctra::load_node_devices $node] {
+                list [dict get $device instance].[dict get $device name] [dict get $device terminals]
+            }]
+        }
+    } -result {{{Xgq.Mdamp_a {drain gate}} {Xgq.Min_b drain} {Xgq.Msource_p drain} {Xota1.M4b drain} {Xota1.M5b drain} {Xota1.Mcmfb_in1 gate} {Xota2.M1a gate}} {{Xota1.M1a gate} {Xota2.M4a drain} {Xota2.M5a drain} {Xota2.Mcmfb_in3 gate}}}
+
+    # By hand from the tt table at L 8 um: cdiode_w is 17.65 fF/um at the pair's tail of 0.455 V
+    # and 0.208 nA/um, so 30 um hold 529.6 fF, and 24.36 fF/um at 0.42 um give 10.23 fF. The
+    # oxide of 30 um by 8 um at about 8.3 fF/um2 is 2.0 pF, of which a diode in weak inversion
+    # sees about (n - 1)/n, from 0.2 to 0.35.
+    test nodes-wide-damping {a damping device of W 30 um raises the node by its table value} -body {
+        set wide [node_with_damping 30]
+        set narrow [node_with_damping 0.42]
+        set rise [expr {([dict get $wide capacitance] - [dict get $narrow capacitance]) * 1e15}]
+        list [expr {abs($rise / (529.6 - 10.23) - 1) < 0.01}] [expr {$rise / 2000 > 0.2 && $rise / 2000 < 0.35}] \
+            [dict get [lindex [dict get $wide devices] 0] key]
+    } -result {1 1 damping}
+
+    test nodes-narrow-damping {the proof case's damping device of W 0.42 um adds 10.23 fF, under 1% of the MiM} -body {
+        set part [damping_part [node_with_damping 0.42]]
+        list [expr {abs($part / 10.23 - 1) < 0.01}] [expr {$part < 0.01 * 1999.6}]
+    } -result {1 1}
+
+    test nodes-no-damping {sizes of puctra_gq without the damping device fail and name it} -body {
+        variable tables
+        set ota [ota]
+        set sizes [dict remove [dict get [puctra::size_gq [spec] $tables $ota] sizes] damping]
+        puctra::load_node [spec] $tables $ota $sizes outp
+    } -returnCodes error -result {damping, Mdamp_a of puctra_gq on the load node outp at tt: puctra_gq_sizes has no damping}
+
+    test nodes-source {a device with its source on a load node is refused, not left out} -setup {
+        set saved $::puctra::gq_devices
+        lappend ::puctra::gq_devices Mfollower damping 1040 60 vdd outp outp vss
+    } -body {
+        variable tables
+        set ota [ota]
+        puctra::load_node [spec] $tables $ota [dict get [puctra::size_gq [spec] $tables $ota] sizes] outp
+    } -cleanup {
+        set ::puctra::gq_devices $saved
+    } -returnCodes error -result {damping, Mfollower of puctra_gq on the load node outp at tt: a device with its gate and source on a load node is not counted}
+
+    test nodes-tail {the damping pair's tail at 0.42 um lies within 5 mV of the 0.315 V of the sized schematic's operating point} -body {
+        variable tables
+        expr {abs([puctra::source_voltage $tables nfet 8 0.9 0.9 0 6.25e-9 0.42] - 0.315) < 0.005}
+    } -result 1
 
     # HAND Q
     test hand-q {Q by hand from gm1, gmd, A and p2} -body {

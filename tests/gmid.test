@@ -36,7 +36,7 @@ namespace eval gmid_tests {
     # SWEEP ROWS
     test sweep-columns {the table columns from one raw nfet point, by hand} -body {
         lmap value [lindex [puctra::sweep_rows [file join $cases sweep_small.txt] 1] 0] { format %.5g $value }
-    } -result {1 0.5 0.9 0.25 0.05 25 0.2 250 4e-09 1.75e-09 1.25e-09 7.5e-10 4.005e-10 4.9735e+07}
+    } -result {1 0.5 0.9 0.25 0.05 25 0.2 250 4e-09 1.75e-09 1.25e-09 7.5e-10 4.005e-10 2.8993e-09 4.9735e+07}
 
     test sweep-pfet-signs {a pfet point with negative voltages and current gives the same magnitudes} -body {
         lassign [puctra::sweep_rows [file join $cases sweep_small.txt] 1] nfet pfet
@@ -164,17 +164,17 @@ namespace eval gmid_tests {
     # Rows of L, VGS, VDS, VSB, id_w, gm_id, ... ft, with gm/ID peaking first.
     proc branch_rows {second third} {
         return [list \
-            [list 1 0.4 0.9 0 1e-2 25 0.3 100 1e-9 0 0 0 0 1e7] \
+            [list 1 0.4 0.9 0 1e-2 25 0.3 100 1e-9 0 0 0 0 0 1e7] \
             [list 1 0.5 0.9 0 1e-1 {*}$second] \
             [list 1 0.6 0.9 0 1 {*}$third]]
     }
 
     test highest-later-row {the higher gm/ID is taken when it comes later} -body {
-        puctra::node_highest_gm_id 5e8 [branch_rows {18 0.3 100 1e-9 0 0 0 0 6e8} {21 0.3 100 1e-9 0 0 0 0 1e9}] here
+        puctra::node_highest_gm_id 5e8 [branch_rows {18 0.3 100 1e-9 0 0 0 0 0 6e8} {21 0.3 100 1e-9 0 0 0 0 0 1e9}] here
     } -result 21
 
     test highest-earlier-row {the higher gm/ID is taken when it comes earlier, at the crossing} -body {
-        format %.4f [puctra::node_highest_gm_id 5e8 [branch_rows {21 0.3 100 1e-9 0 0 0 0 6e8} {18 0.3 100 1e-9 0 0 0 0 1e9}] here]
+        format %.4f [puctra::node_highest_gm_id 5e8 [branch_rows {21 0.3 100 1e-9 0 0 0 0 0 6e8} {18 0.3 100 1e-9 0 0 0 0 0 1e9}] here]
     } -result 21.6780
 
     # SECOND METHOD AND HAND CHECK

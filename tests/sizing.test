@@ -199,8 +199,9 @@ namespace eval sizing_tests {
         set ota [puctra::size_ota_at $spec $tables [puctra::intrinsic_q 10 0.1] 2]
         set gq [puctra::size_gq $spec $tables $ota]
         set loads [puctra::size_loads $spec]
-        set block [puctra::predict_block $spec $tables $ota $gq $loads]
-        puctra::check_block $spec $block [puctra::block_reasons $spec $ota $gq $loads $block]
+        set nodes [puctra::block_nodes $spec $tables $ota [dict get $gq sizes]]
+        set block [puctra::predict_block $spec $ota $gq $loads $nodes]
+        puctra::check_block $spec $block [puctra::block_reasons $spec $ota $gq $loads $block $nodes]
     } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 16.*, outside 9 to 11, and the PMOS cascode (cascode_p) sets it with the folding node's pole at *}
 
     test warn-rise-inside {a rise of just under twice delta gives no warning} -body {
@@ -249,7 +250,7 @@ namespace eval sizing_tests {
     # device and rule, and f0 of 200 kHz sizes within its own prediction.
     test review-bias-unit-50n {a half-tail of one 50 nA unit rounds up to a PMOS unit, and the input pair's f0 stops the tool} -body {
         resonator bias_unit_50n
-    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 198.* kHz, outside 10% of 100 kHz, and the input pair (input) sets it with gm1 of * uS against the 1.2566 uS that f0 needs, since I1 of 100 nA is a whole number of PMOS units of 100 nA (rule pmos_unit_units)*}
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 197.* kHz, outside 10% of 100 kHz, and the input pair (input) sets it with gm1 of * uS against the 1.2566 uS that f0 needs, since I1 of 100 nA is a whole number of PMOS units of 100 nA (rule pmos_unit_units)*}
 
     test review-ibias-120n {120 nA reads as three units of 40 nA} -body {
         expr {[dict get [puctra::read_spec [file join $cases spec_ibias_120n.tcl]] ibias] / 40e-9}
@@ -267,11 +268,11 @@ namespace eval sizing_tests {
 
     test review-ibias-150n {at 150 nA in units of 37.5 nA both f0 and Q miss, and each names its device} -body {
         resonator ibias_150n
-    } -returnCodes error -match glob -result {*f0 at ibias 150 nA is predicted at 151.* kHz*the input pair (input) sets it*. Q at f0 is predicted at 5.1*, outside 9 to 11, and the damping pair (damping) sets it*held at the least width of 0.42 um (rule least_width)*}
+    } -returnCodes error -match glob -result {*f0 at ibias 150 nA is predicted at 150.* kHz*the input pair (input) sets it*. Q at f0 is predicted at 5.1*, outside 9 to 11, and the damping pair (damping) sets it*held at the least width of 0.42 um (rule least_width)*}
 
     test review-q-12 {Q of 12 stops at the damping pair held at the least width} -body {
         resonator q_12
-    } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 9.69*, outside 10.8 to 13.2, and the damping pair (damping) sets it with gmd of * uS against the * uS that Qd of * needs, held at the least width of 0.42 um (rule least_width) on one bias unit a pair at L 8 (rule gq_length)}
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 9.71*, outside 10.8 to 13.2, and the damping pair (damping) sets it with gmd of * uS against the * uS that Qd of * needs, held at the least width of 0.42 um (rule least_width) on one bias unit a pair at L 8 (rule gq_length)}
 
     test review-q-6 {Q of 6 asks the damping pair for a gm/ID past the tables, and the message names it} -body {
         resonator q_6
@@ -297,7 +298,7 @@ namespace eval sizing_tests {
 
     test fresh-input-zero {a Q miss set by the input pair's zero names the input pair} -body {
         resonator input_zero
-    } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.01*, outside 9.3 to 10.7, and the input pair (input) sets it with its zero at 15 MHz*}
+    } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.05*, outside 9.3 to 10.7, and the input pair (input) sets it with its zero at 15 MHz*}
 
     test fresh-loop-gain {a loop gain set by the folding source's drain names it and its rule} -body {
         resonator bias_unit_3n
@@ -324,14 +325,26 @@ namespace eval sizing_tests {
         expr {[dict get [puctra::size_ota $spec $narrow $::sizing_tests::chart] sizes] eq [dict get [built] sizes]}
     } -result 1
 
+    # DEVICES ON THE LOAD NODES
+    # Before puctra_gq's devices were counted, Q of 8.3 sized with a predicted f0 of 103 kHz.
+    test heavy-damping {a damping pair of 700 fF on pair A stops the tool on f0 and is named first} -body {
+        resonator damping_heavy
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 88.* kHz, outside 10% of 100 kHz, and the load nodes set it with 2.75* pF a node on pair A and 2.02* pF on pair B*On pair A the devices add * fF: puctra_gq's damping (Mdamp_a, drain and gate) 699.* fF, *}
+
+    test wide-damping-sized {Q of 8.4 sizes with damping devices of W 24 um and their 470 fF counted} -body {
+        set result [resonator wide_damping]
+        list [dict get $result gq sizes damping w] [expr {[dict get $result block node_a_pf] > 2.45}] \
+            [expr {abs([dict get $result block f0_at_ibias_khz] / 100 - 1) <= 0.1}]
+    } -result {24.12 1 1}
+
     # CHECK OF THE BLOCK
-    proc block {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}}} {
+    proc block {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}}} {
         return [dict merge [dict create f0_at_ibias_khz $f0 q_at_f0 $q] $factors]
     }
 
-    proc check {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}}} {
+    proc check {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}}} {
         set spec {f0 100e3 q 10 delta 0.1 ibias 100e-9}
-        set reasons {input "input" node "node" damping "damping" pole "pole"}
+        set reasons {input "input" node "node" damping "damping" balance "balance" pole "pole"}
         return [puctra::check_block $spec [block $f0 $q $factors] $reasons]
     }
 
@@ -344,15 +357,15 @@ namespace eval sizing_tests {
     } -result {{} {} {} {}}
 
     test check-unstable {a pole that leaves no stable Q names the pole} -body {
-        check 100 Inf {input_factor 1.0 node_factor 1.0 damping_factor 1.0 pole_factor Inf}
+        check 100 Inf {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor Inf}
     } -returnCodes error -result {the block's prediction misses the specification: Q at f0 is predicted at inf, outside 9 to 11, and pole}
 
     test check-f0-high {f0 10.1% high stops the tool} -body {
-        check 110.1 10 {input_factor 1.101 node_factor 1.0 damping_factor 1.0 pole_factor 1.0}
+        check 110.1 10 {input_factor 1.101 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
     } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 110.10 kHz, outside 10% of 100 kHz, and input}
 
     test check-f0-low {f0 10.1% low stops the tool} -body {
-        check 89.9 10 {input_factor 1.0 node_factor 0.899 damping_factor 1.0 pole_factor 1.0}
+        check 89.9 10 {input_factor 1.0 node_factor 0.899 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
     } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 89.90 kHz, outside 10% of 100 kHz, and node}
 
     test check-q-low {Q just under 9 stops the tool} -body {
@@ -371,8 +384,13 @@ namespace eval sizing_tests {
         list [puctra::furthest {damping 0.8 pole 1.1}] [puctra::furthest {damping 1.1 pole 0.8}]
     } -result {damping pole}
 
+    test check-q-balance {a Q miss set by the nodes' imbalance names it, against the damping pair in both orders} -body {
+        list [catch {check 100 11.5 {input_factor 1.0 node_factor 1.0 damping_factor 1.02 balance_factor 1.13 pole_factor 1.0}} first] $first \
+            [catch {check 100 11.5 {input_factor 1.0 node_factor 1.0 damping_factor 1.13 balance_factor 1.02 pole_factor 1.0}} second] $second
+    } -result {1 {the block's prediction misses the specification: Q at f0 is predicted at 11.500, outside 9 to 11, and balance} 1 {the block's prediction misses the specification: Q at f0 is predicted at 11.500, outside 9 to 11, and damping}}
+
     test check-garbled {a factor that is not a number fails} -body {
-        check 120 10 {input_factor nan node_factor 1.0 damping_factor 1.0 pole_factor 1.0}
+        check 120 10 {input_factor nan node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
     } -returnCodes error -result {the factor input is not a positive number, not 'nan'}
 
     test check-missing {a block prediction without Q fails} -body {

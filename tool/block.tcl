@@ -111,40 +111,72 @@ proc puctra::size_loads {spec} {
 # Both OTAs and the damping pair scale with ibias in weak inversion, so f0 and the supply
 # current scale with it and Q does not. Each figure's departure from the specification is
 # split into the factors that set it, so that a miss can name its device.
-proc puctra::predict_block {spec tables ota gq loads} {
+# Node pair A carries puctra_gq and node pair B only the OTAs, so the pairs differ. With C_A
+# and C_B on a node, w0 = gm1 / sqrt(C_A C_B) and w0/Q = G_A/C_A + G_B/C_B, which gives
+# 1/Qi = (gmd/gm1 + 1/A) / r + r / A with r = sqrt(C_A / C_B).
+proc puctra::block_nodes {spec tables ota gq_sizes} {
+    return [dict create a [load_node $spec $tables $ota $gq_sizes outp] b [load_node $spec $tables $ota $gq_sizes b_p]]
+}
+
+proc puctra::predict_block {spec ota gq loads nodes} {
     set predictions [dict get $ota predictions]
     set unit [dict get $spec bias_unit]
     set gm1 [expr {[dict get $predictions gm1_us] * 1e-6}]
-    set gm [expr {$gm1 / 2}]
-    set node [expr {[dict get $loads expected] + [node_parasitics $spec $tables $ota]}]
-    set f0 [expr {$gm / (2 * acos(-1) * $node / 2)}]
-    set qi [expr {1.0 / ([dict get $gq gmd] / $gm1 + 2.0 / [dict get $predictions gain_vv])}]
+    set gain [dict get $predictions gain_vv]
+    set mim [dict get $loads expected]
+    set node_a [expr {$mim + [dict get $nodes a capacitance]}]
+    set node_b [expr {$mim + [dict get $nodes b capacitance]}]
+    set node [expr {sqrt($node_a * $node_b)}]
+    set f0 [expr {$gm1 / (2 * acos(-1) * $node)}]
+
+    set loss [expr {[dict get $gq gmd] / $gm1 + 1.0 / $gain}]
+    set ratio [expr {sqrt($node_a / $node_b)}]
+    set even [expr {1.0 / ($loss + 1.0 / $gain)}]
+    set qi [expr {1.0 / ($loss / $ratio + $ratio / $gain)}]
     set xp [expr {[dict get $predictions p2_mhz] * 1e6 / ($qi * [dict get $spec f0])}]
     set rise [expr {$xp > 2 ? [closed_form $xp] : Inf}]
+
     set ota_supply [expr {[dict get $predictions idd_ua] * 1e-6}]
     set head [expr {[rule head_units] * $unit}]
     set supply [expr {[dict get $spec ibias] + $head + 2 * $ota_supply + 2 * $unit + $head}]
     set scale [expr {[dict get $spec f0] / $f0}]
     return [dict create ibias_na [expr {[dict get $spec ibias] * 1e9}] f0_khz [expr {[dict get $spec f0] / 1e3}] \
-        f0_at_ibias_khz [expr {$f0 / 1e3}] ibias_tuned_na [expr {$scale * [dict get $spec ibias] * 1e9}] \
+        vdd_v [dict get $spec vdd] f0_at_ibias_khz [expr {$f0 / 1e3}] ibias_tuned_na [expr {$scale * [dict get $spec ibias] * 1e9}] \
         qi_block $qi xp_block $xp q_at_f0 [expr {$qi * $rise}] idd_ua [expr {$scale * $supply * 1e6}] \
-        node_pf [expr {$node * 1e12}] gmd_us [expr {[dict get $gq gmd] * 1e6}] \
+        mim_pf [expr {$mim * 1e12}] node_a_pf [expr {$node_a * 1e12}] node_b_pf [expr {$node_b * 1e12}] \
+        gmd_us [expr {[dict get $gq gmd] * 1e6}] \
         input_factor [expr {$gm1 / [dict get $ota gm1]}] node_factor [expr {2 * [dict get $spec load] / $node}] \
-        damping_factor [expr {$qi / [dict get $ota qi]}] pole_factor [expr {$rise / (1 + [dict get $spec delta])}]]
+        damping_factor [expr {$even / [dict get $ota qi]}] balance_factor [expr {$qi / $even}] \
+        pole_factor [expr {$rise / (1 + [dict get $spec delta])}]]
+}
+
+# The devices of one node as a phrase, the largest first.
+proc puctra::node_phrase {node} {
+    set parts [lmap device [dict get $node devices] {
+        format "%s's %s (%s, %s) %.4g fF" [dict get $device cell] [dict get $device key] [dict get $device name] \
+            [join [dict get $device terminals] " and "] [expr {[dict get $device capacitance] * 1e15}]
+    }]
+    return [join $parts ", "]
 }
 
 # What each factor of the block's figures comes from, for the message of a miss.
-proc puctra::block_reasons {spec ota gq loads block} {
+proc puctra::block_reasons {spec ota gq loads block nodes} {
     set input [dict get $ota input]
     set predictions [dict get $ota predictions]
     return [dict create \
         input [format "the input pair (input) sets it with gm1 of %.4f uS against the %.4f uS that f0 needs, since I1 of %.4g nA is a whole number of PMOS units of %.4g nA (rule pmos_unit_units) at up to %g of the peak gm/ID (rule input_peak_share), in %d devices of W %g um (rule input_unit)" \
             [dict get $predictions gm1_us] [expr {[dict get $ota gm1] * 1e6}] [expr {[dict get $input current] * 1e9}] \
             [expr {[pmos_unit_current $spec] * 1e9}] [rule input_peak_share] [dict get $input count] [rule input_unit]] \
-        node [format "the load nodes set it with %.4f pF a node against the %.4g pF of the specification's load, from %d MiM units (rule load_units) and the devices on the node" \
-            [dict get $block node_pf] [expr {2 * [dict get $spec load] * 1e12}] [dict get $loads sizes count]] \
+        node [format "the load nodes set it with %.4f pF a node on pair A and %.4f pF on pair B against the %.4g pF of the specification's load. Each node has %.4f pF from %d MiM units (rule load_units). On pair A the devices add %.4g fF: %s. On pair B they add %.4g fF: %s" \
+            [dict get $block node_a_pf] [dict get $block node_b_pf] [expr {2 * [dict get $spec load] * 1e12}] \
+            [dict get $block mim_pf] [dict get $loads sizes count] \
+            [expr {[dict get $nodes a capacitance] * 1e15}] [node_phrase [dict get $nodes a]] \
+            [expr {[dict get $nodes b capacitance] * 1e15}] [node_phrase [dict get $nodes b]]] \
         damping [format "the damping pair (damping) sets it with gmd of %.4f uS against the %.4f uS that Qd of %.3f needs, %s" \
             [dict get $block gmd_us] [expr {[dict get $gq target_gmd] * 1e6}] [dict get $gq damping_q] [dict get $gq limit]] \
+        balance [format "node pair A, which carries puctra_gq, sets it with %.4f pF a node against %.4f pF on pair B, which moves Q by %.4g. The largest device on pair A is %s" \
+            [dict get $block node_a_pf] [dict get $block node_b_pf] [dict get $block balance_factor] \
+            [node_phrase [dict create devices [lrange [dict get $nodes a devices] 0 0]]]] \
         pole [format "%s, which puts p2 at %.3g MHz and xp at %.2f and lifts Q by %.4g against the planned %.3f" \
             [pole_setter $ota] [dict get $predictions p2_mhz] [dict get $block xp_block] \
             [expr {[dict get $block pole_factor] * (1 + [dict get $spec delta])}] [expr {1 + [dict get $spec delta]}]]]
@@ -196,7 +228,8 @@ proc puctra::check_block {spec block reasons} {
     set high [expr {$q * (1 + $delta)}]
     set predicted [dict get $block q_at_f0]
     if {!($predicted >= $low && $predicted <= $high)} {
-        set factor [furthest [dict create damping [dict get $block damping_factor] pole [dict get $block pole_factor]]]
+        set factor [furthest [dict create damping [dict get $block damping_factor] \
+            balance [dict get $block balance_factor] pole [dict get $block pole_factor]]]
         lappend misses [format "Q at f0 is predicted at %.3f, outside %.4g to %.4g, and %s" \
             $predicted $low $high [dict get $reasons $factor]]
     }
@@ -205,25 +238,160 @@ proc puctra::check_block {spec block reasons} {
     }
 }
 
-# The devices on one node of a pair, besides its MiM: an OTA's two output drains and the
-# other OTA's input gate, which the tail holds at ground in differential mode.
-proc puctra::node_parasitics {spec tables ota} {
+# DEVICES ON THE LOAD NODES
+# The devices on a load node are found in the schematics' own device tables, so that a device
+# added to a cell is counted, or stops the prediction with its name, without an edit here. The
+# gate stacks of puctra_ota reach no pin but the rails, so only the device tables are read.
+namespace eval puctra {
+    variable cell_devices {puctra_ota ota_devices puctra_gq gq_devices puctra_bias bias_devices}
+}
+
+proc puctra::load_node_devices {node} {
+    variable resonator_cells
+    variable cell_devices
+    set found {}
+    foreach {instance cell x y pins} $resonator_cells {
+        set table [dict get $cell_devices $cell]
+        variable $table
+        foreach pin $pins {
+            lassign [split $pin =] pin net
+            if {$net eq ""} { set net $pin }
+            if {$net ne $node} { continue }
+            foreach {name key x y drain gate source body} [set $table] {
+                set terminals [lmap {terminal wire} [list drain $drain gate $gate source $source] {
+                    if {$wire ne $pin} { continue }
+                    set terminal
+                }]
+                if {[llength $terminals]} {
+                    lappend found [dict create instance $instance cell $cell name $name key $key \
+                        terminals $terminals drain $drain gate $gate source $source body $body]
+                }
+            }
+        }
+    }
+    if {![llength $found]} { error "no device of puctra_resonator has a terminal on $node" }
+    return $found
+}
+
+# Both node pairs and every input sit at vcm. A net that is missing here is the tail of a
+# differential pair, which each device on the node solves for itself from its gate voltage.
+proc puctra::ota_operating_point {spec tables ota} {
     set sizes [dict get $ota sizes]
     set predictions [dict get $ota predictions]
     set vdd [dict get $spec vdd]
-    set output [expr {$vdd / 2.0}]
-    set fold [dict get $predictions vsd_fold_v]
+    set vcm [expr {$vdd / 2.0}]
+    set fold [expr {$vdd - [dict get $predictions vsd_fold_v]}]
     set sink [dict get $predictions v_sink_v]
-    set tail [dict get $predictions v_tail_v]
     set current [dict get $ota cascode current]
-    asking "the load node" "with the drains of cascode_p and cascode_n and the gate of input at tt" {
-        set up [lookup $tables pfet {tt 27} cdb_w [dict get $sizes cascode_p l] [expr {$vdd - $fold - $output}] $fold \
-            id_w [expr {$current / ([device_width $sizes cascode_p] * 1e-6)}]]
-        set down [lookup $tables nfet {tt 27} cdb_w [dict get $sizes cascode_n l] [expr {$output - $sink}] $sink \
-            id_w [expr {$current / ([device_width $sizes cascode_n] * 1e-6)}]]
-        set gate [lookup $tables nfet {tt 27} cgg_w [dict get $sizes input l] [expr {$vdd - $fold - $tail}] $tail \
-            id_w [expr {[dict get $ota input current] / ([device_width $sizes input] * 1e-6)}]]
+
+    # Each CMFB diode carries the half-tails of both pairs, one pair's tail in all.
+    set pair [expr {[dict get $sizes cmfb_tail m] * [dict get $spec bias_unit]}]
+    asking cmfb_load "the CMFB's diode in the load node's operating point at tt" {
+        set sense [expr {$vdd - [diode_drop $tables pfet [dict get $sizes cmfb_load l] $pair \
+            [device_width $sizes cmfb_load]]}]
     }
-    return [expr {($up * [device_width $sizes cascode_p] + $down * [device_width $sizes cascode_n] \
-        + $gate * [device_width $sizes input]) * 1e-6}]
+    return [dict create \
+        voltages [dict create vdd $vdd vss 0.0 vcm $vcm inp $vcm inn $vcm outp $vcm outn $vcm \
+            fold_a $fold fold_b $fold sink_a $sink sink_b $sink tail [dict get $predictions v_tail_v] \
+            cm_sense $sense cm_ref $sense] \
+        currents [dict create input [dict get $ota input current] cascode_p $current cascode_n $current \
+            cmfb_input [expr {$pair / 2}]]]
+}
+
+# Each device of a pair carries half its tail, and each source both drain currents of its node.
+proc puctra::gq_operating_point {spec sizes} {
+    set vdd [dict get $spec vdd]
+    set vcm [expr {$vdd / 2.0}]
+    set pair [expr {[dict get [device_size $sizes puctra_gq tail {m}] m] * [dict get $spec bias_unit]}]
+    return [dict create \
+        voltages [dict create vdd $vdd vss 0.0 inp $vcm inn $vcm outp $vcm outn $vcm] \
+        currents [dict create input [expr {$pair / 2}] damping [expr {$pair / 2}] source $pair]]
+}
+
+# The source of a device whose gate and drain are held, at its current and width. A pfet's
+# voltages are magnitudes in the tables, so sign turns them.
+proc puctra::source_voltage {tables device length gate drain body current width} {
+    set sign [expr {$device eq "nfet" ? 1 : -1}]
+    set density [expr {$current / ($width * 1e-6)}]
+    set source [expr {$gate - $sign * 0.5}]
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
+        set vgs [lookup $tables $device {tt 27} vgs $length [expr {$sign * ($drain - $source)}] \
+            [expr {$sign * ($source - $body)}] id_w $density]
+        set last $source
+        set source [expr {$gate - $sign * $vgs}]
+        if {[settled $source $last]} { return $source }
+    }
+    bound_reached "the source voltage did not settle" iteration_limit
+}
+
+# The gate and drain of a diode share one voltage, its drop from the source on the rail.
+proc puctra::diode_drop {tables device length current width} {
+    set density [expr {$current / ($width * 1e-6)}]
+    set drop 0.5
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
+        set last $drop
+        set drop [lookup $tables $device {tt 27} vgs $length $drop 0 id_w $density]
+        if {[settled $drop $last]} { return $drop }
+    }
+    bound_reached "the diode's drop did not settle" iteration_limit
+}
+
+proc puctra::net_voltage {voltages net} {
+    if {![dict exists $voltages $net]} { error "the operating point has no voltage for $net" }
+    return [dict get $voltages $net]
+}
+
+# A drain on the node adds the drain's whole capacitance with the other terminals held, a gate
+# its whole gate capacitance, and a diode the capacitance of its gate and drain tied.
+proc puctra::device_capacitance {tables device size point} {
+    set polarity [dict get {vss nfet vdd pfet} [dict get $device body]]
+    set sign [expr {$polarity eq "nfet" ? 1 : -1}]
+    set voltages [dict get $point voltages]
+    set key [dict get $device key]
+    if {![dict exists $point currents $key]} { error "the operating point has no current for $key" }
+    set current [dict get $point currents $key]
+    set length [dict get $size l]
+    set width [expr {[dict get $size w] * [dict get $size m]}]
+    set drain [net_voltage $voltages [dict get $device drain]]
+    set body [net_voltage $voltages [dict get $device body]]
+    if {[dict exists $voltages [dict get $device source]]} {
+        set source [dict get $voltages [dict get $device source]]
+    } else {
+        set source [source_voltage $tables $polarity $length [net_voltage $voltages [dict get $device gate]] \
+            $drain $body $current $width]
+    }
+    set bias [list $length [expr {$sign * ($drain - $source)}] [expr {$sign * ($source - $body)}] \
+        id_w [expr {$current / ($width * 1e-6)}]]
+    set terminals [lsort [dict get $device terminals]]
+    switch -- $terminals {
+        drain { set quantity cdb_w }
+        gate { set quantity cgg_w }
+        {drain gate} { set quantity cdiode_w }
+        default { error "a device with its [join $terminals { and }] on a load node is not counted" }
+    }
+    return [expr {[lookup $tables $polarity {tt 27} $quantity {*}$bias] * $width * 1e-6}]
+}
+
+# Everything on one node besides its MiM, device by device.
+proc puctra::load_node {spec tables ota gq_sizes node} {
+    set cells [dict create \
+        puctra_ota [dict create sizes [dict get $ota sizes] point [ota_operating_point $spec $tables $ota]] \
+        puctra_gq [dict create sizes $gq_sizes point [gq_operating_point $spec $gq_sizes]]]
+    set total 0.0
+    set devices {}
+    foreach device [load_node_devices $node] {
+        dict with device {}
+        if {![dict exists $cells $cell]} { error "$name of $cell sits on $node, and the block has no operating point of $cell" }
+        asking $key "$name of $cell on the load node $node at tt" {
+            set size [device_size [dict get $cells $cell sizes] $cell $key {model w l m}]
+            set capacitance [device_capacitance $tables $device $size [dict get $cells $cell point]]
+        }
+        set total [expr {$total + $capacitance}]
+        lappend devices [dict create instance $instance cell $cell name $name key $key terminals $terminals \
+            capacitance $capacitance]
+    }
+    set largest_first [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a capacitance] < [dict get $b capacitance] ? -1 : [dict get $a capacitance] > [dict get $b capacitance]}
+    }}} $devices]
+    return [dict create capacitance $total devices $largest_first]
 }

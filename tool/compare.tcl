@@ -95,8 +95,7 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     set figures [run_ngspice [file join $folder bench.spice] $deck]
     set tuned [printed $figures ibias_tuned_na]
 
-    set deck [deck_head $bench $corner "operating point of puctra_resonator at the tuned ibias"]
-    set deck [lmap line $deck { regsub {^\.param\s+ibias_na\s*=.*$} $line ".param ibias_na=$tuned" }]
+    set deck [bench_at_ibias $bench $corner "operating point of puctra_resonator at the tuned ibias" $tuned]
     set devices {input_a xota1.xm1a input_b xota1.xm1b damping_a xgq.xmdamp_a damping_b xgq.xmdamp_b}
     lappend deck ".include [file normalize $netlist]" .control "set num_threads=1" op
     dict for {name path} $devices {
@@ -143,4 +142,143 @@ proc puctra::hand_q {gm1 gmd gain p2_mhz f0} {
     set xp [expr {$p2_mhz * 1e6 / ($qi * $f0)}]
     if {$xp <= 2} { error [format "xp of %.3f leaves no stable Q by hand" $xp] }
     return [expr {$qi * [closed_form $xp]}]
+}
+
+# LOAD NODES AGAINST THE SCHEMATIC
+# A node's capacitance comes from the imaginary part of its admittance, with a unit AC current
+# into each node of the pair in opposite senses and the inputs held. The gyrator through the
+# other pair adds an inductive part, B = w C - 1/(w L), so two frequencies give C. Near f0 the
+# damping on the other pair bends that part away from 1/w, by 5 fF on pair B of the proof
+# case, so the two frequencies are ten and twenty times f0, well under the OTAs' second pole.
+# The MiM units of outp run alone beside it, and what the devices add is the difference.
+proc puctra::fitted_capacitance {first first_susceptance second second_susceptance} {
+    foreach frequency [list $first $second] {
+        if {![positive $frequency]} { error "the frequency '$frequency' is not a positive number" }
+    }
+    foreach susceptance [list $first_susceptance $second_susceptance] {
+        if {![decimal $susceptance]} { error "the susceptance '$susceptance' is not a number" }
+    }
+    if {$first == $second} { error "one frequency twice fits no capacitance" }
+    set w1 [expr {2 * acos(-1) * $first}]
+    set w2 [expr {2 * acos(-1) * $second}]
+    set capacitance [expr {($second_susceptance * $w2 - $first_susceptance * $w1) / ($w2 * $w2 - $w1 * $w1)}]
+    if {$capacitance <= 0} { error [format "the node's susceptance fits %.4g F, not a capacitance" $capacitance] }
+    return $capacitance
+}
+
+# The bench's circuit with ibias set, so that a run sits at the predictions' ibias.
+proc puctra::bench_at_ibias {bench corner title ibias_na} {
+    set deck [deck_head $bench $corner $title]
+    set index [lsearch -regexp $deck {^\.param\s+ibias_na\s*=}]
+    if {$index < 0} { error "bench $bench sets no .param ibias_na" }
+    return [lreplace $deck $index $index ".param ibias_na=$ibias_na"]
+}
+
+# The MiM units of one node in a cell, moved onto another net with their bottom plates on ground.
+proc puctra::node_mims {netlist cell node net} {
+    set inside 0
+    set mims {}
+    foreach line [spice_lines $netlist] {
+        set words [regexp -inline -all {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} { set inside [expr {[lindex $words 1] eq $cell}]; continue }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {$inside && [string match x* $first] && [lindex $words 1] eq $node \
+                && [string match sky130_fd_pr__cap_mim_* [lindex $words 3]]} {
+            lappend mims [join [lreplace $words 1 2 $net 0]]
+        }
+    }
+    if {![llength $mims]} { error "$netlist has no MiM unit of $cell on $node" }
+    return $mims
+}
+
+proc puctra::node_figures {predictions_path netlist bench folder} {
+    set block [read_predictions $predictions_path block_predictions]
+    set ibias [printed $block ibias_na]
+    set f0 [expr {[printed $block f0_at_ibias_khz] * 1e3}]
+    set corner [dict create process tt temp 27 vdd [printed $block vdd_v]]
+    set mims [node_mims $netlist puctra_resonator outp mim_plate]
+    file mkdir $folder
+
+    # response at the predictions' ibias
+    set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, response" $ibias]
+    lappend deck ".include [file normalize $netlist]" .control "set num_threads=1" \
+        [format "ac dec 200 %.6g %.6g" [expr {$f0 / 30}] [expr {$f0 * 30}]] {*}[peak_script] \
+        "let width = f_high - f_low" "let start = f_low - width" \
+        "if start lt f_low / 2" "  let start = f_low / 2" "end" "let stop = f_high + width" \
+        {ac lin 4001 $&start $&stop} {*}[peak_script] "print f_peak f_low f_high" .endc .end
+    set response [run_ngspice [file join $folder response.spice] $deck]
+    lassign [lmap name {f_peak f_low f_high} { printed $response $name }] peak low high
+    if {!($low > 0 && $low < $peak && $high > $peak)} {
+        error "the response at $ibias nA has no peak with a 3 dB fall on each side: f_low $low, f_peak $peak, f_high $high"
+    }
+
+    # admittance of each node pair
+    set figures [dict create f0_at_ibias_khz [expr {$peak / 1e3}] q_at_ibias [expr {$peak / ($high - $low)}]]
+    # ngspice's ac lin 2 runs one point, so three run and the ends are used
+    set frequencies [list [expr {10 * $f0}] [expr {20 * $f0}]]
+    # outp and outn are ports of the resonator, and b_p and b_n are its inner nets
+    foreach {pair plus minus probe_plus probe_minus} {a outp outn outp outn b b_p b_n xdut.b_p xdut.b_n} {
+        set probed [file join $folder probed_$pair.spice]
+        probed_netlist $netlist puctra_resonator [list "Iprobe_$plus 0 $plus dc 0 ac 1" "Iprobe_$minus 0 $minus dc 0 ac 1 180"] $probed
+        set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, admittance of node pair [string toupper $pair]" $ibias]
+        set deck [lmap line $deck { regsub -nocase {^(V\S*\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+$} $line {\1} }]
+        if {[llength [lsearch -all -regexp -nocase $deck {\sac\s}]]} { error "bench $bench keeps an AC source that the admittance run cannot hold" }
+        if {$pair eq "a"} {
+            lappend deck "Vmim mim_plate 0 dc 0 ac 1" {*}$mims
+        }
+        lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \
+            [format "ac lin 3 %.6g %.6g" {*}$frequencies] \
+            "let admittance = 2 / (v($probe_plus) - v($probe_minus))" \
+            "let first = imag(admittance\[0\])" "let second = imag(admittance\[2\])" "print first second"
+        if {$pair eq "a"} { lappend deck "let mim_susceptance = -imag(i(Vmim)\[0\])" "print mim_susceptance" }
+        lappend deck .endc .end
+        set values [run_ngspice [file join $folder admittance_$pair.spice] $deck]
+        dict set figures node_${pair}_pf [expr {1e12 * [fitted_capacitance [lindex $frequencies 0] [printed $values first] \
+            [lindex $frequencies 1] [printed $values second]]}]
+        if {$pair eq "a"} {
+            dict set figures mim_pf [expr {1e12 * [printed $values mim_susceptance] / (2 * acos(-1) * [lindex $frequencies 0])}]
+        }
+    }
+    return [list $block $figures]
+}
+
+proc puctra::peak_script {} {
+    return {"let response = mag(v(outp) - v(outn))" "meas ac peak max response" "meas ac f_peak max_at response"
+        "let corner = peak / sqrt(2)" "meas ac f_low when response=corner rise=last"
+        "meas ac f_high when response=corner fall=last"}
+}
+
+# The node's devices within 15%, the MiM within 1%, and f0 and Q at the predictions' ibias
+# within 10% and 20%. Each line is kept, and a miss also goes to the list that is returned.
+proc puctra::node_comparison {block figures} {
+    set mim [printed $block mim_pf]
+    set simulated_mim [dict get $figures mim_pf]
+    set ibias [printed $block ibias_na]
+    set lines {}
+    set misses {}
+    foreach {label predicted simulated tolerance} [list \
+            "MiM of a node, pF" $mim $simulated_mim 0.01 \
+            "devices on a node of pair A, fF" [expr {([printed $block node_a_pf] - $mim) * 1e3}] \
+                [expr {([dict get $figures node_a_pf] - $simulated_mim) * 1e3}] 0.15 \
+            "devices on a node of pair B, fF" [expr {([printed $block node_b_pf] - $mim) * 1e3}] \
+                [expr {([dict get $figures node_b_pf] - $simulated_mim) * 1e3}] 0.15 \
+            "f0 at $ibias nA, kHz" [printed $block f0_at_ibias_khz] [dict get $figures f0_at_ibias_khz] 0.10 \
+            "Q at $ibias nA" [printed $block q_at_f0] [dict get $figures q_at_ibias] 0.20] {
+        set ratio [ratio_or_miss $label $predicted $simulated $tolerance misses]
+        lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $simulated $ratio]
+    }
+    return [list $lines $misses]
+}
+
+proc puctra::node_report {predictions_path netlist bench folder} {
+    lassign [node_figures $predictions_path $netlist $bench $folder] block figures
+    write_text [file join $folder node.tcl] [settings_text "puctra node from $predictions_path and $netlist" \
+        [dict create node $figures]]
+    lassign [node_comparison $block $figures] lines misses
+    set lines [linsert $lines 0 [format "nodes at %g nA on the schematic: %.4f pF on pair A and %.4f pF on pair B, against %.4f pF and %.4f pF predicted" \
+        [printed $block ibias_na] [dict get $figures node_a_pf] [dict get $figures node_b_pf] \
+        [printed $block node_a_pf] [printed $block node_b_pf]]]
+    if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
+    return $lines
 }

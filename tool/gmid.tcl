@@ -6,8 +6,8 @@ namespace eval puctra {
     variable table_vsb {0 0.25 0.5 0.7 0.9}
     variable table_corners {{tt 27} {ss -40} {ss 85} {ff -40} {ff 85}}
     variable table_devices {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8}
-    variable table_columns {l vgs vds vsb id_w gm_id gmb_gm gm_gds cgg_w cgs_w cgd_w csb_w cdb_w ft}
-    variable device_parameters {id gm gds gmbs cgg csg css cdg cdd capbs capbd cgso cgdo cgbo}
+    variable table_columns {l vgs vds vsb id_w gm_id gmb_gm gm_gds cgg_w cgs_w cgd_w csb_w cdb_w cdiode_w ft}
+    variable device_parameters {id gm gds gmbs cgg csg css cdg cdd capbs capbd cgso cgdo cgbo cgd}
 }
 
 # A corner and temperature as a file name, such as ss_n40 for ss at -40 C.
@@ -88,7 +88,10 @@ proc puctra::table_deck {process temp} {
 # RAW SWEEPS TO TABLE ROWS
 # The source's capacitance is split into its part to the gate and the rest, which add up to
 # what the node sees with the gate held. The drain's column holds that whole, and cgd_w is
-# the drain's charge per volt on the gate, which matters only where the gate moves.
+# the drain's charge per volt on the gate, which matters only where the gate moves. A diode
+# ties gate and drain into one node, where the couplings between them drop out both ways and
+# the drain overlap with them. The two couplings differ, since the kit's charge partition is
+# nonreciprocal, so the diode's node gets a column of its own.
 # wrdata writes the sweep voltage, then the drain and bulk voltages and the device parameters,
 # with a line of names before each appended sweep.
 proc puctra::sweep_rows {path length} {
@@ -115,6 +118,7 @@ proc puctra::sweep_rows {path length} {
             [expr {$current / $width}] [expr {$gm / $current}] [expr {$gmbs / $gm}] [expr {$gm / $gds}] \
             [expr {$gate / $width}] [expr {($cgso - $csg) / $width}] [expr {($cgdo - $cdg) / $width}] \
             [expr {($css + $csg + $capbs) / $width}] [expr {($cdd + $capbd + $cgdo) / $width}] \
+            [expr {($cgg + $cgd + $cdg + $cdd + $capbd + $cgso + $cgbo) / $width}] \
             [expr {$gm / ($twopi * $gate)}]]
     }
     return $rows

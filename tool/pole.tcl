@@ -176,8 +176,9 @@ proc puctra::bench_circuit {bench} {
     return $circuit
 }
 
-# A copy of the cell netlist with a unit AC current into one node, for the node's own impedance.
-proc puctra::probed_netlist {netlist cell node copy} {
+# A copy of the cell netlist with probe lines, such as a unit AC current into a node, placed
+# inside the cell so that they reach its inner nets.
+proc puctra::probed_netlist {netlist cell probes copy} {
     set lines [split [read_text $netlist netlist] \n]
     set inside 0
     set placed 0
@@ -186,7 +187,7 @@ proc puctra::probed_netlist {netlist cell node copy} {
         set words [regexp -inline -all {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt"} { set inside [expr {[lindex $words 1] eq $cell}] }
         if {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
-            lappend probed "Iprobe 0 $node dc 0 ac 1"
+            lappend probed {*}$probes
             set inside 0
             set placed 1
         }
@@ -223,7 +224,7 @@ proc puctra::pole_figures {netlist bench folder} {
 
     # folding node impedance
     set probed [file join $folder probed.spice]
-    probed_netlist $netlist puctra_ota fold_a $probed
+    probed_netlist $netlist puctra_ota [list "Iprobe 0 fold_a dc 0 ac 1"] $probed
     set deck [deck_head $bench $corner "second pole of puctra_ota, folding node impedance"]
     set deck [lmap line $deck {regsub {^(Vid\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+} $line {\1}}]
     lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \

@@ -26,6 +26,7 @@ proc puctra::usage {} {
         "       puctra tables --summary FOLDER"
         "       puctra size SPEC TABLES CHART FOLDER"
         "       puctra compare PREDICTIONS POLE OTA_NETLIST OTA_BENCH NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
+        "       puctra node PREDICTIONS NETLIST AC_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra ringdown ?WAVEFORM?"
@@ -67,6 +68,10 @@ proc puctra::main {argv} {
             lassign [compare_report $predictions $pole $ota_netlist $ota_bench [file join $folder ota]] lines ota
             puts [join $lines \n]
             puts [join [compare_block $predictions $ota $netlist $bench $ringdown [file join $folder block]] \n]
+        }
+        node {
+            if {[llength $arguments] != 4} { error [usage] }
+            puts [join [node_report {*}$arguments] \n]
         }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }

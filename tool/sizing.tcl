@@ -761,8 +761,20 @@ proc puctra::sizing_report {spec_path spec result} {
     lappend lines "" "## Predictions of the block at tt" "" "| figure | value |" "| --- | --- |"
     foreach {key label} [list f0_at_ibias_khz "f0 at ibias = $ibias nA, kHz" ibias_tuned_na "ibias for $f0 kHz, nA" \
             gmd_us "gmd, uS" qi_block "Qi from gmd and the OTA gain" q_at_f0 "Q at $f0 kHz" \
-            idd_ua "supply current at the tuned ibias, uA" node_pf "capacitance of a node with its devices, pF"] {
+            idd_ua "supply current at the tuned ibias, uA" node_a_pf "node pair A, a node with its devices, pF" \
+            node_b_pf "node pair B, a node with its devices, pF"] {
         lappend lines [format "| %s | %.4g |" $label [dict get $block $key]]
+    }
+    lappend lines "" "## Devices on the load nodes" "" \
+        [format "Each node holds %.4f pF of MiM. The devices below add to it, on outp for node pair A and on b_p for node pair B." \
+            [dict get $block mim_pf]] \
+        "" "| node pair | cell | instance | device | terminals | fF |" "| --- | --- | --- | --- | --- | --- |"
+    foreach {pair node} {A a B b} {
+        foreach device [dict get $result nodes $node devices] {
+            lappend lines [format "| %s | %s | %s | %s | %s | %.4g |" $pair [dict get $device cell] \
+                "[dict get $device instance].[dict get $device name]" [dict get $device key] \
+                [join [dict get $device terminals] " and "] [expr {[dict get $device capacitance] * 1e15}]]
+        }
     }
     lappend lines "" [format "The gain bounds Q at A/2 = %.0f against the target of %g." [dict get $gain bound] [dict get $spec q]]
     if {![dict get $gain met]} { lappend lines "The OTA gain is below 2 Q." }
@@ -775,11 +787,13 @@ proc puctra::size_resonator {spec tables chart} {
     set result [size_ota $spec $tables $chart]
     set gq [size_gq $spec $tables $result]
     set loads [size_loads $spec]
-    set block [predict_block $spec $tables $result $gq $loads]
-    check_block $spec $block [block_reasons $spec $result $gq $loads $block]
+    set nodes [block_nodes $spec $tables $result [dict get $gq sizes]]
+    set block [predict_block $spec $result $gq $loads $nodes]
+    check_block $spec $block [block_reasons $spec $result $gq $loads $block $nodes]
     dict set result gq $gq
     dict set result bias [size_bias $spec [dict get $result sizes]]
     dict set result loads $loads
+    dict set result nodes $nodes
     dict set result block $block
     return $result
 }
@@ -801,9 +815,10 @@ proc puctra::size_command {spec_path tables chart folder} {
         [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
         [dict get $predictions gain_vv] [dict get $predictions p2_mhz] [dict get $predictions xp] \
         [dict get $predictions q] [dict get $predictions idd_ua]]]
-    lappend lines [format "block: f0 at %g nA %.2f kHz, ibias for %g kHz %.1f nA, Q %.3f, supply %.3f uA, loads %.3f pF a node" \
+    lappend lines [format "block: f0 at %g nA %.2f kHz, ibias for %g kHz %.1f nA, Q %.3f, supply %.3f uA, nodes %.3f pF on pair A and %.3f pF on pair B" \
         [dict get $block ibias_na] [dict get $block f0_at_ibias_khz] [dict get $block f0_khz] \
-        [dict get $block ibias_tuned_na] [dict get $block q_at_f0] [dict get $block idd_ua] [expr {[dict get $loads expected] * 1e12}]]
+        [dict get $block ibias_tuned_na] [dict get $block q_at_f0] [dict get $block idd_ua] \
+        [dict get $block node_a_pf] [dict get $block node_b_pf]]
     foreach warning [dict get $predictions warnings] { lappend lines "warning: $warning" }
     return $lines
 }
