@@ -60,7 +60,7 @@ namespace eval node_tests {
 
     proc misses {changes} {
         variable block
-        set figures [dict merge {mim_pf 2 node_a_pf 2.03 node_b_pf 2.02 f0_at_ibias_khz 100 q_at_ibias 10} $changes]
+        set figures [dict merge {mim_a_pf 2 mim_b_pf 2 node_a_pf 2.03 node_b_pf 2.02 f0_at_ibias_khz 100 q_at_ibias 10} $changes]
         return [lindex [puctra::node_comparison $block $figures] 1]
     }
 
@@ -80,9 +80,17 @@ namespace eval node_tests {
         llength [misses {node_a_pf 2.06}]
     } -result 1
 
-    test limit-mim {a MiM 1.1% under the prediction misses, and the devices with it} -body {
-        misses {mim_pf 1.978 node_a_pf 2.008 node_b_pf 1.998}
-    } -result {{MiM of a node, pF predicted 2 is 1.011 times the simulated 1.978, outside 1%}}
+    test limit-mim-a {a MiM of pair A 1.1% under the prediction misses, and pair B's passes} -body {
+        misses {mim_a_pf 1.978 node_a_pf 2.008}
+    } -result {{MiM of a node of pair A, pF predicted 2 is 1.011 times the simulated 1.978, outside 1%}}
+
+    test limit-mim-b {a MiM of pair B 1.1% over the prediction misses under pair B's name, and its devices pass} -body {
+        misses {mim_b_pf 2.0224 node_b_pf 2.0424}
+    } -result {{MiM of a node of pair B, pF predicted 2 is 0.989 times the simulated 2.022, outside 1%}}
+
+    test limit-mim-inside {a MiM 0.9% off passes} -body {
+        llength [misses {mim_a_pf 2.018 node_a_pf 2.048 mim_b_pf 1.982 node_b_pf 2.002}]
+    } -result 0
 
     test limit-f0-inside {f0 9.9% under the simulated figure passes} -body {
         llength [misses {f0_at_ibias_khz 110.98}]
@@ -137,8 +145,8 @@ namespace eval node_tests {
         run_tank figures {}
         set figures [puctra::read_setting [file join $root build tests node figures node.tcl] figures node]
         set hand [tank]
-        list [format %.2f [expr {([dict get $figures node_a_pf] - [dict get $figures mim_pf]) * 1e3}]] \
-            [format %.2f [expr {([dict get $figures node_b_pf] - [dict get $figures mim_pf]) * 1e3}]] \
+        list [format %.2f [expr {([dict get $figures node_a_pf] - [dict get $figures mim_a_pf]) * 1e3}]] \
+            [format %.2f [expr {([dict get $figures node_b_pf] - [dict get $figures mim_b_pf]) * 1e3}]] \
             [expr {abs([dict get $figures f0_at_ibias_khz] / [dict get $hand f0_at_ibias_khz] - 1) < 0.002}] \
             [expr {abs([dict get $figures q_at_ibias] / [dict get $hand q_at_f0] - 1) < 0.005}]
     } -result {30.00 10.00 1 1}

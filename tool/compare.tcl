@@ -150,7 +150,8 @@ proc puctra::hand_q {gm1 gmd gain p2_mhz f0} {
 # other pair adds an inductive part, B = w C - 1/(w L), so two frequencies give C. Near f0 the
 # damping on the other pair bends that part away from 1/w, by 5 fF on pair B of the proof
 # case, so the two frequencies are ten and twenty times f0, well under the OTAs' second pole.
-# The MiM units of outp run alone beside it, and what the devices add is the difference.
+# Each pair's own MiM units run alone beside it, and what the devices add is the difference,
+# so that a fault in one pair's MiM is not reported as its devices.
 proc puctra::fitted_capacitance {first first_susceptance second second_susceptance} {
     foreach frequency [list $first $second] {
         if {![positive $frequency]} { error "the frequency '$frequency' is not a positive number" }
@@ -197,7 +198,8 @@ proc puctra::node_figures {predictions_path netlist bench folder} {
     set ibias [printed $block ibias_na]
     set f0 [expr {[printed $block f0_at_ibias_khz] * 1e3}]
     set corner [dict create process tt temp 27 vdd [printed $block vdd_v]]
-    set mims [node_mims $netlist puctra_resonator outp mim_plate]
+    set mims [dict create a [node_mims $netlist puctra_resonator outp mim_plate] \
+        b [node_mims $netlist puctra_resonator b_p mim_plate]]
     file mkdir $folder
 
     # response at the predictions' ibias
@@ -224,21 +226,16 @@ proc puctra::node_figures {predictions_path netlist bench folder} {
         set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, admittance of node pair [string toupper $pair]" $ibias]
         set deck [lmap line $deck { regsub -nocase {^(V\S*\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+$} $line {\1} }]
         if {[llength [lsearch -all -regexp -nocase $deck {\sac\s}]]} { error "bench $bench keeps an AC source that the admittance run cannot hold" }
-        if {$pair eq "a"} {
-            lappend deck "Vmim mim_plate 0 dc 0 ac 1" {*}$mims
-        }
+        lappend deck "Vmim mim_plate 0 dc 0 ac 1" {*}[dict get $mims $pair]
         lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \
             [format "ac lin 3 %.6g %.6g" {*}$frequencies] \
             "let admittance = 2 / (v($probe_plus) - v($probe_minus))" \
             "let first = imag(admittance\[0\])" "let second = imag(admittance\[2\])" "print first second"
-        if {$pair eq "a"} { lappend deck "let mim_susceptance = -imag(i(Vmim)\[0\])" "print mim_susceptance" }
-        lappend deck .endc .end
+        lappend deck "let mim_susceptance = -imag(i(Vmim)\[0\])" "print mim_susceptance" .endc .end
         set values [run_ngspice [file join $folder admittance_$pair.spice] $deck]
         dict set figures node_${pair}_pf [expr {1e12 * [fitted_capacitance [lindex $frequencies 0] [printed $values first] \
             [lindex $frequencies 1] [printed $values second]]}]
-        if {$pair eq "a"} {
-            dict set figures mim_pf [expr {1e12 * [printed $values mim_susceptance] / (2 * acos(-1) * [lindex $frequencies 0])}]
-        }
+        dict set figures mim_${pair}_pf [expr {1e12 * [printed $values mim_susceptance] / (2 * acos(-1) * [lindex $frequencies 0])}]
     }
     return [list $block $figures]
 }
@@ -249,22 +246,24 @@ proc puctra::peak_script {} {
         "meas ac f_high when response=corner fall=last"}
 }
 
-# The node's devices within 15%, the MiM within 1%, and f0 and Q at the predictions' ibias
+# Each pair's MiM within 1% and its devices within 15%, and f0 and Q at the predictions' ibias
 # within 10% and 20%. Each line is kept, and a miss also goes to the list that is returned.
 proc puctra::node_comparison {block figures} {
     set mim [printed $block mim_pf]
-    set simulated_mim [dict get $figures mim_pf]
     set ibias [printed $block ibias_na]
+    set compared {}
+    foreach pair {a b} {
+        set own [dict get $figures mim_${pair}_pf]
+        set name [string toupper $pair]
+        lappend compared "MiM of a node of pair $name, pF" $mim $own 0.01 \
+            "devices on a node of pair $name, fF" [expr {([printed $block node_${pair}_pf] - $mim) * 1e3}] \
+            [expr {([dict get $figures node_${pair}_pf] - $own) * 1e3}] 0.15
+    }
+    lappend compared "f0 at $ibias nA, kHz" [printed $block f0_at_ibias_khz] [dict get $figures f0_at_ibias_khz] 0.10 \
+        "Q at $ibias nA" [printed $block q_at_f0] [dict get $figures q_at_ibias] 0.20
     set lines {}
     set misses {}
-    foreach {label predicted simulated tolerance} [list \
-            "MiM of a node, pF" $mim $simulated_mim 0.01 \
-            "devices on a node of pair A, fF" [expr {([printed $block node_a_pf] - $mim) * 1e3}] \
-                [expr {([dict get $figures node_a_pf] - $simulated_mim) * 1e3}] 0.15 \
-            "devices on a node of pair B, fF" [expr {([printed $block node_b_pf] - $mim) * 1e3}] \
-                [expr {([dict get $figures node_b_pf] - $simulated_mim) * 1e3}] 0.15 \
-            "f0 at $ibias nA, kHz" [printed $block f0_at_ibias_khz] [dict get $figures f0_at_ibias_khz] 0.10 \
-            "Q at $ibias nA" [printed $block q_at_f0] [dict get $figures q_at_ibias] 0.20] {
+    foreach {label predicted simulated tolerance} $compared {
         set ratio [ratio_or_miss $label $predicted $simulated $tolerance misses]
         lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $simulated $ratio]
     }
