@@ -291,3 +291,66 @@ The repairs change the plan in three places. The tables sweep VSB to 0.9 V where
      - low
      - The plan is not ours to edit. doc/tables.md and doc/sizing.md give the tool's behaviour and its reasons, and doc/resonator.md the faults.
      - Not covered.
+
+Found at the review after the size repairs
+------------------------------------------
+
+The plan's review table lists T1 and T2 from runs on the landed project at commit f8d09a7. The repair of T1 landed at commit 3cbc733.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - T1
+     - At a specification kept out of the project the tool wrote damping and input devices of W 81 um at L 8 um and predicted f0 of 298.6 kHz and Q of 8.14, while the schematic gave 195.5 kHz and Q of 11.8. The block prediction counted only the OTAs' cascode drains and input gate on a load node.
+     - high for the tool, none for the proof case
+     - Every device with a terminal on a load node is found in the schematics' device tables and looked up at its own bias, with a new table column for a diode's node. f0 and Q take node pairs A and B apart, and Q's check names their imbalance. The proof case keeps its sizes, and its predicted f0 at 100 nA moves from 103.16 kHz to 102.69 kHz.
+     - ``puctra node`` in ``make test`` on the proof case and on tests/cases/spec_wide_damping.tcl (doc/sizing.md has the figures), the tcltests nodes-* in tests/block.test, tests/node.test, heavy-damping and wide-damping-sized in tests/sizing.test, and the [[fault]] entry gq_off_the_nodes.
+   * - T2
+     - A fixed-seed draw of eight schematic faults (seed 20261225) was caught five times by the resonator rows. A halved CMFB reference load and a doubled level-stack device moved no figure by more than 0.1%. A level-stack gate moved to the next stack node passed the resonator rows with Q of 8.62 at slow_hot, and the ota bench fails to converge when the same change is made in the OTA's netlist.
+     - low
+     - None. The two harmless faults change no figure, and the third is stopped by the OTA's own bench in our flow.
+     - Not covered by a test of ours.
+
+Review of the load-node count
+-----------------------------
+
+The repair of T1 changes the plan in four places. The tables gain a column for a diode's node, the block's Q takes node pairs A and B apart, ``puctra node`` is a command that the plan's tool table does not list, and the fault gq_off_the_nodes is not in its fault table. One fresh reviewer, given the plan and commit 3cbc733, worked it through after the commit rather than before it. The reviewer's runs are not kept.
+
+The reviewer found the node model and cdiode_w sound in every case that it ran. Extra ideal capacitance of 0.5 pF and 1 pF on either pair of the proof case moved Q by predicted ratios of 1.125, 1.240, 0.889 and 0.808 against 1.115, 1.219, 0.884 and 0.800 simulated. cdiode_w agreed within 0.2% with an AC run of 36 diode-connected nfets and pfets at L 1 to 8 um and 5 nA to 500 nA. The admittance fit agreed within 0.5 fF with a run that held the other pair at AC ground, in five cases from 20 kHz to 1 MHz. Nine sized specifications passed ``make node``, with devices from 0.97 to 1.04 of the schematic, f0 from 0.946 to 1.010 and Q from 0.973 to 1.065.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - U1
+     - ``puctra node`` ran the MiM of outp alone and took both pairs' devices against it. With two of the four MiM units of b_p removed from the proof case's netlist, the run stopped on pair B's devices, simulated at -641.4 fF, and no MiM line failed.
+     - low
+     - Each pair's own MiM units run beside it, and each pair has its own MiM line (commit f136478). The same netlist now fails first on pair B's MiM, 0.9998 pF against 2 pF.
+     - The tcltests limit-mim-a, limit-mim-b and limit-mim-inside in tests/node.test.
+   * - U2
+     - The damping pair is sized for Qd as if both pairs were even, and the heavier pair A then lifts Q. On wide_damping the lift is 1.10, and the predicted Q of 9.125 sits near the window's top of 9.24. Q of 8.3 stops on f0 with a lift of 1.165.
+     - low
+     - None in this repair. The stop is honest and names the damping pair. Sizing gmd for the nodes' imbalance belongs to the release that makes the damping pair follow the specification.
+     - heavy-damping and wide-damping-sized in tests/sizing.test show the case. The compensation is not covered.
+   * - U3
+     - In every run the predicted f0 lies under the schematic's, from 0.976 on the proof case to 0.946 at 20 kHz with Q 20 and 2 pF. The nodes agree within 3%, and gm1 of the input device is 6.2% above the prediction at 20 kHz.
+     - low
+     - None in this repair, which does not touch the input pair. The bias in gm1 is left for the range release, where the input pair's units follow the specification.
+     - ``puctra node`` prints the f0 ratio for every case it runs. No test holds the bias.
+   * - U4
+     - At f0 of 10 kHz, Q of 30, delta 0.15 and 0.5 pF, the damping pair's sizing stops on a VSB of -0.18 V outside the tables, which names the device but not the physical limit behind it.
+     - low
+     - None in this repair. The damping pair's sizing is outside it, and the range release is to name physical limits.
+     - Not covered.
+

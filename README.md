@@ -2,7 +2,7 @@
 
 Puctra is a Tcl sizing tool for gm-C resonators in SKY130. It turns a resonator specification (f0, Q, the tolerable rise of Q, load capacitance) into OTA requirements and then into sizes of nfet_01v8 and pfet_01v8 devices in weak inversion. We prove it on a 100 kHz gyrator resonator for a coin-cell tone detector, built from two identical folded-cascode OTAs with 2 pF MiM capacitors on each node, tuned by ibias, with Q from 8 to 12.5 and at most 3 uA.
 
-The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench. `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool stops with an error that names the device and its rule where a search reaches its bound, a lookup leaves the tables, or its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator with its damping cell, bias cell and MiM loads, is sized and drawn as a schematic and meets the rows of its ac, ringdown and startup benches at every corner and over mismatch (doc/resonator.md). Its layout and the hand-over views come next, in the order of the plan.
+The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench. `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool stops with an error that names the device and its rule where a search reaches its bound, a lookup leaves the tables, or its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). That prediction counts every device on the load nodes, and `make test` holds it against the sized schematic on the proof case and on a specification with wide damping devices. doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator with its damping cell, bias cell and MiM loads, is sized and drawn as a schematic and meets the rows of its ac, ringdown and startup benches at every corner and over mismatch (doc/resonator.md). Its layout and the hand-over views come next, in the order of the plan.
 
 ## Commands
 

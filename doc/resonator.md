@@ -112,11 +112,13 @@ Both sit at the solver's rounding. Over the 40 mismatch samples of the q_yield r
 
 `puctra compare`, in `make test`, runs the ac bench at tt on the schematic and holds the tool's predictions within 15%. It runs the ringdown bench there too and holds q_decay within 5% of q_100k. In `make test` at commit 7e2a89f, which added that comparison, q_decay is 9.996 against a q_100k of 9.994, a ratio of 1.0001. It then takes gm1 and gmd from the operating point at the tuned ibias, and the OTA gain and p2 from the ota bench on the extracted OTA, and holds Q by hand, 1/Qi = gmd/gm1 + 2/A lifted by 1/(1 - 2/xp), within 10% of the bench.
 
+The table comes from `make test` at commit 3cbc733, since when the prediction counts puctra_gq on the load nodes (doc/sizing.md).
+
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
-| f0 at 100 nA, kHz | 103.2 | 105.2 | 0.981 |
-| Q at 100 kHz | 9.707 | 9.994 | 0.971 |
-| supply current at the tuned ibias, uA | 2.084 | 2.156 | 0.967 |
+| f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 |
+| Q at 100 kHz | 9.734 | 9.994 | 0.974 |
+| supply current at the tuned ibias, uA | 2.094 | 2.156 | 0.971 |
 | Q by hand from gm1 1.278 uS, gmd 0.1346 uS, A 2228, p2 21.92 MHz | 10.30 | 9.994 | 1.031 |
 
 ## The pole-factor fault
@@ -172,6 +174,5 @@ On a clean clone at commit 66057e1, `.ci/run` under `taskset -c 0,1` with an emp
 
 The layout of the resonator is not drawn yet, so each row of the resonator stays on signoff/pending for its layout item while its schematic item passes.
 
-- The locked pending list now carries startup_settled, so its row has a plain reason.
-- output_offset and cm_to_dm came after the lock, which admits only tool: rows for them. Their layout items stand as tool: rows until the layout is drawn, and signoff's lock check notes them as not yet confirmed on the locked list.
+- The locked pending list now carries startup_settled, output_offset and cm_to_dm, so their rows have plain reasons.
 - The ac and startup benches probe b_p and b_n inside the block, so the resonator's layout must label both nets in its top cell.

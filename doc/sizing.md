@@ -74,6 +74,50 @@ The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand
 
 p2 is the least accurate figure. From the extracted operating point, `puctra pole` puts p2 at 23.75 MHz by hand, 1.084 times the bench's figure, so about half of the gap lies between the hand relation and the bench's phase reading, and half in the tables.
 
+## The load nodes
+
+The block's prediction counts every device with a terminal on a load node besides its MiM. `puctra size` finds them in the device tables that `puctra views` draws the schematics from, so a device added to a cell is counted, or stops the tool with its name, with no edit to the prediction. Each device is looked up in the tt table at its own L, W, current and terminal voltages.
+
+| terminals on the node | capacitance from the tables |
+| --- | --- |
+| drain | cdb_w, the drain with the other terminals held |
+| gate | cgg_w |
+| gate and drain, a diode | cdiode_w (doc/tables.md) |
+
+Any other set of terminals stops the tool. Both node pairs and the inputs sit at vcm, the tail of a pair is solved from its gate voltage, and the CMFB's sense and reference nodes sit one diode drop under vdd. The CMFB pairs' tails move with half the signal, so their gates are counted about 1.2 fF high on each node, by an operating point of the sized schematic in a deck that is not kept.
+
+Node pair A carries puctra_gq and node pair B does not, so the two pairs differ. With C_A and C_B on a node, f0 = gm1/(2 pi sqrt(C_A C_B)). From (s C_A + G_A) v_A + Gm v_B = 0 and (s C_B + G_B) v_B = Gm v_A, 1/Qi = (gmd/gm1 + 1/A)/r + r/A with r = sqrt(C_A/C_B), so a heavier pair A raises Q. The Q check of `puctra size` names this imbalance as a third factor beside the damping pair and the pole, and the node factor's reason lists every device on both pairs with its share, largest first.
+
+On the proof case the devices add 32.9 fF to each node of pair A and 22.1 fF to pair B (report.md of `make test` at commit 3cbc733).
+
+| device | terminals | pair A, fF | pair B, fF |
+| --- | --- | --- | --- |
+| the other OTA's input | gate | 14.59 | 14.59 |
+| puctra_gq's damping | gate and drain | 10.23 | |
+| the OTA's cmfb_input | gate | 3.694 | 3.694 |
+| the OTA's cascode_n | drain | 2.995 | 2.995 |
+| the OTA's cascode_p | drain | 0.823 | 0.823 |
+| puctra_gq's input | drain | 0.313 | |
+| puctra_gq's source | drain | 0.244 | |
+
+### Against the schematic
+
+`puctra node`, in `make test`, runs the sized resonator schematic at tt and the predictions' ibias. It puts a unit AC current into each node of a pair in opposite senses, with the inputs held, and takes the node's capacitance from the imaginary part of its admittance, B = w C - 1/(w L), at two frequencies. Near f0 the damping on the other pair bends the gyrator's part away from 1/w, which put pair B of the proof case at 16.1 fF at f0 and 2 f0. In sweeps from 10 kHz to 10 MHz, which are not kept, the fitted C of pair B settled from about 500 kHz up, so the tool fits at 10 f0 and 20 f0, well under the OTAs' second pole. Each pair's own MiM units run alone in the same deck, and the devices' share is the difference, so that a fault in one pair's MiM is named as such. The same command measures f0 and Q of the differential response at that ibias. Each pair's devices must lie within 15% of the prediction, its MiM within 1%, f0 within 10% and Q within 20%. tests/node.test holds each limit and runs the command on an ideal tank with 30 fF and 10 fF of known devices, which it reads back to 0.01 fF.
+
+`make test` runs it on the proof case and on tests/cases/spec_wide_damping.tcl, which asks for Q of 8.4. There the damping pair takes gm/ID of 27.2 at its single bias unit and L 8 um, so its devices are W 24.12 um. The figures come from `make test` at commit f136478, which prints the MiM of each pair, and commit 3cbc733 gave the same figures with one MiM line.
+
+| figure | proof case, predicted | simulated | ratio | wide_damping, predicted | simulated | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| MiM of a node of either pair, pF | 1.9996 | 1.9996 | 1.000 | 1.9996 | 1.9996 | 1.000 |
+| devices on a node of pair A, fF | 32.89 | 33.14 | 0.993 | 472.8 | 473.4 | 0.999 |
+| devices on a node of pair B, fF | 22.10 | 22.29 | 0.992 | 21.50 | 21.59 | 0.996 |
+| f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 | 93.12 | 95.39 | 0.976 |
+| Q at 100 nA | 9.734 | 10.01 | 0.973 | 9.125 | 8.619 | 1.059 |
+
+The remaining 2.4% of f0 is gm1, which the tables put at 1.308 uS and the same operating point at 1.34 uS. The prediction of commit f8d09a7, which left puctra_gq off the nodes, gave wide_damping f0 of 103.19 kHz and Q of 8.194 for the same sizes, 1.082 and 0.951 times the schematic. With Q of 8.3 (tests/cases/spec_damping_heavy.tcl) the damping devices are W 40.59 um and hold 699 fF. The tool now stops there on f0 of 88.3 kHz and names the damping pair first, while the prediction of commit f8d09a7 passed with f0 of 103.19 kHz and Q of 8.088. Both older figures come from that commit's `puctra::predict_block` on this commit's tables with cdiode_w removed.
+
+The fault gq_off_the_nodes leaves puctra_gq's devices off the prediction again. Its entry runs `make node`, which must fail on pair A. In `signoff run signoff/resonator.toml --only faults -v` on the working tree just before commit 3cbc733, which differs from it in comments only, pair A's devices were predicted at 22.1 fF against 33.14 fF, a ratio of 0.667.
+
 ## Sign-off on the tool's sizes
 
 signoff runs the ota bench on the extracted cell at the four locked corners. The cm_kick_mv and cm_settle_us lines come from `make test` at commit aea8c7d, after the bench's kick was raised to 70 nA (V5 in doc/design_review.rst), and the other lines are the same in both runs.
@@ -99,7 +143,7 @@ The tool stops with an error rather than write sizes that it cannot stand behind
 - Every loop is bounded by a count. The input pair's and the damping pair's tail voltages, the gate stacks and the fixed point of I4 and Cn1 settle to 1 nV or stop after 50 passes (rule iteration_limit). The searches over whole units stop after 200 passes (rule search_limit), and the stacks after 20 devices (rule stack_limit). The proof case needs 21 passes, in its gate stacks.
 - A lookup outside the tables stops with the value, the range and the grid point, prefixed by the device, the rule and the corner. The tables sweep VSB to 0.9 V (doc/tables.md).
 - A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool.
-- The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). Each figure is the product of two factors, gm1 against what f0 needs and the node's capacitance against the specification's load for f0, and the block's Qi against the sizing's Qi and the pole's lift against 1 + delta for Q. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
+- The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). f0 is the product of two factors, gm1 against what f0 needs and the nodes' capacitance against the specification's load. Q is the product of three, the block's Qi on even nodes against the sizing's Qi, the lift from pair A's heavier nodes (see The load nodes), and the pole's lift against 1 + delta. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
 
 The block line of `puctra size`, report.md and predictions.tcl name the specification's f0 and ibias. The block predictions carry ibias_na and f0_khz, and `puctra compare` refuses predictions for any other than the ac bench's 100 nA and 100 kHz.
 
@@ -122,10 +166,25 @@ A review ran `puctra size` on six specifications at commit f9d8600, each spec/re
 | bias_unit_3n, bias unit 3.125 nA | not run | stops at the loop gain of 0.788, of which 0.688 is the folding source's drain |
 | vdd_1v62, 1.62 V | not run | stops. Eight input units meet gm1 but leave a cold tail of 0.191 V against 0.2 V |
 
+Since commit 3cbc733 the prediction counts puctra_gq on the load nodes, and four of these stops moved a little. bias_unit_50n now stops at 197.27 kHz, ibias_150n at 150.57 kHz and Q of 5.142, q_12 at Q of 9.717, and input_zero at Q of 11.051, each naming the same device.
+
 Five of the six review cases and three of the fresh review's still stop. Each stop comes from a unit device that the tool still keeps fixed, such as the damping pair's single bias unit at L 8, the input pair's unit of W 2 um and the PMOS folding unit of W 0.5 um. The release that makes those follow the specification is where these cases should size. fold_wiring_50f sizes to a supply current of 6.6 uA, which `puctra size` does not judge, against the specification's 3 uA.
 
-The proof case keeps its sizes. Its predictions move in the fifth digit because the gate stacks now run until they settle, where they stopped after 12 passes before. The gain goes from 2110.57 V/V to 2110.53 V/V and the sinks' VDS from 0.138121 V to 0.138119 V. The damping pair's line in report.md now gives the Qd that the least width reaches, 9.083 against the wanted 9.170.
+The proof case keeps its sizes, views and netlists at commit 3cbc733 too, and only its block prediction moves. Pair A gains the damping pair's 10.23 fF and puctra_gq's drains, and both pairs gain the CMFB gates.
+
+| block prediction | commit f8d09a7 | commit 3cbc733 |
+| --- | --- | --- |
+| a node with its devices, pF | 2.018 | 2.033 on pair A, 2.022 on pair B |
+| f0 at 100 nA, kHz | 103.16 | 102.69 |
+| ibias for 100 kHz, nA | 96.94 | 97.38 |
+| Qi from gmd, the OTA gain and the nodes | 9.005 | 9.029 |
+| Q at 100 kHz | 9.707 | 9.734 |
+| supply current at the tuned ibias, uA | 2.084 | 2.094 |
+
+At the repairs of commit 9b26b27 the proof case also kept its sizes. Its predictions moved in the fifth digit because the gate stacks ran until they settled, where they had stopped after 12 passes. The gain went from 2110.57 V/V to 2110.53 V/V and the sinks' VDS from 0.138121 V to 0.138119 V. The damping pair's line in report.md has since given the Qd that the least width reaches, 9.083 against the wanted 9.170.
 
 ## Run time
 
 At commit d39c5ab, with the tables and the chart built, `puctra size` took 5.3 s of wall time, and `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90. On a clean clone at commit b877dd6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 167.6 s of wall time and 234.8 s of processor time, about 3.9 core-minutes with the package installs.
+
+On a clean clone at commit 3cbc733, `.ci/run` under `taskset -c 0,1` with an empty HOME took 486 s of wall time and 665 s of processor time, about 11.1 core-minutes with the package installs, while a table build held two other cores of the machine. `puctra size` now takes about 8 s, and the two runs of `puctra node` about 12 s and 20 s, the second with its own sizing, views and netlists.

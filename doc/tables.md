@@ -33,9 +33,10 @@ Every value is in SI units, and a value per W is per metre of width, so id_w in 
 | cgd_w | the drain's charge per volt on the gate, -cdg plus the drain overlap, over W, which feeds the input into the folding node (design review, B1) |
 | csb_w | the rest of the source's capacitance, css + csg plus the source junction, over W |
 | cdb_w | the whole capacitance of the drain node with the other terminals held, cdd plus the drain junction and overlap, over W |
+| cdiode_w | the capacitance of a diode's node, gate and drain tied with the source and body held, cgg + cgd + cdg + cdd plus the drain junction and the source and body overlaps, over W |
 | ft | gm/(2 pi Cgg) |
 
-We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. All four come from the rows of the source and the drain in the capacitance matrix. With its gate held, a source node sees cgs_w + csb_w, which is the plan's Cgs4 + Csb4 for the cascode, and a drain node sees cdb_w. The kit's charge partition makes the drain's row nonreciprocal. In saturation cdd is near zero while -cdg is several femtofarads, so the drain's capacitance to the gate is kept apart as cgd_w and is used only for the input pair's zero.
+We add the overlaps ourselves because the kit's BSIM4 reports the intrinsic capacitances without them. The gate current of an AC run at 1 kHz matches cgg plus cgso, cgdo and cgbo, and the second method below repeats that at every corner. cgs_w, cgd_w, csb_w and cdb_w come from the rows of the source and the drain in the capacitance matrix. With its gate held, a source node sees cgs_w + csb_w, which is the plan's Cgs4 + Csb4 for the cascode, and a drain node sees cdb_w. The kit's charge partition makes the drain's row nonreciprocal. In saturation cdd is near zero while -cdg is several femtofarads, so the drain's capacitance to the gate is kept apart as cgd_w and is used only for the input pair's zero. The gate's charge per volt on the drain, cgd, is near zero there, so where a diode ties the two the couplings do not cancel in pairs, and cdiode_w is summed from the matrix itself. An earlier form, cgg_w + cdb_w - 2 cgd_w, put the proof case's damping device at 5.5 fF, where ngspice's operating point of the sized schematic, in a deck that is not kept, gives 10.3 fF and cdiode_w 10.2 fF (doc/sizing.md).
 
 ## The lookup
 
@@ -95,4 +96,4 @@ At 85 C the nfet's gm/ID is 14% below tt, which is the fall that the plan's budg
 
 ## Cost
 
-At commit 9b26b27, under `taskset -c 0,1 ./tool/puctra tables FOLDER 2` into an empty folder, the 15 ngspice runs (5 sweeps and 10 single devices) took 62.3 s of wall time on two cores, with 1.50 core-minutes of CPU for the whole command and 1.05 core-minutes in ngspice. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.3 of the plan's 6 core-minutes for tables and chart. At commit f05c2c9, with VSB swept to 0.5 V, the same command took 51.4 s and 1.32 core-minutes.
+At commit 3cbc733, which added cdiode_w, `taskset -c 2,3 ./tool/puctra tables FOLDER 2` into an empty folder took 77.1 s of wall time on two cores and 1.80 core-minutes of CPU for the 15 ngspice runs (5 sweeps and 10 single devices) and the tables. A CI run held cores 0 and 1 of the same machine meanwhile. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.6 of the plan's 6 core-minutes for tables and chart. The same command took 62.3 s and 1.50 core-minutes under `taskset -c 0,1` at commit 9b26b27, with 1.05 core-minutes in ngspice, and 51.4 s and 1.32 core-minutes at commit f05c2c9, with VSB swept to 0.5 V.
