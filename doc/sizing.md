@@ -84,7 +84,7 @@ The block's prediction counts every device with a terminal on a load node beside
 | gate | cgg_w |
 | gate and drain, a diode | cdiode_w (doc/tables.md) |
 
-Any other set of terminals stops the tool. Both node pairs and the inputs sit at vcm, the tail of a pair is solved from its gate voltage, and the CMFB's sense and reference nodes sit one diode drop under vdd. The CMFB pairs' tails move with half the signal, so their gates are counted about 1.2 fF high on each node, by an operating point of the sized schematic in a deck that is not kept.
+Any other set of terminals stops the tool. Both node pairs and the inputs sit at vcm, the tail of a pair is solved from its gate voltage, and the CMFB's sense and reference nodes sit one diode drop under vdd. The CMFB pairs' tails move with half the signal, so their gates are counted about 1.2 fF high on each node. That figure comes from the sized schematic's operating point, in a deck that is not kept.
 
 Node pair A carries puctra_gq and node pair B does not, so the two pairs differ. With C_A and C_B on a node, f0 = gm1/(2 pi sqrt(C_A C_B)). From (s C_A + G_A) v_A + Gm v_B = 0 and (s C_B + G_B) v_B = Gm v_A, 1/Qi = (gmd/gm1 + 1/A)/r + r/A with r = sqrt(C_A/C_B), so a heavier pair A raises Q. The Q check of `puctra size` names this imbalance as a third factor beside the damping pair and the pole, and the node factor's reason lists every device on both pairs with its share, largest first.
 
@@ -102,7 +102,7 @@ On the proof case the devices add 32.9 fF to each node of pair A and 22.1 fF to 
 
 ### Against the schematic
 
-`puctra node`, in `make test`, runs the sized resonator schematic at tt and the predictions' ibias. It puts a unit AC current into each node of a pair in opposite senses, with the inputs held, and takes the node's capacitance from the imaginary part of its admittance, B = w C - 1/(w L), at two frequencies. Near f0 the damping on the other pair bends the gyrator's part away from 1/w, which put pair B of the proof case at 16.1 fF at f0 and 2 f0. In sweeps from 10 kHz to 10 MHz, which are not kept, the fitted C of pair B settled from about 500 kHz up, so the tool fits at 10 f0 and 20 f0, well under the OTAs' second pole. Each pair's own MiM units run alone in the same deck, and the devices' share is the difference, so that a fault in one pair's MiM is named as such. The same command measures f0 and Q of the differential response at that ibias. Each pair's devices must lie within 15% of the prediction, its MiM within 1%, f0 within 10% and Q within 20%. tests/node.test holds each limit and runs the command on an ideal tank with 30 fF and 10 fF of known devices, which it reads back to 0.01 fF.
+`puctra node`, in `make test`, runs the sized resonator schematic at tt and the predictions' ibias. It puts a unit AC current into each node of a pair in opposite senses, with the inputs held, and takes the node's capacitance from the imaginary part of its admittance, B = w C - 1/(w L), at two frequencies. Near f0 the damping on the other pair bends the gyrator's part away from 1/w, and a first form of the command, which fitted at f0 and 2 f0, put pair B of the proof case at 16.1 fF. In sweeps from 10 kHz to 10 MHz, which are not kept, the fitted C of pair B settled from about 500 kHz up, so the command fits at 10 f0 and 20 f0, well under the OTAs' second pole. Each pair's own MiM units run alone in the same deck, and the devices' share is the difference, so that a fault in one pair's MiM is named as such. The same command measures f0 and Q of the differential response at that ibias. Each pair's devices must lie within 15% of the prediction, its MiM within 1%, f0 within 10% and Q within 20%. tests/node.test holds each limit and runs the command on an ideal tank with 30 fF and 10 fF of known devices, which it reads back to 0.01 fF.
 
 `make test` runs it on the proof case and on tests/cases/spec_wide_damping.tcl, which asks for Q of 8.4. There the damping pair takes gm/ID of 27.2 at its single bias unit and L 8 um, so its devices are W 24.12 um. The figures come from `make test` at commit f136478, which prints the MiM of each pair, and commit 3cbc733 gave the same figures with one MiM line.
 
@@ -114,7 +114,7 @@ On the proof case the devices add 32.9 fF to each node of pair A and 22.1 fF to 
 | f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 | 93.12 | 95.39 | 0.976 |
 | Q at 100 nA | 9.734 | 10.01 | 0.973 | 9.125 | 8.619 | 1.059 |
 
-The remaining 2.4% of f0 is gm1, which the tables put at 1.308 uS and the same operating point at 1.34 uS. The prediction of commit f8d09a7, which left puctra_gq off the nodes, gave wide_damping f0 of 103.19 kHz and Q of 8.194 for the same sizes, 1.082 and 0.951 times the schematic. With Q of 8.3 (tests/cases/spec_damping_heavy.tcl) the damping devices are W 40.59 um and hold 699 fF. The tool now stops there on f0 of 88.3 kHz and names the damping pair first, while the prediction of commit f8d09a7 passed with f0 of 103.19 kHz and Q of 8.088. Both older figures come from that commit's `puctra::predict_block` on this commit's tables with cdiode_w removed.
+The remaining 2.4% of f0 is gm1, which the tables put at 1.308 uS and the same operating point at 1.34 uS. The prediction of commit f8d09a7, which left puctra_gq off the nodes, gave wide_damping f0 of 103.19 kHz and Q of 8.194 for the same sizes, 1.082 and 0.951 times the schematic. With Q of 8.3 (tests/cases/spec_damping_heavy.tcl) the damping devices are W 40.59 um and hold 699 fF. The tool now stops there on f0 of 88.3 kHz and names the damping pair first, while the prediction of commit f8d09a7 passed with f0 of 103.19 kHz and Q of 8.088. Both older figures come from that commit's `puctra::predict_block` on the tables of commit 3cbc733 with cdiode_w removed.
 
 The fault gq_off_the_nodes leaves puctra_gq's devices off the prediction again. Its entry runs `make node`, which must fail on pair A. In `signoff run signoff/resonator.toml --only faults -v` on the working tree just before commit 3cbc733, which differs from it in comments only, pair A's devices were predicted at 22.1 fF against 33.14 fF, a ratio of 0.667.
 
