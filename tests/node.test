@@ -53,6 +53,14 @@ namespace eval node_tests {
         puctra::bench_at_ibias [file join $root benches ota.spice] {process tt temp 27 vdd 1.8} title 93.5
     } -returnCodes error -match glob -result {bench *ota.spice sets no .param ibias_na}
 
+    test held-inputs {the bench's AC inputs are taken out, and the DC parts stay} -body {
+        puctra::without_ac {{Vinp inp vcm dc 0 ac 0.5} {Vinn inn vcm dc 0 ac -0.5} {Vdd vdd 0 {vdd}}} ac.spice
+    } -result {{Vinp inp vcm dc 0} {Vinn inn vcm dc 0} {Vdd vdd 0 {vdd}}}
+
+    test held-current-source {an AC current source in the bench fails rather than drive the probed run} -body {
+        puctra::without_ac {{Vinp inp vcm dc 0 ac 0.5} {Iin 0 inp ac 1}} ac.spice
+    } -returnCodes error -result {bench ac.spice keeps an AC source that a probed run cannot hold}
+
     # LIMITS
     # Predictions of 2 pF of MiM, 30 fF of devices on pair A, 20 fF on pair B, 100 kHz and Q 10,
     # against simulated figures with one figure changed.

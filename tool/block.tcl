@@ -111,13 +111,13 @@ proc puctra::size_loads {spec} {
 # Both OTAs and the damping pair scale with ibias in weak inversion, so f0 and the supply
 # current scale with it and Q does not. Each figure's departure from the specification is
 # split into the factors that set it, so that a miss can name its device.
-# Node pair A carries puctra_gq and node pair B only the OTAs, so the pairs differ. With C_A
-# and C_B on a node, w0 = gm1 / sqrt(C_A C_B) and w0/Q = G_A/C_A + G_B/C_B, which gives
-# 1/Qi = (gmd/gm1 + 1/A) / r + r / A with r = sqrt(C_A / C_B).
 proc puctra::block_nodes {spec tables ota gq_sizes} {
     return [dict create a [load_node $spec $tables $ota $gq_sizes outp] b [load_node $spec $tables $ota $gq_sizes b_p]]
 }
 
+# Node pair A carries puctra_gq and node pair B only the OTAs, so the pairs differ. With C_A
+# and C_B on a node, w0 = gm1 / sqrt(C_A C_B) and w0/Q = G_A/C_A + G_B/C_B, which gives
+# 1/Qi = (gmd/gm1 + 1/A) / r + r / A with r = sqrt(C_A / C_B).
 proc puctra::predict_block {spec ota gq loads nodes} {
     set predictions [dict get $ota predictions]
     set unit [dict get $spec bias_unit]

@@ -224,8 +224,7 @@ proc puctra::node_figures {predictions_path netlist bench folder} {
         set probed [file join $folder probed_$pair.spice]
         probed_netlist $netlist puctra_resonator [list "Iprobe_$plus 0 $plus dc 0 ac 1" "Iprobe_$minus 0 $minus dc 0 ac 1 180"] $probed
         set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, admittance of node pair [string toupper $pair]" $ibias]
-        set deck [lmap line $deck { regsub -nocase {^(V\S*\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+$} $line {\1} }]
-        if {[llength [lsearch -all -regexp -nocase $deck {\sac\s}]]} { error "bench $bench keeps an AC source that the admittance run cannot hold" }
+        set deck [without_ac $deck $bench]
         lappend deck "Vmim mim_plate 0 dc 0 ac 1" {*}[dict get $mims $pair]
         lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \
             [format "ac lin 3 %.6g %.6g" {*}$frequencies] \

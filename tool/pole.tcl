@@ -176,6 +176,16 @@ proc puctra::bench_circuit {bench} {
     return $circuit
 }
 
+# The deck with the AC part of every voltage source taken out, so that only a probe drives the
+# run. An AC source of another form fails rather than drive it too.
+proc puctra::without_ac {deck bench} {
+    set held [lmap line $deck { regsub -nocase {^(V\S*\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+$} $line {\1} }]
+    if {[llength [lsearch -all -regexp -nocase $held {\sac\s}]]} {
+        error "bench $bench keeps an AC source that a probed run cannot hold"
+    }
+    return $held
+}
+
 # A copy of the cell netlist with probe lines, such as a unit AC current into a node, placed
 # inside the cell so that they reach its inner nets.
 proc puctra::probed_netlist {netlist cell probes copy} {
@@ -226,7 +236,7 @@ proc puctra::pole_figures {netlist bench folder} {
     set probed [file join $folder probed.spice]
     probed_netlist $netlist puctra_ota [list "Iprobe 0 fold_a dc 0 ac 1"] $probed
     set deck [deck_head $bench $corner "second pole of puctra_ota, folding node impedance"]
-    set deck [lmap line $deck {regsub {^(Vid\s+\S+\s+\S+\s+dc\s+\S+)\s+ac\s+\S+} $line {\1}}]
+    set deck [without_ac $deck $bench]
     lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \
         "ac dec 200 1k 10g" \
         "let impedance = mag(v(xdut.fold_a))" \
