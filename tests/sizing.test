@@ -338,14 +338,13 @@ namespace eval sizing_tests {
     } -result {24.12 1 1}
 
     # CHECK OF THE BLOCK
-    proc block {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}}} {
-        return [dict merge [dict create f0_at_ibias_khz $f0 q_at_f0 $q] $factors]
-    }
-
-    proc check {f0 q {factors {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}}} {
+    # Every factor is 1 but those changed.
+    proc check {f0 q {changes {}}} {
         set spec {f0 100e3 q 10 delta 0.1 ibias 100e-9}
         set reasons {input "input" node "node" damping "damping" balance "balance" pole "pole"}
-        return [puctra::check_block $spec [block $f0 $q $factors] $reasons]
+        set block [dict merge [dict create f0_at_ibias_khz $f0 q_at_f0 $q input_factor 1.0 node_factor 1.0 \
+            damping_factor 1.0 balance_factor 1.0 pole_factor 1.0] $changes]
+        return [puctra::check_block $spec $block $reasons]
     }
 
     test check-inside {f0 9.9% off either way and Q just inside 9 to 11 pass} -body {
@@ -357,15 +356,15 @@ namespace eval sizing_tests {
     } -result {{} {} {} {}}
 
     test check-unstable {a pole that leaves no stable Q names the pole} -body {
-        check 100 Inf {input_factor 1.0 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor Inf}
+        check 100 Inf {pole_factor Inf}
     } -returnCodes error -result {the block's prediction misses the specification: Q at f0 is predicted at inf, outside 9 to 11, and pole}
 
     test check-f0-high {f0 10.1% high stops the tool} -body {
-        check 110.1 10 {input_factor 1.101 node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
+        check 110.1 10 {input_factor 1.101}
     } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 110.10 kHz, outside 10% of 100 kHz, and input}
 
     test check-f0-low {f0 10.1% low stops the tool} -body {
-        check 89.9 10 {input_factor 1.0 node_factor 0.899 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
+        check 89.9 10 {node_factor 0.899}
     } -returnCodes error -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 89.90 kHz, outside 10% of 100 kHz, and node}
 
     test check-q-low {Q just under 9 stops the tool} -body {
@@ -385,12 +384,12 @@ namespace eval sizing_tests {
     } -result {damping pole}
 
     test check-q-balance {a Q miss set by the nodes' imbalance names it, against the damping pair in both orders} -body {
-        list [catch {check 100 11.5 {input_factor 1.0 node_factor 1.0 damping_factor 1.02 balance_factor 1.13 pole_factor 1.0}} first] $first \
-            [catch {check 100 11.5 {input_factor 1.0 node_factor 1.0 damping_factor 1.13 balance_factor 1.02 pole_factor 1.0}} second] $second
+        list [catch {check 100 11.5 {damping_factor 1.02 balance_factor 1.13}} first] $first \
+            [catch {check 100 11.5 {damping_factor 1.13 balance_factor 1.02}} second] $second
     } -result {1 {the block's prediction misses the specification: Q at f0 is predicted at 11.500, outside 9 to 11, and balance} 1 {the block's prediction misses the specification: Q at f0 is predicted at 11.500, outside 9 to 11, and damping}}
 
     test check-garbled {a factor that is not a number fails} -body {
-        check 120 10 {input_factor nan node_factor 1.0 damping_factor 1.0 balance_factor 1.0 pole_factor 1.0}
+        check 120 10 {input_factor nan}
     } -returnCodes error -result {the factor input is not a positive number, not 'nan'}
 
     test check-missing {a block prediction without Q fails} -body {
