@@ -1,11 +1,12 @@
 # DAMPING AND INPUT CELL
 # Q = gm1/gmd for a damping pair whose gates and drains share node pair A, and the OTAs' own
-# loss adds 2/A, so 1/Qi = gmd/gm1 + 2/A. Each pair takes one bias unit of tail. Its devices
-# sit at the longest swept L for matching, and at the width that gives gmd, or at the least
-# width when that is narrower.
+# loss adds 2/A, so 1/Qi = gmd/gm1 + 2/A. Each pair's tail takes the whole number of bias units
+# that puts gmd nearest 0.8 of the damping pair's peak gm/ID, and no more than 0.92 of it. Its
+# devices sit at L 8 um for matching, at the width that gives gmd. Where that is under the least
+# width and the least width misses Qd by more than 2%, the devices lengthen at the same W/L, so
+# that a small gmd still lands in moderate inversion.
 proc puctra::size_gq {spec tables ota} {
     set unit [dict get $spec bias_unit]
-    set vdd [dict get $spec vdd]
     set predictions [dict get $ota predictions]
     set qi [dict get $ota qi]
     set gm1 [expr {[dict get $predictions gm1_us] * 1e-6}]
@@ -16,29 +17,36 @@ proc puctra::size_gq {spec tables ota} {
     }
     set damping_q [expr {1.0 / $inverse}]
     set gmd [expr {$gm1 / $damping_q}]
-    set current [expr {$unit / 2.0}]
+    set target [expr {[rule damping_peak_share] * [damping_peak $spec $tables]}]
+    set units [expr {max(1, round(2 * $gmd / ($target * $unit)))}]
+    if {2 * $gmd / ($units * $unit) > $target * (1 + [rule damping_window])} { incr units }
+    set most [expr {[rule mirror_ratio] * [rule head_units]}]
+    if {$units > $most} {
+        error [format "damping, sized for gmd of %.4f uS: its tail needs %d bias units of %.4g nA, more than %d times its diode of %d units (rules mirror_ratio, head_units)" \
+            [expr {$gmd * 1e6}] $units [expr {$unit * 1e9}] [rule mirror_ratio] [rule head_units]]
+    }
+    set current [expr {$units * $unit / 2.0}]
     set length [rule gq_length]
-    set node [expr {$vdd / 2.0}]
 
-    asking damping "sized for gmd of [format %.4f [expr {$gmd * 1e6}]] uS on one bias unit a pair at L $length" {
-        set tail 0.4
-        for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
-            set density [lookup $tables nfet {tt 27} id_w $length [expr {$node - $tail}] $tail gm_id [expr {$gmd / $current}]]
-            set vgs [lookup $tables nfet {tt 27} vgs $length [expr {$node - $tail}] $tail id_w $density]
-            set last $tail
-            set tail [expr {$node - $vgs}]
-            if {[settled $tail $last]} { break }
-        }
-        if {![settled $tail $last]} { bound_reached "the tail voltage did not settle" iteration_limit }
-        set width [expr {$current / $density * 1e6}]
+    asking damping "sized for gmd of [format %.4f [expr {$gmd * 1e6}]] uS on $units bias units a pair" {
+        lassign [damping_width $spec $tables $length $gmd $current] width tail
         set held [expr {$width < [rule least_width]}]
+        if {$held} {
+            set ratio [damping_gm_id $spec $tables $length [rule least_width] $current]
+            set held_q [expr {$gm1 / ($ratio * $current)}]
+            if {abs($held_q / $damping_q - 1) > [rule damping_tolerance]} {
+                set stretch [expr {int(ceil([rule least_width] / $width))}]
+                set width [expr {$width * $stretch}]
+                set length [expr {$length * $stretch}]
+                set held 0
+            }
+        }
         set width [expr {round(max($width, [rule least_width]) * 100) / 100.0}]
-        set density [expr {$current / ($width * 1e-6)}]
-        set ratio [lookup $tables nfet {tt 27} gm_id $length [expr {$node - $tail}] $tail id_w $density]
+        set ratio [damping_gm_id $spec $tables $length $width $current]
     }
     set sized_gmd [expr {$ratio * $current}]
     set reason "gmd = gm1/Qd with Qd = [format %.3f $damping_q], at [format %.1f [expr {$gmd / $current}]] per volt"
-    set limit "on one bias unit a pair at L $length (rule gq_length)"
+    set limit "on $units bias units a pair at L $length (rules gq_length, damping_peak_share)"
     if {$held} {
         set reason [format "the least width at L %g, which gives Qd of %.3f against the wanted %.3f" \
             $length [expr {$gm1 / $sized_gmd}] $damping_q]
@@ -46,23 +54,48 @@ proc puctra::size_gq {spec tables ota} {
     }
 
     set pair [dict create model nfet_01v8 w $width l $length m 1]
-    set mirror_n [dict merge {model nfet_01v8} [rule mirror_n] {m 1}]
-    set sizes [dict create diode [dict merge $mirror_n [dict create m [rule head_units]]] tail $mirror_n \
+    set mirror_n [dict merge {model nfet_01v8} [unit_size $spec mirror_n] {m 1}]
+    set sizes [dict create diode [dict merge $mirror_n [dict create m [rule head_units]]] \
+        tail [dict merge $mirror_n [dict create m $units]] \
         input $pair damping $pair \
-        source [dict merge {model pfet_01v8} [rule mirror_p] {m 1}]]
-    set reasons [dict create diode "the reference, four units" tail "one bias unit for each pair" \
+        source [dict merge {model pfet_01v8} [unit_size $spec mirror_p] [dict create m $units]]]
+    set reasons [dict create diode "the reference, four units" tail "$units bias units for each pair" \
         input "the same gm as the damping pair, for 0 dB at f0" damping $reason \
-        source "the two drain currents of each node, one bias unit"]
+        source "the two drain currents of each node, $units bias units"]
     return [dict create sizes $sizes reasons $reasons gmd $sized_gmd damping_q $damping_q \
         target_gmd $gmd current $current limit $limit]
+}
+
+# The width at L 8 um that gives gmd, with the tail solved from the diode's VGS at vcm. Past
+# L 8 um a device is looked up at L 8 um with its density scaled by the length, as the gate
+# stacks are.
+proc puctra::damping_width {spec tables length gmd current} {
+    set node [expr {[dict get $spec vdd] / 2.0}]
+    set tail 0.4
+    for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
+        set density [lookup $tables nfet {tt 27} id_w $length [expr {$node - $tail}] $tail gm_id [expr {$gmd / $current}]]
+        set vgs [lookup $tables nfet {tt 27} vgs $length [expr {$node - $tail}] $tail id_w $density]
+        set last $tail
+        set tail [expr {$node - $vgs}]
+        if {[settled $tail $last]} { return [list [expr {$current / $density * 1e6}] $tail] }
+    }
+    bound_reached "the tail voltage did not settle" iteration_limit
+}
+
+proc puctra::damping_gm_id {spec tables length width current} {
+    set node [expr {[dict get $spec vdd] / 2.0}]
+    lassign [stretched $length $current] table_length scaled
+    set tail [source_voltage $tables nfet $table_length $node $node 0.0 $scaled $width]
+    set density [expr {$scaled / ($width * 1e-6)}]
+    return [lookup $tables nfet {tt 27} gm_id $table_length [expr {$node - $tail}] $tail id_w $density]
 }
 
 # BIAS CELL
 # The PMOS side runs at one bias unit a device, so every output is a count of units.
 proc puctra::size_bias {spec ota_sizes} {
     set unit [dict get $spec bias_unit]
-    set mirror_n [dict merge {model nfet_01v8} [rule mirror_n]]
-    set mirror_p [dict merge {model pfet_01v8} [rule mirror_p]]
+    set mirror_n [dict merge {model nfet_01v8} [unit_size $spec mirror_n]]
+    set mirror_p [dict merge {model pfet_01v8} [unit_size $spec mirror_p]]
     set reference [expr {int(round([dict get $spec ibias] / $unit))}]
     set ota_reference [dict get $ota_sizes reference m]
     return [dict create \
@@ -166,7 +199,7 @@ proc puctra::block_reasons {spec ota gq loads block nodes} {
     return [dict create \
         input [format "the input pair (input) sets it with gm1 of %.4f uS against the %.4f uS that f0 needs, since I1 of %.4g nA is a whole number of PMOS units of %.4g nA (rule pmos_unit_units) at up to %g of the peak gm/ID (rule input_peak_share), in %d devices of W %g um (rule input_unit)" \
             [dict get $predictions gm1_us] [expr {[dict get $ota gm1] * 1e6}] [expr {[dict get $input current] * 1e9}] \
-            [expr {[pmos_unit_current $spec] * 1e9}] [rule input_peak_share] [dict get $input count] [rule input_unit]] \
+            [expr {[pmos_unit_current $spec] * 1e9}] [rule input_peak_share] [dict get $input count] [dict get $input unit]] \
         node [format "the load nodes set it with %.4f pF a node on pair A and %.4f pF on pair B against the %.4g pF of the specification's load. Each node has %.4f pF from %d MiM units (rule load_units). On pair A the devices add %.4g fF: %s. On pair B they add %.4g fF: %s" \
             [dict get $block node_a_pf] [dict get $block node_b_pf] [expr {2 * [dict get $spec load] * 1e12}] \
             [dict get $block mim_pf] [dict get $loads sizes count] \
@@ -186,8 +219,8 @@ proc puctra::block_reasons {spec ota gq loads block nodes} {
 proc puctra::pole_setter {ota} {
     set predictions [dict get $ota predictions]
     if {[dict get $predictions zero_mhz] < [dict get $predictions fold_pole_mhz]} {
-        return [format "the input pair (input) sets it with its zero at %.3g MHz, from %d devices of W %g um widened for gm1 and the cold tail (rules input_count_limit, tail_headroom)" \
-            [dict get $predictions zero_mhz] [dict get $ota input count] [rule input_unit]]
+        return [format "the input pair (input) sets it with its zero at %.3g MHz, from %d devices of W %g um widened for gm1 and the cold tail (rule tail_headroom)" \
+            [dict get $predictions zero_mhz] [dict get $ota input count] [dict get $ota input unit]]
     }
     return [format "the PMOS cascode (cascode_p) sets it with the folding node's pole at %.3g MHz, sized for the pole target f1 of %.4g MHz" \
         [dict get $predictions fold_pole_mhz] [expr {[dict get $ota f1] / 1e6}]]
@@ -349,9 +382,8 @@ proc puctra::device_capacitance {tables device size point} {
     set voltages [dict get $point voltages]
     set key [dict get $device key]
     if {![dict exists $point currents $key]} { error "the operating point has no current for $key" }
-    set current [dict get $point currents $key]
-    set length [dict get $size l]
     set width [expr {[dict get $size w] * [dict get $size m]}]
+    lassign [stretched [dict get $size l] [dict get $point currents $key]] length current stretch
     set drain [net_voltage $voltages [dict get $device drain]]
     set body [net_voltage $voltages [dict get $device body]]
     if {[dict exists $voltages [dict get $device source]]} {
@@ -364,12 +396,21 @@ proc puctra::device_capacitance {tables device size point} {
         id_w [expr {$current / ($width * 1e-6)}]]
     set terminals [lsort [dict get $device terminals]]
     switch -- $terminals {
-        drain { set quantity cdb_w }
+        drain { set quantity cdb_w; set stretch 1 }
         gate { set quantity cgg_w }
         {drain gate} { set quantity cdiode_w }
         default { error "a device with its [join $terminals { and }] on a load node is not counted" }
     }
-    return [expr {[lookup $tables $polarity {tt 27} $quantity {*}$bias] * $width * 1e-6}]
+    return [expr {[lookup $tables $polarity {tt 27} $quantity {*}$bias] * $stretch * $width * 1e-6}]
+}
+
+# A device longer than the tables' longest L is looked up there with its current scaled by the
+# length, at the same W/L, and its gate capacitance grows with the length.
+proc puctra::stretched {length current} {
+    set longest [rule gq_length]
+    if {$length <= $longest} { return [list $length $current 1] }
+    set stretch [expr {$length / double($longest)}]
+    return [list $longest [expr {$current * $stretch}] $stretch]
 }
 
 # Everything on one node besides its MiM, device by device.

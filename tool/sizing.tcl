@@ -1,5 +1,11 @@
 # SPECIFICATION
+# A specification needs only f0, q, delta and load. The kit, the supply and the folding node's
+# wiring default to the proof case's, and ibias and the bias unit, given together or not at
+# all, are chosen by the sizing when absent.
 namespace eval puctra {
+    variable spec_needed {f0 q delta load}
+    variable spec_defaults [dict create kit sky130A nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8 \
+        vdd 1.8 fold_wiring 5.41e-15 fold_coupling 1.22e-15]
     variable spec_numbers {f0 q delta load vdd ibias bias_unit fold_wiring fold_coupling}
     variable spec_names {kit nfet pfet}
 }
@@ -9,13 +15,19 @@ proc puctra::read_spec {path} {
 }
 
 proc puctra::check_spec {spec} {
+    variable spec_needed
+    variable spec_defaults
     variable spec_numbers
     variable spec_names
     if {[catch {dict size $spec}]} { error "the specification is not a dict" }
-    foreach key [concat $spec_names $spec_numbers] {
+    foreach key $spec_needed {
         if {![dict exists $spec $key]} { error "the specification has no $key" }
     }
+    set spec [dict merge $spec_defaults $spec]
+    set bias [lmap key {ibias bias_unit} { dict exists $spec $key }]
+    if {$bias eq {1 0} || $bias eq {0 1}} { error "the specification gives one of ibias and bias_unit, and needs both or neither" }
     foreach key $spec_numbers {
+        if {![dict exists $spec $key]} { continue }
         if {![positive [dict get $spec $key]]} {
             error "the specification's $key must be a positive number, not '[dict get $spec $key]'"
         }
@@ -31,7 +43,7 @@ proc puctra::check_spec {spec} {
             error "the specification's $key $device is not a device of [dict get $spec kit]"
         }
     }
-    if {![whole_number [expr {[dict get $spec ibias] / [dict get $spec bias_unit]}]]} {
+    if {[dict exists $spec ibias] && ![whole_number [expr {[dict get $spec ibias] / [dict get $spec bias_unit]}]]} {
         error "the specification's ibias is not a whole number of bias units"
     }
     return $spec
@@ -47,25 +59,39 @@ proc puctra::whole_number {quotient} {
 # Unit devices and planned voltages that the sizing keeps. Every current is a whole number of
 # bias units, and every ratio is a count of equal devices (design review, B2). No mirror gives
 # more than four times its diode, and the diodes that head a chain take four units, so that one
-# device's mismatch is not multiplied into the whole branch.
+# device's mismatch is not multiplied into the whole branch. The unit devices are drawn for the
+# proof case's bias unit of 12.5 nA (reference_unit).
 namespace eval puctra {
     variable rules [dict create \
-        input_length 1 input_unit 2 input_peak_share 0.95 input_count_limit 8 \
+        input_lengths {1 0.5 0.15} input_unit 2 input_peak_share 0.88 zero_factor 2 \
         supply_low_share 0.9 tail_headroom 0.2 \
-        mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_unit_units 2 \
-        cascode_p_length 0.5 cascode_count 4 cascode_longest 8 \
+        mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_unit_units 2 reference_unit 12.5e-9 \
+        cascode_p_length 0.5 cascode_short_length 0.15 cascode_count 4 cascode_longest 8 \
         cascode_n {w 0.42 l 1} \
         level_p {w 0.42 l 10} level_n {w 0.42 l 8} \
         cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.5 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
-        planned_fold 0.45 \
+        planned_fold 0.45 planned_tail 0.35 planned_gain 2000 \
         loop_gain_limit 0.5 iteration_limit 50 settled_voltage 1e-9 search_limit 200 stack_limit 20 \
-        gq_length 8 least_width 0.42 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
+        gq_length 8 damping_peak_share 0.8 damping_window 0.15 damping_tolerance 0.02 \
+        least_width 0.42 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
 proc puctra::rule {name} {
     variable rules
     return [dict get $rules $name]
+}
+
+# A unit device carries a fixed number of bias units. Where the bias unit is larger than the
+# reference unit, the device widens with it, so that it keeps the density and the voltages that
+# the proof case was planned at. Below it the device keeps its width and runs deeper in weak
+# inversion.
+proc puctra::unit_size {spec name} {
+    set size [rule $name]
+    set scale [expr {max(1.0, [dict get $spec bias_unit] / [rule reference_unit])}]
+    if {[llength $size] == 1} { return [expr {round($size * $scale * 100) / 100.0}] }
+    dict set size w [expr {round([dict get $size w] * $scale * 100) / 100.0}]
+    return $size
 }
 
 proc puctra::whole_units {current unit} {
@@ -109,8 +135,7 @@ proc puctra::in_table {tables device corner command args} {
 # INPUT PAIR
 # The pair's source follows vcm down by one VGS, which sets its body bias, so the tail voltage
 # is solved with the lookup.
-proc puctra::input_bias {spec tables corner vdd current width} {
-    set length [rule input_length]
+proc puctra::input_bias {spec tables corner vdd current width length} {
     set vcm [expr {$vdd / 2.0}]
     set fold [expr {$vdd - [rule planned_fold]}]
     set density [expr {$current / ($width * 1e-6)}]
@@ -131,35 +156,144 @@ proc puctra::settled {voltage last} {
     return [expr {abs($voltage - $last) <= [rule settled_voltage]}]
 }
 
-# I1 takes the least whole number of PMOS units for gm1 at 95% of the weak-inversion peak
-# gm/ID, since the folding source carries I1 + I4 in PMOS units. The pair then widens until it
-# meets gm1 at tt and leaves the tail sink its headroom at the cold corner with the low supply.
-proc puctra::size_input {spec tables gm1} {
-    asking input "sized for gm1 at [rule input_peak_share] of the peak gm/ID and a cold tail of [rule tail_headroom] V" {
-        set vdd [dict get $spec vdd]
-        set length [rule input_length]
-        set planned_tail 0.35
-        set peak [in_table $tables nfet {tt 27} highest_gm_id $length \
-            [expr {$vdd - [rule planned_fold] - $planned_tail}] $planned_tail 1]
-        set target [expr {[rule input_peak_share] * $peak}]
-        set pmos_units [whole_units [expr {$gm1 / $target}] [pmos_unit_current $spec]]
-        set tail_units [expr {2 * $pmos_units * [rule pmos_unit_units]}]
-        set current [expr {$tail_units * [dict get $spec bias_unit] / 2.0}]
+# The pair's zero gm1/(2 pi Cgd) at a density, at the planned bias. It depends on the density
+# alone, since gm1 and Cgd both scale with the width.
+proc puctra::input_zero {spec tables length density} {
+    set tail [rule planned_tail]
+    set vds [expr {[dict get $spec vdd] - [rule planned_fold] - $tail}]
+    set ratio [lookup $tables nfet {tt 27} gm_id $length $vds $tail id_w $density]
+    set feedforward [lookup $tables nfet {tt 27} cgd_w $length $vds $tail id_w $density]
+    return [expr {$ratio * $density / (2 * acos(-1) * $feedforward)}]
+}
 
-        set cold_vdd [expr {$vdd * [rule supply_low_share]}]
-        for {set count 1} {$count <= [rule input_count_limit]} {incr count} {
-            set width [expr {$count * [rule input_unit]}]
-            set typical [input_bias $spec $tables {tt 27} $vdd $current $width]
-            set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width]
-            if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
-                return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
-                    width $width peak $peak cold_tail [dict get $cold tail]]]
+# The pair's L and planned gm/ID. At each L the pair runs at 0.88 of its weak-inversion peak
+# gm/ID, about 12 nA/um at L 1 um, since nearer the peak it would need ten times the width for
+# the last 7% of gm/ID. Where that density puts the zero under twice f1, the density rises to
+# the zero's and gm/ID falls with it. The L that needs the least I1 is taken, the longest where
+# several tie, and the shorter ones are kept in order as fallbacks for the cold tail.
+proc puctra::input_plans {spec tables gm1 f1} {
+    set plans {}
+    set tail [rule planned_tail]
+    set vds [expr {[dict get $spec vdd] - [rule planned_fold] - $tail}]
+    foreach length [rule input_lengths] {
+        set peak [in_table $tables nfet {tt 27} highest_gm_id $length $vds $tail 1]
+        set target [expr {[rule input_peak_share] * $peak}]
+        lassign [in_table $tables nfet {tt 27} table_span $length $vds $tail id_w] low high
+        set wanted [expr {[rule zero_factor] * $f1}]
+        if {[input_zero $spec $tables $length $high] < $wanted} { continue }
+        set density [lookup $tables nfet {tt 27} id_w $length $vds $tail gm_id $target]
+        if {[input_zero $spec $tables $length $density] < $wanted} {
+            for {set step 0} {$step < 60} {incr step} {
+                set middle [expr {sqrt($density * $high)}]
+                if {[input_zero $spec $tables $length $middle] < $wanted} { set density $middle } else { set high $middle }
             }
+            set density $high
         }
-        error [format "no pair of up to %d units of W %s um (rule input_count_limit) meets gm1 of %.3f uS at tt with %.0f nA and keeps a cold tail of %s V (rule tail_headroom). At %d units gm1 is %.3f uS and the cold tail %.3f V" \
-            [rule input_count_limit] [rule input_unit] [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [rule tail_headroom] \
-            [rule input_count_limit] [expr {[dict get $typical gm] * 1e6}] [dict get $cold tail]]
+        set ratio [expr {min($target, [lookup $tables nfet {tt 27} gm_id $length $vds $tail id_w $density])}]
+        lappend plans [dict create length $length peak $peak gm_id $ratio current [expr {$gm1 / $ratio}] \
+            density $density]
     }
+    if {![llength $plans]} {
+        error [format "the pair's zero gm1/(2 pi Cgd) stays under %g times the pole target f1 of %.4g MHz (rule zero_factor) at every density and every L down to %g um" \
+            [rule zero_factor] [expr {$f1 / 1e6}] [lindex [rule input_lengths] end]]
+    }
+    return [lsort -command {apply {{a b} {
+        expr {[dict get $a current] < [dict get $b current] * (1 - 1e-9) ? -1 : [dict get $a current] > [dict get $b current] * (1 + 1e-9)}
+    }}} $plans]
+}
+
+# I1 takes the least whole number of PMOS units for the planned gm/ID, since the folding source
+# carries I1 + I4 in PMOS units. The pair then widens in equal devices until it meets gm1 at tt
+# and leaves the tail sink its headroom at the cold corner with the low supply. A device is no
+# wider than the planned density allows. Each device widens the pair's Cgd, so the widening stops where the
+# zero would fall under twice f1, and the next L of the plans is tried.
+proc puctra::size_input {spec tables gm1 f1} {
+    asking input "sized for gm1 at up to [rule input_peak_share] of the peak gm/ID, a cold tail of [rule tail_headroom] V and its zero at [rule zero_factor] f1" {
+        set failures {}
+        foreach plan [input_plans $spec $tables $gm1 $f1] {
+            if {![catch {input_pair $spec $tables $gm1 $f1 $plan} pair]} { return $pair }
+            lappend failures "at L [dict get $plan length] um $pair"
+        }
+        error [join $failures ", and "]
+    }
+}
+
+proc puctra::input_pair {spec tables gm1 f1 plan} {
+    set vdd [dict get $spec vdd]
+    set length [dict get $plan length]
+    set pmos_units [whole_units [dict get $plan current] [pmos_unit_current $spec]]
+    set tail_units [expr {2 * $pmos_units * [rule pmos_unit_units]}]
+    set current [expr {$tail_units * [dict get $spec bias_unit] / 2.0}]
+    set widest [expr {floor($current / [dict get $plan density] * 1e6 * 100) / 100.0}]
+    set unit [expr {max([rule least_width], min([unit_size $spec input_unit], $widest))}]
+
+    set cold_vdd [expr {$vdd * [rule supply_low_share]}]
+    for {set count 1} {$count <= [rule search_limit]} {incr count} {
+        set width [expr {$count * $unit}]
+        set typical [input_bias $spec $tables {tt 27} $vdd $current $width $length]
+        set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width $length]
+        set tail [dict get $typical tail]
+        set feedforward [expr {[lookup $tables nfet {tt 27} cgd_w $length [expr {[dict get $typical fold] - $tail}] $tail \
+            id_w [dict get $typical density]] * $width * 1e-6}]
+        set zero [expr {[dict get $typical gm] / (2 * acos(-1) * $feedforward)}]
+        if {$zero < [rule zero_factor] * $f1} {
+            error [format "%d devices of W %g um put the pair's zero gm1/(2 pi Cgd) at %.4g MHz, under %g times the pole target f1 of %.4g MHz (rule zero_factor), with gm1 of %.4f uS against %.4f uS at %.4g nA and a cold tail of %.3f V against %s V (rule tail_headroom)" \
+                $count $unit [expr {$zero / 1e6}] [rule zero_factor] [expr {$f1 / 1e6}] [expr {[dict get $typical gm] * 1e6}] \
+                [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [dict get $cold tail] [rule tail_headroom]]
+        }
+        if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
+            return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
+                unit $unit width $width length $length peak [dict get $plan peak] cold_tail [dict get $cold tail] zero $zero]]
+        }
+    }
+    bound_reached "no pair meets gm1 and the cold tail" search_limit
+}
+
+# BIAS UNIT
+# Where the specification gives no ibias, the tool chooses the bias unit so that both pairs that
+# set Q are whole numbers of units near their planned gm/ID. I1 is n1 PMOS units at 0.88 of the
+# input pair's peak, and the damping pair's tail nd bias units at 0.8 of its own peak at L 8,
+# within 15% that its width then trims. The first n1 that fits is taken, and ibias carries one
+# OTA's tail, so the reference and the tails mirror one to one.
+proc puctra::choose_bias {spec tables chart} {
+    if {[dict exists $spec ibias]} { return $spec }
+    set gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
+    set qi [intrinsic_q [dict get $spec q] [dict get $spec delta]]
+    set f1 [pole_target [dict get $spec f0] $qi [dict get [pole_factor [read_chart $chart] [dict get $spec delta]] x]]
+    set inverse [expr {1.0 / $qi - 2.0 / [rule planned_gain]}]
+    if {$inverse <= 0} {
+        error [format "Qi of %.3f needs an OTA gain above %.0f V/V, beyond the planned %s (rule planned_gain)" $qi [expr {2 * $qi}] [rule planned_gain]]
+    }
+    set gmd [expr {$gm1 * $inverse}]
+    set input [asking input "planned for gm1 and its zero at [rule zero_factor] f1" {
+        dict get [lindex [input_plans $spec $tables $gm1 $f1] 0] current
+    }]
+    set target [expr {[rule damping_peak_share] * [damping_peak $spec $tables]}]
+    for {set units 1} {$units <= [rule search_limit]} {incr units} {
+        set unit [expr {$input / ($units * [rule pmos_unit_units])}]
+        set unit [expr {[ceiling_digits $unit 4]}]
+        set damping [expr {round(2 * $gmd / ($target * $unit))}]
+        if {$damping < 1} { continue }
+        set needed [expr {2 * $gmd / ($damping * $unit)}]
+        if {abs($needed / $target - 1) <= [rule damping_window]} {
+            set ibias [expr {2 * $units * [rule pmos_unit_units] * $unit}]
+            return [dict merge $spec [dict create bias_unit $unit ibias $ibias chosen [dict create \
+                input_units $units damping_units $damping damping_gm_id $needed target_gm_id $target]]]
+        }
+    }
+    bound_reached "no bias unit puts both pairs near their planned gm/ID" search_limit
+}
+
+proc puctra::ceiling_digits {value digits} {
+    set scale [expr {pow(10, $digits - 1 - floor(log10($value)))}]
+    return [expr {ceil($value * $scale - 1e-9) / $scale}]
+}
+
+# The highest gm/ID of the damping pair at L 8, a diode at vcm with its tail where the input
+# pair's is planned.
+proc puctra::damping_peak {spec tables} {
+    set tail [rule planned_tail]
+    return [in_table $tables nfet {tt 27} highest_gm_id [rule gq_length] [expr {[dict get $spec vdd] / 2.0 - $tail}] $tail 1]
 }
 
 # CASCODE
@@ -172,8 +306,8 @@ proc puctra::rest_capacitance {spec tables input fold_current} {
     set fold_node [dict get $input fold]
     set tail [dict get $input tail]
     set density [dict get $input density]
-    set input_part [lookup $tables nfet $corner cdb_w [rule input_length] [expr {$fold_node - $tail}] $tail id_w $density]
-    set mirror [rule mirror_p]
+    set input_part [lookup $tables nfet $corner cdb_w [dict get $input length] [expr {$fold_node - $tail}] $tail id_w $density]
+    set mirror [unit_size $spec mirror_p]
     set fold_width [expr {$fold_current / [pmos_unit_current $spec] * [dict get $mirror w]}]
     set fold_density [expr {[pmos_unit_current $spec] / ([dict get $mirror w] * 1e-6)}]
     set fold_part [lookup $tables pfet $corner cdb_w [dict get $mirror l] [rule planned_fold] 0 id_w $fold_density]
@@ -209,38 +343,39 @@ proc puctra::paper_pole {spec tables current width length rest} {
 
 # For each density the current that meets the pole is I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)),
 # with the loop gain g = 2 f1/fTs of the cascode's own Cgs4 + Csb4 (design review, R2). The
-# least I4 over the branch sets the density.
+# least I4 over the branch sets the density. The cascode takes L 0.5 um, and the kit's shortest
+# L only where no density at L 0.5 um keeps the loop gain under its limit.
 proc puctra::least_cascode_current {spec tables f1 rest} {
-    set length [rule cascode_p_length]
     lassign [cascode_bias $spec] vds vsb
-    lassign [in_table $tables pfet {tt 27} table_span $length $vds $vsb id_w] low high
-    set best {}
-    set least_gain Inf
-    set steps 200
-    for {set step 0} {$step <= $steps} {incr step} {
-        set density [expr {$low * pow($high / $low, $step / double($steps))}]
-        set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
-        set own [source_capacitance $tables $length $vds $vsb $density]
-        set transit [expr {$ratio * $density / (2 * acos(-1) * $own)}]
-        set gain [expr {2 * $f1 / $transit}]
-        set least_gain [expr {min($least_gain, $gain)}]
-        if {$gain >= [rule loop_gain_limit]} { continue }
-        set current [expr {4 * acos(-1) * $f1 * $rest / ($ratio * (1 - $gain))}]
-        if {$best eq "" || $current < [dict get $best current]} {
-            set best [dict create current $current density $density gm_id $ratio own $own loop_gain $gain transit $transit]
+    foreach length [list [rule cascode_p_length] [rule cascode_short_length]] {
+        lassign [in_table $tables pfet {tt 27} table_span $length $vds $vsb id_w] low high
+        set best {}
+        set least_gain Inf
+        set steps 200
+        for {set step 0} {$step <= $steps} {incr step} {
+            set density [expr {$low * pow($high / $low, $step / double($steps))}]
+            set ratio [lookup $tables pfet {tt 27} gm_id $length $vds $vsb id_w $density]
+            set own [source_capacitance $tables $length $vds $vsb $density]
+            set transit [expr {$ratio * $density / (2 * acos(-1) * $own)}]
+            set gain [expr {2 * $f1 / $transit}]
+            set least_gain [expr {min($least_gain, $gain)}]
+            if {$gain >= [rule loop_gain_limit]} { continue }
+            set current [expr {4 * acos(-1) * $f1 * $rest / ($ratio * (1 - $gain))}]
+            if {$best eq "" || $current < [dict get $best current]} {
+                set best [dict create current $current density $density gm_id $ratio own $own loop_gain $gain \
+                    transit $transit length $length]
+            }
         }
+        if {$best ne ""} { return $best }
     }
-    if {$best eq ""} {
-        error [format "the pole target f1 of %.4g MHz passes what the cascode can reach: its loop gain 2 f1/fTs is at least %.3f, above %s (rule loop_gain_limit), at every density" \
-            [expr {$f1 / 1e6}] $least_gain [rule loop_gain_limit]]
-    }
-    return $best
+    error [format "the pole target f1 of %.4g MHz passes what the PMOS cascode can reach: at L %g um, the kit's shortest, its loop gain 2 f1/fTs is at least %.3f, above %s (rule loop_gain_limit), at every density" \
+        [expr {$f1 / 1e6}] $length $least_gain [rule loop_gain_limit]]
 }
 
-proc puctra::check_loop_gain {gain fold_share} {
+proc puctra::check_loop_gain {gain fold_share fold_width} {
     if {$gain > [rule loop_gain_limit]} {
         error [format "the cascode iteration's loop gain %.3f passes %s (rule loop_gain_limit), and %.3f of it is the drain of the folding source (fold) in PMOS units of W %g um (rule mirror_p)" \
-            $gain [rule loop_gain_limit] $fold_share [dict get [rule mirror_p] w]]
+            $gain [rule loop_gain_limit] $fold_share $fold_width]
     }
 }
 
@@ -252,7 +387,7 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
     set slope [expr {([rest_capacitance $spec $tables $input [expr {$first + 1e-9}]] \
         - [rest_capacitance $spec $tables $input $first]) / 1e-9}]
     set gain [expr {4 * acos(-1) * $f1 * ($slope + $own / $density) / $ratio}]
-    check_loop_gain $gain [expr {4 * acos(-1) * $f1 * $slope / $ratio}]
+    check_loop_gain $gain [expr {4 * acos(-1) * $f1 * $slope / $ratio}] [dict get [unit_size $spec mirror_p] w]
     set current 0.0
     for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
         set rest [rest_capacitance $spec $tables $input [expr {$first + $current}]]
@@ -269,7 +404,8 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
 # replica is one unit, so four units keep its current to a quarter of I4, and at that width
 # the least current that meets the pole is found by bisection. Where the floor binds, the
 # extra current goes with a higher density, and a longer L once the least width is reached,
-# so that the paper's relation still puts the pole at f1.
+# so that the paper's relation still puts the pole at f1. Where even the longest L leaves the
+# pole above f1, it stays there, and Q lands under its target by less than delta.
 proc puctra::size_cascode {spec tables input f1} {
     asking cascode_p "sized for the pole target f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
         return [cascode_sizes $spec $tables $input $f1]
@@ -279,11 +415,11 @@ proc puctra::size_cascode {spec tables input f1} {
 proc puctra::cascode_sizes {spec tables input f1} {
     set unit [dict get $spec bias_unit]
     set input_units [expr {int(round([dict get $input current] / $unit))}]
-    set length [rule cascode_p_length]
     set count [rule cascode_count]
     set least_width [rule least_width]
     set rest [rest_capacitance $spec $tables $input [expr {2 * [dict get $input current]}]]
     set least [least_cascode_current $spec $tables $f1 $rest]
+    set length [dict get $least length]
     set density [dict get $least density]
     set settled [cascode_iteration $spec $tables $input $f1 $density [dict get $least gm_id] [dict get $least own]]
     set pole_current [dict get $settled current]
@@ -344,7 +480,7 @@ proc puctra::cascode_sizes {spec tables input f1} {
             set length [bisect_size $spec $tables $current $rest $f1 length $length $longest $width]
         } else {
             set length $longest
-            set width [bisect_size $spec $tables $current $rest $f1 width $width [expr {64 * $width}] $length]
+            set reason "the floor of I1 and the CMFB range at the longest L, whose pole stays above f1"
         }
     }
     set unit_width [expr {max($least_width, round($width / $count * 100) / 100.0)}]
@@ -497,8 +633,8 @@ proc puctra::current_ratio {tables device length reference vds vsb density} {
 proc puctra::balance_units {spec tables input fold_count fold sink} {
     set unit [dict get $spec bias_unit]
     set vdd [dict get $spec vdd]
-    set mirror_n [rule mirror_n]
-    set mirror_p [rule mirror_p]
+    set mirror_n [unit_size $spec mirror_n]
+    set mirror_p [unit_size $spec mirror_p]
     set n_density [expr {$unit / ([dict get $mirror_n w] * 1e-6)}]
     set p_density [expr {[pmos_unit_current $spec] / ([dict get $mirror_p w] * 1e-6)}]
     set reference [lookup $tables nfet {tt 27} vgs [dict get $mirror_n l] 0.5 0 id_w $n_density]
@@ -533,7 +669,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     asking cascode_p "sized for the pole target f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
         least_cascode_current $spec $tables $f1 [dict get $spec fold_wiring]
     }
-    set input [size_input $spec $tables $gm1]
+    set input [size_input $spec $tables $gm1 $f1]
     set cascode [size_cascode $spec $tables $input $f1]
     set input_units [expr {[dict get $input tail_units] / 2}]
     set units [dict get $cascode units]
@@ -543,10 +679,10 @@ proc puctra::size_ota_at {spec tables qi x} {
     set cascode_main [dict create w [expr {[dict get $cascode count] * [dict get $cascode unit_width]}] \
         l [dict get $cascode length]]
     set sink_cascodes [expr {$units / $pmos}]
-    set cascode_n [rule cascode_n]
+    set cascode_n [unit_size $spec cascode_n]
     set sink_main [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]]
-    set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current [rule level_p]]
-    set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current [rule level_n]]
+    set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current [unit_size $spec level_p]]
+    set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current [unit_size $spec level_n]]
 
     set fold_headroom [expr {[rule fold_headroom] + [rule fold_margin]}]
     asking level_p "sized for the folding source's headroom of $fold_headroom V at the cold corners" {
@@ -565,8 +701,8 @@ proc puctra::size_ota_at {spec tables qi x} {
     }]
     set control [control_units $sinking]
 
-    set mirror_n [rule mirror_n]
-    set mirror_p [rule mirror_p]
+    set mirror_n [unit_size $spec mirror_n]
+    set mirror_p [unit_size $spec mirror_p]
     set sizes [dict create]
     set reasons [dict create]
     set add {{key model size m reason {series 0}} {
@@ -586,7 +722,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add vbp_feed nfet_01v8 $mirror_n [expr {$fold_diode * $pmos}] "the folding source diode's PMOS units"
     apply $add vcasp_feed nfet_01v8 $mirror_n $per_unit "the current of one cascode unit, for the replica"
     apply $add cmfb_tail nfet_01v8 $mirror_n [rule cmfb_pair_units] "one PMOS unit for each CMFB pair"
-    apply $add input nfet_01v8 [dict create w [rule input_unit] l [rule input_length]] [dict get $input count] \
+    apply $add input nfet_01v8 [dict create w [dict get $input unit] l [dict get $input length]] [dict get $input count] \
         "gm1 at tt and a tail of [format %.2f [dict get $input cold_tail]] V at the cold corner, at least [rule tail_headroom] V"
     apply $add fold_diode pfet_01v8 $mirror_p $fold_diode \
         "a quarter of the folding source at most, in PMOS units of [format %.0f [expr {[pmos_unit_current $spec] * 1e9}]] nA"
@@ -594,13 +730,13 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add vcasn_feed pfet_01v8 $mirror_p 1 "one PMOS unit into the NMOS cascode replica"
     apply $add cascode_p pfet_01v8 $cascode_unit [dict get $cascode count] [dict get $cascode reason]
     apply $add replica_p pfet_01v8 $cascode_unit 1 "one cascode unit at the cascode's density"
-    apply $add level_p pfet_01v8 [rule level_p] 1 \
+    apply $add level_p pfet_01v8 [unit_size $spec level_p] 1 \
         "the fewest that leave the folding source [format %.3f $cold_fold] V at the cold corners, at least [expr {[rule fold_headroom] + [rule fold_margin]}] V" $level_p
     apply $add cascode_n nfet_01v8 $cascode_n $sink_cascodes "I4 in PMOS units, one replica's current each"
     apply $add replica_n nfet_01v8 $cascode_n 1 "one NMOS cascode unit"
-    apply $add level_n nfet_01v8 [rule level_n] 1 \
+    apply $add level_n nfet_01v8 [unit_size $spec level_n] 1 \
         "the fewest that leave the sinks [format %.3f $cold_sink] V at the cold corners, at least [rule sink_headroom] V" $level_n
-    apply $add cmfb_input nfet_01v8 [rule cmfb_input] 1 "the CMFB pairs, fixed"
+    apply $add cmfb_input nfet_01v8 [unit_size $spec cmfb_input] 1 "the CMFB pairs, one bias unit a device"
     apply $add cmfb_load pfet_01v8 $mirror_p 1 "one PMOS unit a side"
     apply $add cmfb_mirror pfet_01v8 $mirror_p [rule cmfb_gain] "twice the sense side, for the CMFB's loop gain"
 
@@ -784,12 +920,14 @@ proc puctra::sizing_report {spec_path spec result} {
 
 # COMMAND
 proc puctra::size_resonator {spec tables chart} {
+    set spec [choose_bias $spec $tables $chart]
     set result [size_ota $spec $tables $chart]
     set gq [size_gq $spec $tables $result]
     set loads [size_loads $spec]
     set nodes [block_nodes $spec $tables $result [dict get $gq sizes]]
     set block [predict_block $spec $result $gq $loads $nodes]
     check_block $spec $block [block_reasons $spec $result $gq $loads $block $nodes]
+    dict set result spec $spec
     dict set result gq $gq
     dict set result bias [size_bias $spec [dict get $result sizes]]
     dict set result loads $loads
@@ -809,7 +947,7 @@ proc puctra::size_command {spec_path tables chart folder} {
         puctra_bias_sizes [dict get $result bias sizes] puctra_load_sizes [dict get $loads sizes]]]
     write_text [file join $folder predictions.tcl] [settings_text "puctra size from $spec_path" \
         [dict create predictions [dict get $result predictions] block_predictions $block]]
-    write_text [file join $folder report.md] [sizing_report $spec_path $spec $result]
+    write_text [file join $folder report.md] [sizing_report $spec_path [dict get $result spec] $result]
     set predictions [dict get $result predictions]
     set lines [list [format "x %.3f, f1 %.3f MHz, I4 %.1f nA, gain %.0f V/V, p2 %.2f MHz, xp %.2f, Q %.3f, supply %.4f uA" \
         [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
