@@ -1,10 +1,10 @@
 # DAMPING AND INPUT CELL
 # Q = gm1/gmd for a damping pair whose gates and drains share node pair A, and the OTAs' own
 # loss adds 2/A, so 1/Qi = gmd/gm1 + 2/A. Each pair's tail takes the whole number of bias units
-# that puts gmd nearest 0.8 of the damping pair's peak gm/ID, and no more than 0.92 of it. Its
+# that puts gmd nearest 0.8 of the damping pair's peak gm/ID. Its
 # devices sit at L 8 um for matching, at the width that gives gmd. Where that is under the least
 # width and the least width misses Qd by more than 2%, the devices lengthen at the same W/L, so
-# that a small gmd still lands in moderate inversion.
+# that a small gmd still lands in moderate inversion, and where they are wide they shorten.
 proc puctra::size_gq {spec tables ota} {
     set unit [dict get $spec bias_unit]
     set predictions [dict get $ota predictions]
@@ -17,9 +17,9 @@ proc puctra::size_gq {spec tables ota} {
     }
     set damping_q [expr {1.0 / $inverse}]
     set gmd [expr {$gm1 / $damping_q}]
-    set target [expr {[rule damping_peak_share] * [damping_peak $spec $tables]}]
-    set units [expr {max(1, round(2 * $gmd / ($target * $unit)))}]
-    if {2 * $gmd / ($units * $unit) > $target * (1 + [rule damping_window])} { incr units }
+    set peak [damping_peak $spec $tables]
+    set target [expr {[rule damping_peak_share] * $peak}]
+    set units [damping_units $gmd $unit $target $peak]
     set most [expr {[rule mirror_ratio] * [rule head_units]}]
     if {$units > $most} {
         error [format "damping, sized for gmd of %.4f uS: its tail needs %d bias units of %.4g nA, more than %d times its diode of %d units (rules mirror_ratio, head_units)" \
@@ -40,6 +40,9 @@ proc puctra::size_gq {spec tables ota} {
                 set length [expr {$length * $stretch}]
                 set held 0
             }
+        }
+        if {!$held && $length == [rule gq_length]} {
+            lassign [damping_length $spec $tables $gmd $current $width $tail] length width
         }
         set width [expr {round(max($width, [rule least_width]) * 100) / 100.0}]
         set ratio [damping_gm_id $spec $tables $length $width $current]
@@ -66,6 +69,21 @@ proc puctra::size_gq {spec tables ota} {
         target_gmd $gmd current $current limit $limit]
 }
 
+# The whole number of bias units that puts the damping pair's gm/ID nearest its target, of those
+# that leave it under 0.97 of its peak, where a device would have to grow without end.
+proc puctra::damping_units {gmd unit target peak} {
+    set exact [expr {2 * $gmd / ($target * $unit)}]
+    set best {}
+    foreach units [list [expr {int(floor($exact))}] [expr {int(ceil($exact))}] [expr {int(ceil($exact)) + 1}]] {
+        if {$units < 1} { continue }
+        set needed [expr {2 * $gmd / ($units * $unit)}]
+        if {$needed > [rule damping_ceiling] * $peak} { continue }
+        set distance [expr {abs(log($needed / $target))}]
+        if {$best eq "" || $distance < [lindex $best 1]} { set best [list $units $distance] }
+    }
+    return [lindex $best 0]
+}
+
 # The width at L 8 um that gives gmd, with the tail solved from the diode's VGS at vcm. Past
 # L 8 um a device is looked up at L 8 um with its density scaled by the length, as the gate
 # stacks are.
@@ -80,6 +98,25 @@ proc puctra::damping_width {spec tables length gmd current} {
         if {[settled $tail $last]} { return [list [expr {$current / $density * 1e6}] $tail] }
     }
     bound_reached "the tail voltage did not settle" iteration_limit
+}
+
+# A wide damping device at L 8 um loads node pair A with its gate, and f0 falls with it. So it
+# shortens through the tables' lengths while its capacitance passes 2% of Cnode, as long as it
+# stays at the least width or wider.
+proc puctra::damping_length {spec tables gmd current width tail} {
+    set node [expr {[dict get $spec vdd] / 2.0}]
+    set limit [expr {[rule damping_node_share] * 2 * [dict get $spec load]}]
+    set length [rule gq_length]
+    foreach shorter [rule damping_lengths] {
+        set density [expr {$current / ($width * 1e-6)}]
+        set capacitance [expr {[lookup $tables nfet {tt 27} cdiode_w $length [expr {$node - $tail}] $tail id_w $density] \
+            * $width * 1e-6}]
+        if {$capacitance <= $limit} { break }
+        lassign [damping_width $spec $tables $shorter $gmd $current] narrower narrower_tail
+        if {$narrower < [rule least_width]} { break }
+        lassign [list $shorter $narrower $narrower_tail] length width tail
+    }
+    return [list $length $width]
 }
 
 proc puctra::damping_gm_id {spec tables length width current} {

@@ -63,17 +63,18 @@ proc puctra::whole_number {quotient} {
 # proof case's bias unit of 12.5 nA (reference_unit).
 namespace eval puctra {
     variable rules [dict create \
-        input_lengths {1 0.5 0.15} input_unit 2 input_peak_share 0.88 zero_factor 2 \
+        input_lengths {1 0.5 0.15} input_unit 2 input_peak_share 0.88 input_overshoot 0.05 zero_factor 2 \
         supply_low_share 0.9 tail_headroom 0.2 \
-        mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_unit_units 2 reference_unit 12.5e-9 \
+        mirror_n {w 1 l 8} mirror_p {w 0.5 l 4} pmos_lengths {4 2 1} pmos_unit_units 2 reference_unit 12.5e-9 \
         cascode_p_length 0.5 cascode_short_length 0.15 cascode_count 4 cascode_longest 8 \
         cascode_n {w 0.42 l 1} \
-        level_p {w 0.42 l 10} level_n {w 0.42 l 8} \
+        level_p {w 0.42 l 10} level_p_current 62.5e-9 level_n {w 0.42 l 8} level_n_current 25e-9 \
         cmfb_input {w 1 l 1} cmfb_pair_units 2 cm_share 0.5 \
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
         planned_fold 0.45 planned_tail 0.35 planned_gain 2000 \
         loop_gain_limit 0.5 iteration_limit 50 settled_voltage 1e-9 search_limit 200 stack_limit 20 \
-        gq_length 8 damping_peak_share 0.8 damping_window 0.15 damping_tolerance 0.02 \
+        gq_length 8 damping_lengths {4 2 1} damping_node_share 0.02 damping_peak_share 0.8 damping_window 0.15 \
+        damping_tolerance 0.02 damping_ceiling 0.97 \
         least_width 0.42 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
@@ -90,7 +91,25 @@ proc puctra::unit_size {spec name} {
     set size [rule $name]
     set scale [expr {max(1.0, [dict get $spec bias_unit] / [rule reference_unit])}]
     if {[llength $size] == 1} { return [expr {round($size * $scale * 100) / 100.0}] }
-    dict set size w [expr {round([dict get $size w] * $scale * 100) / 100.0}]
+    if {$name eq "mirror_p" && [dict exists $spec pmos_length]} {
+        set scale [expr {$scale * [dict get $spec pmos_length] / [dict get $size l]}]
+        dict set size l [dict get $spec pmos_length]
+    }
+    dict set size w [expr {max([rule least_width], round([dict get $size w] * $scale * 100) / 100.0)}]
+    return $size
+}
+
+# A level stack device keeps the current a square that the proof case's replica gives it, so
+# that a stack of a few devices still drops the headroom. A larger current widens it and a
+# smaller one lengthens it.
+proc puctra::level_size {name current} {
+    set size [rule $name]
+    set drawn [rule ${name}_current]
+    if {$current >= $drawn} {
+        dict set size w [expr {round([dict get $size w] * $current / $drawn * 100) / 100.0}]
+    } else {
+        dict set size l [expr {ceil([dict get $size l] * $drawn / $current * 10 - 1e-6) / 10.0}]
+    }
     return $size
 }
 
@@ -115,7 +134,7 @@ proc puctra::asking {device rule body} {
 }
 
 proc puctra::bound_reached {what rule} {
-    error "$what within [puctra::rule $rule] passes (rule $rule)"
+    return -code error -errorcode {PUCTRA BOUND} "$what within [puctra::rule $rule] passes (rule $rule)"
 }
 
 # TABLE ACCESS
@@ -203,10 +222,11 @@ proc puctra::input_plans {spec tables gm1 f1} {
 }
 
 # I1 takes the least whole number of PMOS units for the planned gm/ID, since the folding source
-# carries I1 + I4 in PMOS units. The pair then widens in equal devices until it meets gm1 at tt
-# and leaves the tail sink its headroom at the cold corner with the low supply. A device is no
-# wider than the planned density allows. Each device widens the pair's Cgd, so the widening stops where the
-# zero would fall under twice f1, and the next L of the plans is tried.
+# carries I1 + I4 in PMOS units. The pair takes the least width that meets gm1 at tt and leaves
+# the tail sink its headroom at the cold corner with the low supply. It is drawn in devices of
+# W 2 um where whole devices put gm1 no more than 5% over and keep the zero, and otherwise in
+# equal devices that add up to that width. Width lowers the pair's zero gm1/(2 pi Cgd), so a width that puts it
+# under twice f1 stops this L, and the next L of the plans is tried.
 proc puctra::size_input {spec tables gm1 f1} {
     asking input "sized for gm1 at up to [rule input_peak_share] of the peak gm/ID, a cold tail of [rule tail_headroom] V and its zero at [rule zero_factor] f1" {
         set failures {}
@@ -219,34 +239,84 @@ proc puctra::size_input {spec tables gm1 f1} {
 }
 
 proc puctra::input_pair {spec tables gm1 f1 plan} {
-    set vdd [dict get $spec vdd]
     set length [dict get $plan length]
-    set pmos_units [whole_units [dict get $plan current] [pmos_unit_current $spec]]
+    set pmos_units [whole_units [input_current $spec $tables $gm1 $f1 $plan] [pmos_unit_current $spec]]
     set tail_units [expr {2 * $pmos_units * [rule pmos_unit_units]}]
     set current [expr {$tail_units * [dict get $spec bias_unit] / 2.0}]
-    set widest [expr {floor($current / [dict get $plan density] * 1e6 * 100) / 100.0}]
-    set unit [expr {max([rule least_width], min([unit_size $spec input_unit], $widest))}]
 
-    set cold_vdd [expr {$vdd * [rule supply_low_share]}]
-    for {set count 1} {$count <= [rule search_limit]} {incr count} {
-        set width [expr {$count * $unit}]
-        set typical [input_bias $spec $tables {tt 27} $vdd $current $width $length]
-        set cold [input_bias $spec $tables {ss -40} $cold_vdd $current $width $length]
-        set tail [dict get $typical tail]
-        set feedforward [expr {[lookup $tables nfet {tt 27} cgd_w $length [expr {[dict get $typical fold] - $tail}] $tail \
-            id_w [dict get $typical density]] * $width * 1e-6}]
-        set zero [expr {[dict get $typical gm] / (2 * acos(-1) * $feedforward)}]
-        if {$zero < [rule zero_factor] * $f1} {
-            error [format "%d devices of W %g um put the pair's zero gm1/(2 pi Cgd) at %.4g MHz, under %g times the pole target f1 of %.4g MHz (rule zero_factor), with gm1 of %.4f uS against %.4f uS at %.4g nA and a cold tail of %.3f V against %s V (rule tail_headroom)" \
-                $count $unit [expr {$zero / 1e6}] [rule zero_factor] [expr {$f1 / 1e6}] [expr {[dict get $typical gm] * 1e6}] \
-                [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [dict get $cold tail] [rule tail_headroom]]
-        }
-        if {[dict get $typical gm] >= $gm1 && [dict get $cold tail] >= [rule tail_headroom]} {
-            return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
-                unit $unit width $width length $length peak [dict get $plan peak] cold_tail [dict get $cold tail] zero $zero]]
-        }
+    set high [least_input_width $spec $tables $gm1 $f1 $current $length]
+
+    # devices
+    set most [unit_size $spec input_unit]
+    set count [expr {int(ceil($high / $most - 1e-9))}]
+    set unit $most
+    set whole [input_bias $spec $tables {tt 27} [dict get $spec vdd] $current [expr {$count * $most}] $length]
+    if {[dict get $whole gm] > (1 + [rule input_overshoot]) * $gm1
+            || [catch {input_zero_check $spec $tables $gm1 $f1 $current [expr {$count * $most}] $length}]} {
+        set unit [expr {ceil($high / $count * 100 - 1e-6) / 100.0}]
     }
-    bound_reached "no pair meets gm1 and the cold tail" search_limit
+    set width [expr {$count * $unit}]
+    set zero [input_zero_check $spec $tables $gm1 $f1 $current $width $length]
+    set typical [input_bias $spec $tables {tt 27} [dict get $spec vdd] $current $width $length]
+    set cold [input_bias $spec $tables {ss -40} [expr {[dict get $spec vdd] * [rule supply_low_share]}] $current $width $length]
+    return [dict merge $typical [dict create tail_units $tail_units current $current count $count \
+        unit $unit width $width length $length peak [dict get $plan peak] cold_tail [dict get $cold tail] zero $zero]]
+}
+
+# The least width that meets gm1 and the cold tail at a current, to 5 nm.
+proc puctra::least_input_width {spec tables gm1 f1 current length} {
+    set low [rule least_width]
+    set high $low
+    for {set step 0} {![input_meets $spec $tables $gm1 $current $high $length]} {incr step} {
+        if {$step == 40} { bound_reached "no width meets gm1 and the cold tail" iteration_limit }
+        input_zero_check $spec $tables $gm1 $f1 $current $high $length
+        set low $high
+        set high [expr {$high * 2}]
+    }
+    for {set step 0} {$step < 40 && $high - $low > 0.005} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[input_meets $spec $tables $gm1 $current $middle $length]} { set high $middle } else { set low $middle }
+    }
+    return $high
+}
+
+# Where the cold tail widens the pair past the width that gm1 needs, gm/ID rises above the plan
+# and the planned current gives too much gm1, so the current falls until the two meet. The bias
+# unit is chosen from this current.
+proc puctra::input_current {spec tables gm1 f1 plan} {
+    set length [dict get $plan length]
+    set current [dict get $plan current]
+    for {set step 0} {$step < [rule iteration_limit]} {incr step} {
+        set width [least_input_width $spec $tables $gm1 $f1 $current $length]
+        set gm [dict get [input_bias $spec $tables {tt 27} [dict get $spec vdd] $current $width $length] gm]
+        if {$gm <= $gm1 * 1.001} { return $current }
+        set current [expr {$current * $gm1 / $gm}]
+    }
+    bound_reached "the input current did not settle" iteration_limit
+}
+
+proc puctra::input_meets {spec tables gm1 current width length} {
+    set vdd [dict get $spec vdd]
+    if {[dict get [input_bias $spec $tables {tt 27} $vdd $current $width $length] gm] < $gm1} { return 0 }
+    set cold [input_bias $spec $tables {ss -40} [expr {$vdd * [rule supply_low_share]}] $current $width $length]
+    return [expr {[dict get $cold tail] >= [rule tail_headroom]}]
+}
+
+# The zero at a width, which stops the sizing at this L when it falls under twice f1.
+proc puctra::input_zero_check {spec tables gm1 f1 current width length} {
+    set vdd [dict get $spec vdd]
+    set typical [input_bias $spec $tables {tt 27} $vdd $current $width $length]
+    set tail [dict get $typical tail]
+    set feedforward [expr {[lookup $tables nfet {tt 27} cgd_w $length [expr {[dict get $typical fold] - $tail}] $tail \
+        id_w [dict get $typical density]] * $width * 1e-6}]
+    set zero [expr {[dict get $typical gm] / (2 * acos(-1) * $feedforward)}]
+    if {$zero < [rule zero_factor] * $f1} {
+        set cold [input_bias $spec $tables {ss -40} [expr {$vdd * [rule supply_low_share]}] $current $width $length]
+        error [format "a width of %.3g um puts the pair's zero gm1/(2 pi Cgd) at %.4g MHz, under %g times the pole target f1 of %.4g MHz (rule zero_factor), with gm1 of %.4f uS against %.4f uS at %.4g nA and a cold tail of %.3f V against %s V (rule tail_headroom)" \
+            $width [expr {$zero / 1e6}] [rule zero_factor] [expr {$f1 / 1e6}] [expr {[dict get $typical gm] * 1e6}] \
+            [expr {$gm1 * 1e6}] [expr {$current * 1e9}] [dict get $cold tail] [rule tail_headroom]]
+    }
+    return $zero
 }
 
 # BIAS UNIT
@@ -265,8 +335,15 @@ proc puctra::choose_bias {spec tables chart} {
         error [format "Qi of %.3f needs an OTA gain above %.0f V/V, beyond the planned %s (rule planned_gain)" $qi [expr {2 * $qi}] [rule planned_gain]]
     }
     set gmd [expr {$gm1 * $inverse}]
-    set input [asking input "planned for gm1 and its zero at [rule zero_factor] f1" {
-        dict get [lindex [input_plans $spec $tables $gm1 $f1] 0] current
+    set input [asking input "planned for gm1, its cold tail and its zero at [rule zero_factor] f1" {
+        set failures {}
+        foreach plan [input_plans $spec $tables $gm1 $f1] {
+            if {![catch {input_current $spec $tables $gm1 $f1 $plan} current]} { break }
+            lappend failures "at L [dict get $plan length] um $current"
+            set current {}
+        }
+        if {$current eq ""} { error [join $failures ", and "] }
+        set current
     }]
     set target [expr {[rule damping_peak_share] * [damping_peak $spec $tables]}]
     for {set units 1} {$units <= [rule search_limit]} {incr units} {
@@ -374,9 +451,34 @@ proc puctra::least_cascode_current {spec tables f1 rest} {
 
 proc puctra::check_loop_gain {gain fold_share fold_width} {
     if {$gain > [rule loop_gain_limit]} {
-        error [format "the cascode iteration's loop gain %.3f passes %s (rule loop_gain_limit), and %.3f of it is the drain of the folding source (fold) in PMOS units of W %g um (rule mirror_p)" \
+        error [format "the cascode iteration's loop gain %.3f passes %s (rule loop_gain_limit), and %.3f of it is the drain of the folding source (fold) in PMOS units of %s (rules mirror_p, pmos_lengths)" \
             $gain [rule loop_gain_limit] $fold_share $fold_width]
     }
+}
+
+# The loop gain of I4 and Cn1 at one density, and the folding source's share of it.
+proc puctra::cascode_loop_gain {spec tables input f1 density ratio own} {
+    set first [dict get $input current]
+    set slope [expr {([rest_capacitance $spec $tables $input [expr {$first + 1e-9}]] \
+        - [rest_capacitance $spec $tables $input $first]) / 1e-9}]
+    return [list [expr {4 * acos(-1) * $f1 * ($slope + $own / $density) / $ratio}] \
+        [expr {4 * acos(-1) * $f1 * $slope / $ratio}]]
+}
+
+# The PMOS units take L 4 um, and a shorter L of the tables at the same current a square where
+# the folding source's drain would hold the cascode's loop gain over its limit. A shorter unit
+# carries the same current in less width, so its drain adds less to the folding node for each
+# nA of I4, at the cost of the folding source's ro.
+proc puctra::pmos_length {spec tables input f1} {
+    foreach length [rule pmos_lengths] {
+        dict set spec pmos_length $length
+        set rest [rest_capacitance $spec $tables $input [expr {2 * [dict get $input current]}]]
+        set least [least_cascode_current $spec $tables $f1 $rest]
+        lassign [cascode_loop_gain $spec $tables $input $f1 [dict get $least density] [dict get $least gm_id] \
+            [dict get $least own]] gain
+        if {$gain <= [rule loop_gain_limit]} { break }
+    }
+    return $spec
 }
 
 # The fixed point of I4 and Cn1 at one density. The folding source's drain grows with I4, so
@@ -384,10 +486,9 @@ proc puctra::check_loop_gain {gain fold_share fold_width} {
 # error when that gain passes the limit or after the step limit.
 proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
     set first [dict get $input current]
-    set slope [expr {([rest_capacitance $spec $tables $input [expr {$first + 1e-9}]] \
-        - [rest_capacitance $spec $tables $input $first]) / 1e-9}]
-    set gain [expr {4 * acos(-1) * $f1 * ($slope + $own / $density) / $ratio}]
-    check_loop_gain $gain [expr {4 * acos(-1) * $f1 * $slope / $ratio}] [dict get [unit_size $spec mirror_p] w]
+    lassign [cascode_loop_gain $spec $tables $input $f1 $density $ratio $own] gain fold_share
+    set fold [unit_size $spec mirror_p]
+    check_loop_gain $gain $fold_share "W [dict get $fold w] um and L [dict get $fold l] um"
     set current 0.0
     for {set step 1} {$step <= [rule iteration_limit]} {incr step} {
         set rest [rest_capacitance $spec $tables $input [expr {$first + $current}]]
@@ -404,8 +505,8 @@ proc puctra::cascode_iteration {spec tables input f1 density ratio own} {
 # replica is one unit, so four units keep its current to a quarter of I4, and at that width
 # the least current that meets the pole is found by bisection. Where the floor binds, the
 # extra current goes with a higher density, and a longer L once the least width is reached,
-# so that the paper's relation still puts the pole at f1. Where even the longest L leaves the
-# pole above f1, it stays there, and Q lands under its target by less than delta.
+# so that the paper's relation still puts the pole at f1. Past the longest L the cascode widens,
+# which lowers the pole without end as its gm/ID nears the weak-inversion peak and its Cgs grows.
 proc puctra::size_cascode {spec tables input f1} {
     asking cascode_p "sized for the pole target f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
         return [cascode_sizes $spec $tables $input $f1]
@@ -480,7 +581,12 @@ proc puctra::cascode_sizes {spec tables input f1} {
             set length [bisect_size $spec $tables $current $rest $f1 length $length $longest $width]
         } else {
             set length $longest
-            set reason "the floor of I1 and the CMFB range at the longest L, whose pole stays above f1"
+            set widest $width
+            for {set step 0} {[paper_pole $spec $tables $current $widest $length $rest] > $f1} {incr step} {
+                if {$step == 40} { bound_reached "no width brings the pole down to f1" iteration_limit }
+                set widest [expr {$widest * 2}]
+            }
+            set width [bisect_size $spec $tables $current $rest $f1 width $width $widest $length]
         }
     }
     set unit_width [expr {max($least_width, round($width / $count * 100) / 100.0)}]
@@ -588,19 +694,40 @@ proc puctra::hold {grid value} {
 
 # The fewest stack devices that keep a headroom at both cold tables with the low supply,
 # where the drop is least. A stack that leaves the tables' range does not count as keeping it.
+# A stack acts as one device of its summed length, so its drop grows only with the logarithm of
+# its length once the replica's current runs it into weak inversion. Where the longest stack
+# still leaves too little, the replica's current density is the limit, and the message says so.
 proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
     set vdd [expr {[dict get $spec vdd] * [rule supply_low_share]}]
+    set unsettled {}
+    set least 0
+    set inside 0
     for {set count 1} {$count <= [rule stack_limit]} {incr count} {
-        set least Inf
-        set inside 1
-        foreach corner {{ss -40} {ff -40}} {
-            set stack [stack_voltage $tables $device $corner $vdd $replica $replica_current $main $main_current $level $count]
-            set least [expr {min($least, [dict get $stack voltage])}]
-            set inside [expr {$inside && [dict get $stack inside]}]
+        try {
+            set voltages {}
+            set insides {}
+            foreach corner {{ss -40} {ff -40}} {
+                set stack [stack_voltage $tables $device $corner $vdd $replica $replica_current $main $main_current $level $count]
+                lappend voltages [dict get $stack voltage]
+                lappend insides [dict get $stack inside]
+            }
+        } trap {PUCTRA BOUND} {message} {
+            # A stack that swings about its drop too long to settle counts as not keeping the
+            # headroom, and a longer stack is tried.
+            if {$unsettled eq ""} { set unsettled $message }
+            continue
         }
+        set least [tcl::mathfunc::min {*}$voltages]
+        set inside [expr {[lsearch $insides 0] < 0}]
         if {$inside && $least >= $headroom} { return [list $count $least] }
+        set unsettled none
     }
-    error "no stack of up to [rule stack_limit] devices keeps $headroom V at the cold corners (rule stack_limit)"
+    if {$unsettled ne "none"} { error $unsettled }
+    error [format "the replica's %.4g nA is too little current for the stack: %d devices of W %g um and L %g um (rule stack_limit), one device of W/L %.3g at %.3g nA a square, leave %.3f V at the cold corners against %s V%s" \
+        [expr {$replica_current * 1e9}] [rule stack_limit] [dict get $level w] [dict get $level l] \
+        [expr {[dict get $level w] / ([rule stack_limit] * [dict get $level l])}] \
+        [expr {$replica_current / ([dict get $level w] / ([rule stack_limit] * [dict get $level l])) * 1e9}] \
+        $least $headroom [expr {$inside ? "" : ", and part of it lies outside the tables' VDS and VSB"}]]
 }
 
 # The stack's voltage at tt, which the predictions use, must lie inside the tables.
@@ -670,6 +797,9 @@ proc puctra::size_ota_at {spec tables qi x} {
         least_cascode_current $spec $tables $f1 [dict get $spec fold_wiring]
     }
     set input [size_input $spec $tables $gm1 $f1]
+    set spec [asking fold "PMOS units for the cascode's loop gain at f1 of [format %.4g [expr {$f1 / 1e6}]] MHz" {
+        pmos_length $spec $tables $input $f1
+    }]
     set cascode [size_cascode $spec $tables $input $f1]
     set input_units [expr {[dict get $input tail_units] / 2}]
     set units [dict get $cascode units]
@@ -681,8 +811,10 @@ proc puctra::size_ota_at {spec tables qi x} {
     set sink_cascodes [expr {$units / $pmos}]
     set cascode_n [unit_size $spec cascode_n]
     set sink_main [dict create w [expr {$sink_cascodes * [dict get $cascode_n w]}] l [dict get $cascode_n l]]
-    set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current [unit_size $spec level_p]]
-    set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current [unit_size $spec level_n]]
+    set level_p_size [level_size level_p [expr {$per_unit * $unit}]]
+    set level_n_size [level_size level_n [pmos_unit_current $spec]]
+    set stack_p [list $cascode_unit [expr {$per_unit * $unit}] $cascode_main $current $level_p_size]
+    set stack_n [list $cascode_n [pmos_unit_current $spec] $sink_main $current $level_n_size]
 
     set fold_headroom [expr {[rule fold_headroom] + [rule fold_margin]}]
     asking level_p "sized for the folding source's headroom of $fold_headroom V at the cold corners" {
@@ -730,18 +862,18 @@ proc puctra::size_ota_at {spec tables qi x} {
     apply $add vcasn_feed pfet_01v8 $mirror_p 1 "one PMOS unit into the NMOS cascode replica"
     apply $add cascode_p pfet_01v8 $cascode_unit [dict get $cascode count] [dict get $cascode reason]
     apply $add replica_p pfet_01v8 $cascode_unit 1 "one cascode unit at the cascode's density"
-    apply $add level_p pfet_01v8 [unit_size $spec level_p] 1 \
+    apply $add level_p pfet_01v8 $level_p_size 1 \
         "the fewest that leave the folding source [format %.3f $cold_fold] V at the cold corners, at least [expr {[rule fold_headroom] + [rule fold_margin]}] V" $level_p
     apply $add cascode_n nfet_01v8 $cascode_n $sink_cascodes "I4 in PMOS units, one replica's current each"
     apply $add replica_n nfet_01v8 $cascode_n 1 "one NMOS cascode unit"
-    apply $add level_n nfet_01v8 [unit_size $spec level_n] 1 \
+    apply $add level_n nfet_01v8 $level_n_size 1 \
         "the fewest that leave the sinks [format %.3f $cold_sink] V at the cold corners, at least [rule sink_headroom] V" $level_n
     apply $add cmfb_input nfet_01v8 [unit_size $spec cmfb_input] 1 "the CMFB pairs, one bias unit a device"
     apply $add cmfb_load pfet_01v8 $mirror_p 1 "one PMOS unit a side"
     apply $add cmfb_mirror pfet_01v8 $mirror_p [rule cmfb_gain] "twice the sense side, for the CMFB's loop gain"
 
     set predictions [predict_ota $spec $tables $sizes $input $cascode $qi $f1 $fold $sink]
-    return [dict create sizes $sizes reasons $reasons predictions $predictions qi $qi x $x f1 $f1 \
+    return [dict create spec $spec sizes $sizes reasons $reasons predictions $predictions qi $qi x $x f1 $f1 \
         gm1 $gm1 input $input cascode $cascode]
 }
 
@@ -922,6 +1054,7 @@ proc puctra::sizing_report {spec_path spec result} {
 proc puctra::size_resonator {spec tables chart} {
     set spec [choose_bias $spec $tables $chart]
     set result [size_ota $spec $tables $chart]
+    set spec [dict get $result spec]
     set gq [size_gq $spec $tables $result]
     set loads [size_loads $spec]
     set nodes [block_nodes $spec $tables $result [dict get $gq sizes]]
