@@ -111,29 +111,33 @@ namespace eval sizing_tests {
 
     test unreachable {a pole target past the cascode's reach names the requirement} -body {
         sized f0_unreachable
-    } -returnCodes error -match glob -result {cascode_p, sized for the pole target f1 of * MHz: the pole target f1 of * MHz passes what the cascode can reach*}
+    } -returnCodes error -match glob -result {cascode_p, sized for the pole target f1 of * MHz: the pole target f1 of * MHz passes what the PMOS cascode can reach: at L 0.15 um, the kit's shortest, *}
 
     # R2 LOOP GAIN
     test loop-gain-inside {a loop gain just under 0.5 passes} -body {
-        puctra::check_loop_gain 0.499 0.2
+        puctra::check_loop_gain 0.499 0.2 "W 0.5 um and L 4 um"
     } -result {}
 
     test loop-gain-outside {a loop gain just over 0.5 stops the iteration} -body {
-        puctra::check_loop_gain 0.501 0.2
-    } -returnCodes error -result {the cascode iteration's loop gain 0.501 passes 0.5 (rule loop_gain_limit), and 0.200 of it is the drain of the folding source (fold) in PMOS units of W 0.5 um (rule mirror_p)}
+        puctra::check_loop_gain 0.501 0.2 "W 0.5 um and L 4 um"
+    } -returnCodes error -result {the cascode iteration's loop gain 0.501 passes 0.5 (rule loop_gain_limit), and 0.200 of it is the drain of the folding source (fold) in PMOS units of W 0.5 um and L 4 um (rules mirror_p, pmos_lengths)}
 
     # BOUNDS
-    test bound-input-past {the input pair's tail at 13 passes, one under what it needs, stops the tool} -body {
+    test bound-input-past {the input pair's tail at 13 passes, one under what it needs, stops the tool at every L} -body {
         with_rules {iteration_limit 13} { built }
-    } -returnCodes error -result {input, sized for gm1 at 0.95 of the peak gm/ID and a cold tail of 0.2 V: the tail voltage did not settle within 13 passes (rule iteration_limit)}
+    } -returnCodes error -result {input, sized for gm1 at up to 0.88 of the peak gm/ID, a cold tail of 0.2 V and its zero at 2 f1: at L 1 um the tail voltage did not settle within 13 passes (rule iteration_limit), and at L 0.5 um the tail voltage did not settle within 13 passes (rule iteration_limit), and at L 0.15 um the tail voltage did not settle within 13 passes (rule iteration_limit)}
 
     test bound-input-inside {at 14 passes the input pair settles, and the next stop is a gate stack's} -body {
         with_rules {iteration_limit 14} { built }
     } -returnCodes error -match glob -result {level_p, *did not settle * within 14 passes (rule iteration_limit)}
 
-    test bound-stack-past {a gate stack at 20 passes, just under what it needs, stops the tool} -body {
-        with_rules {iteration_limit 20} { built }
-    } -returnCodes error -match glob -result {level_n, sized for the sinks' headroom of 0.11 V at the cold corners: the stack of 1 did not settle at ss, -40 C within 20 passes (rule iteration_limit)}
+    test bound-stack-past {a stack of one that needs 21 passes is passed over at 20, and the stacks settle as at 21} -body {
+        with_rules {iteration_limit 20} { list [dict get [built] sizes level_p series] [dict get [built] sizes level_n series] }
+    } -result {5 5}
+
+    test bound-stack-none {where no stack settles, the bound is named} -body {
+        with_rules {iteration_limit 15} { built }
+    } -returnCodes error -match glob -result {level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the stack of 1 did not settle at ff, -40 C within 15 passes (rule iteration_limit)}
 
     test bound-stack-inside {21 passes size the block} -body {
         with_rules {iteration_limit 21} { dict get [built] cascode units }
@@ -146,7 +150,7 @@ namespace eval sizing_tests {
         with_rules {iteration_limit 2} {
             puctra::size_gq [puctra::read_spec [file join $root spec resonator.tcl]] $tables $ota
         }
-    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on one bias unit a pair at L 8: the tail voltage did not settle within 2 passes (rule iteration_limit)}
+    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on 1 bias units a pair: the tail voltage did not settle within 2 passes (rule iteration_limit)}
 
     test bound-floor-past {the I4 floor at 3 passes, one under what it needs, stops the tool} -body {
         with_rules {search_limit 3} { built }
@@ -246,11 +250,12 @@ namespace eval sizing_tests {
     } -returnCodes error -match glob -result {cannot read predictions *absent.tcl}
 
     # THE REVIEW'S SPECIFICATIONS
-    # Each runs to its end under the tool's own bounds. Five stop with a message that names the
-    # device and rule, and f0 of 200 kHz sizes within its own prediction.
+    # Each runs to its end under the tool's own bounds. Those whose given bias unit is too coarse
+    # for I1 stop with a message that names the input pair and its rule, and the rest size within
+    # their own prediction.
     test review-bias-unit-50n {a half-tail of one 50 nA unit rounds up to a PMOS unit, and the input pair's f0 stops the tool} -body {
         resonator bias_unit_50n
-    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 197.* kHz, outside 10% of 100 kHz, and the input pair (input) sets it with gm1 of * uS against the 1.2566 uS that f0 needs, since I1 of 100 nA is a whole number of PMOS units of 100 nA (rule pmos_unit_units)*}
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 190.* kHz, outside 10% of 100 kHz, and the input pair (input) sets it with gm1 of * uS against the 1.2566 uS that f0 needs, since I1 of 100 nA is a whole number of PMOS units of 100 nA (rule pmos_unit_units)*}
 
     test review-ibias-120n {120 nA reads as three units of 40 nA} -body {
         expr {[dict get [puctra::read_spec [file join $cases spec_ibias_120n.tcl]] ibias] / 40e-9}
@@ -266,17 +271,19 @@ namespace eval sizing_tests {
             [expr {[dict get $block q_at_f0] >= 9 && [dict get $block q_at_f0] <= 11}]
     } -result {1 1}
 
-    test review-ibias-150n {at 150 nA in units of 37.5 nA both f0 and Q miss, and each names its device} -body {
+    test review-ibias-150n {at 150 nA in units of 37.5 nA the input pair's f0 misses, and Q is met by a damping pair of two units} -body {
         resonator ibias_150n
-    } -returnCodes error -match glob -result {*f0 at ibias 150 nA is predicted at 150.* kHz*the input pair (input) sets it*. Q at f0 is predicted at 5.1*, outside 9 to 11, and the damping pair (damping) sets it*held at the least width of 0.42 um (rule least_width)*}
+    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 150 nA is predicted at 142.* kHz*the input pair (input) sets it*I1 of 75 nA*}
 
-    test review-q-12 {Q of 12 stops at the damping pair held at the least width} -body {
-        resonator q_12
-    } -returnCodes error -match glob -result {the block's prediction misses the specification: Q at f0 is predicted at 9.71*, outside 10.8 to 13.2, and the damping pair (damping) sets it with gmd of * uS against the * uS that Qd of * needs, held at the least width of 0.42 um (rule least_width) on one bias unit a pair at L 8 (rule gq_length)}
+    test review-q-12 {Q of 12 sizes, with the damping pair lengthened at the least width} -body {
+        set result [resonator q_12]
+        list [dict get $result gq sizes damping l] [expr {abs([dict get $result block q_at_f0] / 12 - 1) < 0.02}]
+    } -result {56 1}
 
-    test review-q-6 {Q of 6 asks the damping pair for a gm/ID past the tables, and the message names it} -body {
-        resonator q_6
-    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on one bias unit a pair at L 8: at tt, 27 C, gm_id 38.* is outside the swept range * at L 8.0, VDS 0.5, VSB 0.25}
+    test review-q-6 {Q of 6 sizes with two bias units in the damping pair's tail} -body {
+        set result [resonator q_6]
+        list [dict get $result gq sizes tail m] [expr {abs([dict get $result block q_at_f0] / 6 - 1) < 0.03}]
+    } -result {2 1}
 
     test review-labels {the block line and report name the specification's f0 and ibias} -body {
         variable root
@@ -292,21 +299,21 @@ namespace eval sizing_tests {
     } -result {1 1 1 0}
 
     # THE FRESH REVIEW'S SPECIFICATIONS
-    test fresh-stack-density {a stack whose density the tables reach only at a larger drop still settles and sizes} -body {
-        dict get [resonator fold_wiring_50f] sizes level_p series
-    } -result 2
+    test fresh-stack-density {a stack at the replica's larger current widens its devices and still settles} -body {
+        dict get [resonator fold_wiring_50f] sizes level_p
+    } -result {model pfet_01v8 w 2.18 l 10 m 1 series 5}
 
-    test fresh-input-zero {a Q miss set by the input pair's zero names the input pair} -body {
+    test fresh-input-zero {an input pair whose zero falls under twice f1 before its cold tail is met names the zero at every L} -body {
         resonator input_zero
-    } -returnCodes error -match glob -result {*Q at f0 is predicted at 11.05*, outside 9.3 to 10.7, and the input pair (input) sets it with its zero at 15 MHz*}
+    } -returnCodes error -match glob -result {input, *: at L 1 um a width of * um puts the pair's zero gm1/(2 pi Cgd) at * MHz, under 2 times the pole target f1 of 28.55 MHz (rule zero_factor)*cold tail of 0.163 V against 0.2 V (rule tail_headroom), and at L 0.5 um *, and at L 0.15 um *}
 
     test fresh-loop-gain {a loop gain set by the folding source's drain names it and its rule} -body {
         resonator bias_unit_3n
-    } -returnCodes error -match glob -result {cascode_p, sized for *: the cascode iteration's loop gain 0.788 passes 0.5 (rule loop_gain_limit), and 0.688 of it is the drain of the folding source (fold)*}
+    } -returnCodes error -match glob -result {cascode_p, sized for *: the cascode iteration's loop gain 0.657 passes 0.5 (rule loop_gain_limit), and 0.557 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths)}
 
-    test fresh-cold-tail {an input pair that meets gm1 but not its cold tail names the tail's rule} -body {
+    test fresh-cold-tail {an input pair that meets gm1 but not its cold tail names the tail's rule and the zero that stops the widening} -body {
         resonator vdd_1v62
-    } -returnCodes error -match glob -result {input, sized for *: no pair of up to 8 units *(rule tail_headroom). At 8 units gm1 is 1.382 uS and the cold tail 0.191 V}
+    } -returnCodes error -match glob -result {input, *: at L 1 um a width of 6.72 um puts the pair's zero gm1/(2 pi Cgd) at 29.12 MHz, under 2 times the pole target f1 of 19.99 MHz (rule zero_factor), with gm1 of 1.2832 uS against 1.2566 uS at 48 nA and a cold tail of 0.170 V against 0.2 V (rule tail_headroom)*}
 
     test fresh-plan-grid {on tables swept to VSB 0.5 V as the plan has them, the block sizes as on the wider grid} -body {
         variable root
@@ -326,16 +333,20 @@ namespace eval sizing_tests {
     } -result 1
 
     # DEVICES ON THE LOAD NODES
-    # Before puctra_gq's devices were counted, Q of 8.3 sized with a predicted f0 of 103 kHz.
-    test heavy-damping {a damping pair of 700 fF on pair A stops the tool on f0 and is named first} -body {
-        resonator damping_heavy
-    } -returnCodes error -match glob -result {the block's prediction misses the specification: f0 at ibias 100 nA is predicted at 88.* kHz, outside 10% of 100 kHz, and the load nodes set it with 2.75* pF a node on pair A and 2.02* pF on pair B*On pair A the devices add * fF: puctra_gq's damping (Mdamp_a, drain and gate) 699.* fF, *}
+    # Before the damping pair took its units and length from gmd, Q of 8.3 put 699 fF of damping
+    # device on each node of pair A and stopped on f0, and Q of 8.4 sized with W 24.12 um at L 8.
+    test heavy-damping {Q of 8.3 takes two bias units and a long narrow damping device, and sizes} -body {
+        set result [resonator damping_heavy]
+        list [dict get $result gq sizes tail m] [dict get $result gq sizes damping l] \
+            [expr {abs([dict get $result block f0_at_ibias_khz] / 100 - 1) <= 0.01}]
+    } -result {2 72 1}
 
-    test wide-damping-sized {Q of 8.4 sizes with damping devices of W 24 um and their 470 fF counted} -body {
+    test wide-damping-sized {Q of 8.4 on one bias unit shortens its wide damping device until it holds under 2% of Cnode} -body {
         set result [resonator wide_damping]
-        list [dict get $result gq sizes damping w] [expr {[dict get $result block node_a_pf] > 2.45}] \
-            [expr {abs([dict get $result block f0_at_ibias_khz] / 100 - 1) <= 0.1}]
-    } -result {24.12 1 1}
+        set damping [lindex [dict get $result nodes a devices] 0]
+        list [dict get $result gq sizes damping w] [dict get $result gq sizes damping l] [dict get $damping key] \
+            [expr {[dict get $damping capacitance] < 0.02 * 2e-12}]
+    } -result {5.04 2 damping 1}
 
     # CHECK OF THE BLOCK
     # Every factor is 1 but those changed.

@@ -90,12 +90,12 @@ proc puctra::rule {name} {
 proc puctra::unit_size {spec name} {
     set size [rule $name]
     set scale [expr {max(1.0, [dict get $spec bias_unit] / [rule reference_unit])}]
-    if {[llength $size] == 1} { return [expr {round($size * $scale * 100) / 100.0}] }
+    if {[llength $size] == 1} { return [expr {$scale == 1 ? $size : round($size * $scale * 100) / 100.0}] }
     if {$name eq "mirror_p" && [dict exists $spec pmos_length]} {
         set scale [expr {$scale * [dict get $spec pmos_length] / [dict get $size l]}]
         dict set size l [dict get $spec pmos_length]
     }
-    dict set size w [expr {max([rule least_width], round([dict get $size w] * $scale * 100) / 100.0)}]
+    if {$scale != 1} { dict set size w [expr {max([rule least_width], round([dict get $size w] * $scale * 100) / 100.0)}] }
     return $size
 }
 
