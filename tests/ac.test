@@ -8,15 +8,16 @@ namespace eval ac_tests {
     # the ac bench's may_fail in signoff/resonator.toml should list.
     variable may_fail {f_low f_high}
 
-    # The committed ac bench, run on a stand-in cell. A run fails as signoff fails it, on any
-    # ngspice error but a guarded crossing, and on a figure printed twice, since signoff judges
-    # every value printed under a name.
-    proc run_bench {name stand_in} {
+    # The committed ac bench, run on a stand-in cell with its .param lines set as given. A run
+    # fails as signoff fails it, on any ngspice error but a guarded crossing, and on a figure
+    # printed twice, since signoff judges every value printed under a name.
+    proc run_bench {name stand_in {parameters {}}} {
         variable root
         variable figures
         variable may_fail
         set bench [split [string trimright [puctra::read_text [file join $root benches ac.spice] bench]] \n]
         if {[string trim [lindex $bench end]] ne ".end"} { error "benches/ac.spice does not end with .end" }
+        set bench [puctra::with_parameters $bench $parameters benches/ac.spice]
 
         set folder [file join $root build tests ac $name]
         file mkdir $folder
@@ -186,6 +187,29 @@ namespace eval ac_tests {
         set values [run_bench ibias_29.4n [gyrator 340 10]]
         list [tuned_figures $values] [dict get $values q_in_window]
     } -result {{} 0.000000e+00}
+
+    # DESIGN FREQUENCY AND TUNING RANGE
+    # From 200 nA in 60 nA to 600 nA, a stand-in at 160 kHz for 100 nA peaks at 320 kHz, and the
+    # hand value of the ibias for 400 kHz is 250 nA.
+    variable point {ibias_na 200 f0_hz 400e3 ibias_low_na 60 ibias_high_na 600}
+
+    test ac-point {the bench follows the parameters for its f0, starting ibias and tuning range} -body {
+        variable point
+        set values [run_bench point_400k [gyrator 160 10] $point]
+        list [near [dict get $values f0_at_100n_khz] 320 0.001] [near [dict get $values f0_tuned_khz] 400 0.005] \
+            [near [dict get $values ibias_tuned_na] 250 0.005] [near [dict get $values q_100k] 10 0.01] \
+            [dict get $values q_in_window]
+    } -result {1 1 1 1 1.000000e+00}
+
+    test ac-point-range {a range that ends at 240 nA leaves the 250 nA point without tuned figures} -body {
+        variable point
+        set values [run_bench point_240n [gyrator 160 10] [dict replace $point ibias_high_na 240]]
+        list [near [dict get $values f0_at_100n_khz] 320 0.001] [tuned_figures $values] [dict get $values q_in_window]
+    } -result {1 {} 0.000000e+00}
+
+    test ac-point-no-parameter {a parameter that the bench does not set fails} -body {
+        run_bench point_unknown [gyrator 160 10] {f0_khz 400}
+    } -returnCodes error -result {bench benches/ac.spice sets no .param f0_khz}
 
     # NO PEAK
     test ac-no-crossing {a peak without a 3 dB fall gives no figures but q_in_window 0} -body {

@@ -44,13 +44,13 @@ namespace eval node_tests {
 
     test bench-ibias {the bench's ibias is replaced by the predictions' ibias} -body {
         variable root
-        set deck [puctra::bench_at_ibias [file join $root benches ac.spice] {process tt temp 27 vdd 1.8} title 93.5]
+        set deck [puctra::bench_with_parameters [file join $root benches ac.spice] {process tt temp 27 vdd 1.8} title {ibias_na 93.5}]
         lsearch -all -inline -regexp $deck {ibias_na\s*=}
     } -result {{.param ibias_na=93.5}}
 
     test bench-no-ibias {a bench without .param ibias_na fails} -body {
         variable root
-        puctra::bench_at_ibias [file join $root benches ota.spice] {process tt temp 27 vdd 1.8} title 93.5
+        puctra::bench_with_parameters [file join $root benches ota.spice] {process tt temp 27 vdd 1.8} title {ibias_na 93.5}
     } -returnCodes error -match glob -result {bench *ota.spice sets no .param ibias_na}
 
     test held-inputs {the bench's AC inputs are taken out, and the DC parts stay} -body {

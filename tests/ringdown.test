@@ -45,12 +45,13 @@ namespace eval ringdown_tests {
         return [puctra::checked_output $deck $output]
     }
 
-    # The committed ringdown bench, run on a stand-in cell, with the tuned ibias that it prints
-    # and the figures of its waveform.
-    proc run_bench {name stand_in} {
+    # The committed ringdown bench, run on a stand-in cell with its .param lines set as given,
+    # with the tuned ibias that it prints and the figures of its waveform.
+    proc run_bench {name stand_in {parameters {}}} {
         variable root
         set bench [split [string trimright [puctra::read_text [file join $root benches ringdown.spice] bench]] \n]
         if {[string trim [lindex $bench end]] ne ".end"} { error "benches/ringdown.spice does not end with .end" }
+        set bench [puctra::with_parameters $bench $parameters benches/ringdown.spice]
 
         set folder [folder $name]
         set output [run_deck [file join $folder bench.spice] [list \
@@ -177,6 +178,20 @@ namespace eval ringdown_tests {
         set figures [run_bench q_minus_10 [gyrator 80 -10]]
         list [near [dict get $figures ibias_tuned_na] 125 0.005] [near [dict get $figures q_decay] -10 0.01]
     } -result {1 1}
+
+    # From 200 nA in 60 nA to 600 nA, a stand-in at 160 kHz for 100 nA is tuned to 400 kHz at the
+    # hand value of 250 nA. The waveform starts five cycles of 400 kHz into the run and keeps 25
+    # cycles of 200 steps. The burst at f0 leaves 3.7 mV, and one at 100 kHz leaves under a tenth
+    # of that.
+    test bench-point {the bench follows the parameters for its f0, starting ibias and tuning range} -body {
+        variable root
+        set figures [run_bench point_400k [gyrator 160 10] {ibias_na 200 f0_hz 400e3 ibias_low_na 60 ibias_high_na 600}]
+        lassign [puctra::read_waveform [file join $root build tests ringdown point_400k ringdown.txt]] times values
+        list [near [dict get $figures ibias_tuned_na] 250 0.005] [near [dict get $figures q_decay] 10 0.01] \
+            [near [dict get $figures f_ring_khz] 399.5 0.005] [near [lindex $times 0] 12.5e-6 0.001] \
+            [near [lindex $times end] 75e-6 1e-6] [llength $times] \
+            [expr {[tcl::mathfunc::max {*}[lmap value $values { expr {abs($value)} }]] > 2.5e-3}]
+    } -result {1 1 1 1 1 5001 1}
 
     # WAVEFORM FILES
     test waveform-missing {a missing waveform fails} -body {

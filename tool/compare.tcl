@@ -95,7 +95,8 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     set figures [run_ngspice [file join $folder bench.spice] $deck]
     set tuned [printed $figures ibias_tuned_na]
 
-    set deck [bench_at_ibias $bench $corner "operating point of puctra_resonator at the tuned ibias" $tuned]
+    set deck [bench_with_parameters $bench $corner "operating point of puctra_resonator at the tuned ibias" \
+        [dict create ibias_na $tuned]]
     set devices {input_a xota1.xm1a input_b xota1.xm1b damping_a xgq.xmdamp_a damping_b xgq.xmdamp_b}
     lappend deck ".include [file normalize $netlist]" .control "set num_threads=1" op
     dict for {name path} $devices {
@@ -167,12 +168,20 @@ proc puctra::fitted_capacitance {first first_susceptance second second_susceptan
     return $capacitance
 }
 
-# The bench's circuit with ibias set, so that a run sits at the predictions' ibias.
-proc puctra::bench_at_ibias {bench corner title ibias_na} {
-    set deck [deck_head $bench $corner $title]
-    set index [lsearch -regexp $deck {^\.param\s+ibias_na\s*=}]
-    if {$index < 0} { error "bench $bench sets no .param ibias_na" }
-    return [lreplace $deck $index $index ".param ibias_na=$ibias_na"]
+# The bench's circuit with .param lines set by name, so that a run sits at the predictions'
+# ibias or follows a specification's f0 and tuning range.
+proc puctra::bench_with_parameters {bench corner title parameters} {
+    return [with_parameters [deck_head $bench $corner $title] $parameters $bench]
+}
+
+# A name that the deck does not set fails, since the run would keep the bench's own value.
+proc puctra::with_parameters {lines parameters bench} {
+    dict for {name value} $parameters {
+        set index [lsearch -regexp $lines "^\\.param\\s+$name\\s*="]
+        if {$index < 0} { error "bench $bench sets no .param $name" }
+        lset lines $index ".param $name=$value"
+    }
+    return $lines
 }
 
 # The MiM units of one node in a cell, moved onto another net with their bottom plates on ground.
@@ -203,7 +212,8 @@ proc puctra::node_figures {predictions_path netlist bench folder} {
     file mkdir $folder
 
     # response at the predictions' ibias
-    set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, response" $ibias]
+    set deck [bench_with_parameters $bench $corner "puctra_resonator at the predicted ibias, response" \
+        [dict create ibias_na $ibias]]
     lappend deck ".include [file normalize $netlist]" .control "set num_threads=1" \
         [format "ac dec 200 %.6g %.6g" [expr {$f0 / 30}] [expr {$f0 * 30}]] {*}[peak_script] \
         "let width = f_high - f_low" "let start = f_low - width" \
@@ -223,7 +233,8 @@ proc puctra::node_figures {predictions_path netlist bench folder} {
     foreach {pair plus minus probe_plus probe_minus} {a outp outn outp outn b b_p b_n xdut.b_p xdut.b_n} {
         set probed [file join $folder probed_$pair.spice]
         probed_netlist $netlist puctra_resonator [list "Iprobe_$plus 0 $plus dc 0 ac 1" "Iprobe_$minus 0 $minus dc 0 ac 1 180"] $probed
-        set deck [bench_at_ibias $bench $corner "puctra_resonator at the predicted ibias, admittance of node pair [string toupper $pair]" $ibias]
+        set deck [bench_with_parameters $bench $corner \
+            "puctra_resonator at the predicted ibias, admittance of node pair [string toupper $pair]" [dict create ibias_na $ibias]]
         set deck [without_ac $deck $bench]
         lappend deck "Vmim mim_plate 0 dc 0 ac 1" {*}[dict get $mims $pair]
         lappend deck ".include [file normalize $probed]" .control "set num_threads=1" \

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {puctra_resonator AC response, tuned by a bisection on ibias until the peak is at 100 kHz} 0 -760 0 0 0.4 0.4 {}
+T {puctra_resonator AC response, tuned by a bisection on ibias until the peak is at f0_hz, 100 kHz by default} 0 -760 0 0 0.4 0.4 {}
 C {puctra_resonator.sym} 460 -360 0 0 {name=xdut}
 C {devices/lab_pin.sym} 460 -460 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 460 -260 0 0 {name=l2 lab=0}
@@ -31,18 +31,42 @@ C {devices/lab_pin.sym} 140 -190 0 0 {name=l17 lab=inn}
 C {devices/lab_pin.sym} 140 -130 0 0 {name=l18 lab=vcm}
 C {devices/code_shown.sym} 700 -740 0 0 {name=measure only_toplevel=false value="
 .param ibias_na=100
+.param f0_hz=100e3
+.param ibias_low_na=30
+.param ibias_high_na=300
+.csparam ibias_start_na=\{ibias_na\}
+.csparam f0_hz=\{f0_hz\}
+.csparam ibias_low_na=\{ibias_low_na\}
+.csparam ibias_high_na=\{ibias_high_na\}
 .control
 set num_threads=1
 * Each analysis opens a new plot that hides the vectors of the last, so what outlives an analysis
 * is kept in variables. A measure that finds nothing leaves its vector as it was, so each crossing
 * starts at 0 and reads as missing.
 
-* RESPONSE AT 100 NA
+* DESIGN FREQUENCY AND TUNING RANGE
+* The .csparam vectors stay visible in every plot, but reset evaluates them again after each
+* alterparam, so the starting ibias is kept in a variable before the first one.
+* The coarse sweep runs from 0.03 f0 to 30 f0, and a tuning step looks 0.1% either side of f0.
+set start_na = $&ibias_start_na
+set range_low_na = $&ibias_low_na
+set range_high_na = $&ibias_high_na
+set f0 = $&f0_hz
+let limit = f0_hz * 0.03
+set sweep_low = $&limit
+let limit = f0_hz * 30
+set sweep_high = $&limit
+let limit = f0_hz * 0.999
+set step_low = $&limit
+let limit = f0_hz * 1.001
+set step_high = $&limit
+
+* RESPONSE AT THE STARTING IBIAS
 * A peak counts as found when the response falls 3 dB on each side of it within the sweep. Each
 * crossing is the last of its kind in the sweep and must lie on its side of the peak. A window
 * that starts at the peak is avoided, since ngspice misplaces a crossing in the grid step next to
 * the window's start.
-ac dec 100 3k 3meg
+ac dec 100 $sweep_low $sweep_high
 let response = mag(v(outp) - v(outn))
 meas ac peak max response
 meas ac f_peak max_at response
@@ -62,23 +86,24 @@ if $found
   let f0_at_100n_khz = f_peak / 1e3
   print f0_at_100n_khz
 else
-  echo no peak with a 3 dB fall on each side at 100 nA
+  echo no peak with a 3 dB fall on each side at $start_na nA
 end
 
 * TUNING
-* The run at 100 nA splits the range, and eight halvings of the rest leave a bracket under 0.5%,
-* whose middle is the tuned ibias.
-* A step needs only the side of 100 kHz that the peak is on, which the slope of the response
-* there tells in one short analysis.
-set low_na = 30
-set high_na = 300
+* The run at the starting ibias splits the range, and eight halvings of the rest leave a bracket
+* under 0.5%, whose middle is the tuned ibias. That holds for a range from 0.3 to 3 times the
+* starting ibias, as the proof case's 30 nA to 300 nA around 100 nA.
+* A step needs only the side of f0 that the peak is on, which the slope of the response there
+* tells in one short analysis.
+set low_na = $range_low_na
+set high_na = $range_high_na
 set low_measured = 0
 set high_measured = 0
-if f_peak lt 100e3
-  set low_na = 100
+if f_peak lt f0_hz
+  set low_na = $start_na
   set low_measured = 1
 else
-  set high_na = 100
+  set high_na = $start_na
   set high_measured = 1
 end
 repeat 8
@@ -86,7 +111,7 @@ repeat 8
   set middle_na = $&middle
   alterparam ibias_na = $middle_na
   reset
-  ac lin 3 99.9k 100.1k
+  ac lin 3 $step_low $step_high
   let response = mag(v(outp) - v(outn))
   if response[2] gt response[0]
     set high_na = $middle_na
@@ -114,10 +139,10 @@ let offset_b = abs(v(xdut.b_p) - v(xdut.b_n)) * 1e3
 set offset_a_mv = $&offset_a
 set offset_b_mv = $&offset_b
 
-* COMMON MODE AT 100 KHZ
+* COMMON MODE AT F0
 * The input is purely differential and vcm carries no signal, so half the sum of a pair is its
 * common-mode response.
-ac lin 1 100k 100k
+ac lin 1 $f0 $f0
 let differential_a = mag(v(outp) - v(outn))
 let differential_b = mag(v(xdut.b_p) - v(xdut.b_n))
 let common_a = mag(v(outp) + v(outn)) / 2
@@ -131,8 +156,8 @@ if differential_a gt 0 and differential_b gt 0
   set responding = 1
 end
 
-* Q AT 100 KHZ
-ac dec 100 3k 3meg
+* Q AT F0
+ac dec 100 $sweep_low $sweep_high
 let response = mag(v(outp) - v(outn))
 meas ac peak max response
 meas ac f_peak max_at response
@@ -164,10 +189,10 @@ if found
   let found = f_low gt 0 and f_low lt f_peak and f_high gt f_peak
 end
 
-* FIGURES AT 100 KHZ
-* The tuned run counts as one more step. 100 kHz lies inside the range only when some run has seen
+* FIGURES AT F0
+* The tuned run counts as one more step. f0 lies inside the range only when some run has seen
 * the peak on each side of it.
-if f_peak lt 100e3
+if f_peak lt f0_hz
   set low_measured = 1
 else
   set high_measured = 1
@@ -190,10 +215,10 @@ if found and $low_measured and $high_measured
     let cm_to_dm = (cm_to_dm_a + cm_to_dm_b + abs(cm_to_dm_a - cm_to_dm_b)) / 2
     print cm_to_dm_a cm_to_dm_b cm_to_dm
   else
-    echo a node pair has no differential response at 100 kHz
+    echo a node pair has no differential response at $f0 Hz
   end
 else
-  echo no peak with a 3 dB fall on each side at 100 kHz from 30 nA to 300 nA
+  echo no peak with a 3 dB fall on each side at $f0 Hz from $range_low_na nA to $range_high_na nA
 end
 print q_in_window
 .endc
