@@ -3,7 +3,7 @@ proc puctra::read_predictions {path {name predictions}} {
     return [read_setting $path predictions $name]
 }
 
-# The ota bench's own control block, run on the extracted cell at tt.
+# A bench's own control block, run on a cell netlist beside the bench's circuit.
 proc puctra::bench_control {bench} {
     set control {}
     set inside 0
@@ -28,10 +28,12 @@ proc puctra::compare_prediction {what predicted simulated {tolerance 0.15}} {
 }
 
 # A ratio that passes its tolerance, or a miss kept in the caller's list, so that every line
-# is still reported before the command fails.
+# is still reported before the command fails. A figure that is not a number, or a simulated
+# zero, gives no ratio and fails at once.
 proc puctra::ratio_or_miss {what predicted simulated tolerance misses_name} {
     upvar $misses_name misses
     if {[catch {compare_prediction $what $predicted $simulated $tolerance} ratio]} {
+        if {![decimal $predicted] || ![decimal $simulated] || $simulated == 0} { error $ratio }
         lappend misses $ratio
         return [expr {double($predicted) / $simulated}]
     }
@@ -77,8 +79,9 @@ proc puctra::compare_report {predictions_path pole_path netlist bench folder} {
 
 # BLOCK AGAINST THE AC BENCH
 # The hand Q takes gm1 and gmd from the resonator's operating point at the tuned ibias, and
-# the OTA gain and p2 from the ota bench on the extracted cell. The ac bench measures f0 at
-# 100 nA and tunes to 100 kHz, so it can judge only predictions made for that ibias and f0.
+# the OTA gain and p2 from the ota bench on the extracted cell. Here the ac bench keeps its own
+# 100 nA and 100 kHz, so it can judge only predictions made for that ibias and f0, and puctra
+# point runs it at the predictions' own.
 proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} {
     set predictions [read_predictions $predictions_path block_predictions]
     if {![dict exists $predictions ibias_na] || ![dict exists $predictions f0_khz]} {
@@ -90,9 +93,8 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     }
     file mkdir $folder
     set corner {process tt temp 27 vdd 1.8}
-    set deck [deck_head $bench $corner "ac bench at tt on the puctra_resonator schematic"]
-    lappend deck ".include [file normalize $netlist]" {*}[bench_control $bench] .end
-    set figures [run_ngspice [file join $folder bench.spice] $deck]
+    set figures [run_ngspice [file join $folder bench.spice] \
+        [bench_deck $bench $corner "ac bench at tt on the puctra_resonator schematic" {} $netlist]]
     set tuned [printed $figures ibias_tuned_na]
 
     set deck [bench_with_parameters $bench $corner "operating point of puctra_resonator at the tuned ibias" \
@@ -123,14 +125,9 @@ proc puctra::compare_block {predictions_path ota netlist bench ringdown folder} 
     lappend lines [format "Q by hand from gm1 %.4f uS, gmd %.4f uS, A %.0f and p2 %.2f MHz: %.4g, simulated %.4g, ratio %.3f" \
         [expr {$gm1 * 1e6}] [expr {$gmd * 1e6}] [dict get $ota gain_vv] [dict get $ota p2_mhz] $hand $simulated $ratio]
 
-    # ringdown, in its own folder since the deck writes its waveform where it runs
-    set run [file join $folder ringdown]
-    file mkdir $run
-    set deck [deck_head $ringdown $corner "ringdown bench at tt on the puctra_resonator schematic"]
-    lappend deck ".include [file normalize $netlist]" {*}[bench_control $ringdown] .end
-    write_text [file join $run ringdown.spice] [join $deck \n]
-    run_batch [list [file join $run ringdown.spice]] 1
-    set decay [dict get [ringdown_figures [file join $run ringdown.txt]] q_decay]
+    set deck [bench_deck $ringdown $corner "ringdown bench at tt on the puctra_resonator schematic" {} $netlist]
+    lassign [ringdown_run $deck [file join $folder ringdown]] -> ringing
+    set decay [dict get $ringing q_decay]
     set ratio [ratio_or_miss "q_decay against q_100k" $decay $simulated 0.05 misses]
     lappend lines [format "q_decay from the ringdown bench %.4g against q_100k %.4g, ratio %.4f" $decay $simulated $ratio]
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
@@ -182,6 +179,26 @@ proc puctra::with_parameters {lines parameters bench} {
         lset lines $index ".param $name=$value"
     }
     return $lines
+}
+
+# The bench with its control block on a cell netlist.
+proc puctra::bench_deck {bench corner title parameters netlist} {
+    set lines [bench_with_parameters $bench $corner $title $parameters]
+    lappend lines ".include [file normalize $netlist]" {*}[bench_control $bench] .end
+    return $lines
+}
+
+# The ringdown deck runs in a folder of its own, since it writes its waveform where it runs. A
+# waveform left by an earlier run is deleted first, so that a run that writes none fails.
+# Returns the values that the deck printed and the figures of its waveform.
+proc puctra::ringdown_run {lines folder} {
+    file mkdir $folder
+    set waveform [file join $folder ringdown.txt]
+    file delete $waveform
+    set deck [file join $folder ringdown.spice]
+    write_text $deck [join $lines \n]
+    set output [lindex [run_batch [list $deck] 1] 0 0]
+    return [list [printed_values $output] [ringdown_figures $waveform]]
 }
 
 # The MiM units of one node in a cell, moved onto another net with their bottom plates on ground.
@@ -288,6 +305,87 @@ proc puctra::node_report {predictions_path netlist bench folder} {
     set lines [linsert $lines 0 [format "nodes at %g nA on the schematic: %.4f pF on pair A and %.4f pF on pair B, against %.4f pF and %.4f pF predicted" \
         [printed $block ibias_na] [dict get $figures node_a_pf] [dict get $figures node_b_pf] \
         [printed $block node_a_pf] [printed $block node_b_pf]]]
+    if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
+    return $lines
+}
+
+# BENCHES AT A SPECIFICATION'S POINT
+# The ac and ringdown benches run on the sized schematic at tt with the specification's ibias and
+# f0, and tune over 0.3 to 3 times that ibias, as the proof case does over 30 nA to 300 nA.
+proc puctra::point_parameters {block} {
+    set ibias [dict get $block ibias_na]
+    return [dict create ibias_na [format %.10g $ibias] f0_hz [format %.10g [expr {[dict get $block f0_khz] * 1e3}]] \
+        ibias_low_na [format %.10g [expr {0.3 * $ibias}]] ibias_high_na [format %.10g [expr {3 * $ibias}]]]
+}
+
+proc puctra::point_figures {predictions_path netlist ac ringdown folder} {
+    set block [read_predictions $predictions_path block_predictions]
+    foreach key {ibias_na f0_khz vdd_v f0_at_ibias_khz q_at_f0 ibias_tuned_na idd_ua} {
+        if {![dict exists $block $key]} { error "$predictions_path gives no $key in its block predictions" }
+    }
+    foreach key {ibias_na f0_khz vdd_v} {
+        if {![positive [dict get $block $key]]} {
+            error "$predictions_path gives $key '[dict get $block $key]', which is not a positive number"
+        }
+    }
+    set parameters [point_parameters $block]
+    set corner [dict create process tt temp 27 vdd [dict get $block vdd_v]]
+    set where [format "at tt on the puctra_resonator schematic, f0 %s Hz and ibias %s nA" \
+        [dict get $parameters f0_hz] [dict get $parameters ibias_na]]
+    set ac_deck [bench_deck $ac $corner "ac bench $where" $parameters $netlist]
+    set ringdown_deck [bench_deck $ringdown $corner "ringdown bench $where" $parameters $netlist]
+    file mkdir $folder
+
+    set values [run_ngspice [file join $folder ac.spice] $ac_deck]
+    set figures [dict create]
+    foreach key {f0_at_100n_khz ibias_tuned_na f0_tuned_khz q_100k idd_ua} {
+        dict set figures $key [printed $values $key]
+    }
+
+    # The ringdown bench prints its tuned ibias only when the tuning reached f0, so a burst away
+    # from f0 fails here rather than read a Q.
+    lassign [ringdown_run $ringdown_deck [file join $folder ringdown]] values ringing
+    printed $values ibias_tuned_na
+    dict set figures q_decay [dict get $ringing q_decay]
+    dict set figures f_ring_khz [dict get $ringing f_ring_khz]
+    return [list $block $figures]
+}
+
+# f0 at the predictions' ibias and Q at f0 within 15%. The tuned ibias and the supply current are
+# reported without a limit, and a ringdown that does not decay misses.
+proc puctra::point_comparison {block figures} {
+    set ibias [printed $block ibias_na]
+    set f0 [printed $block f0_khz]
+    set lines {}
+    set misses {}
+    foreach {key figure label} [list f0_at_ibias_khz f0_at_100n_khz "f0 at $ibias nA, kHz" q_at_f0 q_100k "Q at $f0 kHz"] {
+        set predicted [printed $block $key]
+        set simulated [printed $figures $figure]
+        set ratio [ratio_or_miss $label $predicted $simulated 0.15 misses]
+        lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f" $label $predicted $simulated $ratio]
+    }
+    foreach {key label} [list ibias_tuned_na "ibias tuned to $f0 kHz, nA" idd_ua "supply current at the tuned ibias, uA"] {
+        set predicted [printed $block $key]
+        set simulated [printed $figures $key]
+        set ratio [compare_prediction $label $predicted $simulated Inf]
+        lappend lines [format "%s: predicted %.4g, simulated %.4g, ratio %.3f, no limit" $label $predicted $simulated $ratio]
+    }
+    set decay [printed $figures q_decay]
+    lappend lines [format "q_decay from the ringdown bench %.4g beside q_100k %.4g, ringing at %.4g kHz" \
+        $decay [printed $figures q_100k] [printed $figures f_ring_khz]]
+    if {!($decay > 0)} { lappend misses [format "the ringdown's envelope does not decay, q_decay %.4g" $decay] }
+    return [list $lines $misses]
+}
+
+proc puctra::point_report {predictions_path netlist ac ringdown folder} {
+    lassign [point_figures $predictions_path $netlist $ac $ringdown $folder] block figures
+    write_text [file join $folder point.tcl] [settings_text "puctra point from $predictions_path and $netlist" \
+        [dict create point $figures]]
+    lassign [point_comparison $block $figures] lines misses
+    set parameters [point_parameters $block]
+    set lines [linsert $lines 0 [format "benches at tt on the schematic at f0 %g kHz and ibias %s nA, tuned from %s nA to %s nA" \
+        [dict get $block f0_khz] [dict get $parameters ibias_na] [dict get $parameters ibias_low_na] \
+        [dict get $parameters ibias_high_na]]]
     if {[llength $misses]} { error "[join $lines \n]\n[join $misses \n]" }
     return $lines
 }

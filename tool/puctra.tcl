@@ -27,6 +27,7 @@ proc puctra::usage {} {
         "       puctra size SPEC TABLES CHART FOLDER"
         "       puctra compare PREDICTIONS POLE OTA_NETLIST OTA_BENCH NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
         "       puctra node PREDICTIONS NETLIST AC_BENCH FOLDER"
+        "       puctra point PREDICTIONS NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra ringdown ?WAVEFORM?"
@@ -72,6 +73,10 @@ proc puctra::main {argv} {
         node {
             if {[llength $arguments] != 4} { error [usage] }
             puts [join [node_report {*}$arguments] \n]
+        }
+        point {
+            if {[llength $arguments] != 5} { error [usage] }
+            puts [join [point_report {*}$arguments] \n]
         }
         subckt {
             if {[llength $arguments] != 2} { error [usage] }
