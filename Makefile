@@ -23,7 +23,7 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota ac ringdown startup
 
-.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -154,6 +154,26 @@ node_cases := wide_damping
 cases: tables chart
 	$(foreach c,$(node_cases),$(MAKE) --no-print-directory build=$(build)/cases/$(c) spec=tests/cases/spec_$(c).tcl \
 	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) node &&) true
+
+# SPECIFICATION POINTS
+# puctra point runs the ac and ringdown benches at tt on the sized schematic at the predictions'
+# f0 and ibias, and holds f0 and Q against the block's prediction.
+point: $(build)/point/report.txt
+	cat $<
+
+$(build)/point/report.txt: $(build)/sizing/sizes.tcl $(build)/netlist/puctra_resonator.spice benches/ac.spice \
+    benches/ringdown.spice tool/compare.tcl tool/ringdown.tcl tool/pole.tcl tool/ngspice.tcl
+	@mkdir -p $(@D)
+	./tool/puctra point $(build)/sizing/predictions.tcl $(build)/netlist/puctra_resonator.spice benches/ac.spice \
+	  benches/ringdown.spice $(@D) > $@ || { cat $@; rm -f $@; exit 1; }
+
+# Each specification of the list runs the chain up to puctra point in build/points/NAME, on the
+# tables and chart of this build, as the node cases do.
+point_cases := proof_case
+
+points: tables chart
+	$(foreach c,$(point_cases),$(MAKE) --no-print-directory build=$(build)/points/$(c) spec=tests/cases/spec_$(c).tcl \
+	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) point &&) true
 
 checks: netlist extract sizing node cases $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
