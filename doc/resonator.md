@@ -59,6 +59,23 @@ benches/ac.spice comes from xschem/ac_tb.sch. The ibias source is fed from vdd, 
 
 benches/ringdown.spice comes from xschem/ringdown_tb.sch. It tunes ibias with the ac bench's bisection, then drives inp and inn with a burst of five cycles at 100 kHz and 5 mV, and writes the free decay of outp - outn. `tool/puctra ringdown`, the bench's post script, takes the amplitude of each of 20 whole cycles after the burst, fits its logarithm against time, and gives q_decay = pi f0 / rate with f0 from the zero crossings. A growing envelope gives a negative q_decay, and one that falls by less than 0.1% over the 20 cycles is read as growth, so neither can fall inside the window. tests/ringdown.test holds the fit on RLC tanks of known Q, on Q just inside and outside 8 and 12.5, and on a growing oscillation.
 
+## Bench parameters
+
+Both benches take the design frequency and the tuning range of ibias from .param lines, whose defaults are the proof case's. A tool sets a run's values by replacing the lines by name. The figures keep the proof case's names, so with other values f0_at_100n_khz is the peak at ibias_na and q_100k is Q at f0_hz. q_in_window keeps the window of 8 to 12.5, which is the proof case's row.
+
+| parameter | default | what follows it |
+| --- | --- | --- |
+| ibias_na | 100 | the first run, which splits the tuning range |
+| f0_hz | 100e3 | the coarse sweeps from 0.03 f0 to 30 f0, the bisection's steps at 0.1% either side of f0, the common-mode point, and the ringdown's burst and timing |
+| ibias_low_na | 30 | the low end of the bisection |
+| ibias_high_na | 300 | the high end of the bisection |
+
+The control blocks read the parameters as .csparam vectors. ngspice evaluates those again at every reset, so after an alterparam the vector of the starting ibias would hold the new value, and each block keeps its starting ibias in a variable before the first alterparam. The ringdown's burst runs five cycles at f0, its stop sources start five cycles later, and the run keeps the 25 cycles after the burst with 200 steps a cycle. The eight halvings of the bisection leave a bracket under 0.5% for a range from 0.3 to 3 times the starting ibias.
+
+We ran `signoff sim signoff/resonator.toml ac --corner tt --schematic`, and the same for ringdown, on the decks of commit 02ddae6 and of commit 3ba1442, which added the parameters. Every figure printed at tt and over the 40 mismatch samples is the same to its last printed digit. The ringdown waveforms differ by at most 1e-11 V against a largest sample of 3.9 mV, since the sources' times are now worked out from f0_hz, and q_decay moves from 9.995522 to 9.995523.
+
+tests/ac.test and tests/ringdown.test run both benches on a stand-in at 160 kHz for 100 nA with ibias_na 200, f0_hz 400e3 and a range of 60 nA to 600 nA. The ac bench tunes it to 400 kHz at the hand value of 250 nA and gives no tuned figures when the range ends at 240 nA. The ringdown bench reads Q of 10 from a waveform that starts five cycles of 400 kHz into the run.
+
 ## The startup bench
 
 benches/startup.spice comes from xschem/startup_tb.sch. It finds the tuned ibias with the same bisection, then ramps vdd, vcm and ibias from 0 in 10 us. At 200 us it kicks both node pairs with 70 nA for 10 us, which lifts their common mode by 43 mV to 59 mV.
@@ -120,6 +137,32 @@ The table comes from `make test` at commit 3cbc733, since when the prediction co
 | Q at 100 kHz | 9.734 | 9.994 | 0.974 |
 | supply current at the tuned ibias, uA | 2.094 | 2.156 | 0.971 |
 | Q by hand from gm1 1.278 uS, gmd 0.1346 uS, A 2228, p2 21.92 MHz | 10.30 | 9.994 | 1.031 |
+
+## Benches at a specification's point
+
+`puctra point PREDICTIONS NETLIST AC_BENCH RINGDOWN_BENCH FOLDER` runs both benches at tt on a sized schematic with the parameters of the predictions' specification. ibias_na and f0_hz come from the block predictions' ibias_na and f0_khz, and the tuning range runs from 0.3 to 3 times that ibias, as the proof case's 30 nA to 300 nA runs around 100 nA. The command writes the figures to point.tcl and prints one line a figure.
+
+| figure | bench figure | held to |
+| --- | --- | --- |
+| f0 at the predictions' ibias | f0_at_100n_khz | within 15% of f0_at_ibias_khz |
+| Q at f0 | q_100k | within 15% of q_at_f0 |
+| tuned ibias | ibias_tuned_na | no limit, printed beside the prediction |
+| supply current at the tuned ibias | idd_ua | no limit, printed beside the prediction |
+| Q from the decay | q_decay of the ringdown | a fit that succeeds on a decaying envelope |
+
+Both decks are written before either runs, so a bench without the parameter lines fails at once. `make points` runs the chain from `puctra size` to `puctra point` for each specification of the make variable point_cases, in build/points/NAME on the tables and chart of the build. tests/point.test holds both limits just inside and just past, a growing ringdown, a missing or older predictions file, each bench without its line for f0_hz, and the proof case.
+
+On the proof case, `make points` at commit 92b764c gives these figures.
+
+| figure | predicted | simulated | ratio |
+| --- | --- | --- | --- |
+| f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 |
+| Q at 100 kHz | 9.734 | 9.994 | 0.974 |
+| tuned ibias, nA | 97.38 | 94.74 | 1.028 |
+| supply current at the tuned ibias, uA | 2.094 | 2.156 | 0.971 |
+| q_decay | | 9.996 | |
+
+The ringdown fit takes 20 cycles and fails a cycle that swings under a millionth of the largest sample. On the RLC tank of tests/ringdown.test, in runs that are not kept, Q of 5 reads as 5.001 and Q of 4.5 and below fails the fit. So `puctra point` fails on the ringdown for a specification with Q from 2 to 4.5.
 
 ## The pole-factor fault
 

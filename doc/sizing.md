@@ -145,7 +145,7 @@ The tool stops with an error rather than write sizes that it cannot stand behind
 - A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool.
 - The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). f0 is the product of two factors, gm1 against what f0 needs and the nodes' capacitance against the specification's load. Q is the product of three, the block's Qi on even nodes against the sizing's Qi, the lift from pair A's heavier nodes (see The load nodes), and the pole's lift against 1 + delta. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
 
-The block line of `puctra size`, report.md and predictions.tcl name the specification's f0 and ibias. The block predictions carry ibias_na and f0_khz, and `puctra compare` refuses predictions for any other than the ac bench's 100 nA and 100 kHz.
+The block line of `puctra size`, report.md and predictions.tcl name the specification's f0 and ibias. The block predictions carry ibias_na and f0_khz, and `puctra compare` refuses predictions for any other than the ac bench's 100 nA and 100 kHz. `puctra point` runs the ac and ringdown benches at the predictions' own ibias and f0 (doc/resonator.md).
 
 ## Other specifications
 
