@@ -23,7 +23,7 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota ac ringdown startup
 
-.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -167,15 +167,23 @@ $(build)/point/report.txt: $(build)/sizing/sizes.tcl $(build)/netlist/puctra_res
 	./tool/puctra point $(build)/sizing/predictions.tcl $(build)/netlist/puctra_resonator.spice benches/ac.spice \
 	  benches/ringdown.spice $(@D) > $@ || { cat $@; rm -f $@; exit 1; }
 
-# Each specification of the list runs the chain up to puctra point in build/points/NAME, on the
-# tables and chart of this build, as the node cases do.
-point_cases := proof_case
+# Each specification runs the chain up to puctra point in build/points/NAME, on the tables and
+# chart of this build, as the node cases do. Six grid points span both ends of f0, Q and the
+# load. make test runs two of them, and make points runs all six to the end and names those
+# that miss.
+tested_points := point_f150k_q25 point_f800k_q6
+all_points := $(tested_points) point_f15k_q25 point_f45k_q12 point_f15k_q3 point_f800k_q3
+point_run = $(MAKE) --no-print-directory build=$(build)/points/$(1) spec=tests/cases/spec_$(1).tcl \
+  tables_folder=$(tables_folder) chart_folder=$(chart_folder) point
+
+test_points: tables chart
+	$(foreach c,$(tested_points),$(call point_run,$(c)) &&) true
 
 points: tables chart
-	$(foreach c,$(point_cases),$(MAKE) --no-print-directory build=$(build)/points/$(c) spec=tests/cases/spec_$(c).tcl \
-	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) point &&) true
+	@missed=""; for c in $(all_points); do $(call point_run,$$c) || missed="$$missed $$c"; done; \
+	  if [ -n "$$missed" ]; then echo "points that miss:$$missed"; exit 1; fi
 
-checks: netlist extract sizing node cases $(foreach b,$(benches),$(build)/benches/$(b).spice)
+checks: netlist extract sizing node cases test_points $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \

@@ -3,8 +3,9 @@
 # loss adds 2/A, so 1/Qi = gmd/gm1 + 2/A. Each pair's tail takes the whole number of bias units
 # that puts gmd nearest 0.8 of the damping pair's peak gm/ID. Its
 # devices sit at L 8 um for matching, at the width that gives gmd. Where that is under the least
-# width and the least width misses Qd by more than 2%, the devices lengthen at the same W/L, so
-# that a small gmd still lands in moderate inversion, and where they are wide they shorten.
+# width and the least width misses Qd by more than 2%, the devices lengthen at the same W/L, up to
+# the kit's longest L of 100 um, so that a small gmd still lands in moderate inversion, and where
+# they are wide they shorten.
 proc puctra::size_gq {spec tables ota} {
     set unit [dict get $spec bias_unit]
     set predictions [dict get $ota predictions]
@@ -35,10 +36,11 @@ proc puctra::size_gq {spec tables ota} {
             set ratio [damping_gm_id $spec $tables $length [rule least_width] $current]
             set held_q [expr {$gm1 / ($ratio * $current)}]
             if {abs($held_q / $damping_q - 1) > [rule damping_tolerance]} {
-                set stretch [expr {int(ceil([rule least_width] / $width))}]
+                set most [expr {int(floor([rule kit_longest] / double($length)))}]
+                set stretch [expr {min($most, int(ceil([rule least_width] / $width)))}]
                 set width [expr {$width * $stretch}]
                 set length [expr {$length * $stretch}]
-                set held 0
+                set held [expr {$width < [rule least_width]}]
             }
         }
         if {!$held && $length == [rule gq_length]} {

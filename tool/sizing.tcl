@@ -75,7 +75,7 @@ namespace eval puctra {
         loop_gain_limit 0.5 iteration_limit 50 settled_voltage 1e-9 search_limit 200 stack_limit 20 \
         gq_length 8 damping_lengths {4 2 1} damping_node_share 0.02 damping_peak_share 0.8 damping_window 0.15 \
         damping_tolerance 0.02 damping_ceiling 0.97 \
-        least_width 0.42 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
+        least_width 0.42 kit_longest 100 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
 proc puctra::rule {name} {
@@ -101,14 +101,14 @@ proc puctra::unit_size {spec name} {
 
 # A level stack device keeps the current a square that the proof case's replica gives it, so
 # that a stack of a few devices still drops the headroom. A larger current widens it and a
-# smaller one lengthens it.
+# smaller one lengthens it, up to the kit's longest L of 100 um.
 proc puctra::level_size {name current} {
     set size [rule $name]
     set drawn [rule ${name}_current]
     if {$current >= $drawn} {
         dict set size w [expr {round([dict get $size w] * $current / $drawn * 100) / 100.0}]
     } else {
-        dict set size l [expr {ceil([dict get $size l] * $drawn / $current * 10 - 1e-6) / 10.0}]
+        dict set size l [expr {min([rule kit_longest], ceil([dict get $size l] * $drawn / $current * 10 - 1e-6) / 10.0)}]
     }
     return $size
 }

@@ -6,33 +6,47 @@ Unless a line says otherwise, every figure here comes from `make test` at commit
 
 ## The specification
 
-spec/resonator.tcl is a Tcl dict that the tool reads in a safe interpreter.
+A specification is a Tcl dict that the tool reads in a safe interpreter. It needs only f0, q, delta and load. spec/resonator.tcl gives every key.
 
-| key | value | meaning |
-| --- | --- | --- |
-| kit, nfet, pfet | sky130A, sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | checked against the kit under PDK_ROOT |
-| f0 | 100 kHz | resonance frequency |
-| q, delta | 10, 0.10 | target Q and its tolerable rise |
-| load | 1 pF | differential load C, so Cnode is 2 pF |
-| vdd | 1.8 V | nominal supply, 0.9 of it at the cold corner |
-| ibias, bias_unit | 100 nA, 12.5 nA | reference current and the unit of every current |
-| fold_wiring, fold_coupling | 5.41 fF, 1.22 fF | extracted wiring on fold_a, and its part to fold_b |
+| key | proof case | default | meaning |
+| --- | --- | --- | --- |
+| f0 | 100 kHz | none | resonance frequency |
+| q, delta | 10, 0.10 | none | target Q and its tolerable rise |
+| load | 1 pF | none | differential load C, so Cnode is 2 pF |
+| kit, nfet, pfet | sky130A, sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | the same | checked against the kit under PDK_ROOT |
+| vdd | 1.8 V | 1.8 V | nominal supply, 0.9 of it at the cold corner |
+| ibias, bias_unit | 100 nA, 12.5 nA | chosen by the tool | reference current and the unit of every current |
+| fold_wiring, fold_coupling | 5.41 fF, 1.22 fF | the same | extracted wiring on fold_a, and its part to fold_b |
 
-A missing key, a value that is not a positive number, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key. The whole-units check allows a millionth of a unit, since 120 nA over 40 nA is 2.9999999999999996 in floating point.
+A missing f0, q, delta or load, a value that is not a positive number, one of ibias and bias_unit without the other, an ibias that is not a whole number of units, or a kit or device that is not on this machine stops the tool with a message that names the key. The whole-units check allows a millionth of a unit, since 120 nA over 40 nA is 2.9999999999999996 in floating point.
 
 The wiring figures come from `puctra pole` on the first extracted tool-sized cell, at commit d39c5ab. That cell was sized with the hand-sized cell's 4.85 fF from doc/ota.md, and both values give the same cascode. The cell of this run has 5.39 fF of wiring and the same 1.22 fF to fold_b.
 
+## The range
+
+The tool's stated range is f0 from 10 kHz to 1 MHz, Q from 2 to 30, delta from 0.05 to 0.15 and a differential load from 0.5 pF to 4 pF, on 1.8 V with the same topology. Inside it the tool either sizes the block within its own prediction or stops with the physical limit that it meets. `make sweep` maps the range on a grid of 120 specifications (The sweep, below).
+
+When the specification gives no ibias, the tool chooses the bias unit and ibias and says why in report.md.
+
+- I1 comes from the input pair's plan (step 2 below), without rounding.
+- The damping pair needs gmd = gm1/Qd, with Qd taken at a planned OTA gain of 2000.
+- The bias unit is I1/(2 n1) for the least n1 of PMOS units that puts the damping pair's tail at a whole number of bias units with its gm/ID within 15% of 0.8 of its peak at L 8 um. The damping pair's width then trims the rest.
+- ibias is one OTA's tail, 2 I1, so the reference and the tails mirror one to one.
+
 ## The order of sizing
 
-The tool follows the plan and looks every device up in the gm/ID tables (doc/tables.md) at its planned VDS and VSB.
+The tool follows the plan and looks every device up in the gm/ID tables (doc/tables.md) at its planned VDS and VSB. The figures are the proof case's.
 
-1. Gm = w0 C = 0.6283 uS, so each input device needs gm1 = 1.2566 uS. Qi = Q/(1 + delta) = 9.0909, the chart gives x = 21.988 for delta = 0.10, and f1 = x Qi f0 = 19.99 MHz.
-2. The input pair's I1 takes the least whole number of PMOS units (two bias units, 25 nA) for gm1 at 95% of its weak-inversion peak gm/ID, since the folding source carries I1 + I4 in PMOS units. That is 8 units of tail (50 nA a device). It then widens in units of W 2 um until it meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V. Two units give gm1 = 1.308 uS and a cold tail of 0.222 V.
-3. Before anything else the tool checks that the cascode can reach f1 at all. It then finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps, and the error says how much of g is the folding source's drain. Here g is 0.28.
-4. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
-5. The I4 floor is I1 plus the CM control share, 8 units here, so it does not bind. Where it binds, as at x = 2, the tool keeps four units and lowers the cascode's gm/ID with a longer L, so that the paper's pole still lands at f1.
-6. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
-7. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
+1. Gm = w0 C = 0.6283 uS, so each input device needs gm1 = 1.2566 uS. Qi = Q/(1 + delta) = 9.0909, the chart gives x = 21.988 for delta = 0.10, and f1 = x Qi f0 = 19.99 MHz. Before anything else the tool checks that a PMOS cascode at L 0.5 um or 0.15 um can reach f1 at all.
+2. The input pair plans its L and gm/ID. At each L of 1, 0.5 and 0.15 um it takes 0.88 of the weak-inversion peak gm/ID, about 12 nA/um at L 1 um, since nearer the peak the pair would need ten times the width for the last 7% of gm/ID. Where that density puts the pair's zero gm1/(2 pi Cgd) under twice f1, the density rises to the zero's. The L that needs the least I1 is tried first, the longest where several tie. Here L 1 um plans 48 nA.
+3. I1 takes the least whole number of PMOS units (two bias units, 25 nA) for that plan, since the folding source carries I1 + I4 in PMOS units. Where the cold tail widens the pair past what gm1 needs, the current falls first. That is 8 units of tail (50 nA a device). The pair takes the least width that meets gm1 at tt and leaves the tail 0.2 V at ss, -40 C and 1.62 V, in devices of W 2 um where whole devices put gm1 no more than 5% over and keep the zero, and otherwise in equal devices. Two devices give gm1 = 1.308 uS, a cold tail of 0.222 V and a zero at 46 MHz. A width that puts the zero under 2 f1 stops this L, and the next L of the plan is tried.
+4. Unit devices widen in proportion where the bias unit is larger than 12.5 nA, so that they keep the density and voltages that the proof case was planned at, and keep their width below it. The PMOS unit keeps L 4 um unless the folding source's drain would hold the cascode's loop gain over 0.5, and then shortens through L 2 um and 1 um at the same current a square.
+5. The tool finds the density of least I4 from I4 = 4 pi f1 Crest / ((gm/ID)(1 - g)), where the loop gain g counts the cascode's own Cgs4 + Csb4 and the folding source's drain, which grows with I4. The iteration stops with an error when g passes 0.5 or after 50 steps, and the error says how much of g is the folding source's drain. Here g is 0.28.
+6. The least-I4 cascode, 174 nA at 260 nA/um, is narrower than four units of the least width (0.42 um). The replica is one unit, so four units keep its current to a quarter of I4, and at that width the least current that meets f1 is 18 units. Four equal devices need a multiple of four, so I4 is 20 units, 250 nA.
+7. The I4 floor is I1 plus the CM control share, 8 units here, so it does not bind. Where it binds, as at x = 2 or at low f0, the tool keeps four units and brings the pole down to f1 by width at L 0.5 um, then by a longer L up to 8 um, then by width at L 8 um, so that the paper's pole still lands at f1.
+8. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
+9. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. Each level device keeps the current a square that the proof case's replica gives it, 62.5 nA in W 0.42 um and L 10 um for the PMOS stack and 25 nA in W 0.42 um and L 8 um for the NMOS stack, and widens at more current or lengthens at less. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
+10. The damping pair's tail takes the whole number of bias units that puts its gm/ID nearest 0.8 of its peak at L 8 um, of those under 0.97 of the peak. Here that is one unit, at 21.9 per volt. Its devices sit at L 8 um at the width that gives gmd. Where that is under the least width and the least width misses Qd by more than 2%, they lengthen at the same W/L. Where their capacitance on node pair A passes 2% of Cnode, they shorten through L 4, 2 and 1 um. The proof case's least width gives Qd of 9.083 against 9.170, so it stays at W 0.42 um and L 8 um.
 
 ## Sizes
 
