@@ -16,6 +16,7 @@ source [file join $puctra::root sizing.tcl]
 source [file join $puctra::root block.tcl]
 source [file join $puctra::root compare.tcl]
 source [file join $puctra::root ringdown.tcl]
+source [file join $puctra::root sweep.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -25,6 +26,7 @@ proc puctra::usage {} {
         "       puctra tables FOLDER ?JOBS?"
         "       puctra tables --summary FOLDER"
         "       puctra size SPEC TABLES CHART FOLDER"
+        "       puctra sweep GRID TABLES CHART FOLDER ?JOBS?"
         "       puctra compare PREDICTIONS POLE OTA_NETLIST OTA_BENCH NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
         "       puctra node PREDICTIONS NETLIST AC_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
@@ -61,6 +63,10 @@ proc puctra::main {argv} {
         size {
             if {[llength $arguments] != 4} { error [usage] }
             puts [join [size_command {*}$arguments] \n]
+        }
+        sweep {
+            if {[llength $arguments] ni {4 5}} { error [usage] }
+            puts [sweep_command {*}$arguments]
         }
         compare {
             if {[llength $arguments] != 8} { error [usage] }
