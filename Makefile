@@ -23,7 +23,7 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota ac ringdown startup
 
-.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases sweep checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -155,7 +155,15 @@ cases: tables chart
 	$(foreach c,$(node_cases),$(MAKE) --no-print-directory build=$(build)/cases/$(c) spec=tests/cases/spec_$(c).tcl \
 	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) node &&) true
 
-checks: netlist extract sizing node cases $(foreach b,$(benches),$(build)/benches/$(b).spice)
+# SWEEP
+# The sweep sizes every specification of its grid in JOBS workers, and its table and plot are
+# kept in doc/ beside the notes.
+sweep: tables chart
+	./tool/puctra sweep tests/cases/sweep_grid.tcl $(tables_folder) $(chart_folder)/chart.csv $(build)/sweep $(JOBS)
+	cp $(build)/sweep/supply.png doc/sweep.png
+	cp $(build)/sweep/sweep.md doc/sweep.md
+
+checks: netlist extract sizing node cases sweep $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
