@@ -10,8 +10,9 @@ The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and s
 | --- | --- |
 | `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, builds and checks the gm/ID tables, sizes the block, and builds every view of the design from source into build/: the schematics, the cell netlists from xschem, bench decks, and the GDS of puctra_ota from the Magic generators |
 | `make test` | builds, runs our own tests and checks, prints the open items of signoff/pending, and runs `signoff run signoff/resonator.toml` |
+| `make sweep` | sizes every specification of tests/cases/sweep_grid.tcl, prints how many sized, and refreshes doc/sweep.md and doc/sweep.png (doc/sizing.md) |
 
-Both commands take `JOBS=N`, the number of simulations that the chart sweep, the tables and signoff run at once. It defaults to the cores that `nproc` reports, so a second run beside the first should get a share of them.
+All three take `JOBS=N`, the number of simulations that the chart sweep, the tables and signoff run at once, and of the sizing workers of `make sweep`. It defaults to the cores that `nproc` reports, so a second run beside the first should get a share of them.
 
 The tool's own commands are listed by `tool/puctra` without arguments. `make views` refreshes the committed cell schematics in xschem/ after the sizes change, and `make benches` refreshes the committed bench decks in benches/ after a testbench schematic changes.
 

@@ -183,8 +183,53 @@ The proof case keeps its sizes, views and netlists at commit 3cbc733 too, and on
 
 At the repairs of commit 9b26b27 the proof case also kept its sizes. Its predictions moved in the fifth digit because the gate stacks ran until they settled, where they had stopped after 12 passes. The gain went from 2110.57 V/V to 2110.53 V/V and the sinks' VDS from 0.138121 V to 0.138119 V. The damping pair's line in report.md has since given the Qd that the least width reaches, 9.083 against the wanted 9.170.
 
+## Sweeps of the specification
+
+`puctra sweep GRID TABLES CHART FOLDER ?JOBS?` sizes every specification of a grid as `puctra size` sizes one, and `make sweep` runs it on tests/cases/sweep_grid.tcl. The grid is a Tcl file that sets `grid`, a dict of four lists, and the sweep takes their product with f0 outermost and the load innermost. Each point gets the proof case's kit, supply and wiring, and the tool chooses its ibias and bias unit.
+
+| input | meaning |
+| --- | --- |
+| GRID | the lists f0 (Hz), q, delta and load (F, differential), none empty, of positive numbers only |
+| TABLES, CHART | the gm/ID tables and the pole chart, as for `puctra size` |
+| FOLDER | the folder for the outputs |
+| JOBS | the number of worker processes, 1 by default |
+
+| output | contents |
+| --- | --- |
+| sweep.csv | one row a specification in grid order. A sized row holds ibias, the bias unit, the input and damping devices, I4 and the block's predictions, and a stopped row the tool's message, quoted |
+| sweep.md | the same rows as a Markdown table, with the stop in the last column |
+| supply.png | the predicted supply current at the tuned ibias against f0, one series a Q, from supply.gp |
+| workers/N | each worker's script, its rows and its output |
+
+The command prints how many points sized and how many stopped, and the score, the share that sizes within its own prediction. The score gates nothing. `make sweep` copies the table and the plot to doc/sweep.md and doc/sweep.png, and `make test` runs it among the checks.
+
+With JOBS above 1 we cut the grid into contiguous shares whose sizes differ by one at most, never more shares than points. Each share runs in a tclsh of its own that sources the package from the same tool folder, so each worker reads the tables once, in about 6 s. The parent waits for every worker and merges their rows in grid order.
+
+A point that stops is a result, and the command fails only where it cannot run.
+
+- The grid is missing, does not evaluate, or has a key missing, an unknown key, an empty list or a value that is not a positive number.
+- A gm/ID table or the chart cannot be read. Both are checked before the first point, since a missing table would otherwise stop every point with the same message.
+- A worker exits with an error or is killed, or its rows do not match its share one for one.
+- A sized result lacks a figure of the table or holds one that is not a number.
+- The sizing raises an error of Tcl's own, such as an unknown key, or an error without a message. A Tcl error inside a named sizing step comes out with that step's device and rule, and it counts as a stop.
+- gnuplot fails or writes no picture.
+
+At commit ea57387 the sweep sizes 16 of the 120 points. The stops fall into five kinds.
+
+| stop | points |
+| --- | --- |
+| the PMOS cascode's loop gain passes 0.5 (rule loop_gain_limit) | 42 |
+| the input pair's zero falls under 2 f1 (rule zero_factor) | 24 |
+| no PMOS gate stack of up to 20 devices keeps the folding source 0.37 V (rule stack_limit) | 23 |
+| the block's f0 misses by more than 10%, set by the input pair's I1 in whole PMOS units (rule pmos_unit_units) | 13 |
+| the PMOS gate stack of 5 does not settle within 50 passes (rule iteration_limit) | 2 |
+
+The stack_limit and iteration_limit stops name a bound of the search rather than a physical limit, and the stack_limit message does not give the headroom reached. At 15 kHz with Q 12, delta 0.12 and 0.7 pF, at 45 kHz with Q 3, delta 0.08 and 0.7 pF, and at 45 kHz with Q 6, delta 0.12 and 0.7 pF, 20 devices leave 0.359 V, so a longer stack might size them. At 15 kHz with Q 3 they leave 0.19 V to 0.26 V. These voltages come from a run of the sizing with its stacks logged, which is not kept. The two iteration_limit stops are both at Q 3, delta 0.12 and 3 pF, at 45 kHz and at 150 kHz.
+
 ## Run time
 
 At commit d39c5ab, with the tables and the chart built, `puctra size` took 5.3 s of wall time, and `make clean; make test` took 124.8 s of wall time on the eight cores of this machine, with 261.8 s of processor time, about 4.4 core-minutes against the plan's 90. On a clean clone at commit b877dd6, `.ci/run` under `taskset -c 0,1` with an empty HOME took 167.6 s of wall time and 234.8 s of processor time, about 3.9 core-minutes with the package installs.
 
 On a clean clone at commit 3cbc733, `.ci/run` under `taskset -c 0,1` with an empty HOME took 486 s of wall time and 665 s of processor time, about 11.1 core-minutes with the package installs, while a table build held two other cores of the machine. `puctra size` now takes about 8 s, and the two runs of `puctra node` about 12 s and 20 s, the second with its own sizing, views and netlists.
+
+At commit bd96495, on the eight cores of this machine with the tables and the chart built, `make sweep JOBS=2` took 289 s of wall time and 390 s of processor time, and `make sweep JOBS=8` took 98 s and 442 s. An even split of the JOBS=2 run would take about 195 s, so its two shares take unequal times. The shares are contiguous all the same, so that a worker's rows are a plain slice of the grid.
