@@ -23,7 +23,8 @@ kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 cells := puctra_ota
 benches := ota ac ringdown startup
 
-.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points checks test clean
+.PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
+  checks test clean
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -183,7 +184,15 @@ points: tables chart
 	@missed=""; for c in $(all_points); do $(call point_run,$$c) || missed="$$missed $$c"; done; \
 	  if [ -n "$$missed" ]; then echo "points that miss:$$missed"; exit 1; fi
 
-checks: netlist extract sizing node cases test_points $(foreach b,$(benches),$(build)/benches/$(b).spice)
+# SWEEP
+# The sweep sizes every specification of its grid in JOBS workers, and its table and plot are
+# kept in doc/ beside the notes.
+sweep: tables chart
+	./tool/puctra sweep tests/cases/sweep_grid.tcl $(tables_folder) $(chart_folder)/chart.csv $(build)/sweep $(JOBS)
+	cp $(build)/sweep/supply.png doc/sweep.png
+	cp $(build)/sweep/sweep.md doc/sweep.md
+
+checks: netlist extract sizing node cases test_points sweep $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
