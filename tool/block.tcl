@@ -4,8 +4,8 @@
 # that puts gmd nearest 0.8 of the damping pair's peak gm/ID. Its
 # devices sit at L 8 um for matching, at the width that gives gmd. Where that is under the least
 # width and the least width misses Qd by more than 2%, the devices lengthen at the same W/L, up to
-# the kit's longest L of 100 um, so that a small gmd still lands in moderate inversion, and where
-# they are wide they shorten.
+# L 16 um inside the 20 um where the kit's continuous models end, so that a small gmd still lands
+# in moderate inversion, and where they are wide they shorten.
 proc puctra::size_gq {spec tables ota} {
     set unit [dict get $spec bias_unit]
     set predictions [dict get $ota predictions]
@@ -29,7 +29,8 @@ proc puctra::size_gq {spec tables ota} {
     set current [expr {$units * $unit / 2.0}]
     set length [rule gq_length]
 
-    asking damping "sized for gmd of [format %.4f [expr {$gmd * 1e6}]] uS on $units bias units a pair" {
+    set counted [expr {$units == 1 ? "one bias unit" : "$units bias units"}]
+    asking damping "sized for gmd of [format %.4f [expr {$gmd * 1e6}]] uS on $counted a pair" {
         lassign [damping_width $spec $tables $length $gmd $current] width tail
         set held [expr {$width < [rule least_width]}]
         if {$held} {
@@ -51,7 +52,7 @@ proc puctra::size_gq {spec tables ota} {
     }
     set sized_gmd [expr {$ratio * $current}]
     set reason "gmd = gm1/Qd with Qd = [format %.3f $damping_q], at [format %.1f [expr {$gmd / $current}]] per volt"
-    set limit "on $units bias units a pair at L $length (rules gq_length, damping_peak_share)"
+    set limit "on $counted a pair at L $length (rules gq_length, damping_peak_share)"
     if {$held} {
         set reason [format "the least width at L %g, which gives Qd of %.3f against the wanted %.3f" \
             $length [expr {$gm1 / $sized_gmd}] $damping_q]
@@ -64,9 +65,9 @@ proc puctra::size_gq {spec tables ota} {
         tail [dict merge $mirror_n [dict create m $units]] \
         input $pair damping $pair \
         source [dict merge {model pfet_01v8} [unit_size $spec mirror_p] [dict create m $units]]]
-    set reasons [dict create diode "the reference, four units" tail "$units bias units for each pair" \
+    set reasons [dict create diode "the reference, four units" tail "$counted for each pair" \
         input "the same gm as the damping pair, for 0 dB at f0" damping $reason \
-        source "the two drain currents of each node, $units bias units"]
+        source "the two drain currents of each node, $counted"]
     return [dict create sizes $sizes reasons $reasons gmd $sized_gmd damping_q $damping_q \
         target_gmd $gmd current $current limit $limit]
 }
@@ -97,6 +98,10 @@ proc puctra::damping_width {spec tables length gmd current} {
         set vgs [lookup $tables nfet {tt 27} vgs $length [expr {$node - $tail}] $tail id_w $density]
         set last $tail
         set tail [expr {$node - $vgs}]
+        if {$tail < 0} {
+            error [format "at %.4g per volt and L %g um the diode's VGS of %.3f V passes vcm, so gmd needs less current than the tail's %.4g nA a device" \
+                [expr {$gmd / $current}] $length $vgs [expr {$current * 1e9}]]
+        }
         if {[settled $tail $last]} { return [list [expr {$current / $density * 1e6}] $tail] }
     }
     bound_reached "the tail voltage did not settle" iteration_limit

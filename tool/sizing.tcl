@@ -73,9 +73,9 @@ namespace eval puctra {
         fold_headroom 0.3 fold_margin 0.07 sink_headroom 0.11 \
         planned_fold 0.45 planned_tail 0.35 planned_gain 2000 \
         loop_gain_limit 0.5 iteration_limit 50 settled_voltage 1e-9 search_limit 200 stack_limit 20 \
-        gq_length 8 damping_lengths {4 2 1} damping_node_share 0.02 damping_peak_share 0.8 damping_window 0.15 \
+        gq_length 8 damping_lengths {4 2 1} damping_node_share 0.02 damping_peak_share 0.8 damping_floor_share 0.5 \
         damping_tolerance 0.02 damping_ceiling 0.97 \
-        least_width 0.42 kit_longest 100 f0_tolerance 0.1 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
+        least_width 0.42 kit_longest 20 f0_tolerance 0.1 chosen_f0_tolerance 0.02 load_units 4 mirror_ratio 4 head_units 4 cmfb_gain 2]
 }
 
 proc puctra::rule {name} {
@@ -101,7 +101,7 @@ proc puctra::unit_size {spec name} {
 
 # A level stack device keeps the current a square that the proof case's replica gives it, so
 # that a stack of a few devices still drops the headroom. A larger current widens it and a
-# smaller one lengthens it, up to the kit's longest L of 100 um.
+# smaller one lengthens it, up to L 20 um, where the kit's continuous models end.
 proc puctra::level_size {name current} {
     set size [rule $name]
     set drawn [rule ${name}_current]
@@ -163,6 +163,10 @@ proc puctra::input_bias {spec tables corner vdd current width length} {
         set vgs [lookup $tables nfet $corner vgs $length [expr {$fold - $tail}] $tail id_w $density]
         set last $tail
         set tail [expr {$vcm - $vgs}]
+        if {$tail < 0} {
+            error [format "at %.4g nA/um and L %g um the pair's VGS of %.3f V passes vcm of %.3f V and leaves no tail" \
+                [expr {$density * 1e3}] $length $vgs $vcm]
+        }
         if {[settled $tail $last]} {
             set ratio [lookup $tables nfet $corner gm_id $length [expr {$fold - $tail}] $tail id_w $density]
             return [dict create vgs $vgs tail $tail fold $fold density $density gm_id $ratio gm [expr {$ratio * $current}]]
@@ -225,7 +229,7 @@ proc puctra::input_plans {spec tables gm1 f1} {
 # carries I1 + I4 in PMOS units. The pair takes the least width that meets gm1 at tt and leaves
 # the tail sink its headroom at the cold corner with the low supply. It is drawn in devices of
 # W 2 um where whole devices put gm1 no more than 5% over and keep the zero, and otherwise in
-# equal devices that add up to that width. Width lowers the pair's zero gm1/(2 pi Cgd), so a width that puts it
+# equal devices that add up to that width, at least two a side for the common-centroid row. Width lowers the pair's zero gm1/(2 pi Cgd), so a width that puts it
 # under twice f1 stops this L, and the next L of the plans is tried.
 proc puctra::size_input {spec tables gm1 f1} {
     asking input "sized for gm1 at up to [rule input_peak_share] of the peak gm/ID, a cold tail of [rule tail_headroom] V and its zero at [rule zero_factor] f1" {
@@ -248,7 +252,7 @@ proc puctra::input_pair {spec tables gm1 f1 plan} {
 
     # devices
     set most [unit_size $spec input_unit]
-    set count [expr {int(ceil($high / $most - 1e-9))}]
+    set count [expr {max(2, int(ceil($high / $most - 1e-9)))}]
     set unit $most
     set whole [input_bias $spec $tables {tt 27} [dict get $spec vdd] $current [expr {$count * $most}] $length]
     if {[dict get $whole gm] > (1 + [rule input_overshoot]) * $gm1
@@ -322,12 +326,13 @@ proc puctra::input_zero_check {spec tables gm1 f1 current width length} {
 # BIAS UNIT
 # Where the specification gives no ibias, the tool chooses the bias unit so that both pairs that
 # set Q are whole numbers of units near their planned gm/ID. I1 is n1 PMOS units at 0.88 of the
-# input pair's peak, and the damping pair's tail nd bias units at 0.8 of its own peak at L 8,
-# within 15% that its width then trims. The first n1 that fits is taken, and ibias carries one
-# OTA's tail, so the reference and the tails mirror one to one.
+# input pair's plan, and the damping pair's tail nd bias units as the damping pair takes them,
+# at no less than half its peak at L 8, and wide enough to reach gmd at L 16 or shorter. A larger
+# unit keeps the folding source's drain small against I4, so the least n1 that fits is taken.
+# ibias carries one OTA's tail, so the reference and the tails mirror one to one.
 proc puctra::choose_bias {spec tables chart} {
     if {[dict exists $spec ibias]} { return $spec }
-    set gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
+    set gm1 [sized_gm1 $spec]
     set qi [intrinsic_q [dict get $spec q] [dict get $spec delta]]
     set f1 [pole_target [dict get $spec f0] $qi [dict get [pole_factor [read_chart $chart] [dict get $spec delta]] x]]
     set inverse [expr {1.0 / $qi - 2.0 / [rule planned_gain]}]
@@ -345,18 +350,21 @@ proc puctra::choose_bias {spec tables chart} {
         if {$current eq ""} { error [join $failures ", and "] }
         set current
     }]
-    set target [expr {[rule damping_peak_share] * [damping_peak $spec $tables]}]
+    set peak [damping_peak $spec $tables]
+    set target [expr {[rule damping_peak_share] * $peak}]
+    set longest [expr {[rule gq_length] * int(floor([rule kit_longest] / double([rule gq_length])))}]
     for {set units 1} {$units <= [rule search_limit]} {incr units} {
         set unit [expr {$input / ($units * [rule pmos_unit_units])}]
         set unit [expr {[ceiling_digits $unit 4]}]
-        set damping [expr {round(2 * $gmd / ($target * $unit))}]
-        if {$damping < 1} { continue }
+        set damping [damping_units $gmd $unit $target $peak]
+        if {$damping eq ""} { continue }
         set needed [expr {2 * $gmd / ($damping * $unit)}]
-        if {abs($needed / $target - 1) <= [rule damping_window]} {
-            set ibias [expr {2 * $units * [rule pmos_unit_units] * $unit}]
-            return [dict merge $spec [dict create bias_unit $unit ibias $ibias chosen [dict create \
-                input_units $units damping_units $damping damping_gm_id $needed target_gm_id $target]]]
-        }
+        if {$needed < [rule damping_floor_share] * $peak} { continue }
+        if {[catch {damping_width $spec $tables [rule gq_length] $gmd [expr {$damping * $unit / 2.0}]} fit]} { continue }
+        if {[lindex $fit 0] * $longest / [rule gq_length] < [rule least_width]} { continue }
+        set ibias [expr {2 * $units * [rule pmos_unit_units] * $unit}]
+        return [dict merge $spec [dict create bias_unit $unit ibias $ibias chosen [dict create \
+            input_units $units damping_units $damping damping_gm_id $needed target_gm_id $target]]]
     }
     bound_reached "no bias unit puts both pairs near their planned gm/ID" search_limit
 }
@@ -789,7 +797,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     set vdd [dict get $spec vdd]
     set f0 [dict get $spec f0]
     set pmos [rule pmos_unit_units]
-    set gm1 [input_device_gm $f0 [dict get $spec load]]
+    set gm1 [sized_gm1 $spec]
     set f1 [pole_target $f0 $qi $x]
 
     # A pole target past the cascode's reach stops here, before the input pair is sized.
@@ -846,7 +854,7 @@ proc puctra::size_ota_at {spec tables qi x} {
     set reference [expr {int(round([dict get $spec ibias] / $unit))}]
     apply $add reference nfet_01v8 $mirror_n $reference "ibias in bias units of [format %.1f [expr {$unit * 1e9}]] nA"
     apply $add tail nfet_01v8 $mirror_n [dict get $input tail_units] \
-        "2 I1, I1 in whole PMOS units at up to 95% of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
+        "2 I1, I1 in whole PMOS units at up to [rule input_peak_share] of the peak gm/ID for gm1 of [format %.3f [expr {$gm1 * 1e6}]] uS"
     apply $add sink nfet_01v8 $mirror_n [expr {$sinking - $control}] \
         "the folding current less I1 at the sinks' VDS, less the CM control share"
     apply $add cm_control nfet_01v8 $mirror_n $control "half the sinking units, so that the CMFB's loop gain holds the common mode"
@@ -1051,7 +1059,23 @@ proc puctra::sizing_report {spec_path spec result} {
 }
 
 # COMMAND
+# Where the tool chose ibias, the devices on the load nodes would otherwise pull f0 under its
+# target by what they add to Cnode. So when the first pass predicts f0 more than 2% off, the
+# sizing runs once more with gm1 scaled by the miss.
 proc puctra::size_resonator {spec tables chart} {
+    set result [size_pass $spec $tables $chart]
+    set block [dict get $result block]
+    set miss [expr {[dict get $spec f0] / ([dict get $block f0_at_ibias_khz] * 1e3)}]
+    if {[dict exists $result spec chosen] && abs($miss - 1) > [rule chosen_f0_tolerance]} {
+        dict set spec gm1_scale $miss
+        set result [size_pass $spec $tables $chart]
+    }
+    check_block [dict get $result spec] [dict get $result block] [dict get $result reasons_of_block]
+    dict unset result reasons_of_block
+    return $result
+}
+
+proc puctra::size_pass {spec tables chart} {
     set spec [choose_bias $spec $tables $chart]
     set result [size_ota $spec $tables $chart]
     set spec [dict get $result spec]
@@ -1059,7 +1083,7 @@ proc puctra::size_resonator {spec tables chart} {
     set loads [size_loads $spec]
     set nodes [block_nodes $spec $tables $result [dict get $gq sizes]]
     set block [predict_block $spec $result $gq $loads $nodes]
-    check_block $spec $block [block_reasons $spec $result $gq $loads $block $nodes]
+    dict set result reasons_of_block [block_reasons $spec $result $gq $loads $block $nodes]
     dict set result spec $spec
     dict set result gq $gq
     dict set result bias [size_bias $spec [dict get $result sizes]]
@@ -1067,6 +1091,13 @@ proc puctra::size_resonator {spec tables chart} {
     dict set result nodes $nodes
     dict set result block $block
     return $result
+}
+
+# gm1 that f0 and the load ask for, scaled on a second pass of a chosen ibias.
+proc puctra::sized_gm1 {spec} {
+    set gm1 [input_device_gm [dict get $spec f0] [dict get $spec load]]
+    if {[dict exists $spec gm1_scale]} { set gm1 [expr {$gm1 * [dict get $spec gm1_scale]}] }
+    return $gm1
 }
 
 proc puctra::size_command {spec_path tables chart folder} {
