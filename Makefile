@@ -173,7 +173,7 @@ $(build)/point/report.txt: $(build)/sizing/sizes.tcl $(build)/netlist/puctra_res
 # load. make test runs two of them, and make points runs all six to the end and names those
 # that miss.
 tested_points := point_f150k_q25 point_f800k_q6
-all_points := $(tested_points) point_f15k_q25 point_f45k_q12 point_f15k_q3 point_f800k_q3
+all_points := $(tested_points) point_f15k_q12 point_f15k_q6 point_f15k_q3 point_f800k_q3
 point_run = $(MAKE) --no-print-directory build=$(build)/points/$(1) spec=tests/cases/spec_$(1).tcl \
   tables_folder=$(tables_folder) chart_folder=$(chart_folder) point
 

@@ -414,4 +414,45 @@ namespace eval sizing_tests {
         expr {[dict get $read level_p series] == [dict get $sizes level_p series]
             && [dict get $read fold m] == [dict get $sizes fold m]}
     } -result 1
+
+    # THE RANGE
+    test range-inside {the proof case lies inside the stated range} -body {
+        variable root
+        puctra::outside_range [puctra::read_spec [file join $root spec resonator.tcl]]
+    } -result {}
+
+    test range-edges {each end of the range lies inside, and a value just past either end is named} -body {
+        set base {f0 100e3 q 10 delta 0.1 load 1e-12}
+        list [puctra::outside_range [dict merge $base {f0 10e3 q 30 delta 0.05 load 4e-12}]] \
+            [puctra::outside_range [dict merge $base {f0 1e6 q 2 delta 0.15 load 0.5e-12}]] \
+            [llength [puctra::outside_range [dict merge $base {f0 9.99e3 q 30.1 delta 0.151 load 0.49e-12}]]] \
+            [puctra::outside_range [dict merge $base {f0 1.001e6}]]
+    } -result {{} {} 4 {{f0 of 1001 kHz lies outside the tool's stated range of 10 to 1000 kHz}}}
+
+    test range-report {a specification outside the range sizes and its report says so} -body {
+        variable root
+        variable cases
+        variable tables
+        variable chart
+        set folder [file join $root build tests sizing outside_range]
+        puctra::size_command [file join $cases spec_outside_range.tcl] $tables $chart $folder
+        string match "*Note: q of 1 lies outside the tool's stated range of 2 to 30.*" \
+            [puctra::read_text [file join $folder report.md] report]
+    } -result 1
+
+    # THE RANGE'S FRESH REVIEW
+    test chosen-second-pass {at 1 MHz, Q 2 and 0.5 pF the nodes pull f0 9% low, and the second pass brings it within 2%} -body {
+        set result [resonator chosen_second_pass]
+        list [expr {[dict get $result spec gm1_scale] > 1.05}] \
+            [expr {abs([dict get $result block f0_at_ibias_khz] / 1000 - 1) <= 0.02}]
+    } -result {1 1}
+
+    test damping-under-unit {a damping pair that needs less than its one bias unit names the VGS that passes vcm} -body {
+        resonator damping_under_unit
+    } -returnCodes error -match glob -result {damping, sized for gmd of * uS on one bias unit a pair: at * per volt and L 8 um the diode's VGS of * V passes vcm, so gmd needs less current than the tail's 1.375 nA a device}
+
+    test input-two-devices {the input pair takes two devices a side at least} -body {
+        dict get [resonator chosen_second_pass] sizes input m
+    } -result 2
+
 }

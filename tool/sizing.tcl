@@ -257,7 +257,7 @@ proc puctra::input_pair {spec tables gm1 f1 plan} {
     set whole [input_bias $spec $tables {tt 27} [dict get $spec vdd] $current [expr {$count * $most}] $length]
     if {[dict get $whole gm] > (1 + [rule input_overshoot]) * $gm1
             || [catch {input_zero_check $spec $tables $gm1 $f1 $current [expr {$count * $most}] $length}]} {
-        set unit [expr {ceil($high / $count * 100 - 1e-6) / 100.0}]
+        set unit [expr {max([rule least_width], ceil($high / $count * 100 - 1e-6) / 100.0)}]
     }
     set width [expr {$count * $unit}]
     set zero [input_zero_check $spec $tables $gm1 $f1 $current $width $length]
@@ -1052,10 +1052,39 @@ proc puctra::sizing_report {spec_path spec result} {
                 [join [dict get $device terminals] " and "] [expr {[dict get $device capacitance] * 1e15}]]
         }
     }
+    if {[dict exists $spec chosen]} {
+        lappend lines "" [format "The specification gives no ibias, so the tool chose a bias unit of %.4g nA, with I1 of %d PMOS unit(s) and the damping pair's tail of %d bias units at %.1f per volt against its planned %.1f, and ibias of %.4g nA, one OTA's tail." \
+            [expr {[dict get $spec bias_unit] * 1e9}] [dict get $spec chosen input_units] [dict get $spec chosen damping_units] \
+            [dict get $spec chosen damping_gm_id] [dict get $spec chosen target_gm_id] [expr {[dict get $spec ibias] * 1e9}]]
+        if {[dict exists $spec gm1_scale]} {
+            lappend lines [format "A first pass put f0 off its target, so gm1 was sized %.4g times what the load alone asks for, to carry the devices on the nodes." [dict get $spec gm1_scale]]
+        }
+    }
+    foreach outside [outside_range $spec] { lappend lines "" "Note: $outside." }
     lappend lines "" [format "The gain bounds Q at A/2 = %.0f against the target of %g." [dict get $gain bound] [dict get $spec q]]
     if {![dict get $gain met]} { lappend lines "The OTA gain is below 2 Q." }
     foreach warning [dict get $predictions warnings] { lappend lines "" "Warning: $warning." }
     return [join $lines \n]
+}
+
+# The tool's stated range, which report.md names when a specification leaves it.
+namespace eval puctra {
+    variable stated_range {f0 {10e3 1e6 1e3 kHz} q {2 30 1 {}} delta {0.05 0.15 1 {}} load {0.5e-12 4e-12 1e-12 pF}}
+}
+
+proc puctra::outside_range {spec} {
+    variable stated_range
+    set notes {}
+    dict for {key bounds} $stated_range {
+        lassign $bounds low high scale unit
+        set value [dict get $spec $key]
+        if {$value < $low * (1 - 1e-9) || $value > $high * (1 + 1e-9)} {
+            set note [format "%s of %g %s lies outside the tool's stated range of %g to %g %s" \
+                $key [expr {$value / $scale}] $unit [expr {$low / $scale}] [expr {$high / $scale}] $unit]
+            lappend notes [string trim [regsub -all {  +} $note " "]]
+        }
+    }
+    return $notes
 }
 
 # COMMAND

@@ -1,1 +1,0 @@
-set resonator [dict create f0 15e3 q 25 delta 0.12 load 3e-12]
