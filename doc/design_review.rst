@@ -354,3 +354,80 @@ The reviewer found the node model and cdiode_w sound in every case that it ran. 
      - None in this repair. The damping pair's sizing is outside it, and the range release is to name physical limits.
      - Not covered.
 
+
+Review of the sizing across the range
+-------------------------------------
+
+The release that sizes any specification in the stated range changes the plan's order of sizing. The tool now chooses ibias and the bias unit, plans the input pair's L and density from its zero, sets the damping pair's units and length from gmd, scales the unit devices with the bias unit, and shortens the PMOS unit and the cascode where the pole asks for it (doc/sizing.md, The order of sizing). One fresh reviewer, given the plan and the change at commit 7c7df9a, worked it through. We had already committed the change, so the review ran after it rather than before. The reviewer ran 16 corners of the range and a grid of 225 specifications from 10 kHz to 1 MHz, Q 2 to 30, delta 0.05 to 0.15 and 0.5 pF to 4 pF. Its runs are not kept. We fixed what the table says at the commit of this section and reran the sweep and the six simulated points (doc/sizing.md).
+
+The reviewer found these parts sound. The proof case keeps its sizes. The checks of the specification and its defaults hold. The closed form of the pole chart agrees within 0.2% with a two-pole gyrator at Qi of 1.74 and 1.9, below the chart's sweep. A device past L 8 um, looked up at L 8 um with its current scaled, matches ngspice within 0.1% in gm/ID and 1.3 mV in VGS. The limit of the input pair's zero against its cold tail is physical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - W1
+     - The level devices and the damping pair lengthened without a bound, to L 541.6 um at 10 kHz, Q 2, delta 0.05 and 0.5 pF, and L 200 um at 10 kHz, Q 30, delta 0.15 and 4 pF. The kit's continuous models, which ngspice and signoff load, end at L 20.2 um, so 74 of 127 sized specifications held a device that ngspice cannot simulate.
+     - critical
+     - Every drawn L stops at 20 um (rule kit_longest). The damping pair lengthens to L 16 um at most and the level stacks take more devices of L 20 um. A damping pair that the least width at L 16 um leaves too strong now stops on Q and names it. Series damping devices, which would reach further, are not drawn yet.
+     - review-q-12 and heavy-damping in tests/sizing.test, and the six points of `make points`, which simulate every sized device.
+   * - W2
+     - At high Q the chosen bias unit falls to a few nA, so each PMOS unit of W 0.42 um carries little current and the folding source's drain holds the cascode's loop gain over 0.5. 100 kHz, Q 20, delta 0.1 and 1 pF stopped with a chosen unit of 6.25 nA and sized with a given unit of 12.5 nA.
+     - high
+     - In part. The bias unit is now the largest that lets the damping pair reach gmd at no less than half its peak gm/ID and at L 16 um or shorter. The damping pair's tail is still a whole number of bias units, so a small gmd still forces a small unit. A tail below one unit, from a series stack or a down-ratio in the bias cell, is left for the next release.
+     - The loop-gain stops of doc/sweep.md.
+   * - W3
+     - From 316 kHz up the input pair runs at L 0.15 um near its peak gm/ID and the damping pair at 0.8 of its own peak, so gm1/gmd moves with temperature. At 1 MHz, Q 2, delta 0.05 and 1 pF the tables put gm1/gmd 12% high at ss, -40 C against a window of 5%.
+     - high
+     - None in this release. The block's check is at tt only. Planning both pairs at the same share of their peaks, and checking Qd at the cold and hot tables, would change the damping rule again, and no simulated point reaches the corners yet.
+     - Not covered. The six points run at tt only.
+   * - W4
+     - From f1 of about 120 MHz every specification stops at the input pair, with three chained messages. At 1 MHz, Q 30, delta 0.05 and 4 pF the last one named a VSB of -0.017 V outside the tables, where the pair's VGS had passed vcm.
+     - high
+     - The input pair's tail solve now stops on a VGS that passes vcm and names it. The stated range stays the one the release asks for, and doc/sizing.md says where in it the input pair's zero stops the tool.
+     - The input-zero stops of doc/sweep.md, and fresh-input-zero in tests/sizing.test.
+   * - W5
+     - Where the tool chose ibias, the devices on the nodes pulled f0 under its target. 1 MHz, Q 2, delta 0.15 and 0.5 pF stopped with f0 at 894.5 kHz.
+     - medium
+     - When the tool chose ibias and the first pass misses f0 by more than 2%, it sizes once more with gm1 scaled by the miss (rule chosen_f0_tolerance). The same specification now predicts 994.5 kHz.
+     - chosen-second-pass in tests/sizing.test.
+   * - W6
+     - The damping pair's 2% rule on node pair A ran only at L 8 um, and a lengthened pair held 12.8% of Cnode at 10 kHz, Q 2, delta 0.15 and 0.5 pF.
+     - medium
+     - The lengthened pair now stops at W 0.42 um and L 16 um, about twice the gate area of the proof case's damping device, which holds 10.2 fF (W1).
+     - The nodes' devices of every sized row of the sweep are in its predictions. No test holds this case.
+   * - W7
+     - With a given ibias, a damping pair that needs less than its one bias unit stopped on a VSB outside the tables, at 10 kHz, Q 30, delta 0.1, 1 pF, ibias 11 nA and a unit of 2.75 nA.
+     - medium
+     - The damping pair's tail solve now stops where the diode's VGS passes vcm and says that gmd needs less current than the tail gives.
+     - damping-under-unit in tests/sizing.test.
+   * - W8
+     - At 100 kHz, Q 2, delta 0.1 and 4 pF the PMOS stack met its headroom at 10 devices but outside the tables' VSB, and the stop blamed the replica's current.
+     - medium
+     - None beyond the message, which says that part of the stack lies outside the tables' VDS and VSB. Widening the PMOS tables' VSB sweep is a tables change left for its own issue.
+     - The level_p stops of doc/sweep.md.
+   * - W9
+     - The input unit widened with the bias unit, so 71 of 127 sized specifications drew one input device a side, which the common-centroid row cannot hold.
+     - medium
+     - The pair now takes two devices a side at least.
+     - input-two-devices in tests/sizing.test, and the input_m column of doc/sweep.md.
+   * - W10
+     - The chosen ibias runs from 4.6 nA to 3.9 uA, outside the proof case's 30 nA to 300 nA, with bias units down to 0.19 nA, where leakage at 85 C is not predicted. The proof case without ibias chose 96 nA in units of 12 nA.
+     - low
+     - None. report.md now says how the unit was chosen. The range of ibias belongs to the port of the proof case, and leakage at sub-nA units is a corner study that the tool does not yet run.
+     - range-report in tests/sizing.test reads the report. Leakage is not covered.
+   * - W11
+     - Q of 1 and delta of 0.3 at 100 kHz sized without a note.
+     - low
+     - report.md names every key outside the stated range.
+     - range-inside, range-edges and range-report in tests/sizing.test.
+   * - W12
+     - The tail's reason still gave 95% of the peak, and the damping cell's rows read "1 bias units".
+     - low
+     - Both texts follow the rules now.
+     - bound-damping-past in tests/sizing.test reads the damping cell's text.

@@ -191,14 +191,14 @@ proc puctra::bench_deck {bench corner title parameters netlist} {
 # The ringdown deck runs in a folder of its own, since it writes its waveform where it runs. A
 # waveform left by an earlier run is deleted first, so that a run that writes none fails.
 # Returns the values that the deck printed and the figures of its waveform.
-proc puctra::ringdown_run {lines folder} {
+proc puctra::ringdown_run {lines folder {cycles ""}} {
     file mkdir $folder
     set waveform [file join $folder ringdown.txt]
     file delete $waveform
     set deck [file join $folder ringdown.spice]
     write_text $deck [join $lines \n]
     set output [lindex [run_batch [list $deck] 1] 0 0]
-    return [list [printed_values $output] [ringdown_figures $waveform]]
+    return [list [printed_values $output] [ringdown_figures $waveform $cycles]]
 }
 
 # The MiM units of one node in a cell, moved onto another net with their bottom plates on ground.
@@ -344,7 +344,11 @@ proc puctra::point_figures {predictions_path netlist ac ringdown folder} {
 
     # The ringdown bench prints its tuned ibias only when the tuning reached f0, so a burst away
     # from f0 fails here rather than read a Q.
-    lassign [ringdown_run $ringdown_deck [file join $folder ringdown]] values ringing
+    # A low Q rings down below a millionth of the burst within the fit's 20 cycles, so the fit
+    # takes two cycles for each unit of the simulated Q, four at least, the envelope then falling
+    # by about exp(-2 pi) over them.
+    set cycles [expr {min($puctra::ringdown_cycles, max(4, int(floor(2 * [dict get $figures q_100k]))))}]
+    lassign [ringdown_run $ringdown_deck [file join $folder ringdown] $cycles] values ringing
     printed $values ibias_tuned_na
     dict set figures q_decay [dict get $ringing q_decay]
     dict set figures f_ring_khz [dict get $ringing f_ring_khz]

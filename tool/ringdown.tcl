@@ -100,15 +100,16 @@ proc puctra::ringdown_fit {times values cycles} {
 
 # REPORT
 # Without a file, the waveform is the one that the ringdown bench writes in signoff's run folder.
-proc puctra::ringdown_figures {{path ""}} {
+proc puctra::ringdown_figures {{path ""} {cycles ""}} {
     variable ringdown_file
     variable ringdown_cycles
+    if {$cycles eq ""} { set cycles $ringdown_cycles }
     if {$path eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set, so name the waveform file" }
         set path [file join $::env(SIGNOFF_DIR) $ringdown_file]
     }
     lassign [read_waveform $path] times values
-    return [ringdown_fit $times $values $ringdown_cycles]
+    return [ringdown_fit $times $values $cycles]
 }
 
 proc puctra::ringdown_report {{path ""}} {
