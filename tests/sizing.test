@@ -455,4 +455,9 @@ namespace eval sizing_tests {
         dict get [resonator chosen_second_pass] sizes input m
     } -result 2
 
+
+    test chosen-no-unit {at 15 kHz, Q 12 and 0.7 pF no chosen bias unit fits the damping pair, and the stop says that gmd needs less than one unit} -body {
+        resonator damping_no_unit
+    } -returnCodes error -match glob -result {damping, planned for gmd of 11.74 nS: no bias unit I1/(2 n1) gives a tail of whole bias units *, so gmd needs a tail under one bias unit}
+
 }

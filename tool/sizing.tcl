@@ -366,7 +366,8 @@ proc puctra::choose_bias {spec tables chart} {
         return [dict merge $spec [dict create bias_unit $unit ibias $ibias chosen [dict create \
             input_units $units damping_units $damping damping_gm_id $needed target_gm_id $target]]]
     }
-    bound_reached "no bias unit puts both pairs near their planned gm/ID" search_limit
+    error [format "damping, planned for gmd of %.4g nS: no bias unit I1/(2 n1) gives a tail of whole bias units at which the damping pair lies between %g and %g of its peak gm/ID and is wide enough for the least width at L %g um, so gmd needs a tail under one bias unit" \
+        [expr {$gmd * 1e9}] [rule damping_floor_share] [rule damping_ceiling] $longest]
 }
 
 proc puctra::ceiling_digits {value digits} {

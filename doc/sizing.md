@@ -118,17 +118,17 @@ On the proof case the devices add 32.9 fF to each node of pair A and 22.1 fF to 
 
 `puctra node`, in `make test`, runs the sized resonator schematic at tt and the predictions' ibias. It puts a unit AC current into each node of a pair in opposite senses, with the inputs held, and takes the node's capacitance from the imaginary part of its admittance, B = w C - 1/(w L), at two frequencies. Near f0 the damping on the other pair bends the gyrator's part away from 1/w, and a first form of the command, which fitted at f0 and 2 f0, put pair B of the proof case at 16.1 fF. In sweeps from 10 kHz to 10 MHz, which are not kept, the fitted C of pair B settled from about 500 kHz up, so the command fits at 10 f0 and 20 f0, well under the OTAs' second pole. Each pair's own MiM units run alone in the same deck, and the devices' share is the difference, so that a fault in one pair's MiM is named as such. The same command measures f0 and Q of the differential response at that ibias. Each pair's devices must lie within 15% of the prediction, its MiM within 1%, f0 within 10% and Q within 20%. tests/node.test holds each limit and runs the command on an ideal tank with 30 fF and 10 fF of known devices, which it reads back to 0.01 fF.
 
-`make test` runs it on the proof case and on tests/cases/spec_wide_damping.tcl, which asks for Q of 8.4. There the damping pair takes gm/ID of 27.2 at its single bias unit and L 8 um, so its devices are W 24.12 um. The figures come from `make test` at commit f136478, which prints the MiM of each pair, and commit 3cbc733 gave the same figures with one MiM line.
+`make test` runs it on the proof case and on tests/cases/spec_wide_damping.tcl, which asks for Q of 8.4. Up to commit 02ddae6 the damping pair took gm/ID of 27.2 at its single bias unit and L 8 um, so its devices were W 24.12 um. The figures of that form come from `make test` at commit f136478, which prints the MiM of each pair, and commit 3cbc733 gave the same figures with one MiM line. In the range release the same damping pair shortens to L 2 um and W 5.04 um, under 2% of Cnode, and `make cases` at commit 001e0d3 gives the third pair of columns.
 
-| figure | proof case, predicted | simulated | ratio | wide_damping, predicted | simulated | ratio |
-| --- | --- | --- | --- | --- | --- | --- |
-| MiM of a node of either pair, pF | 1.9996 | 1.9996 | 1.000 | 1.9996 | 1.9996 | 1.000 |
-| devices on a node of pair A, fF | 32.89 | 33.14 | 0.993 | 472.8 | 473.4 | 0.999 |
-| devices on a node of pair B, fF | 22.10 | 22.29 | 0.992 | 21.50 | 21.59 | 0.996 |
-| f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 | 93.12 | 95.39 | 0.976 |
-| Q at 100 nA | 9.734 | 10.01 | 0.973 | 9.125 | 8.619 | 1.059 |
+| figure | proof case, predicted | simulated | ratio | wide_damping at L 8 um, predicted | simulated | ratio | wide_damping at L 2 um, predicted | simulated | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| MiM of a node of either pair, pF | 1.9996 | 1.9996 | 1.000 | 1.9996 | 1.9996 | 1.000 | 2 | 2 | 1.000 |
+| devices on a node of pair A, fF | 32.89 | 33.14 | 0.993 | 472.8 | 473.4 | 0.999 | 51.81 | 51.89 | 0.998 |
+| devices on a node of pair B, fF | 22.10 | 22.29 | 0.992 | 21.50 | 21.59 | 0.996 | 21.5 | 21.6 | 0.995 |
+| f0 at 100 nA, kHz | 102.7 | 105.2 | 0.976 | 93.12 | 95.39 | 0.976 | 102.2 | 104.7 | 0.977 |
+| Q at 100 nA | 9.734 | 10.01 | 0.973 | 9.125 | 8.619 | 1.059 | 8.262 | 7.977 | 1.036 |
 
-The remaining 2.4% of f0 is gm1, which the tables put at 1.308 uS and the same operating point at 1.34 uS. The prediction of commit f8d09a7, which left puctra_gq off the nodes, gave wide_damping f0 of 103.19 kHz and Q of 8.194 for the same sizes, 1.082 and 0.951 times the schematic. With Q of 8.3 (tests/cases/spec_damping_heavy.tcl) the damping devices are W 40.59 um and hold 699 fF. The tool now stops there on f0 of 88.3 kHz and names the damping pair first, while the prediction of commit f8d09a7 passed with f0 of 103.19 kHz and Q of 8.088. Both older figures come from that commit's `puctra::predict_block` on the tables of commit 3cbc733 with cdiode_w removed.
+The remaining 2.4% of f0 is gm1, which the tables put at 1.308 uS and the same operating point at 1.34 uS. The prediction of commit f8d09a7, which left puctra_gq off the nodes, gave wide_damping f0 of 103.19 kHz and Q of 8.194 for the same sizes, 1.082 and 0.951 times the schematic. With Q of 8.3 (tests/cases/spec_damping_heavy.tcl) the damping devices were W 40.59 um and held 699 fF. At commit 3cbc733 the tool stopped there on f0 of 88.3 kHz and named the damping pair first, while the prediction of commit f8d09a7 passed with f0 of 103.19 kHz and Q of 8.088. Both older figures come from that commit's `puctra::predict_block` on the tables of commit 3cbc733 with cdiode_w removed.
 
 The fault gq_off_the_nodes leaves puctra_gq's devices off the prediction again. Its entry runs `make node`, which must fail on pair A. In `signoff run signoff/resonator.toml --only faults -v` on the working tree just before commit 3cbc733, which differs from it in comments only, pair A's devices were predicted at 22.1 fF against 33.14 fF, a ratio of 0.667.
 
@@ -156,14 +156,17 @@ The tool stops with an error rather than write sizes that it cannot stand behind
 
 - Every loop is bounded by a count. The input pair's and the damping pair's tail voltages, the gate stacks and the fixed point of I4 and Cn1 settle to 1 nV or stop after 50 passes (rule iteration_limit). The searches over whole units stop after 200 passes (rule search_limit), and the stacks after 20 devices (rule stack_limit). The proof case needs 21 passes, in its gate stacks.
 - A lookup outside the tables stops with the value, the range and the grid point, prefixed by the device, the rule and the corner. The tables sweep VSB to 0.9 V (doc/tables.md).
-- A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool.
+- A gate stack's iteration holds its biases and its density inside the table's grid while it runs, and moves the replica's drop halfway each step, since a plain step swings about the drop near the least VDS. A stack that settles with anything held does not count as keeping its headroom, and at tt it stops the tool. A stack that does not settle within its passes counts as not keeping it, and the next longer stack is tried. Only where no stack settles does the bound stop the tool.
+- The physical limits of the range each stop the tool with their own message. The PMOS cascode that no density at L 0.15 um brings under its loop gain names f1. The input pair whose zero falls under twice f1 before its cold tail is met names the width, the zero and the tail at each L. A pair or a damping diode whose VGS passes vcm says so. The folding source whose drain holds the cascode's loop gain over 0.5 names its share and its unit. A level stack of 20 devices that leaves too little headroom names the replica's current and its current a square. Every drawn L stays at or under 20 um, where the kit's continuous models end (rule kit_longest).
 - The block's prediction at tt must meet the specification. f0 at the specification's ibias must lie within 10% of f0 (rule f0_tolerance), and Q from Q (1 - delta) to Q (1 + delta). f0 is the product of two factors, gm1 against what f0 needs and the nodes' capacitance against the specification's load. Q is the product of three, the block's Qi on even nodes against the sizing's Qi, the lift from pair A's heavier nodes (see The load nodes), and the pole's lift against 1 + delta. The message names the device of the factor furthest from 1 with the rules that set it. For the pole that is the input pair when its zero lies under the folding node's pole, and the PMOS cascode otherwise.
+
+Where the tool chose ibias and its first pass predicts f0 more than 2% off, it sizes once more with gm1 scaled by that miss, since the devices on the nodes pull f0 down by what they add to Cnode (rule chosen_f0_tolerance). A given ibias is never moved. report.md says how the bias unit was chosen and names every key of the specification outside the stated range.
 
 The block line of `puctra size`, report.md and predictions.tcl name the specification's f0 and ibias. The block predictions carry ibias_na and f0_khz, and `puctra compare` refuses predictions for any other than the ac bench's 100 nA and 100 kHz. `puctra point` runs the ac and ringdown benches at the predictions' own ibias and f0 (doc/resonator.md).
 
 ## Other specifications
 
-The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF the input current rises by 1.5 and 2 times. Q of 5 and 15 take less and more cascode current. A pole target of 20 GHz (f0 of 100 MHz) stops with the loop-gain error, which names the pole target. At 200 kHz or Q of 20, where f1 is 40 MHz, the loop gain with the folding source's drain counted is 0.53, so the tool stops there too. Its PMOS units of W 0.5 um and L 4 um would have to change to reach those specifications.
+The tests size specifications of our own in tests/cases/. At 150 kHz and at 2 pF the input current rises by 1.5 and 2 times. Q of 5 and 15 take less and more cascode current. A pole target of 20 GHz (f0 of 100 MHz) stops because no density of the PMOS cascode at L 0.15 um keeps its loop gain under 0.5, and the message names the pole target.
 
 A review ran `puctra size` on six specifications at commit f9d8600, each spec/resonator.tcl with one or two keys changed, and a fresh review of the repairs added four more. Each is a tcltest in tests/sizing.test with its specification in tests/cases/. Before the repairs, the review's six ran at commit f9d8600, and fold_wiring_50f ran on the code of commit 6a80938 with the tables of commit 9b26b27. The outcomes below are from `./tool/puctra size tests/cases/spec_NAME.tcl build/gmid build/chart/chart.csv OUT` at commit 9b26b27.
 
@@ -180,9 +183,24 @@ A review ran `puctra size` on six specifications at commit f9d8600, each spec/re
 | bias_unit_3n, bias unit 3.125 nA | not run | stops at the loop gain of 0.788, of which 0.688 is the folding source's drain |
 | vdd_1v62, 1.62 V | not run | stops. Eight input units meet gm1 but leave a cold tail of 0.191 V against 0.2 V |
 
-Since commit 3cbc733 the prediction counts puctra_gq on the load nodes, and four of these stops moved a little. bias_unit_50n now stops at 197.27 kHz, ibias_150n at 150.57 kHz and Q of 5.142, q_12 at Q of 9.717, and input_zero at Q of 11.051, each naming the same device.
+At commit 3cbc733 the prediction began to count puctra_gq on the load nodes, and four of these stops moved a little. bias_unit_50n stopped at 197.27 kHz, ibias_150n at 150.57 kHz and Q of 5.142, q_12 at Q of 9.717, and input_zero at Q of 11.051, each naming the same device.
 
-Five of the six review cases and three of the fresh review's still stop. Each stop comes from a unit device that the tool still keeps fixed, such as the damping pair's single bias unit at L 8, the input pair's unit of W 2 um and the PMOS folding unit of W 0.5 um. The release that makes those follow the specification is where these cases should size. fold_wiring_50f sizes to a supply current of 6.6 uA, which `puctra size` does not judge, against the specification's 3 uA.
+In the range release the damping pair's units and length, the input pair's L and width, the PMOS unit and the level devices follow the specification. Each of these cases gives its own bias unit, which the tool keeps, so the stops that remain come from a unit too coarse for I1 or for gmd. The outcomes below are from the same command at commit 001e0d3.
+
+| specification | at commit 001e0d3 |
+| --- | --- |
+| bias_unit_50n | stops. I1 of one 100 nA PMOS unit puts f0 at 193.98 kHz, and the input pair is named |
+| ibias_120n | stops. I1 of 80 nA puts f0 at 155.74 kHz, and the input pair is named |
+| f0_200k | sizes. f0 at 200 nA is 198.43 kHz and Q 9.802 |
+| ibias_150n | stops. I1 of 75 nA puts f0 at 146.07 kHz, and the input pair is named. Q is met with two units in the damping pair's tail |
+| q_12 | stops. One 12.5 nA unit is too much current for gmd, and the damping pair at the least width and L 16 um gives Q of 9.733 against 10.8 to 13.2 |
+| q_6 | sizes with two units in the damping pair's tail. Q is 5.620 |
+| fold_wiring_50f | sizes, with the PMOS level devices widened to W 2.18 um for the replica's larger current. Q is 9.926 |
+| input_zero | stops. At every L the width that keeps the cold tail puts the input pair's zero under twice f1 of 28.55 MHz |
+| bias_unit_3n | stops at the loop gain of 0.657, of which 0.557 is the folding source's drain in PMOS units of W 0.42 um and L 1 um |
+| vdd_1v62 | stops. The width that keeps the cold tail puts the input pair's zero under twice f1 at every L |
+
+q_12, and Q of 8.3 (tests/cases/spec_damping_heavy.tcl) and of 15 at 100 kHz, sized in a first form of this release with damping devices of L 56 um to L 120 um. The kit's continuous models end at L 20.2 um, so ngspice could not simulate them (finding W1 in doc/design_review.rst), and they now stop on Q. fold_wiring_50f sizes to a supply current of 7.3 uA, which `puctra size` does not judge, against the proof case's 3 uA.
 
 The proof case keeps its sizes, views and netlists at commit 3cbc733 too, and only its block prediction moves. Pair A gains the damping pair's 10.23 fF and puctra_gq's drains, and both pairs gain the CMFB gates.
 
