@@ -705,7 +705,7 @@ proc puctra::hold {grid value} {
 # where the drop is least. A stack that leaves the tables' range does not count as keeping it.
 # A stack acts as one device of its summed length, so its drop grows only with the logarithm of
 # its length once the replica's current runs it into weak inversion. Where the longest stack
-# still leaves too little, the replica's current density is the limit, and the message says so.
+# still leaves too little, the message gives the replica's current and the stack's current a square.
 proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
     set vdd [expr {[dict get $spec vdd] * [rule supply_low_share]}]
     set unsettled {}
@@ -732,7 +732,7 @@ proc puctra::stack_count {spec tables device replica replica_current main main_c
         set unsettled none
     }
     if {$unsettled ne "none"} { error $unsettled }
-    error [format "the replica's %.4g nA is too little current for the stack: %d devices of W %g um and L %g um (rule stack_limit), one device of W/L %.3g at %.3g nA a square, leave %.3f V at the cold corners against %s V%s" \
+    error [format "at the replica's %.4g nA a stack of %d devices of W %g um and L %g um (rule stack_limit), one device of W/L %.3g at %.3g nA a square, leaves %.3f V at the cold corners against %s V%s" \
         [expr {$replica_current * 1e9}] [rule stack_limit] [dict get $level w] [dict get $level l] \
         [expr {[dict get $level w] / ([rule stack_limit] * [dict get $level l])}] \
         [expr {$replica_current / ([dict get $level w] / ([rule stack_limit] * [dict get $level l])) * 1e9}] \

@@ -17,7 +17,7 @@ Each row is one specification of tests/cases/sweep_grid.tcl, sized as `puctra si
 | 15 | 6 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | the block's prediction misses the specification: Q at f0 is predicted at 4.690, outside 5.28 to 6.72, and the damping pair (damping) sets it with gmd of 0.0305 uS against the 0.0254 uS that Qd of 5.373 needs, held at the least width of 0.42 um (rule least_width) on 4 bias units a pair at L 16 (rules gq_length, damping_peak_share) |
 | 15 | 6 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 5.4 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leave 0.324 V at the cold corners against 0.37 V |
 | 15 | 6 | 0.12 | 3 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | the block's prediction misses the specification: Q at f0 is predicted at 5.173, outside 5.28 to 6.72, and the damping pair (damping) sets it with gmd of 0.1156 uS against the 0.1061 uS that Qd of 5.365 needs, held at the least width of 0.42 um (rule least_width) on 4 bias units a pair at L 16 (rules gq_length, damping_peak_share) |
-| 15 | 12 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | no bias unit puts both pairs near their planned gm/ID within 200 passes (rule search_limit) |
+| 15 | 12 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | damping, planned for gmd of 11.74 nS: no bias unit I1/(2 n1) gives a tail of whole bias units at which the damping pair lies between 0.5 and 0.97 of its peak gm/ID and is wide enough for the least width at L 16 um, so gmd needs a tail under one bias unit |
 | 15 | 12 | 0.08 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 4.497 MHz: the cascode iteration's loop gain 0.593 passes 0.5 (rule loop_gain_limit), and 0.556 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
 | 15 | 12 | 0.08 | 3 | sized | 41.86 | 1.308 | 2 | 1 | 2 | 1.74 | 8 | 3 | 73.25 | 3210 | 7.651 | 15.03 | 11.67 | 0.624 |  |
 | 15 | 12 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 2.998 MHz: the cascode iteration's loop gain 0.819 passes 0.5 (rule loop_gain_limit), and 0.790 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
@@ -26,7 +26,7 @@ Each row is one specification of tests/cases/sweep_grid.tcl, sized as `puctra si
 | 15 | 25 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 9.37 MHz: the cascode iteration's loop gain 1.950 passes 0.5 (rule loop_gain_limit), and 1.890 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
 | 15 | 25 | 0.08 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 9.37 MHz: the cascode iteration's loop gain 0.942 passes 0.5 (rule loop_gain_limit), and 0.881 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
 | 15 | 25 | 0.08 | 3 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 9.37 MHz: the cascode iteration's loop gain 0.501 passes 0.5 (rule loop_gain_limit), and 0.441 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
-| 15 | 25 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | no bias unit puts both pairs near their planned gm/ID within 200 passes (rule search_limit) |
+| 15 | 25 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | damping, planned for gmd of 5.779 nS: no bias unit I1/(2 n1) gives a tail of whole bias units at which the damping pair lies between 0.5 and 0.97 of its peak gm/ID and is wide enough for the least width at L 16 um, so gmd needs a tail under one bias unit |
 | 15 | 25 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 6.247 MHz: the cascode iteration's loop gain 1.694 passes 0.5 (rule loop_gain_limit), and 1.648 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
 | 15 | 25 | 0.12 | 3 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 6.247 MHz: the cascode iteration's loop gain 0.580 passes 0.5 (rule loop_gain_limit), and 0.534 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
 | 45 | 3 | 0.08 | 0.7 | sized | 30.24 | 3.78 | 0.62 | 1 | 2 | 1.05 | 4 | 3 | 30.24 | 5056 | 7.655 | 44.5 | 2.89 | 0.4358 |  |
