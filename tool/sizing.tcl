@@ -229,8 +229,9 @@ proc puctra::input_plans {spec tables gm1 f1} {
 # carries I1 + I4 in PMOS units. The pair takes the least width that meets gm1 at tt and leaves
 # the tail sink its headroom at the cold corner with the low supply. It is drawn in devices of
 # W 2 um where whole devices put gm1 no more than 5% over and keep the zero, and otherwise in
-# equal devices that add up to that width, at least two a side for the common-centroid row. Width lowers the pair's zero gm1/(2 pi Cgd), so a width that puts it
-# under twice f1 stops this L, and the next L of the plans is tried.
+# equal devices that add up to that width, at least two a side for the common-centroid row.
+# Width lowers the pair's zero gm1/(2 pi Cgd), so a width that puts it under twice f1 stops
+# this L, and the next L of the plans is tried.
 proc puctra::size_input {spec tables gm1 f1} {
     asking input "sized for gm1 at up to [rule input_peak_share] of the peak gm/ID, a cold tail of [rule tail_headroom] V and its zero at [rule zero_factor] f1" {
         set failures {}
@@ -705,7 +706,8 @@ proc puctra::hold {grid value} {
 # where the drop is least. A stack that leaves the tables' range does not count as keeping it.
 # A stack acts as one device of its summed length, so its drop grows only with the logarithm of
 # its length once the replica's current runs it into weak inversion. Where the longest stack
-# still leaves too little, the message gives the replica's current and the stack's current a square.
+# still leaves too little, the message gives the replica's current and the stack's current a
+# square.
 proc puctra::stack_count {spec tables device replica replica_current main main_current level headroom} {
     set vdd [expr {[dict get $spec vdd] * [rule supply_low_share]}]
     set unsettled {}

@@ -246,17 +246,36 @@ A point that stops is a result, and the command fails only where it cannot run.
 - The sizing raises an error of Tcl's own, such as an unknown key, or an error without a message. A Tcl error inside a named sizing step comes out with that step's device and rule, and it counts as a stop.
 - gnuplot fails or writes no picture.
 
-At commit ea57387 the sweep sizes 16 of the 120 points. The stops fall into five kinds.
+### Results
 
-| stop | points |
-| --- | --- |
-| the PMOS cascode's loop gain passes 0.5 (rule loop_gain_limit) | 42 |
-| the input pair's zero falls under 2 f1 (rule zero_factor) | 24 |
-| no PMOS gate stack of up to 20 devices keeps the folding source 0.37 V (rule stack_limit) | 23 |
-| the block's f0 misses by more than 10%, set by the input pair's I1 in whole PMOS units (rule pmos_unit_units) | 13 |
-| the PMOS gate stack of 5 does not settle within 50 passes (rule iteration_limit) | 2 |
+`make sweep JOBS=8` at commit e96c2a5 sizes 64 of the 120 points within their own prediction, a score of 53%. doc/sweep.md holds every row and doc/sweep.png the predicted supply current against f0 for each Q. Every point of 45 kHz and up at Q of 3 and 6 sizes, save the input pair's stops at 800 kHz, and the predicted supply current runs from 0.21 uA at 15 kHz to 70 uA at 800 kHz and 3 pF.
 
-The stack_limit and iteration_limit stops name a bound of the search rather than a physical limit, and the stack_limit message does not give the headroom reached. At 15 kHz with Q 12, delta 0.12 and 0.7 pF, at 45 kHz with Q 3, delta 0.08 and 0.7 pF, and at 45 kHz with Q 6, delta 0.12 and 0.7 pF, 20 devices leave 0.359 V, so a longer stack might size them. At 15 kHz with Q 3 they leave 0.19 V to 0.26 V. These voltages come from a run of the sizing with its stacks logged, which is not kept. The two iteration_limit stops are both at Q 3, delta 0.12 and 3 pF, at 45 kHz and at 150 kHz.
+The 56 points that stop fall into six kinds, each naming its physical limit.
+
+| stop | points | grid points, f0 in kHz, Q, delta, load in pF |
+| --- | --- | --- |
+| the input pair's zero gm1/(2 pi Cgd) falls under twice f1 at every L before the cold tail is met (rule zero_factor) | 24 | 450, 12, 0.08, at 0.7, 1.5 and 3. 450, 25, both deltas, every load. 800, 6, 0.08, every load. 800, 12, both deltas, every load. 800, 25, both deltas, every load |
+| the folding source's drain holds the cascode's loop gain over 0.5 at the least PMOS unit (rule loop_gain_limit) | 22 | 15, 12, 0.08, 1.5. 15, 12, 0.12, 0.7. 15, 25, 0.08, every load. 15, 25, 0.12, at 1.5 and 3. 45, 12, both deltas, 0.7. 45, 25, both deltas, every load. 150, 12, both deltas, 0.7. 150, 25, 0.08, every load. 150, 25, 0.12, at 0.7 and 1.5 |
+| a PMOS level stack of 20 devices leaves the folding source under 0.37 V at the cold corners (rule stack_limit) | 5 | 15, 3, both deltas, at 0.7 and 1.5. 15, 6, 0.12, 1.5 |
+| the damping pair at the least width and L 16 um is too strong, and Q misses its window | 3 | 15, 6, 0.08, 3. 15, 6, 0.12, at 0.7 and 3 |
+| no chosen bias unit gives the damping pair a whole tail, since gmd needs under one unit | 2 | 15, 12, 0.08, 0.7. 15, 25, 0.12, 0.7 |
+
+The input pair's stops begin where f1 = x Qi f0 passes about 120 MHz, so the range's corner of 1 MHz and high Q lies past what this topology reaches on these devices. The folding source's and the damping pair's stops come from a bias unit of a few nA, which a small gmd forces while the damping pair's tail is a whole number of bias units (finding W2 in doc/design_review.rst). A tail under one unit is where those points would size.
+
+## Simulated points
+
+Six grid points span both ends of f0, Q and the load. `make points` sizes each, writes its views and netlists in build/points/NAME, and runs `puctra point`, the ac and ringdown benches at tt with the specification's f0 and an ibias range of 0.3 to 3 times the chosen ibias (doc/resonator.md). Predicted f0 at the chosen ibias and Q at f0 must lie within 15% of the bench. `make test` runs the first two. The figures come from `make points` at commit 76f31e3, whose sizes are those of commit e96c2a5.
+
+| point | f0 at ibias, kHz, predicted | simulated | ratio | Q at f0, predicted | simulated | ratio | q_decay |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 150 kHz, Q 25, delta 0.12, 3 pF | 150.7 | 152.1 | 0.991 | 24.12 | 24.56 | 0.982 | 24.56 |
+| 800 kHz, Q 6, delta 0.12, 3 pF | 797.0 | 922.4 | 0.864 | 5.872 | 6.432 | 0.913 | 6.433 |
+| 15 kHz, Q 12, delta 0.12, 1.5 pF | 14.88 | 15.20 | 0.979 | 11.33 | 10.43 | 1.086 | 10.43 |
+| 15 kHz, Q 6, delta 0.08, 0.7 pF | 15.28 | 15.50 | 0.986 | 5.803 | 5.324 | 1.090 | 5.324 |
+| 15 kHz, Q 3, delta 0.12, 3 pF | 15.02 | 15.66 | 0.960 | 2.811 | 3.002 | 0.936 | 3.003 |
+| 800 kHz, Q 3, delta 0.08, 0.7 pF | 797.7 | 921.3 | 0.866 | 2.933 | 3.386 | 0.866 | 3.387 |
+
+All six lie within 15%, and every ringdown decays, with q_decay within 0.1% of the ac bench's Q. The ringdown fit takes two cycles for each unit of Q, 20 at most, since at Q of 3 the envelope falls under a millionth of the burst within 20 cycles. At 800 kHz the prediction puts f0 13.5% under the bench, close to the limit, and the bench tunes to 800 kHz at 14% less ibias than the prediction. We have not traced this gap. The input pair's gm1 and the devices on the nodes are the two suspects, and `puctra node`, which would separate them, has not been run at that point.
 
 ## Run time
 
@@ -265,3 +284,5 @@ At commit d39c5ab, with the tables and the chart built, `puctra size` took 5.3 s
 On a clean clone at commit 3cbc733, `.ci/run` under `taskset -c 0,1` with an empty HOME took 486 s of wall time and 665 s of processor time, about 11.1 core-minutes with the package installs, while a table build held two other cores of the machine. `puctra size` now takes about 8 s, and the two runs of `puctra node` about 12 s and 20 s, the second with its own sizing, views and netlists.
 
 At commit bd96495, on the eight cores of this machine with the tables and the chart built, `make sweep JOBS=2` took 289 s of wall time and 390 s of processor time, and `make sweep JOBS=8` took 98 s and 442 s. An even split of the JOBS=2 run would take about 195 s, so its two shares take unequal times. The shares are contiguous all the same, so that a worker's rows are a plain slice of the grid.
+
+At commit e96c2a5, on the eight cores of this machine, `make sweep JOBS=8` took 154 s of wall time and 761 s of processor time, about 12.7 core-minutes, since the range's sizings take more lookups than the first form's. `make points` took 230 s of wall time for its six points, each one sizing and two simulations on one thread.

@@ -5,17 +5,17 @@ Each row is one specification of tests/cases/sweep_grid.tcl, sized as `puctra si
 
 | f0, kHz | Q | delta | load, pF | outcome | ibias, nA | bias unit, nA | input W, um | input L, um | input m | damping W, um | damping L, um | damping tail, units | I4, nA | gain, V/V | p2, MHz | f0 at ibias, kHz | Q at f0 | supply at the tuned ibias, uA | stop |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 15 | 3 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 2.518 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 2.4e+03 nA a square, leave 0.295 V at the cold corners against 0.37 V |
-| 15 | 3 | 0.08 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 5.4 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leave 0.301 V at the cold corners against 0.37 V |
+| 15 | 3 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: at the replica's 2.518 nA a stack of 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 2.4e+03 nA a square, leaves 0.295 V at the cold corners against 0.37 V |
+| 15 | 3 | 0.08 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: at the replica's 5.4 nA a stack of 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leaves 0.301 V at the cold corners against 0.37 V |
 | 15 | 3 | 0.08 | 3 | sized | 41.82 | 5.228 | 2 | 1 | 2 | 0.42 | 16 | 4 | 41.82 | 6545 | 2.446 | 15.05 | 2.768 | 0.594 |  |
-| 15 | 3 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 2.518 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 2.4e+03 nA a square, leave 0.252 V at the cold corners against 0.37 V |
-| 15 | 3 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 5.4 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leave 0.282 V at the cold corners against 0.37 V |
+| 15 | 3 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: at the replica's 2.518 nA a stack of 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 2.4e+03 nA a square, leaves 0.252 V at the cold corners against 0.37 V |
+| 15 | 3 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: at the replica's 5.4 nA a stack of 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leaves 0.282 V at the cold corners against 0.37 V |
 | 15 | 3 | 0.12 | 3 | sized | 41.74 | 5.218 | 2 | 1 | 2 | 0.42 | 16 | 4 | 41.74 | 6551 | 1.687 | 15.02 | 2.811 | 0.594 |  |
 | 15 | 6 | 0.08 | 0.7 | sized | 10.07 | 0.6291 | 0.42 | 1 | 2 | 0.76 | 8 | 3 | 27.68 | 2180 | 4.69 | 15.28 | 5.803 | 0.2075 |  |
 | 15 | 6 | 0.08 | 1.5 | sized | 21.6 | 1.35 | 0.44 | 1 | 2 | 0.75 | 8 | 3 | 21.6 | 5787 | 4.9 | 14.92 | 5.773 | 0.2633 |  |
 | 15 | 6 | 0.08 | 3 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | the block's prediction misses the specification: Q at f0 is predicted at 5.101, outside 5.52 to 6.48, and the damping pair (damping) sets it with gmd of 0.1161 uS against the 0.1028 uS that Qd of 5.565 needs, held at the least width of 0.42 um (rule least_width) on 4 bias units a pair at L 16 (rules gq_length, damping_peak_share) |
 | 15 | 6 | 0.12 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | the block's prediction misses the specification: Q at f0 is predicted at 4.690, outside 5.28 to 6.72, and the damping pair (damping) sets it with gmd of 0.0305 uS against the 0.0254 uS that Qd of 5.373 needs, held at the least width of 0.42 um (rule least_width) on 4 bias units a pair at L 16 (rules gq_length, damping_peak_share) |
-| 15 | 6 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: the replica's 5.4 nA is too little current for the stack: 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leave 0.324 V at the cold corners against 0.37 V |
+| 15 | 6 | 0.12 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | level_p, sized for the folding source's headroom of 0.37 V at the cold corners: at the replica's 5.4 nA a stack of 20 devices of W 0.42 um and L 20 um (rule stack_limit), one device of W/L 0.00105 at 5.14e+03 nA a square, leaves 0.324 V at the cold corners against 0.37 V |
 | 15 | 6 | 0.12 | 3 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | the block's prediction misses the specification: Q at f0 is predicted at 5.173, outside 5.28 to 6.72, and the damping pair (damping) sets it with gmd of 0.1156 uS against the 0.1061 uS that Qd of 5.365 needs, held at the least width of 0.42 um (rule least_width) on 4 bias units a pair at L 16 (rules gq_length, damping_peak_share) |
 | 15 | 12 | 0.08 | 0.7 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | damping, planned for gmd of 11.74 nS: no bias unit I1/(2 n1) gives a tail of whole bias units at which the damping pair lies between 0.5 and 0.97 of its peak gm/ID and is wide enough for the least width at L 16 um, so gmd needs a tail under one bias unit |
 | 15 | 12 | 0.08 | 1.5 | stopped |  |  |  |  |  |  |  |  |  |  |  |  |  |  | cascode_p, sized for the pole target f1 of 4.497 MHz: the cascode iteration's loop gain 0.593 passes 0.5 (rule loop_gain_limit), and 0.556 of it is the drain of the folding source (fold) in PMOS units of W 0.42 um and L 1 um (rules mirror_p, pmos_lengths) |
