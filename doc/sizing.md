@@ -46,7 +46,9 @@ The tool follows the plan and looks every device up in the gm/ID tables (doc/tab
 7. The I4 floor is I1 plus the CM control share, 8 units here, so it does not bind. Where it binds, as at x = 2 or at low f0, the tool keeps four units and brings the pole down to f1 by width at L 0.5 um, then by a longer L up to 8 um, then by width at L 8 um, so that the paper's pole still lands at f1.
 8. The folding source carries I1 + I4 in PMOS units of 25 nA, mirrored from a diode of a quarter as many units (finding B3). The sinks take what the folding source gives less I1, counted from the currents that the mirrors give at their planned VDS, and the CM control device takes half of them (finding B4). The NMOS cascode runs at one PMOS unit a device, fed by one PMOS unit into its replica.
 9. Each level stack is the fewest devices that keep a headroom at ss and ff at -40 C with the low supply. Each level device keeps the current a square that the proof case's replica gives it, 62.5 nA in W 0.42 um and L 10 um for the PMOS stack and 25 nA in W 0.42 um and L 8 um for the NMOS stack, and widens at more current or lengthens at less. The PMOS stack keeps the folding source 0.37 V, which is the row's 0.3 V and 0.07 V in hand. The tables read 0.033 V high at slow_cold on the hand-sized cell, and a probe of a shorter stack at sf and -40 C (doc/ota.md) left only 0.31 V. The NMOS stack keeps the sinks 0.11 V, a little over 4 kT/q at 27 C.
-10. The damping pair's tail takes the whole number of bias units that puts its gm/ID nearest 0.8 of its peak at L 8 um, of those under 0.97 of the peak. Here that is one unit, at 21.9 per volt. Its devices sit at L 8 um at the width that gives gmd. Where that is under the least width and the least width misses Qd by more than 2%, they lengthen at the same W/L. Where their capacitance on node pair A passes 2% of Cnode, they shorten through L 4, 2 and 1 um. The proof case's least width gives Qd of 9.083 against 9.170, so it stays at W 0.42 um and L 8 um.
+10. The damping pair's tail takes the whole number of bias units that puts its gm/ID nearest 0.8 of its peak at L 8 um, of those under 0.97 of the peak. Here that is one unit, at 22.8 per volt. Its devices sit at L 8 um at the width that gives gmd. Where that is under the least width and the least width misses Qd by more than 2%, they lengthen at the same W/L. Where their capacitance on node pair A passes 2% of Cnode, they shorten through L 4, 2 and 1 um. The proof case's least width gives Qd of 9.079 against 9.170, so it stays at W 0.42 um and L 8 um.
+
+The proof case keeps its sizes, views and netlists in the range release, as `diff` of build/sizing/sizes.tcl against that of commit 02ddae6 shows. Its predicted Q at 100 kHz moves from 9.734 to 9.731, since the damping pair's gm/ID is now looked up with its tail solved from its own VGS at the rounded width.
 
 ## Sizes
 
