@@ -288,3 +288,5 @@ On a clean clone at commit 3cbc733, `.ci/run` under `taskset -c 0,1` with an emp
 At commit bd96495, on the eight cores of this machine with the tables and the chart built, `make sweep JOBS=2` took 289 s of wall time and 390 s of processor time, and `make sweep JOBS=8` took 98 s and 442 s. An even split of the JOBS=2 run would take about 195 s, so its two shares take unequal times. The shares are contiguous all the same, so that a worker's rows are a plain slice of the grid.
 
 At commit e96c2a5, on the eight cores of this machine, `make sweep JOBS=8` took 154 s of wall time and 761 s of processor time, about 12.7 core-minutes, since the range's sizings take more lookups than the first form's. `make points` took 230 s of wall time for its six points, each one sizing and two simulations on one thread.
+
+On a clean clone at commit e96c2a5, `.ci/run` under `taskset -c 0,1` with an empty HOME took 1078 s of wall time and 1627 s of processor time, about 27.1 core-minutes with the package installs. The sweep on two workers and the two simulated points account for most of the growth since commit 3cbc733.
