@@ -253,16 +253,19 @@ proc puctra::chart_plot {rows folder} {
     }
     lappend plots "(x > 2 ? 1 / (1 - 2 / x) : 1/0) with lines dashtype 2 linewidth 2 title 'closed form 1/(1 - 2/x)'"
     lappend script "set samples 2000" "plot [join $plots {, }]"
-    write_text [file join $folder chart.gp] [join $script \n]
+    run_gnuplot $folder chart.gp $script chart.png
+}
 
+# gnuplot runs in the folder of its script, which names its picture without a path.
+proc puctra::run_gnuplot {folder name script picture} {
+    write_text [file join $folder $name] [join $script \n]
     set here [pwd]
     cd $folder
-    set failed [catch {exec gnuplot chart.gp 2>@1} message]
+    set failed [catch {exec gnuplot $name 2>@1} message]
     cd $here
-    if {$failed} { error "gnuplot failed on [file join $folder chart.gp]: $message" }
-    if {![file exists [file join $folder chart.png]] || [file size [file join $folder chart.png]] == 0} {
-        error "gnuplot wrote no [file join $folder chart.png]"
-    }
+    if {$failed} { error "gnuplot failed on [file join $folder $name]: $message" }
+    set path [file join $folder $picture]
+    if {![file exists $path] || [file size $path] == 0} { error "gnuplot wrote no $path" }
 }
 
 # VERDICT

@@ -356,7 +356,7 @@ proc puctra::choose_bias {spec tables chart} {
     set longest [expr {[rule gq_length] * int(floor([rule kit_longest] / double([rule gq_length])))}]
     for {set units 1} {$units <= [rule search_limit]} {incr units} {
         set unit [expr {$input / ($units * [rule pmos_unit_units])}]
-        set unit [expr {[ceiling_digits $unit 4]}]
+        set unit [ceiling_digits $unit 4]
         set damping [damping_units $gmd $unit $target $peak]
         if {$damping eq ""} { continue }
         set needed [expr {2 * $gmd / ($damping * $unit)}]

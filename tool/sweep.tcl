@@ -335,15 +335,7 @@ proc puctra::supply_plot {grid_path grid rows folder} {
         lappend script "set yrange \[0.1:100\]" "set label 1 'no specification sized' at graph 0.5, 0.5 center"
     }
     lappend script "plot [join $plots {, }]"
-    write_text [file join $folder supply.gp] [join $script \n]
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec gnuplot supply.gp 2>@1} message]
-    cd $here
-    if {$failed} { error "gnuplot failed on [file join $folder supply.gp]: $message" }
-    set picture [file join $folder supply.png]
-    if {![file exists $picture] || [file size $picture] == 0} { error "gnuplot wrote no $picture" }
+    run_gnuplot $folder supply.gp $script supply.png
 }
 
 # COMMAND
