@@ -358,7 +358,7 @@ The reviewer found the node model and cdiode_w sound in every case that it ran. 
 Review of the sizing across the range
 -------------------------------------
 
-The release that sizes any specification in the stated range changes the plan's order of sizing. The tool now chooses ibias and the bias unit, plans the input pair's L and density from its zero, sets the damping pair's units and length from gmd, scales the unit devices with the bias unit, and shortens the PMOS unit and the cascode where the pole asks for it (doc/sizing.md, The order of sizing). One fresh reviewer, given the plan and the change at commit 7c7df9a, worked it through. We had already committed the change, so the review ran after it rather than before. The reviewer ran 16 corners of the range and a grid of 225 specifications from 10 kHz to 1 MHz, Q 2 to 30, delta 0.05 to 0.15 and 0.5 pF to 4 pF. Its runs are not kept. We fixed what the table says at the commit of this section and reran the sweep and the six simulated points (doc/sizing.md).
+The release that sizes any specification in the stated range changes the plan's order of sizing. The tool now chooses ibias and the bias unit, plans the input pair's L and density from its zero, sets the damping pair's units and length from gmd, scales the unit devices with the bias unit, and shortens the PMOS unit and the cascode where the pole asks for it (doc/sizing.md, The order of sizing). One fresh reviewer, given the plan and the change at commit 7c7df9a, worked it through. We had already committed the change, so the review ran after it rather than before. The reviewer ran 16 corners of the range and a grid of 225 specifications from 10 kHz to 1 MHz, Q 2 to 30, delta 0.05 to 0.15 and 0.5 pF to 4 pF. Its runs are not kept. We fixed what the table says in commits 07a160e to e96c2a5 and reran the sweep and the six simulated points (doc/sizing.md). The figures after a fix come from `./tool/puctra size` on the named specification at commit e96c2a5.
 
 The reviewer found these parts sound. The proof case keeps its sizes. The checks of the specification and its defaults hold. The closed form of the pole chart agrees within 0.2% with a two-pole gyrator at Qi of 1.74 and 1.9, below the chart's sweep. A device past L 8 um, looked up at L 8 um with its current scaled, matches ngspice within 0.1% in gm/ID and 1.3 mV in VGS. The limit of the input pair's zero against its cold tail is physical.
 
