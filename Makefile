@@ -24,7 +24,7 @@ cells := puctra_ota
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
-  checks test clean
+  datasheet agreement checks test clean FORCE
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -72,12 +72,18 @@ $(build)/xschem/xschemrc: Makefile
 view_cells := puctra_ota puctra_gq puctra_bias puctra_resonator
 schematics := $(foreach c,$(view_cells),$(build)/views/$(c).sch)
 
-# One run of puctra views writes every cell, and the resonator takes its pin points from the symbols.
-$(schematics) &: $(build)/sizing/sizes.tcl tool/views.tcl $(foreach c,$(view_cells),xschem/$(c).sym)
-	./tool/puctra views $< $(build)/views
+limits := signoff/resonator.limits.toml
+built_datasheet := $(build)/views/puctra_resonator.yaml
 
-views: $(schematics)
-	cp $^ xschem/
+# One run of puctra views writes every cell and the datasheet, and the resonator takes its pin
+# points from the symbols.
+$(schematics) $(built_datasheet) &: $(build)/sizing/sizes.tcl tool/views.tcl tool/datasheet.tcl $(limits) \
+    $(foreach c,$(view_cells),xschem/$(c).sym)
+	./tool/puctra views $< $(build)/views $(limits)
+
+views: $(schematics) $(built_datasheet)
+	cp $(schematics) xschem/
+	cp $(built_datasheet) cace/
 
 $(build)/views/%.sym: xschem/%.sym
 	@mkdir -p $(@D)
@@ -128,6 +134,42 @@ $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# DATASHEET
+# The probe chooses the path once a build, and make datasheet then runs the rows on that path
+# alone. CACE runs the committed datasheet, which must be the one that the sizes give.
+CACE_PYTHON ?= $(CURDIR)/.venv/bin/python
+datasheet_folder := $(build)/datasheet
+probe := tests/cases/cace_probe/cace_probe.yaml
+
+# The probe runs again when the Python changes, or when its venv is made after a first choice.
+$(datasheet_folder)/python.txt: FORCE
+	@mkdir -p $(@D)
+	@echo '$(CACE_PYTHON)' | cmp -s - $@ || echo '$(CACE_PYTHON)' > $@
+
+$(datasheet_folder)/path.txt: $(datasheet_folder)/python.txt $(wildcard $(dir $(CACE_PYTHON))../pyvenv.cfg) \
+    tool/datasheet.tcl tool/cace_run.py cace/scripts/figures.py $(wildcard tests/cases/cace_probe/*)
+	./tool/puctra probe $(CACE_PYTHON) $(probe) $(@D)
+
+FORCE:
+
+datasheet: $(datasheet_folder)/path.txt $(built_datasheet) $(schematics) $(foreach c,$(view_cells),$(build)/views/$(c).sym) \
+    $(build)/netlist/puctra_resonator.spice $(foreach b,$(benches),$(build)/benches/$(b).spice)
+	@cmp -s cace/puctra_resonator.yaml $(built_datasheet) || \
+	  { echo "cace/puctra_resonator.yaml differs from the one that the sizes give; make views refreshes it"; exit 1; }
+	./tool/puctra datasheet cace/puctra_resonator.yaml $(limits) xschem benches $(build)/netlist/puctra_resonator.spice \
+	  $(datasheet_folder) $(JOBS)
+
+# signoff's own figures at tt on the same netlists, which the datasheet must give within 0.5%.
+signoff_figures := $(datasheet_folder)/signoff
+
+agreement: datasheet
+	@rm -rf $(signoff_figures) && mkdir -p $(signoff_figures)
+	$(SIGNOFF) sim signoff/resonator.toml ac --corner tt --schematic > $(signoff_figures)/ac.txt
+	cp $(build)/signoff/resonator.sim.ac/spec/values.csv $(signoff_figures)/ac.csv
+	$(foreach b,ringdown ota,$(SIGNOFF) sim signoff/resonator.toml $(b) --corner tt --schematic --samples 0 > $(signoff_figures)/$(b).txt && \
+	  cp $(build)/signoff/resonator.sim.$(b)/spec/values.csv $(signoff_figures)/$(b).csv &&) true
+	./tool/puctra agreement cace/puctra_resonator.yaml $(datasheet_folder) $(signoff_figures)
 
 # CHECKS
 extract: $(build)/extracted/puctra_ota.spice
@@ -192,7 +234,7 @@ sweep: tables chart
 	cp $(build)/sweep/supply.png doc/sweep.png
 	cp $(build)/sweep/sweep.md doc/sweep.md
 
-checks: netlist extract sizing node cases test_points sweep $(foreach b,$(benches),$(build)/benches/$(b).spice)
+checks: netlist extract sizing node cases test_points sweep agreement $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
@@ -207,7 +249,8 @@ checks: netlist extract sizing node cases test_points sweep $(foreach b,$(benche
 	cat $(build)/compare/report.txt
 
 # The verdict of signoff is the last line that this target prints.
-test: all
+# The tests take the path that the probe chose, so the probe runs before them.
+test: all $(datasheet_folder)/path.txt
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory checks
 	@echo "OPEN ITEMS"; grep -v '^#' signoff/pending | grep -v '^$$' || true

@@ -3,7 +3,7 @@
 xdut vdd 0 ibias vcm inp inn outp outn puctra_ota
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
-Ibias vdd ibias 100n
+Ibias vdd ibias {ibias_na*1e-9}
 Cload_p outp 0 2p m=1
 Cload_n outn 0 2p m=1
 Ikick_p 0 outp dc 0 pulse(0 70n 20u 100n 100n 10u 1)
@@ -17,6 +17,7 @@ Binn inn 0 V = V(vcm)-V(id)/2-V(servo_f)/2 m=1
 **** begin user architecture code
 
 
+.param ibias_na=100
 .control
 set num_threads=1
 

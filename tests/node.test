@@ -50,7 +50,12 @@ namespace eval node_tests {
 
     test bench-no-ibias {a bench without .param ibias_na fails} -body {
         variable root
-        puctra::bench_with_parameters [file join $root benches ota.spice] {process tt temp 27 vdd 1.8} title {ibias_na 93.5}
+        set lines [split [puctra::read_text [file join $root benches ota.spice] bench] \n]
+        set folder [file join $root build tests node bench_no_ibias]
+        file mkdir $folder
+        set bench [file join $folder ota.spice]
+        puctra::write_text $bench [join [lsearch -all -inline -not -regexp $lines {^\.param ibias_na=}] \n]
+        puctra::bench_with_parameters $bench {process tt temp 27 vdd 1.8} title {ibias_na 93.5}
     } -returnCodes error -match glob -result {bench *ota.spice sets no .param ibias_na}
 
     test held-inputs {the bench's AC inputs are taken out, and the DC parts stay} -body {

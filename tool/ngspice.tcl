@@ -88,22 +88,33 @@ proc puctra::run_batch {decks jobs} {
     return [list $outputs $batch(seconds)]
 }
 
+# A deck that cannot start, in a folder that is gone, fails on its own and the next one starts in
+# its place, so that the count of running decks always comes back to zero.
 proc puctra::start_run {} {
     variable batch
     variable output
-    set deck [lindex $batch(decks) $batch(next)]
-    incr batch(next)
-    incr batch(running)
-    set output($deck) ""
+    while {$batch(next) < [llength $batch(decks)]} {
+        set deck [lindex $batch(decks) $batch(next)]
+        incr batch(next)
+        set output($deck) ""
 
-    set here [pwd]
-    cd [file dirname $deck]
-    set name [file tail $deck]
-    set pipe [open |[list ngspice -b $name 2> [file rootname $name].err] r]
-    cd $here
+        set here [pwd]
+        set name [file tail $deck]
+        set started [catch {
+            cd [file dirname $deck]
+            set pipe [open |[list ngspice -b $name 2> [file rootname $name].err] r]
+        } message]
+        cd $here
+        if {$started} {
+            lappend batch(failures) "ngspice failed on $deck: $message"
+            continue
+        }
 
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list puctra::read_run $pipe $deck [clock milliseconds]]
+        incr batch(running)
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list puctra::read_run $pipe $deck [clock milliseconds]]
+        return
+    }
 }
 
 proc puctra::read_run {pipe deck started} {

@@ -17,6 +17,8 @@ source [file join $puctra::root block.tcl]
 source [file join $puctra::root compare.tcl]
 source [file join $puctra::root ringdown.tcl]
 source [file join $puctra::root sweep.tcl]
+source [file join $puctra::root datasheet.tcl]
+source [file join $puctra::root ngspice_path.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -33,7 +35,10 @@ proc puctra::usage {} {
         "       puctra subckt NETLIST SYMBOL"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra ringdown ?WAVEFORM?"
-        "       puctra views SIZES FOLDER"} \n]
+        "       puctra views SIZES FOLDER ?LIMITS?"
+        "       puctra probe PYTHON DATASHEET FOLDER"
+        "       puctra datasheet DATASHEET LIMITS TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
+        "       puctra agreement DATASHEET FOLDER SIGNOFF_FIGURES"} \n]
 }
 
 proc puctra::main {argv} {
@@ -98,8 +103,24 @@ proc puctra::main {argv} {
             puts [join [ringdown_report {*}$arguments] \n]
         }
         views {
-            if {[llength $arguments] != 2} { error [usage] }
-            puts [views_report {*}$arguments]
+            if {[llength $arguments] ni {2 3}} { error [usage] }
+            lassign $arguments sizes folder limits
+            puts [views_report $sizes $folder]
+            if {$limits ne ""} { puts [datasheet_report $sizes $limits $folder] }
+        }
+        probe {
+            if {[llength $arguments] != 3} { error [usage] }
+            puts [join [probe_report {*}$arguments] \n]
+        }
+        datasheet {
+            if {[llength $arguments] ni {6 7}} { error [usage] }
+            lassign $arguments datasheet limits testbenches decks netlist folder jobs
+            if {$jobs eq ""} { set jobs [exec nproc] }
+            puts [datasheet_command $datasheet $limits $testbenches $decks $netlist $folder $jobs]
+        }
+        agreement {
+            if {[llength $arguments] != 3} { error [usage] }
+            puts [join [agreement_report {*}$arguments] \n]
         }
         default { error [usage] }
     }

@@ -1141,10 +1141,11 @@ proc puctra::size_command {spec_path tables chart folder} {
     write_text [file join $folder sizes.tcl] [sizes_text $spec_path [dict create \
         puctra_ota_sizes [dict get $result sizes] puctra_gq_sizes [dict get $result gq sizes] \
         puctra_bias_sizes [dict get $result bias sizes] puctra_load_sizes [dict get $loads sizes]]]
-    write_text [file join $folder predictions.tcl] [settings_text "puctra size from $spec_path" \
-        [dict create predictions [dict get $result predictions] block_predictions $block]]
-    write_text [file join $folder report.md] [sizing_report $spec_path [dict get $result spec] $result]
     set predictions [dict get $result predictions]
+    dict set predictions pole_target_mhz [expr {[dict get $result f1] / 1e6}]
+    write_text [file join $folder predictions.tcl] [settings_text "puctra size from $spec_path" \
+        [dict create predictions $predictions block_predictions $block]]
+    write_text [file join $folder report.md] [sizing_report $spec_path [dict get $result spec] $result]
     set lines [list [format "x %.3f, f1 %.3f MHz, I4 %.1f nA, gain %.0f V/V, p2 %.2f MHz, xp %.2f, Q %.3f, supply %.4f uA" \
         [dict get $result x] [expr {[dict get $result f1] / 1e6}] [expr {[dict get $result cascode current] * 1e9}] \
         [dict get $predictions gain_vv] [dict get $predictions p2_mhz] [dict get $predictions xp] \

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 40 -350 0 0 {name=l10 lab=0}
 C {devices/vsource.sym} 140 -380 0 0 {name=Vcm value=\{vdd/2\} savecurrent=false}
 C {devices/lab_pin.sym} 140 -410 0 0 {name=l11 lab=vcm}
 C {devices/lab_pin.sym} 140 -350 0 0 {name=l12 lab=0}
-C {devices/isource.sym} 240 -380 0 0 {name=Ibias value=100n}
+C {devices/isource.sym} 240 -380 0 0 {name=Ibias value=\{ibias_na*1e-9\}}
 C {devices/lab_pin.sym} 240 -410 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 240 -350 0 0 {name=l14 lab=ibias}
 C {devices/capa.sym} 680 -300 0 0 {name=Cload_p value=2p m=1}
@@ -54,6 +54,7 @@ C {devices/bsource.sym} 540 -160 0 0 {name=Binn VAR=V FUNC="V(vcm)-V(id)/2-V(ser
 C {devices/lab_pin.sym} 540 -190 0 0 {name=l33 lab=inn}
 C {devices/lab_pin.sym} 540 -130 0 0 {name=l34 lab=0}
 C {devices/code_shown.sym} 700 -740 0 0 {name=measure only_toplevel=false value="
+.param ibias_na=100
 .control
 set num_threads=1
 

@@ -1,0 +1,56 @@
+namespace eval probe_tests {
+    namespace import ::tcltest::*
+    variable root [file dirname [testsDirectory]]
+    variable probe [file join [testsDirectory] cases cace_probe cace_probe.yaml]
+
+    proc folder {name} {
+        variable root
+        set folder [file join $root build tests probe $name]
+        file delete -force $folder
+        file mkdir $folder
+        return $folder
+    }
+
+    # The probe's lines and the path that the datasheet then reads back from its record.
+    proc probed {name python} {
+        variable probe
+        set folder [folder $name]
+        set lines [puctra::probe_report $python $probe $folder]
+        return [list [lindex $lines 0] [lindex $lines 2] [dict get [puctra::chosen_path $folder] path]]
+    }
+
+    proc recorded {name text} {
+        set folder [folder $name]
+        puctra::write_text [file join $folder path.txt] $text
+        return [puctra::chosen_path $folder]
+    }
+
+    # PROBE
+    test probe-no-python {a Python that does not exist chooses ngspice and says so} -body {
+        probed no_python /nonexistent/bin/python
+    } -result {{path ngspice} {probe no Python at /nonexistent/bin/python, so CACE cannot import} ngspice}
+
+    # The machine's own Python has no CACE, which this test relies on.
+    test probe-no-cace {a Python without CACE chooses ngspice with the import message} -body {
+        probed no_cace /usr/bin/python3
+    } -result {{path ngspice} {probe CACE does not import: No module named 'cace'} ngspice}
+
+    # .ci/run makes .venv, so a missing one fails here rather than skipping.
+    test probe-cace {the project's CACE passes the probe's datasheet and chooses cace} -body {
+        variable root
+        probed cace [file join $root .venv bin python]
+    } -result [list {path cace} "probe CACE passed vgs of $probe" cace]
+
+    # RECORD
+    test chosen-missing {a folder without path.txt has no path} -body {
+        puctra::chosen_path [folder missing]
+    } -returnCodes error -match glob -result {*path.txt is missing, so no path was chosen; the probe runs first}
+
+    test chosen-garbled {a path.txt without its three lines is refused} -body {
+        recorded garbled "path cace\nprobe CACE passed vgs"
+    } -returnCodes error -match glob -result {*path.txt does not hold a path, a Python and the probe's message}
+
+    test chosen-other {a path.txt that names another path is refused} -body {
+        recorded other "path xyce\npython /usr/bin/python3\nprobe set by hand"
+    } -returnCodes error -match glob -result {*path.txt does not hold a path, a Python and the probe's message}
+}

@@ -2,7 +2,7 @@
 
 Puctra is a Tcl sizing tool for gm-C resonators in SKY130. It turns a resonator specification (f0, Q, the tolerable rise of Q, load capacitance) into OTA requirements and then into sizes of nfet_01v8 and pfet_01v8 devices in weak inversion. We prove it on a 100 kHz gyrator resonator for a coin-cell tone detector, built from two identical folded-cascode OTAs with 2 pF MiM capacitors on each node, tuned by ibias, with Q from 8 to 12.5 and at most 3 uA.
 
-The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench. `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool's stated range is f0 from 10 kHz to 1 MHz, Q from 2 to 30, a tolerable rise of Q from 0.05 to 0.15 and a differential load from 0.5 pF to 4 pF, on 1.8 V with the same topology. A specification needs only those four, and the tool chooses ibias and the bias unit when they are absent. Inside the range it sizes the block within its own prediction or stops with an error that names the device, its rule and the physical limit it meets, and it also stops where its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). `make sweep` maps the range on a grid of 120 specifications, and six of them are simulated against their predictions. The block's prediction counts every device on the load nodes, and `make test` holds it against the sized schematic on the proof case and on a specification with wide damping devices. doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator with its damping cell, bias cell and MiM loads, is sized and drawn as a schematic and meets the rows of its ac, ringdown and startup benches at every corner and over mismatch (doc/resonator.md). Its layout and the hand-over views come next, in the order of the plan.
+The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench. `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool's stated range is f0 from 10 kHz to 1 MHz, Q from 2 to 30, a tolerable rise of Q from 0.05 to 0.15 and a differential load from 0.5 pF to 4 pF, on 1.8 V with the same topology. A specification needs only those four, and the tool chooses ibias and the bias unit when they are absent. Inside the range it sizes the block within its own prediction or stops with an error that names the device, its rule and the physical limit it meets, and it also stops where its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). `make sweep` maps the range on a grid of 120 specifications, and six of them are simulated against their predictions. The block's prediction counts every device on the load nodes, and `make test` holds it against the sized schematic on the proof case and on a specification with wide damping devices. doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator with its damping cell, bias cell and MiM loads, is sized and drawn as a schematic and meets the rows of its ac, ringdown and startup benches at every corner and over mismatch (doc/resonator.md). `puctra views` also writes its CACE datasheet, cace/puctra_resonator.yaml, and `make datasheet` runs its rows through CACE or, where CACE does not run, through plain ngspice, and says which (doc/datasheet.md). Its layout and the hand-over views come next, in the order of the plan.
 
 ## Commands
 
@@ -11,6 +11,7 @@ The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and s
 | `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, builds and checks the gm/ID tables, sizes the block, and builds every view of the design from source into build/: the schematics, the cell netlists from xschem, bench decks, and the GDS of puctra_ota from the Magic generators |
 | `make test` | builds, runs our own tests and checks, prints the open items of signoff/pending, and runs `signoff run signoff/resonator.toml` |
 | `make sweep` | sizes every specification of tests/cases/sweep_grid.tcl, prints how many sized, and refreshes doc/sweep.md and doc/sweep.png (doc/sizing.md) |
+| `make datasheet` | runs the rows of cace/puctra_resonator.yaml on the schematic through the path that a probe chose once for this build, writes build/datasheet/report.md with that choice, and fails naming any row that errs or misses. `make test` runs it and holds its figures at tt against signoff's |
 | `make points` | sizes, draws and simulates six specifications of the grid with the ac and ringdown benches, and names those whose f0 or Q misses its prediction by more than 15%. `make test` runs two of them |
 
 All of them take `JOBS=N`, the number of simulations that the chart sweep, the tables and signoff run at once, and of the sizing workers of `make sweep`. It defaults to the cores that `nproc` reports, so a second run beside the first should get a share of them.
@@ -22,7 +23,8 @@ The tool's own commands are listed by `tool/puctra` without arguments. `make vie
 - The SKY130 kit sky130A in the folder that `PDK_ROOT` names.
 - ngspice, xschem, Magic, Netgen and KLayout.
 - `signoff`, the sign-off command of this workplace, which judges DRC, LVS, extraction and the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending.
-- Tcl 8.6 with tcltest, GNU Make and gnuplot. `.ci/run` installs these.
+- Tcl 8.6 with tcltest and tcllib, GNU Make and gnuplot. `.ci/run` installs these.
+- CACE 2.13.0 in a virtual environment of the project's own, .venv, which `.ci/run` makes. Without it the datasheet runs on plain ngspice, and the probe's test fails.
 
 ## Layout of the repository
 
@@ -33,6 +35,7 @@ The tool's own commands are listed by `tool/puctra` without arguments. `make vie
 | xschem/ | schematics, symbols and testbenches |
 | benches/ | ngspice decks written from the testbenches |
 | layout/ | Magic Tcl generators |
+| cace/ | the CACE datasheet and the script that reads each run's figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
 | tests/ | tcltest files, their cases, and the planted faults |
