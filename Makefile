@@ -142,12 +142,14 @@ CACE_PYTHON ?= $(CURDIR)/.venv/bin/python
 datasheet_folder := $(build)/datasheet
 probe := tests/cases/cace_probe/cace_probe.yaml
 
-# The probe runs again when the Python changes, or when its venv is made after a first choice.
+# The probe runs again when the Python changes, or when its venv or CACE in it is installed
+# after a first choice.
 $(datasheet_folder)/python.txt: FORCE
 	@mkdir -p $(@D)
 	@echo '$(CACE_PYTHON)' | cmp -s - $@ || echo '$(CACE_PYTHON)' > $@
 
 $(datasheet_folder)/path.txt: $(datasheet_folder)/python.txt $(wildcard $(dir $(CACE_PYTHON))../pyvenv.cfg) \
+    $(wildcard $(dir $(CACE_PYTHON))../lib/python*/site-packages/cace/__version__.py) \
     tool/datasheet.tcl tool/cace_run.py cace/scripts/figures.py $(wildcard tests/cases/cace_probe/*)
 	./tool/puctra probe $(CACE_PYTHON) $(probe) $(@D)
 
@@ -157,7 +159,9 @@ datasheet: $(datasheet_folder)/path.txt $(built_datasheet) $(schematics) $(forea
     $(build)/netlist/puctra_resonator.spice $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	@cmp -s cace/puctra_resonator.yaml $(built_datasheet) || \
 	  { echo "cace/puctra_resonator.yaml differs from the one that the sizes give; make views refreshes it"; exit 1; }
-	./tool/puctra datasheet cace/puctra_resonator.yaml $(limits) xschem benches $(build)/netlist/puctra_resonator.spice \
+	@$(foreach b,$(benches),cmp -s benches/$(b).spice $(build)/benches/$(b).spice || \
+	  { echo "benches/$(b).spice differs from xschem/$(b)_tb.sch, which CACE runs; make benches refreshes it"; exit 1; } &&) true
+	./tool/puctra datasheet cace/puctra_resonator.yaml signoff/resonator.toml xschem benches $(build)/netlist/puctra_resonator.spice \
 	  $(datasheet_folder) $(JOBS)
 
 # signoff's own figures at tt on the same netlists, which the datasheet must give within 0.5%.
@@ -169,7 +173,7 @@ agreement: datasheet
 	cp $(build)/signoff/resonator.sim.ac/spec/values.csv $(signoff_figures)/ac.csv
 	$(foreach b,ringdown ota,$(SIGNOFF) sim signoff/resonator.toml $(b) --corner tt --schematic --samples 0 > $(signoff_figures)/$(b).txt && \
 	  cp $(build)/signoff/resonator.sim.$(b)/spec/values.csv $(signoff_figures)/$(b).csv &&) true
-	./tool/puctra agreement cace/puctra_resonator.yaml $(datasheet_folder) $(signoff_figures)
+	./tool/puctra agreement cace/puctra_resonator.yaml signoff/resonator.toml $(datasheet_folder) $(signoff_figures)
 
 # CHECKS
 extract: $(build)/extracted/puctra_ota.spice

@@ -684,7 +684,7 @@ parameters:
     spec:
       p2_mhz:
         minimum:
-          value: 19.99
+          value: 19.9891
     tool:
       ngspice:
         template: ota_tb.sch
@@ -706,7 +706,7 @@ parameters:
     spec:
       p2_mhz:
         minimum:
-          value: 19.99
+          value: 19.9891
     tool:
       ngspice:
         template: ota_tb.sch
@@ -728,7 +728,7 @@ parameters:
     spec:
       p2_mhz:
         minimum:
-          value: 19.99
+          value: 19.9891
     tool:
       ngspice:
         template: ota_tb.sch
@@ -750,7 +750,7 @@ parameters:
     spec:
       p2_mhz:
         minimum:
-          value: 19.99
+          value: 19.9891
     tool:
       ngspice:
         template: ota_tb.sch

@@ -431,3 +431,60 @@ The reviewer found these parts sound. The proof case keeps its sizes. The checks
      - low
      - Both texts follow the rules now.
      - bound-damping-past in tests/sizing.test reads the damping cell's text.
+
+Review of the datasheet
+-----------------------
+
+The datasheet release adds cace/puctra_resonator.yaml, written by ``puctra views``, and ``make datasheet`` with its probe, its two paths and its check against signoff (doc/datasheet.md). It also gives the ota bench an ibias_na parameter and adds the pole target to the sizing's predictions. One fresh reviewer, given the plan, finding R9 and the change at commit 328d9ec, worked it through in a clone of its own. We had already committed the change, so the review ran after it rather than before. Its runs are not kept.
+
+The reviewer found these parts sound. Both paths gave the same 30 values, equal to signoff's at tt and at the slow_hot, slow_cold and fast_hot figures it compared. The ibias condition reached the decks, since 50 nA moved f0 at the starting ibias to 55.37 kHz. Each of the 40 seeds gave the same q_100k as signoff's sample of that number, to seven digits. CACE's decks equal the committed bench decks apart from the added block, and its design netlist equals build/netlist/puctra_resonator.spice. The crash case failed the datasheet on both paths, and no stale datasheet, result or run folder was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D1
+     - A measure that finds nothing, added to the ota bench with an ``if`` that reads it, made signoff void the run, while both paths of the datasheet excused the failed measure and passed ota_gain and second_pole.
+     - medium
+     - A failed measure now voids a run on both paths unless signoff/resonator.toml lets its bench fail it. Both paths read the lists from build/datasheet/templates/may_fail.txt. This is stricter than signoff, which voids only a failed measure that other lines use.
+     - measure-unlisted in tests/ngspice_path.test and tests/figures.test, and void-unlisted in tests/datasheet.test.
+   * - D2
+     - A NameError planted in cace/scripts/figures.py failed the probe, which then chose the ngspice path, and every row passed there. The probe's message dropped the cause.
+     - medium
+     - In part. The plan and the release ask for the ngspice path whenever the probe does not pass, and we keep that. The probe's message now says that CACE imports and names CACE's log. In CI, where .ci/run makes .venv, probe-cace in tests/probe.test fails unless the probe chooses CACE.
+     - probe-cace and probe-no-cace in tests/probe.test.
+   * - D3
+     - With ``.param f0_hz=101e3`` in xschem/ac_tb.sch alone, CACE ran the changed testbench and passed at 100.939 kHz, while benches/ac.spice, which signoff and the ngspice path run, still held 100 kHz. Only the check against signoff caught it.
+     - low
+     - ``make datasheet`` now refuses to run while a deck in benches/ differs from the one that its testbench gives, and names it.
+     - The datasheet rule of the Makefile. No test plants the change.
+   * - D4
+     - A copy of the probe that printed exactly 0 V passed CACE, which marks the limit as failed but lets the parameter pass where the value is 0.
+     - low
+     - tool/cace_run.py counts any failed limit as a failure.
+     - probe-zero in tests/probe.test.
+   * - D5
+     - An outcome with q_100k and q_ringdown swapped, and a yield over 39 samples, passed the check against signoff, since both Q figures agree within 0.02% and every sample lies in the window.
+     - low
+     - The check now holds each parameter's figure to the locked row's, and the yield's count of samples to the row's.
+     - figure-swapped and yield-sample-missing in tests/agreement.test.
+   * - D6
+     - README and signoff/pending named doc/datasheet.md, which did not exist, and build/datasheet/report.md named no command.
+     - low
+     - doc/datasheet.md is written, and the report's first line names the command that wrote it.
+     - Read, not tested.
+   * - D7
+     - build/datasheet/path.txt did not follow an install of CACE inside .venv, read but not run.
+     - low
+     - The probe now also runs again when CACE's version file in the venv changes.
+     - The Makefile's rule for path.txt. No test.
+   * - D8
+     - The second pole's limit was written with four significant digits, 19.99 MHz against a target of 19.9891 MHz, which can round a limit down.
+     - nit
+     - The limit is now the target rounded up at the fourth decimal.
+     - parameters-second-pole in tests/datasheet.test.

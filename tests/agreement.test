@@ -63,7 +63,7 @@ row ota_gain, met on the schematic: 66.96001 dB (at least 50) at tt}
         dict for {file text} [dict merge $signoff_values $signoff_changes] {
             puctra::write_text [file join $signoff $file] $text
         }
-        return [list $datasheet $folder $signoff]
+        return [list $datasheet [file join $root signoff resonator.toml] $folder $signoff]
     }
 
     proc agreement {args} {
@@ -101,6 +101,22 @@ row ota_gain, met on the schematic: 66.96001 dB (at least 50) at tt}
         misses yield_lower {} [list ac.csv [string map {"samples\",1.0" "samples\",0.975"} [dict get $agreement_tests::signoff_values ac.csv]]]
     } -result {{q_yield_tt: the datasheet's 1.0 is not signoff's 0.975}}
 
+    test yield-sample-missing {a yield over 39 samples misses, though all are in the window} -body {
+        misses yield_missing {} {} [lrepeat 39 1]
+    } -result {{q_yield_tt has 39 samples, where the locked row q_yield takes 40}}
+
+    # The two Q rows agree within 0.02%, so only their figures can tell a swap.
+    test figure-swapped {a parameter whose figure is another row's misses} -body {
+        lassign [case figure_swapped] datasheet config folder signoff
+        set text [puctra::read_text $datasheet datasheet]
+        set start [string first "  q_100k_tt:" $text]
+        set end [string first "  q_100k_slow_cold:" $text]
+        set block [string map {"q_100k:" "q_decay:" "ac_tb.sch" "ringdown_tb.sch" "\[q_100k\]" "\[q_decay\]"} [string range $text $start $end-1]]
+        puctra::write_text $datasheet [string replace $text $start $end-1 $block]
+        catch {puctra::agreement_report $datasheet $config $folder $signoff} message
+        lindex [split $message \n] end
+    } -result {q_100k_tt holds ringdown.q_decay, where the locked row q_100k holds ac.q_100k}
+
     test signoff-missing-row {a row that signoff did not give misses} -body {
         misses missing_row {} {ringdown.csv {row,where,value,unit,netlist}}
     } -result {{signoff gave no figure for q_ringdown_tt}}
@@ -125,15 +141,15 @@ q_ringdown,tt,9.99552,,extracted}}
     } -returnCodes error -match glob -result {*ringdown.csv does not start with signoff's header of values}
 
     test no-figures {a folder without signoff's figures fails} -body {
-        lassign [case no_figures] datasheet folder signoff
+        lassign [case no_figures] datasheet config folder signoff
         file delete -force $signoff
         file mkdir $signoff
-        puctra::agreement_report $datasheet $folder $signoff
+        puctra::agreement_report $datasheet $config $folder $signoff
     } -returnCodes error -match glob -result {*holds no figures of signoff}
 
     test no-outcome {a datasheet folder without its outcome fails} -body {
-        lassign [case no_outcome] datasheet folder signoff
+        lassign [case no_outcome] datasheet config folder signoff
         file delete [file join $folder outcome.tcl]
-        puctra::agreement_report $datasheet $folder $signoff
+        puctra::agreement_report $datasheet $config $folder $signoff
     } -returnCodes error -match glob -result {cannot read datasheet outcome *outcome.tcl}
 }

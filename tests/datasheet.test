@@ -112,12 +112,12 @@ namespace eval datasheet_tests {
         list [dict size $parameters] $counts
     } -result {30 {f0_at_100n 1 f0_tuned 4 ibias_tuned 4 q_100k 4 q_ringdown 4 ota_gain 4 supply_current 4 q_yield 1 second_pole 4}}
 
-    test parameters-second-pole {the second pole at every corner holds the pole target to four digits as its minimum} -body {
+    test parameters-second-pole {the second pole at every corner holds the pole target, rounded up at four decimals, as its minimum} -body {
         set parameters [locked_parameters]
         lmap corner {tt slow_cold fast_hot slow_hot} {
             dict filter [dict get $parameters second_pole_$corner] key bench figure limits corner temperature vdd
         }
-    } -result {{corner tt bench ota figure p2_mhz limits {min 1.235} temperature 27 vdd 1.8} {corner slow_cold bench ota figure p2_mhz limits {min 1.235} temperature -40 vdd 1.62} {corner fast_hot bench ota figure p2_mhz limits {min 1.235} temperature 85 vdd 1.62} {corner slow_hot bench ota figure p2_mhz limits {min 1.235} temperature 85 vdd 1.98}}
+    } -result {{corner tt bench ota figure p2_mhz limits {min 1.2346} temperature 27 vdd 1.8} {corner slow_cold bench ota figure p2_mhz limits {min 1.2346} temperature -40 vdd 1.62} {corner fast_hot bench ota figure p2_mhz limits {min 1.2346} temperature 85 vdd 1.62} {corner slow_hot bench ota figure p2_mhz limits {min 1.2346} temperature 85 vdd 1.98}}
 
     test parameters-mean {the mean of the samples is CACE's average, and other rows take none} -body {
         set parameters [locked_parameters]
@@ -376,4 +376,83 @@ parameters:
             $chosen] text missed
         lmap entry $missed { lindex $entry 0 }
     } -result {gain_tt}
+}
+
+namespace eval datasheet_config_tests {
+    namespace import ::tcltest::*
+    variable root [file dirname [testsDirectory]]
+    variable work [file join $root build tests datasheet config]
+
+    proc written {name text} {
+        variable work
+        file mkdir $work
+        set path [file join $work $name]
+        puctra::write_text $path $text
+        return $path
+    }
+
+    # SIGNOFF CONFIGURATION
+    test config-project {the project's configuration names its limits and the measures its benches may fail} -body {
+        variable root
+        set config [puctra::read_signoff_config [file join $root signoff resonator.toml]]
+        list [dict get $config limits] [dict get $config may_fail]
+    } -result {signoff/resonator.limits.toml {ota {} ac {f_low f_high} ringdown {} startup startup}}
+
+    test config-no-include {a configuration without an included limits file fails} -body {
+        puctra::read_signoff_config [written no_include.toml "\[\[bench\]\]\nname = \"ac\""]
+    } -returnCodes error -match glob -result {*no_include.toml includes no limits file}
+
+    test config-garbled {a garbled line fails with its number} -body {
+        puctra::read_signoff_config [written garbled.toml "include = \"a.toml\"\n\[\[bench\]\]\nname \"ac\""]
+    } -returnCodes error -match glob -result {*garbled.toml line 3: 'name "ac"' does not parse}
+
+    test config-bench-unnamed {a bench without a name fails} -body {
+        puctra::read_signoff_config [written unnamed.toml "include = \"a.toml\"\n\[\[bench\]\]\nmay_fail = \[\"f_low\"\]"]
+    } -returnCodes error -match glob -result {*unnamed.toml: a ??bench?? table has no name}
+
+    # MEASURES THAT MAY FAIL
+    test may-fail-written {each template's line lists its bench's measures, and a bench signoff does not run lists none} -body {
+        set sheet [dict create parameters {a {template ac_tb.sch} b {template crash_tb.sch} c {template ac_tb.sch}}]
+        set text [puctra::may_fail_text $sheet {ac {f_low f_high} ota {}}]
+        set folder [file join $datasheet_config_tests::work may_fail]
+        file mkdir $folder
+        puctra::write_text [file join $folder may_fail.txt] $text
+        puctra::read_may_fail $folder
+    } -result {ac_tb {f_low f_high} crash_tb {}}
+
+    test may-fail-garbled {a line that does not parse fails} -body {
+        set folder [file join $datasheet_config_tests::work may_fail_garbled]
+        file mkdir $folder
+        puctra::write_text [file join $folder may_fail.txt] "ac_tb f_low, f_high"
+        puctra::read_may_fail $folder
+    } -returnCodes error -match glob -result {*may_fail.txt holds 'ac_tb f_low, f_high', which does not parse}
+
+    test may-fail-missing {a folder without the list fails} -body {
+        puctra::read_may_fail [file join $datasheet_config_tests::work absent]
+    } -returnCodes error -match glob -result {cannot read measures that may fail *may_fail.txt}
+
+    # VOID RUNS
+    variable failed "Error: measure  f_low  when(WHEN) : out of interval\n meas ac f_low when r=0.5 rise=last failed!\nq = 1"
+
+    test void-listed {a failed measure on the list leaves the run whole} -body {
+        variable failed
+        puctra::void_line $failed {f_low f_high}
+    } -result {}
+
+    test void-unlisted {a failed measure off the list voids the run} -body {
+        variable failed
+        puctra::void_line $failed {f_high}
+    } -result {Error: measure  f_low  when(WHEN) : out of interval}
+
+    test void-aborted {an analysis that stopped part way voids the run} -body {
+        puctra::void_line "doAnalyses: TRAN:  Timestep too small; time = 2e-08\ntran simulation(s) aborted\nq = 1" {}
+    } -result {doAnalyses: TRAN:  Timestep too small; time = 2e-08}
+
+    test void-error {any other error voids the run} -body {
+        puctra::void_line "q = 1\nerror: singular matrix" {f_low}
+    } -result {error: singular matrix}
+
+    test void-clean {a clean run is whole} -body {
+        puctra::void_line "Note: Starting dynamic gmin stepping\nq = 1" {}
+    } -result {}
 }

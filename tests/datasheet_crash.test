@@ -20,7 +20,7 @@ namespace eval datasheet_crash_tests {
         exec xschem -n -s -q -x --rcfile [file join $root build xschem xschemrc] --tcl {set undo_type memory} \
             -o $decks -N crash.spice [file join $case crash_tb.sch] 2>@1
         set code [catch {puctra::datasheet_command [file join $case datasheet_crash.yaml] \
-            [file join $root signoff resonator.limits.toml] $case $decks \
+            [file join $root signoff resonator.toml] $case $decks \
             [file join $root build netlist puctra_resonator.spice] $folder 2} message]
         set report [puctra::read_text [file join $folder report.md] report]
         return [list $code $message [regexp -line {^\| crash_tt \| f0_tuned_khz \| .* \| error \|$} $report]]

@@ -14,12 +14,18 @@ namespace eval figures_tests {
         return $folder
     }
 
-    # The script as CACE calls it, in the machine's Python, which is all that it needs.
-    proc postprocess {folder} {
+    # The script as CACE calls it, in the machine's Python, which is all that it needs. With a
+    # list of measures that may fail, the run's folder stands for the templates' folder.
+    proc postprocess {folder {may_fail ""}} {
         variable root
         set script [file join $root cace scripts]
-        set call [format {import sys; sys.path.insert(0, %s); import figures; r = figures.postprocess({}, {"simpath": %s}); print(sorted(r.items()))} \
-            '$script' '$folder']
+        set conditions [format {{"simpath": '%s'}} $folder]
+        if {$may_fail ne ""} {
+            puctra::write_text [file join $folder may_fail.txt] "# measures that may fail\n$may_fail"
+            set conditions [format {{"simpath": '%s', "templates": '%s', "filename": "ac_tb"}} $folder $folder]
+        }
+        set call [format {import sys; sys.path.insert(0, '%s'); import figures; r = figures.postprocess({}, %s); print(sorted(r.items()))} \
+            $script $conditions]
         return [exec env CACE_ROOT=$root python3 -c $call 2>@1]
     }
 
@@ -32,9 +38,28 @@ namespace eval figures_tests {
         postprocess [run_folder garbled "q_100k = nan"]
     } -returnCodes error -match glob -result {*holds 'q_100k = nan', which does not parse*}
 
-    test failed-measure {a failed measure alone leaves the run whole} -body {
-        postprocess [run_folder failed_measure "Error: measure  f_low  when(WHEN) : out of interval\n meas ac f_low when r=0.5 rise=last failed!\nq_100k = 10"]
+    # MEASURES
+    variable failed_f_low "Error: measure  f_low  when(WHEN) : out of interval\n meas ac f_low when r=0.5 rise=last failed!\nq_100k = 10"
+
+    test measure-listed {a failed measure that the bench may fail leaves the run whole} -body {
+        variable failed_f_low
+        postprocess [run_folder measure_listed $failed_f_low] "ac_tb f_low f_high"
     } -result {[('q_100k', [10.0])]}
+
+    test measure-unlisted {a failed measure that the bench may not fail voids the run} -body {
+        variable failed_f_low
+        postprocess [run_folder measure_unlisted $failed_f_low] "ac_tb f_high"
+    } -returnCodes error -match glob -result {*Error: measure  f_low  when(WHEN) : out of interval*}
+
+    test measure-no-list {a template that names no folder of lists lets no measure fail} -body {
+        variable failed_f_low
+        postprocess [run_folder measure_no_list $failed_f_low]
+    } -returnCodes error -match glob -result {*Error: measure  f_low*}
+
+    test measure-bench-missing {a list without the run's bench fails} -body {
+        variable failed_f_low
+        postprocess [run_folder measure_bench_missing $failed_f_low] "ota_tb"
+    } -returnCodes error -match glob -result {*may_fail.txt has no line for ac_tb*}
 
     test aborted {a transient that stops part way voids the run, its printed figure too} -body {
         postprocess [run_folder aborted "f0_tuned_khz = 1.000000e+02" "doAnalyses: TRAN:  Timestep too small; time = 2.4e-08\ntran simulation(s) aborted"]

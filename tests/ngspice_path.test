@@ -11,6 +11,9 @@ namespace eval ngspice_path_tests {
         file delete -force $folder
         file mkdir [file join $folder templates]
         file copy [file join $cases ngspice_path_corners.lib] [file join $folder templates corners.lib]
+        set benches [lmap path [glob -directory $cases -tails ngspice_path_*.spice ringdown_tank.spice] { file rootname $path }]
+        set lines [lmap bench [lsort $benches] { expr {$bench eq "ngspice_path_divider" ? "${bench}_tb never_v" : "${bench}_tb"} }]
+        puctra::write_text [file join $folder templates may_fail.txt] [join [concat {{# measures that may fail}} $lines] \n]
         return $folder
     }
 
@@ -87,6 +90,16 @@ namespace eval ngspice_path_tests {
             divider [parameter ngspice_path_divider middle_v {maximum 1 maximum}]]
         verdicts $parameters [run error_line $parameters]
     } -result {error_line ERROR ERROR divider SUCCESS SUCCESS}
+
+    test measure-unlisted {a failed measure that the bench may not fail voids the run} -body {
+        variable cases
+        set parameters [dict create divider [parameter ngspice_path_divider middle_v {maximum 1 maximum}]]
+        set folder [folder measure_unlisted]
+        puctra::write_text [file join $folder templates may_fail.txt] "ngspice_path_divider_tb"
+        set sheet [dict create name ngspice_path_divider paths {} parameters $parameters]
+        set outcome [puctra::ngspice_datasheet $sheet $cases [file join $cases ngspice_path_cell.spice] $folder 1]
+        list [dict get $outcome divider result] [string match {*Error: measure*never_v*} [dict get $outcome divider errors]]
+    } -result {ERROR 1}
 
     # SCHEDULING
     proc good_deck {name} {

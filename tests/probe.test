@@ -41,6 +41,22 @@ namespace eval probe_tests {
         probed cace [file join $root .venv bin python]
     } -result [list {path cace} "probe CACE passed vgs of $probe" cace]
 
+    # CACE 2.13 lets a parameter pass whose value is exactly 0, even below its minimum. A copy of
+    # the probe three folders under the root, as the probe is, prints 0 V.
+    test probe-zero {a probe whose figure is exactly 0 chooses ngspice} -body {
+        variable root
+        set copy [file join $root build probe_zero cace_probe]
+        file delete -force [file dirname $copy]
+        file mkdir [file dirname $copy]
+        file copy [file join $root tests cases cace_probe] $copy
+        set yaml [file join $copy cace_probe.yaml]
+        puctra::write_text $yaml [string map {tests/cases/cace_probe build/probe_zero/cace_probe} [puctra::read_text $yaml probe]]
+        set template [file join $copy cace_probe_tb.sch]
+        puctra::write_text $template [string map {"let vgs_v = v(d)" "let vgs_v = 0 * v(d)"} [puctra::read_text $template probe]]
+        set lines [puctra::probe_report [file join $root .venv bin python] $yaml [folder zero]]
+        list [lindex $lines 0] [string match {probe CACE did not pass vgs (failure), though CACE imports*} [lindex $lines 2]]
+    } -result {{path ngspice} 1}
+
     # RECORD
     test chosen-missing {a folder without path.txt has no path} -body {
         puctra::chosen_path [folder missing]

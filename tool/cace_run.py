@@ -51,6 +51,11 @@ def main(arguments):
             entry["figures"][figure] = list(result.values)
             entry["status"][figure] = {key: value for key, value in result.status.items() if value}
         written["parameters"][name] = entry
+
+    # CACE 2.13 marks a limit as failed but lets the parameter pass when the value is exactly 0.
+    for entry in written["parameters"].values():
+        if entry["result"] == "SUCCESS" and any("fail" in status.values() for status in entry["status"].values()):
+            entry["result"] = "FAILURE"
     with open(results_path, "w") as out:
         json.dump(written, out, indent=1)
 

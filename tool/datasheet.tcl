@@ -59,6 +59,39 @@ proc puctra::read_limits {path} {
     return [dict create corners $corners rows $rows]
 }
 
+# From signoff's configuration, the limits file that it includes and the measures that each bench
+# may fail. Every other table is passed over.
+proc puctra::read_signoff_config {path} {
+    set limits ""
+    set benches {}
+    set table ""
+    set number 0
+    foreach raw [split [read_text $path "signoff configuration"] \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> table]} {
+            if {$table eq "bench"} { lappend benches {} }
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key text]} { error "$path line $number: '$line' does not parse" }
+        if {$table eq "" && $key eq "include"} {
+            if {[catch {limit_value $text} limits]} { error "$path line $number: $limits" }
+        }
+        if {$table eq "bench" && $key in {name may_fail}} {
+            if {[catch {limit_value $text} value]} { error "$path line $number: $value" }
+            lset benches end [dict merge [lindex $benches end] [dict create $key $value]]
+        }
+    }
+    if {$limits eq ""} { error "$path includes no limits file" }
+    set may_fail {}
+    foreach bench $benches {
+        if {![dict exists $bench name]} { error "$path: a \[\[bench\]\] table has no name" }
+        dict set may_fail [dict get $bench name] [dict_value $bench may_fail {}]
+    }
+    return [dict create limits $limits may_fail $may_fail]
+}
+
 proc puctra::limit_value {text} {
     if {[regexp {^"([^"\\]*)"$} $text -> value]} { return $value }
     if {$text in {true false}} { return $text }
@@ -158,13 +191,14 @@ namespace eval puctra {
 }
 
 # One parameter for each binding row at each of its corners, and the OTA's second pole against
-# the pole target of the sizing at every corner.
+# the pole target of the sizing at every corner, rounded up so that the stated limit is never
+# looser than the target.
 proc puctra::datasheet_parameters {limits pole_target_mhz} {
     set corners [dict get $limits corners]
     set rows [dict get $limits rows]
     if {![positive $pole_target_mhz]} { error "the pole target '$pole_target_mhz' MHz is not a positive number" }
     dict set rows second_pole [dict create name second_pole figure ota.p2_mhz cell puctra_ota \
-        min [format %.4g $pole_target_mhz] unit MHz corners [dict keys $corners] samples 0 statistic "" stretch 0 \
+        min [expr {ceil($pole_target_mhz * 1e4) / 1e4}] unit MHz corners [dict keys $corners] samples 0 statistic "" stretch 0 \
         about "second pole of the OTA, held at the pole target f1 = x Qi f0 of the sizing"]
 
     set parameters {}
@@ -400,6 +434,41 @@ proc puctra::corners_library {limits kit_root} {
     return [join $lines \n]
 }
 
+# The measures that each template's bench may fail, as signoff lists them. A bench that signoff
+# does not run, such as a test case's, may fail none.
+proc puctra::may_fail_text {sheet may_fail} {
+    set lines [list "# written by puctra datasheet from signoff's benches"]
+    foreach template [lsort -unique [lmap {name parameter} [dict get $sheet parameters] { dict get $parameter template }]] {
+        set bench [regsub {_tb\.sch$} $template ""]
+        lappend lines [string trim "[file rootname $template] [dict_value $may_fail $bench {}]"]
+    }
+    return [join $lines \n]
+}
+
+proc puctra::read_may_fail {templates} {
+    set may_fail {}
+    foreach line [split [read_text [file join $templates may_fail.txt] "measures that may fail"] \n] {
+        if {[regexp {^\s*(#.*)?$} $line]} { continue }
+        if {![regexp {^[A-Za-z0-9_]+( [A-Za-z0-9_]+)*$} $line]} { error "$templates/may_fail.txt holds '$line', which does not parse" }
+        dict set may_fail [lindex $line 0] [lrange $line 1 end]
+    }
+    return $may_fail
+}
+
+# A failed measure voids a run unless its bench may fail it, as in signoff. Any other error of
+# ngspice voids it too, as does an analysis that stopped part way, whose vectors a measure still
+# reads. cace/scripts/figures.py holds the CACE path to the same rule.
+proc puctra::void_line {output measures} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> measure]} {
+            if {[string tolower $measure] in [string tolower $measures]} { continue }
+            return [string trim $line]
+        }
+        if {[regexp -nocase {^\s*error|timestep too small|simulation\(s\) aborted} $line]} { return [string trim $line] }
+    }
+    return ""
+}
+
 # A CACE template is the testbench itself with one more code block. Braces are escaped there as
 # xschem writes them, which is also where CACE looks for its placeholders.
 proc puctra::cace_template {testbench} {
@@ -426,9 +495,10 @@ proc puctra::filled_block {conditions} {
 
 # CACE marks the cells that a testbench holds as primitives, so that they come only from the
 # netlist of the design, which holds them all.
-proc puctra::write_datasheet_sources {sheet limits testbenches symbols folder} {
+proc puctra::write_datasheet_sources {sheet limits may_fail testbenches symbols folder} {
     set templates [file join $folder templates]
     file mkdir $templates
+    write_text [file join $templates may_fail.txt] [may_fail_text $sheet $may_fail]
     if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} { error "PDK_ROOT and PDK must name the kit" }
     write_text [file join $templates corners.lib] [corners_library $limits [file join $::env(PDK_ROOT) $::env(PDK)]]
     foreach template [lsort -unique [lmap {name parameter} [dict get $sheet parameters] { dict get $parameter template }]] {
@@ -453,9 +523,12 @@ proc puctra::probe_report {python probe folder} {
     if {![file executable $python]} {
         set path ngspice
         set message "no Python at $python, so CACE cannot import"
-    } elseif {[catch {exec $python $driver $probe [file join $folder probe_runs] 1 $results > $log 2>@1}]} {
+    } elseif {[catch {exec $python $driver $probe [file join $folder probe_runs] 1 $results > $log 2>@1} failure options]} {
         set path ngspice
         set message [lindex [split [string trim [read_text $log "probe log"]] \n] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" || [lindex [dict get $options -errorcode] 2] != 3} {
+            append message ", though CACE imports; its log is $log"
+        }
     } else {
         set path cace
         set parameters [dict get [read_json $results] parameters]
@@ -560,15 +633,17 @@ proc puctra::datasheet_markdown {sheet outcome chosen} {
 }
 
 # COMMAND
-proc puctra::datasheet_command {datasheet limits_path testbenches decks netlist folder jobs} {
+proc puctra::datasheet_command {datasheet config testbenches decks netlist folder jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs '$jobs' is not a count" }
     set chosen [chosen_path $folder]
     set sheet [read_datasheet $datasheet]
-    set limits [read_limits $limits_path]
+    set signoff [read_signoff_config $config]
+    set limits [read_limits [dict get $signoff limits]]
     set templates [file normalize [file join $folder templates]]
     set named [sheet_path $sheet $datasheet templates]
     if {$named ne $templates} { error "$datasheet keeps its templates in $named, not in $templates" }
-    write_datasheet_sources $sheet $limits $testbenches [sheet_path $sheet $datasheet schematic] $folder
+    write_datasheet_sources $sheet $limits [dict get $signoff may_fail] $testbenches \
+        [sheet_path $sheet $datasheet schematic] $folder
 
     if {[dict get $chosen path] eq "cace"} {
         set outcome [cace_results [dict get $chosen python] $datasheet $sheet $folder $jobs]
@@ -577,7 +652,7 @@ proc puctra::datasheet_command {datasheet limits_path testbenches decks netlist 
     }
     write_text [file join $folder outcome.tcl] "# written by puctra datasheet from $datasheet\nset outcome [list $outcome]"
     lassign [datasheet_markdown $sheet $outcome $chosen] text missed
-    write_text [file join $folder report.md] $text
+    write_text [file join $folder report.md] "<!-- written by puctra datasheet from $datasheet -->\n$text"
     if {[llength $missed]} {
         error "the datasheet ([dict get $chosen path] path) misses [join $missed {, }]; see [file join $folder report.md]"
     }
@@ -616,8 +691,9 @@ proc puctra::signoff_figures {folder} {
 }
 
 # Each figure at tt within 0.5% of signoff's, and the share of samples in the window equal.
-proc puctra::agreement_report {datasheet folder signoff} {
+proc puctra::agreement_report {datasheet config folder signoff} {
     set sheet [read_datasheet $datasheet]
+    set rows [dict get [read_limits [dict get [read_signoff_config $config] limits]] rows]
     set outcome [read_setting [file join $folder outcome.tcl] "datasheet outcome" outcome]
     set figures [signoff_figures $signoff]
     set lines {}
@@ -629,6 +705,10 @@ proc puctra::agreement_report {datasheet folder signoff} {
         set row [string range $name 0 end-3]
         set figure [dict get $parameter figure]
         set bench [string map {_tb.sch ""} [dict get $parameter template]]
+        if {[dict exists $rows $row] && [dict get $rows $row figure] ne "$bench.$figure"} {
+            lappend misses "$name holds $bench.$figure, where the locked row $row holds [dict get $rows $row figure]"
+            continue
+        }
         if {[dict exists $figures row $row]} {
             set reference [dict get $figures row $row]
             set source "row $row"
@@ -647,6 +727,11 @@ proc puctra::agreement_report {datasheet folder signoff} {
         set calculation [dict get [lindex [dict values $limits] 0] calculation]
         set value [datasheet_value [dict get $outcome $name figures $figure] $calculation]
         incr compared
+        set samples [llength [dict get $outcome $name figures $figure]]
+        if {[dict exists $rows $row] && [dict get $rows $row samples] && $samples != [dict get $rows $row samples]} {
+            lappend misses "$name has $samples samples, where the locked row $row takes [dict get $rows $row samples]"
+            continue
+        }
         if {[llength [dict get $parameter condition_sets]] > 1} {
             lappend lines [format "%-22s %-18s datasheet %.6g, signoff %.6g, %s" $name $source $value $reference \
                 [expr {$value == $reference ? "equal" : "not equal"}]]

@@ -10,6 +10,7 @@ proc puctra::ngspice_datasheet {sheet decks netlist folder jobs} {
     set netlist [file normalize $netlist]
     if {![file isfile $netlist]} { error "the design netlist $netlist is missing" }
     set spinit [kit_spinit]
+    set may_fail [read_may_fail $templates]
 
     # decks of every run
     # The runs of an earlier call are cleared first, since a waveform left in a run folder would
@@ -21,6 +22,9 @@ proc puctra::ngspice_datasheet {sheet decks netlist folder jobs} {
     dict for {name parameter} [dict get $sheet parameters] {
         set template [dict get $parameter template]
         if {![dict exists $benches $template]} { dict set benches $template [bench_lines $decks $template] }
+        if {![dict exists $may_fail [file rootname $template]]} {
+            error "$templates/may_fail.txt has no line for [file rootname $template]"
+        }
         set index 0
         foreach conditions [dict get $parameter condition_sets] {
             set run [file join $root $name run_$index]
@@ -45,7 +49,7 @@ proc puctra::ngspice_datasheet {sheet decks netlist folder jobs} {
         if {$failure ne ""} {
             dict lappend errors $name $failure
         } elseif {[catch {run_figures $path "$output\n[read_text [file rootname $deck].err {ngspice messages}]" \
-            [dict get $sheet parameters $name figure]} found]} {
+            [dict get $sheet parameters $name figure] [dict get $may_fail [file rootname [file tail $deck]]]} found]} {
             dict lappend errors $name $found
         } else {
             dict set values $name [concat [dict_value $values $name {}] $found]
@@ -118,20 +122,14 @@ proc puctra::run_decks {decks jobs} {
     return $ran
 }
 
-# A failed meas leaves a run as it is, as in signoff, where such measures may fail. Any other
-# error of ngspice voids the run, as does an analysis that stopped part way, whose vectors a
-# measure still reads; cace/scripts/figures.py holds the CACE path to the same rule. The ringdown
-# fit is read through the lines that puctra ringdown prints, so that its figures round as they
-# do for CACE and signoff.
+# A run is void as void_line says. The ringdown fit is read through the lines that puctra
+# ringdown prints, so that its figures round as they do for CACE and signoff.
 # Every value printed for the figure is kept, as CACE keeps all that figures.py returns, so the
 # ota bench's dc_gain_db, printed by its meas and again by print, counts twice on both paths.
-proc puctra::run_figures {run output figure} {
+proc puctra::run_figures {run output figure measures} {
     variable ringdown_file
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error(?!:\s*measure\s)|timestep too small|simulation\(s\) aborted} $line]} {
-            error "$run: ngspice said '[string trim $line]'"
-        }
-    }
+    set void [void_line $output $measures]
+    if {$void ne ""} { error "$run: ngspice said '$void'" }
     if {[catch {printed_series $output} series]} { error "$run: $series" }
     set waveform [file join $run $ringdown_file]
     if {[file exists $waveform]} {

@@ -37,8 +37,8 @@ proc puctra::usage {} {
         "       puctra ringdown ?WAVEFORM?"
         "       puctra views SIZES FOLDER ?LIMITS?"
         "       puctra probe PYTHON DATASHEET FOLDER"
-        "       puctra datasheet DATASHEET LIMITS TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
-        "       puctra agreement DATASHEET FOLDER SIGNOFF_FIGURES"} \n]
+        "       puctra datasheet DATASHEET CONFIG TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
+        "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"} \n]
 }
 
 proc puctra::main {argv} {
@@ -114,12 +114,12 @@ proc puctra::main {argv} {
         }
         datasheet {
             if {[llength $arguments] ni {6 7}} { error [usage] }
-            lassign $arguments datasheet limits testbenches decks netlist folder jobs
+            lassign $arguments datasheet config testbenches decks netlist folder jobs
             if {$jobs eq ""} { set jobs [exec nproc] }
-            puts [datasheet_command $datasheet $limits $testbenches $decks $netlist $folder $jobs]
+            puts [datasheet_command $datasheet $config $testbenches $decks $netlist $folder $jobs]
         }
         agreement {
-            if {[llength $arguments] != 3} { error [usage] }
+            if {[llength $arguments] != 4} { error [usage] }
             puts [join [agreement_report {*}$arguments] \n]
         }
         default { error [usage] }

@@ -5,10 +5,21 @@ import subprocess
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# An analysis that stops part way still leaves vectors that a measure reads, so its figures are
-# printed all the same. Such a run is void, as in signoff. A failed measure alone is not, since
-# the benches start each searched crossing at 0 and print no figure that rests on a missing one.
-VOID = re.compile(r"^\s*error(?!:\s*measure\s)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+# A failed measure voids a run unless its bench may fail it, as in signoff. An analysis that
+# stops part way still leaves vectors that a measure reads, so its figures are printed all the
+# same, and such a run is void too. puctra::void_line holds the ngspice path to the same rule.
+MEASURE = re.compile(r"^\s*error:\s*measure\s+(\S+)", re.IGNORECASE)
+VOID = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def may_fail(templates, bench):
+    path = os.path.join(templates, "may_fail.txt")
+    with open(path) as text:
+        for line in text:
+            words = line.split()
+            if words and not words[0].startswith("#") and words[0] == bench:
+                return [word.lower() for word in words[1:]]
+    raise ValueError(f"{path} has no line for {bench}")
 
 
 def printed(text, origin):
@@ -35,7 +46,14 @@ def postprocess(results, conditions):
     if os.path.exists(messages):
         with open(messages) as text:
             output += "\n" + text.read()
+    # A template that does not name its folder, as the probe's, has no list, so no measure may fail.
+    measures = []
+    if "templates" in conditions:
+        measures = may_fail(conditions["templates"], conditions["filename"])
     for line in output.splitlines():
+        measure = MEASURE.match(line)
+        if measure and measure.group(1).lower() in measures:
+            continue
         if VOID.search(line):
             raise RuntimeError(f"ngspice in {folder}: {line.strip()}")
     figures = printed(output, log)
