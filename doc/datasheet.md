@@ -2,7 +2,7 @@
 
 cace/puctra_resonator.yaml is the resonator's CACE datasheet, in the format of CACE 2.13. `puctra views` writes it from the sizes and from the locked limits in signoff/resonator.limits.toml, `make views` copies it into cace/, and signoff holds the committed copy equal to the built one. `make datasheet` runs its rows on the schematic through CACE or, where CACE does not run, through plain ngspice, and a probe chooses which once for each build.
 
-Unless a section says otherwise, the figures here come from `make datasheet agreement JOBS=8` at commit 328d9ec, on the CACE path.
+Unless a section says otherwise, the figures here come from `make test` in `.ci/run` on a clean clone of commit 596803a, with an empty HOME and two cores, where the probe chose the CACE path.
 
 ## The datasheet
 
@@ -55,7 +55,7 @@ We drive CACE through its Python API (tool/cace_run.py) rather than its command,
 
 ## Results
 
-The probe said "CACE passed vgs of tests/cases/cace_probe/cace_probe.yaml", and every parameter passed. The run took 62 s on 8 cores, about 6 core-minutes with signoff's figures.
+The probe said "CACE passed vgs of tests/cases/cace_probe/cace_probe.yaml", and every parameter passed. At commit 328d9ec `make datasheet agreement JOBS=8` took 62 s on 8 cores and 6 core-minutes, the datasheet about 4.6 of them. The whole of `.ci/run` at commit 596803a took 22 min 13 s on two cores, against 17 min 30 s before the datasheet.
 
 | row | tt | slow_cold | fast_hot | slow_hot |
 | --- | --- | --- | --- | --- |
@@ -69,7 +69,7 @@ The probe said "CACE passed vgs of tests/cases/cace_probe/cace_probe.yaml", and 
 | q_yield | 1 | | | |
 | second_pole, MHz | 28.853 | 30.8164 | 26.3941 | 25.8735 |
 
-`make datasheet CACE_PYTHON=/nonexistent/python JOBS=3` at the same commit made the probe choose the ngspice path, which gave the same table to every printed digit in 95 s on 3 cores.
+`make datasheet CACE_PYTHON=/nonexistent/python JOBS=3` at commit 328d9ec made the probe choose the ngspice path, which gave the same table to every printed digit in 95 s on 3 cores.
 
 ## Against signoff
 
