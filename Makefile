@@ -150,7 +150,7 @@ $(datasheet_folder)/python.txt: FORCE
 
 $(datasheet_folder)/path.txt: $(datasheet_folder)/python.txt $(wildcard $(dir $(CACE_PYTHON))../pyvenv.cfg) \
     $(wildcard $(dir $(CACE_PYTHON))../lib/python*/site-packages/cace/__version__.py) \
-    tool/datasheet.tcl tool/cace_run.py cace/scripts/figures.py $(wildcard tests/cases/cace_probe/*)
+    tool/datasheet.tcl tool/cace_run.py cace/scripts/figures.py $(wildcard tests/cases/cace_probe/*.* tests/cases/cace_probe/templates/*)
 	./tool/puctra probe $(CACE_PYTHON) $(probe) $(@D)
 
 FORCE:

@@ -51,7 +51,7 @@ namespace eval probe_tests {
         file copy [file join $root tests cases cace_probe] $copy
         set yaml [file join $copy cace_probe.yaml]
         puctra::write_text $yaml [string map {tests/cases/cace_probe build/probe_zero/cace_probe} [puctra::read_text $yaml probe]]
-        set template [file join $copy cace_probe_tb.sch]
+        set template [file join $copy templates cace_probe_tb.sch]
         puctra::write_text $template [string map {"let vgs_v = v(d)" "let vgs_v = 0 * v(d)"} [puctra::read_text $template probe]]
         set lines [puctra::probe_report [file join $root .venv bin python] $yaml [folder zero]]
         list [lindex $lines 0] [string match {probe CACE did not pass vgs (failure), though CACE imports*} [lindex $lines 2]]

@@ -6,24 +6,39 @@ namespace eval puctra {
     }
 }
 
-# The lock is TOML, read only as far as it goes: [[corner]] and [[spec]] tables whose keys hold a
+# TOML as signoff's files use it: [[table]] lines and KEY = VALUE lines. Returns the line number,
+# then "table" and its name or "key", the key and the value's text, for each line that holds one.
+proc puctra::toml_statements {path what} {
+    set statements {}
+    set number 0
+    foreach raw [split [read_text $path $what] \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> table]} {
+            lappend statements [list $number table $table]
+        } elseif {[regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key text]} {
+            lappend statements [list $number key $key $text]
+        } else {
+            error "$path line $number: '$line' does not parse"
+        }
+    }
+    return $statements
+}
+
+# The lock is read only as far as it goes: [[corner]] and [[spec]] tables whose keys hold a
 # number, a string without quotes inside, true or false, or a list of such strings.
 proc puctra::read_limits {path} {
     variable limit_keys
     set tables {}
     set kind ""
-    set number 0
-    foreach raw [split [read_text $path "limits file"] \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> kind]} {
+    foreach statement [toml_statements $path "limits file"] {
+        lassign $statement number type key text
+        if {$type eq "table"} {
+            set kind $key
             if {![dict exists $limit_keys $kind]} { error "$path line $number: a \[\[$kind\]\] table is not read here" }
             lappend tables [list $kind {}]
             continue
-        }
-        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key text]} {
-            error "$path line $number: '$line' does not parse"
         }
         if {[catch {limit_value $text} value]} { error "$path line $number: $value" }
         if {$kind eq ""} { continue }
@@ -65,16 +80,13 @@ proc puctra::read_signoff_config {path} {
     set limits ""
     set benches {}
     set table ""
-    set number 0
-    foreach raw [split [read_text $path "signoff configuration"] \n] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> table]} {
+    foreach statement [toml_statements $path "signoff configuration"] {
+        lassign $statement number type key text
+        if {$type eq "table"} {
+            set table $key
             if {$table eq "bench"} { lappend benches {} }
             continue
         }
-        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key text]} { error "$path line $number: '$line' does not parse" }
         if {$table eq "" && $key eq "include"} {
             if {[catch {limit_value $text} limits]} { error "$path line $number: $limits" }
         }
@@ -434,6 +446,11 @@ proc puctra::corners_library {limits kit_root} {
     return [join $lines \n]
 }
 
+proc puctra::kit_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} { error "PDK_ROOT and PDK must name the kit" }
+    return [file join $::env(PDK_ROOT) $::env(PDK)]
+}
+
 # The measures that each template's bench may fail, as signoff lists them. A bench that signoff
 # does not run, such as a test case's, may fail none.
 proc puctra::may_fail_text {sheet may_fail} {
@@ -499,8 +516,7 @@ proc puctra::write_datasheet_sources {sheet limits may_fail testbenches symbols 
     set templates [file join $folder templates]
     file mkdir $templates
     write_text [file join $templates may_fail.txt] [may_fail_text $sheet $may_fail]
-    if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} { error "PDK_ROOT and PDK must name the kit" }
-    write_text [file join $templates corners.lib] [corners_library $limits [file join $::env(PDK_ROOT) $::env(PDK)]]
+    write_text [file join $templates corners.lib] [corners_library $limits [kit_root]]
     foreach template [lsort -unique [lmap {name parameter} [dict get $sheet parameters] { dict get $parameter template }]] {
         write_text [file join $templates $template] [cace_template [read_text [file join $testbenches $template] testbench]]
     }
@@ -603,17 +619,21 @@ proc puctra::judged {parameter outcome} {
         return [list ERROR ""]
     }
     set values [dict get $outcome figures $figure]
-    set verdict SUCCESS
-    set shown {}
-    dict for {side limit} [dict get $parameter limits] {
+    set verdict [limits_verdict [dict get $parameter limits] $values]
+    set shown [lsort -unique [lmap limit [dict values [dict get $parameter limits]] {
+        format %.6g [datasheet_value $values [dict get $limit calculation]]
+    }]]
+    if {$result ne $verdict} { return [list ERROR [join $shown " / "]] }
+    return [list $verdict [join $shown " / "]]
+}
+
+proc puctra::limits_verdict {limits values} {
+    dict for {side limit} $limits {
         set value [datasheet_value $values [dict get $limit calculation]]
-        lappend shown [format %.6g $value]
-        if {($side eq "minimum" && $value < [dict get $limit value]) || ($side eq "maximum" && $value > [dict get $limit value])} {
-            set verdict FAILURE
-        }
+        set bound [dict get $limit value]
+        if {($side eq "minimum" && $value < $bound) || ($side eq "maximum" && $value > $bound)} { return FAILURE }
     }
-    if {$result ne $verdict} { return [list ERROR [join [lsort -unique $shown] " / "]] }
-    return [list $verdict [join [lsort -unique $shown] " / "]]
+    return SUCCESS
 }
 
 proc puctra::datasheet_markdown {sheet outcome chosen} {

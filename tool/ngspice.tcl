@@ -73,6 +73,17 @@ proc puctra::checked_output {deck output} {
 proc puctra::run_batch {decks jobs} {
     variable batch
     variable output
+    run_all $decks $jobs
+    if {[dict size $batch(failures)]} { error [lindex [dict values $batch(failures)] 0] }
+
+    set outputs [lmap deck $decks { checked_output $deck $output($deck) }]
+    return [list $outputs $batch(seconds)]
+}
+
+# Every deck runs, and each failure is kept under its deck in batch(failures).
+proc puctra::run_all {decks jobs} {
+    variable batch
+    variable output
     if {![string is integer -strict $jobs] || $jobs < 1} { error "jobs '$jobs' is not a count" }
     array unset output
     array set batch [list decks $decks next 0 running 0 failures {} seconds 0.0]
@@ -82,10 +93,6 @@ proc puctra::run_batch {decks jobs} {
     while {$batch(running) > 0} {
         vwait puctra::batch(running)
     }
-    if {[llength $batch(failures)]} { error [lindex $batch(failures) 0] }
-
-    set outputs [lmap deck $decks { checked_output $deck $output($deck) }]
-    return [list $outputs $batch(seconds)]
 }
 
 # A deck that cannot start, in a folder that is gone, fails on its own and the next one starts in
@@ -106,7 +113,7 @@ proc puctra::start_run {} {
         } message]
         cd $here
         if {$started} {
-            lappend batch(failures) "ngspice failed on $deck: $message"
+            dict set batch(failures) $deck "ngspice failed on $deck: $message"
             continue
         }
 
@@ -125,7 +132,7 @@ proc puctra::read_run {pipe deck started} {
 
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} {
-        lappend batch(failures) "ngspice failed on $deck: [lindex [split $message \n] end]"
+        dict set batch(failures) $deck "ngspice failed on $deck: [lindex [split $message \n] end]"
     }
     set batch(seconds) [expr {$batch(seconds) + ([clock milliseconds] - $started) / 1000.0}]
     if {$batch(next) < [llength $batch(decks)]} {

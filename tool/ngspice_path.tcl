@@ -74,8 +74,7 @@ proc puctra::ngspice_datasheet {sheet decks netlist folder jobs} {
 }
 
 proc puctra::kit_spinit {} {
-    if {![info exists ::env(PDK_ROOT)] || ![info exists ::env(PDK)]} { error "PDK_ROOT and PDK must name the kit" }
-    set path [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit]
+    set path [file join [kit_root] libs.tech ngspice spinit]
     if {![file isfile $path]} { error "the kit has no ngspice init file at $path" }
     return $path
 }
@@ -93,31 +92,15 @@ proc puctra::bench_lines {decks template} {
 }
 
 # RUNS
-# The scheduler of run_batch, with each deck's failure kept beside its output instead of
-# ending the batch. Returns deck -> {failure output}, the failure empty for a run that exited 0.
+# Each deck's failure is kept beside its output instead of ending the batch. Returns
+# deck -> {failure output}, the failure empty for a run that exited 0.
 proc puctra::run_decks {decks jobs} {
     variable batch
     variable output
-    array unset output
-    array set batch [list decks $decks next 0 running 0 failures {} seconds 0.0]
-    while {$batch(running) < $jobs && $batch(next) < [llength $decks]} {
-        start_run
-    }
-    while {$batch(running) > 0} {
-        vwait puctra::batch(running)
-    }
-
+    run_all $decks $jobs
     set ran {}
     foreach deck $decks {
-        dict set ran $deck [list "" $output($deck)]
-    }
-    foreach failure $batch(failures) {
-        set failed ""
-        foreach deck $decks {
-            if {[string first "ngspice failed on $deck: " $failure] == 0} { set failed $deck }
-        }
-        if {$failed eq ""} { error "a failure names no deck of the batch: $failure" }
-        dict set ran $failed [list $failure $output($failed)]
+        dict set ran $deck [list [dict_value $batch(failures) $deck ""] $output($deck)]
     }
     return $ran
 }
@@ -142,14 +125,4 @@ proc puctra::run_figures {run output figure measures} {
     }
     if {![dict exists $series $figure]} { error "$run printed no $figure" }
     return [dict get $series $figure]
-}
-
-# VERDICT
-proc puctra::limits_verdict {limits values} {
-    dict for {side limit} $limits {
-        set value [datasheet_value $values [dict get $limit calculation]]
-        set bound [dict get $limit value]
-        if {($side eq "minimum" && $value < $bound) || ($side eq "maximum" && $value > $bound)} { return FAILURE }
-    }
-    return SUCCESS
 }

@@ -6,7 +6,7 @@ cace_format: 5.2
 paths:
   root: ../../..
   schematic: tests/cases/cace_probe
-  templates: tests/cases/cace_probe
+  templates: tests/cases/cace_probe/templates
   scripts: cace/scripts
   netlist: build/datasheet/probe/netlist
   runs: build/datasheet/probe/runs
@@ -31,8 +31,6 @@ default_conditions:
 
 # 10 uA gives 0.886 V at tt and 27 C, and between 0.84 V and 0.92 V from ff at 125 C to ss at
 # -40 C, so the limits pass a working run and fail a run that left the node at 0 V.
-# The template sits beside the cell's symbol, so xschem also writes the cell into the deck after
-# the included netlist. ngspice keeps the included one and warns that it ignores the second.
 parameters:
   vgs:
     display: "vgs at 10 uA"
