@@ -57,6 +57,31 @@ namespace eval probe_tests {
         list [lindex $lines 0] [string match {probe CACE did not pass vgs (failure), though CACE imports*} [lindex $lines 2]]
     } -result {{path ngspice} 1}
 
+    # CACE's stand-in for sys.stdout, left in place by two user scripts that overlapped, sends the
+    # console's lines back into CACE's log. The stand-in here counts its lines and passes on only
+    # three, since each line fed back is written again at every depth and an unpinned console
+    # would go on without end.
+    test pinned-console {with the console pinned, a stand-in left as stdout does not feed CACE's log back into itself} -body {
+        variable root
+        set call [join [list \
+            "import sys" \
+            "sys.path.insert(0, '[file join $root tool]')" \
+            "import cace_run" \
+            "from cace.logging import info" \
+            "cace_run.pin_console()" \
+            "class Stand:" \
+            "    lines = 0" \
+            "    def write(self, text):" \
+            "        Stand.lines += 1" \
+            "        if Stand.lines <= 3: info(text.rstrip())" \
+            "    def flush(self): pass" \
+            "sys.stdout = Stand()" \
+            "info('a line while the stand-in is stdout')" \
+            "sys.stdout = sys.__stdout__" \
+            "print('lines through the stand-in:', Stand.lines)"] \n]
+        lindex [split [string trim [exec [file join $root .venv bin python] -c $call 2>@1]] \n] end
+    } -result {lines through the stand-in: 0}
+
     # RECORD
     test chosen-missing {a folder without path.txt has no path} -body {
         puctra::chosen_path [folder missing]

@@ -8,6 +8,14 @@ def fail(code, message):
     sys.exit(code)
 
 
+# CACE swaps sys.stdout around each user script and restores it afterwards. Two parameters whose
+# scripts overlap can leave its stand-in in place, and CACE's console, which writes to whatever
+# sys.stdout is, then logs into itself without end. The console is held to the real stdout.
+def pin_console():
+    from cace.logging import logger
+    logger.console.file = sys.__stdout__
+
+
 def main(arguments):
     if len(arguments) != 4:
         fail(2, "usage: cace_run.py DATASHEET RUNS JOBS RESULTS")
@@ -22,6 +30,7 @@ def main(arguments):
         from cace.parameter.parameter_manager import ParameterManager
     except Exception as error:
         fail(3, f"CACE does not import: {error}")
+    pin_console()
 
     # CACE reports a datasheet that it cannot read by returning 1 here, while its own command
     # then exits 0. So the load is checked here, and every parameter must come back with a result.

@@ -51,7 +51,7 @@ The probe runs tests/cases/cace_probe/cace_probe.yaml, our own datasheet of one 
 
 After that choice the chosen path alone runs the rows. Any parameter that errs or misses fails `make datasheet` and is named in its message, and the other path is never tried. tests/datasheet_crash.test holds this with a bench made to fail on purpose, whose transient stops with "Timestep too small", on the chosen path and on the ngspice path.
 
-We drive CACE through its Python API (tool/cace_run.py) rather than its command, since the command exits 0 when it cannot read a datasheet. Every parameter of the datasheet must come back with a result.
+We drive CACE through its Python API (tool/cace_run.py) rather than its command, since the command exits 0 when it cannot read a datasheet. Every parameter of the datasheet must come back with a result. CACE swaps sys.stdout around each user script, and two parameters whose scripts overlap can leave its stand-in in place. Its console then logs into itself without end, which hung a CI run of commit 72d6978 in the datasheet after 44 minutes of processor time. The driver therefore holds CACE's console to the real stdout, and pinned-console in tests/probe.test holds that.
 
 ## Results
 
