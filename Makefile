@@ -55,7 +55,8 @@ sizing: $(build)/sizing/sizes.tcl
 # The block's prediction finds the devices on the load nodes in the schematics' tables, so
 # sizing follows tool/views.tcl as well.
 $(build)/sizing/sizes.tcl: $(spec) $(tables_folder)/report.txt $(chart_folder)/chart.csv \
-    tool/sizing.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl tool/views.tcl
+    tool/specification.tcl tool/rules.tcl tool/input_pair.tcl tool/bias_unit.tcl tool/cascode.tcl tool/stacks.tcl \
+    tool/ota.tcl tool/report.tcl tool/size.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl tool/views.tcl
 	./tool/puctra size $< $(tables_folder) $(chart_folder)/chart.csv $(@D)
 
 pictures: chart
