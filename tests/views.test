@@ -315,6 +315,76 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
         puctra::ota_schematic $sizes
     } -returnCodes error -result {Mtail has its body on vss, so its model must be nfet_*, not pfet_01v8}
 
+    # KIT LIMITS
+    proc kit_failures {key cases} {
+        set failures {}
+        foreach {field value} $cases {
+            set sizes [spec_sizes]
+            dict set sizes $key $field $value
+            lappend failures [failure { puctra::ota_schematic $sizes }]
+        }
+        return $failures
+    }
+
+    test kit-envelope {both models cover L 0.15 to 20.2 um and W 0.42 to 1010 um} -body {
+        lmap model {nfet_01v8 pfet_01v8} {
+            set envelope [puctra::model_envelope [puctra::fet_models] sky130_fd_pr__$model]
+            lmap {field range} $envelope { list $field [lmap edge $range { format %g $edge }] }
+        }
+    } -result {{{l {0.15 20.2}} {w {0.42 1010}}} {{l {0.15 20.2}} {w {0.42 1010}}}}
+
+    test kit-inside {an nfet and a pfet at each limit are drawn} -body {
+        concat [kit_failures tail {l 0.15 l 20.2 w 0.42 w 1010}] [kit_failures fold {l 0.15 l 20.2 w 0.42 w 1010}]
+    } -result {{no error} {no error} {no error} {no error} {no error} {no error} {no error} {no error}}
+
+    test kit-outside {an nfet and a pfet just past each limit fail and name the limit} -body {
+        join [concat [kit_failures tail {l 0.149 l 20.21 w 0.41 w 1010.1}] [kit_failures fold {l 0.149 l 20.21 w 0.41 w 1010.1}]] \n
+    } -result {puctra_ota tail has L 0.149 um, under the least L of 0.15 um in the kit's sky130_fd_pr__nfet_01v8
+puctra_ota tail has L 20.21 um, over the greatest L of 20.2 um in the kit's sky130_fd_pr__nfet_01v8
+puctra_ota tail has W 0.41 um, under the least W of 0.42 um in the kit's sky130_fd_pr__nfet_01v8
+puctra_ota tail has W 1010.1 um, over the greatest W of 1010 um in the kit's sky130_fd_pr__nfet_01v8
+puctra_ota fold has L 0.149 um, under the least L of 0.15 um in the kit's sky130_fd_pr__pfet_01v8
+puctra_ota fold has L 20.21 um, over the greatest L of 20.2 um in the kit's sky130_fd_pr__pfet_01v8
+puctra_ota fold has W 0.41 um, under the least W of 0.42 um in the kit's sky130_fd_pr__pfet_01v8
+puctra_ota fold has W 1010.1 um, over the greatest W of 1010 um in the kit's sky130_fd_pr__pfet_01v8}
+
+    # Three devices break the limit, and the one named depends on the order of the dict.
+    test kit-narrow-pfet {the bias cell's pfets edited to W 0.25 um fail before any file is written} -body {
+        set folder [file join $work pfet_narrow]
+        file delete -force $folder
+        set message [failure { puctra::views_report [file join $cases sizes_pfet_narrow.tcl] $folder }]
+        list [regexp {/sizes_pfet_narrow\.tcl: puctra_bias (pdiode|reference|gq_reference) has W 0\.25 um, under the least W of 0\.42 um in the kit's sky130_fd_pr__pfet_01v8$} $message] \
+            [file exists $folder]
+    } -result {1 0}
+
+    test kit-mim {the MiM unit is held to no range, since the kit's model states none} -body {
+        set loads [case_sizes puctra_load]
+        llength [regexp -all -inline {W=40\nL=1\n} [puctra::resonator_schematic [dict replace $loads unit {model cap_mim_m3_1 w 40 l 1}]]]
+    } -result 16
+
+    test kit-small-file {a models file's bins are read over continuation and comment lines} -body {
+        puctra::model_envelope [file join $cases models_fet_small.spice] SKY130_FD_PR__NFET_01V8
+    } -result {l {0.15 20.0} w {0.42 100.0}}
+
+    test kit-missing-file {a missing models file fails and is named} -body {
+        puctra::model_envelope [file join $cases absent.spice] sky130_fd_pr__nfet_01v8
+    } -returnCodes error -match glob -result {cannot read the kit's FET models */tests/cases/absent.spice}
+
+    test kit-absent-model {a model that the file lacks fails and names the file} -body {
+        puctra::model_envelope [file join $cases models_fet_small.spice] sky130_fd_pr__pfet_01v8
+    } -returnCodes error -match glob -result {*/tests/cases/models_fet_small.spice has no subcircuit sky130_fd_pr__pfet_01v8}
+
+    test kit-garbled-bin {a bound that is not a number, and a bin without wmax, fail and name the file} -body {
+        lmap model {nfet_garbled nfet_unbounded} {
+            string map [list [file join $cases models_fet_small.spice] FILE] \
+                [failure { puctra::model_envelope [file join $cases models_fet_small.spice] sky130_fd_pr__$model }]
+        }
+    } -result {{FILE: bin garbled_model.1 of sky130_fd_pr__nfet_garbled has lmin '1,5E-7', not a number} {FILE: bin unbounded_model.1 of sky130_fd_pr__nfet_unbounded has no wmax}}
+
+    test kit-gap {bins that leave a gap in their envelope fail} -body {
+        puctra::model_envelope [file join $cases models_fet_small.spice] sky130_fd_pr__nfet_gap
+    } -returnCodes error -match glob -result {*/models_fet_small.spice: no bin of sky130_fd_pr__nfet_gap covers L 0.15 to 1 um at W 0.42 to 1 um}
+
     # COMMAND LINE
     test command-usage {views takes a sizes file and a folder} -body {
         puctra::main [list views [file join $cases sizes_hand.tcl]]

@@ -43,9 +43,9 @@ proc puctra::write_text {path text} {
 
 # SPICE READING
 # Logical lines of a SPICE file, continuations joined, comments and blank lines dropped.
-proc puctra::spice_lines {path} {
+proc puctra::spice_lines {path {what netlist}} {
     set lines {}
-    foreach raw [split [read_text $path netlist] \n] {
+    foreach raw [split [read_text $path $what] \n] {
         set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "*"} { continue }
         if {[string index $line 0] eq "+"} {

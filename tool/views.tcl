@@ -114,6 +114,7 @@ proc puctra::device_size {sizes cell key fields} {
             error "$key in $name has $field '$value', not a count"
         }
     }
+    if {"model" in $fields && "w" in $fields && "l" in $fields} { check_kit_size $cell $key $size }
     return $size
 }
 
@@ -126,6 +127,130 @@ proc puctra::load_size {loads} {
     set count [dict get $loads count]
     if {![regexp {^[1-9][0-9]*$} $count]} { error "count in puctra_load_sizes is '$count', not a count" }
     return [list $unit $count]
+}
+
+# KIT LIMITS
+# A size is compared in um with the bin edges, which the kit gives in metres, and 2.02E-5 m is
+# not exactly 20.2 um in binary. The edges therefore get a relative tolerance.
+namespace eval puctra {
+    variable kit_tolerance 5e-6
+    variable kit_bins {}
+    variable kit_envelopes {}
+}
+
+# The continuous FET models of the library that the tool simulates with.
+proc puctra::fet_models {} {
+    return [file join [file dirname [kit_models]] continuous models_fet.spice]
+}
+
+# The .model statements of each subcircuit of a models file, read once a command.
+proc puctra::model_bins {path} {
+    variable kit_bins
+    if {[dict exists $kit_bins $path]} { return [dict get $kit_bins $path] }
+    set bins {}
+    set subckt ""
+    foreach line [spice_lines $path "the kit's FET models"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set subckt [string tolower $name]
+            dict set bins $subckt {}
+        } elseif {[regexp -nocase {^\.ends\M} $line]} {
+            set subckt ""
+        } elseif {$subckt ne "" && [regexp -nocase {^\.model\s} $line]} {
+            dict lappend bins $subckt $line
+        }
+    }
+    dict set kit_bins $path $bins
+    return $bins
+}
+
+# The least and greatest L and W in um that the bins of one model cover.
+proc puctra::model_envelope {path model} {
+    variable kit_envelopes
+    set model [string tolower $model]
+    if {[dict exists $kit_envelopes $path $model]} { return [dict get $kit_envelopes $path $model] }
+    set bins [model_bins $path]
+    if {![dict exists $bins $model]} { error "$path has no subcircuit $model" }
+
+    set ranges {}
+    foreach line [dict get $bins $model] {
+        regexp -nocase {^\.model\s+(\S+)} $line -> name
+        set range {}
+        foreach bound {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m$bound\\s*=\\s*(\\S+)" $line -> value]} {
+                error "$path: bin $name of $model has no $bound"
+            }
+            if {[catch {spice_number $value} metres]} {
+                error "$path: bin $name of $model has $bound '$value', not a number"
+            }
+            lappend range [expr {$metres * 1e6}]
+        }
+        lassign $range lmin lmax wmin wmax
+        if {$lmin >= $lmax || $wmin >= $wmax} { error "$path: bin $name of $model covers no size" }
+        lappend ranges $range
+    }
+    if {![llength $ranges]} { error "$path: $model has no bins" }
+
+    set envelope [tiled_envelope $path $model $ranges]
+    dict set kit_envelopes $path $model $envelope
+    return $envelope
+}
+
+# The bins must tile their envelope, since a size in a gap passes the envelope and then finds no
+# bin in ngspice. Every bin edge cuts the envelope into a grid whose cells each lie wholly inside
+# a bin or outside all of them, so the centre of each cell is tested.
+proc puctra::tiled_envelope {path model ranges} {
+    set lengths [bin_edges [concat {*}[lmap range $ranges { lrange $range 0 1 }]]]
+    set widths [bin_edges [concat {*}[lmap range $ranges { lrange $range 2 3 }]]]
+    foreach l_low [lrange $lengths 0 end-1] l_high [lrange $lengths 1 end] {
+        foreach w_low [lrange $widths 0 end-1] w_high [lrange $widths 1 end] {
+            set l [expr {($l_low + $l_high) / 2}]
+            set w [expr {($w_low + $w_high) / 2}]
+            set covered 0
+            foreach range $ranges {
+                lassign $range lmin lmax wmin wmax
+                if {$lmin <= $l && $l <= $lmax && $wmin <= $w && $w <= $wmax} {
+                    set covered 1
+                    break
+                }
+            }
+            if {!$covered} {
+                error [format "%s: no bin of %s covers L %g to %g um at W %g to %g um" \
+                    $path $model $l_low $l_high $w_low $w_high]
+            }
+        }
+    }
+    return [dict create l [list [lindex $lengths 0] [lindex $lengths end]] w [list [lindex $widths 0] [lindex $widths end]]]
+}
+
+# Distinct edges in rising order, where edges within the tolerance are one.
+proc puctra::bin_edges {values} {
+    variable kit_tolerance
+    set edges {}
+    foreach value [lsort -real $values] {
+        if {![llength $edges] || $value > [lindex $edges end] * (1 + $kit_tolerance)} { lappend edges $value }
+    }
+    return $edges
+}
+
+# A FET's W and L must lie in the envelope of its model's bins. The kit's MiM model states no W
+# or L range, so the load unit is not held to one.
+proc puctra::check_kit_size {cell key size} {
+    variable kit_tolerance
+    set model [dict get $size model]
+    if {![string match {[np]fet_*} $model]} { return }
+    set envelope [model_envelope [fet_models] sky130_fd_pr__$model]
+    foreach {field name} {l L w W} {
+        set value [dict get $size $field]
+        lassign [dict get $envelope $field] least greatest
+        if {$value < $least * (1 - $kit_tolerance)} {
+            error [format "%s %s has %s %s um, under the least %s of %g um in the kit's sky130_fd_pr__%s" \
+                $cell $key $name $value $name $least $model]
+        }
+        if {$value > $greatest * (1 + $kit_tolerance)} {
+            error [format "%s %s has %s %s um, over the greatest %s of %g um in the kit's sky130_fd_pr__%s" \
+                $cell $key $name $value $name $greatest $model]
+        }
+    }
 }
 
 # DRAWING

@@ -73,6 +73,8 @@ The proof case keeps its sizes, views and netlists in the range release, as `dif
 
 The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand design was sized with the plan's 7.4 fF for Crest, while the tables with the junctions of drawn devices and the extracted wiring give Cn1 of 15 fF in differential mode. At 150 nA the paper's pole was 16.3 MHz, below its 20 MHz target, and the tool now meets the target. The replica then carries 62.5 nA, so five level devices give the headroom that seven gave at 37.5 nA. The cell grows from 1474.9 um2 to 2329.3 um2, with the mirrors of findings B3 and B4.
 
+`puctra views` refuses a W or L outside the bins of the kit's continuous models of nfet_01v8 and pfet_01v8, which cover L from 0.15 to 20.2 um and W from 0.42 to 1010 um, and names the cell, the device and the limit before it writes any file.
+
 ## Predictions against the extracted cell
 
 `puctra compare` runs the ota bench at tt on the extracted cell, and `puctra pole` the folding node's impedance. Each ratio must lie within 15%.
