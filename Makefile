@@ -102,17 +102,20 @@ embedded = $(sort $(foreach c,$(call children,$(1)),$(c) $(call embedded,$(c))))
 # schematic, and it takes a child's schematic from beside the child's symbol. So every symbol is
 # copied into build/views, and that folder is searched before xschem/, whose schematics may be
 # older than the build's. A child without a schematic becomes an empty subcircuit, which fails.
+# A child that xschem finds in xschem/ instead is a cell of another build, and puctra devices
+# fails on it, since its devices differ from the sizes.
 .SECONDEXPANSION:
 $(build)/netlist/%.spice: $(build)/views/%.sch $$(foreach c,$$(call embedded,$$*),$(build)/views/$$(c).sch) \
-    $(foreach c,$(view_cells),$(build)/views/$(c).sym) $(build)/xschem/xschemrc
+    $(foreach c,$(view_cells),$(build)/views/$(c).sym) $(build)/xschem/xschemrc $(build)/sizing/sizes.tcl tool/devices.tcl
 	@mkdir -p $(@D)
 	$(XSCHEM) -n -s -q -x --rcfile $(build)/xschem/xschemrc \
-	  --tcl 'set top_is_subckt 1; set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/$(<D):$$XSCHEM_LIBRARY_PATH' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set XSCHEM_LIBRARY_PATH $(abspath $(<D)):$$XSCHEM_LIBRARY_PATH' \
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 	@awk '/^\.subckt/ { cell = $$2; empty = 1 } /^[^*.]/ { empty = 0 } \
 	  /^\.ends/ && empty { print "xschem wrote an empty subcircuit " cell " into $@"; failed = 1 } \
 	  END { exit failed }' $@ || { rm -f $@; exit 1; }
+	./tool/puctra devices $@ $(build)/sizing/sizes.tcl
 
 # The committed bench decks are the top level of each testbench, with a title line that names
 # this rule. signoff supplies the cells and models.
@@ -196,11 +199,12 @@ $(build)/node/report.txt: $(build)/sizing/sizes.tcl $(build)/netlist/puctra_reso
 	  $(@D) > $@ || { cat $@; rm -f $@; exit 1; }
 
 # A specification of our own runs the chain up to puctra node in a folder of its own, on the
-# tables and chart of this build. The sub-make judges what it must rebuild.
+# tables and chart of this build. The sub-make judges what it must rebuild. The folder is given
+# as a full path, so that the netlist rule meets a build folder outside the project.
 node_cases := wide_damping
 
 cases: tables chart
-	$(foreach c,$(node_cases),$(MAKE) --no-print-directory build=$(build)/cases/$(c) spec=tests/cases/spec_$(c).tcl \
+	$(foreach c,$(node_cases),$(MAKE) --no-print-directory build=$(abspath $(build))/cases/$(c) spec=tests/cases/spec_$(c).tcl \
 	  tables_folder=$(tables_folder) chart_folder=$(chart_folder) node &&) true
 
 # SPECIFICATION POINTS

@@ -27,6 +27,7 @@ source [file join $puctra::root ringdown.tcl]
 source [file join $puctra::root sweep.tcl]
 source [file join $puctra::root datasheet.tcl]
 source [file join $puctra::root ngspice_path.tcl]
+source [file join $puctra::root devices.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -41,6 +42,7 @@ proc puctra::usage {} {
         "       puctra node PREDICTIONS NETLIST AC_BENCH FOLDER"
         "       puctra point PREDICTIONS NETLIST AC_BENCH RINGDOWN_BENCH FOLDER"
         "       puctra subckt NETLIST SYMBOL"
+        "       puctra devices NETLIST SIZES"
         "       puctra pole NETLIST BENCH FOLDER"
         "       puctra ringdown ?WAVEFORM?"
         "       puctra views SIZES FOLDER ?LIMITS?"
@@ -101,6 +103,10 @@ proc puctra::main {argv} {
             if {[llength $arguments] != 2} { error [usage] }
             lassign $arguments netlist symbol
             puts [check_subckt $netlist $symbol]
+        }
+        devices {
+            if {[llength $arguments] != 2} { error [usage] }
+            puts [check_devices {*}$arguments]
         }
         pole {
             if {[llength $arguments] != 3} { error [usage] }
