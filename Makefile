@@ -139,10 +139,29 @@ $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# CACE
+# The venv is made from PYTHON_EXE only when that is Python 3.11 or later, the version that CACE
+# 2.13.0 was tried on, and otherwise from python3. pip keeps no cache, so that an empty HOME does
+# not matter. A CACE_PYTHON given on the command line is taken as it is.
+venv := .venv
+cace_version := 2.13.0
+venv_python := $(CURDIR)/$(venv)/bin/python
+CACE_PYTHON ?= $(venv_python)
+cace_install := $(if $(filter $(venv_python),$(CACE_PYTHON)),$(venv)/cace-$(cace_version))
+
+$(venv)/cace-$(cace_version):
+	python=python3; \
+	  if [ -n "$${PYTHON_EXE:-}" ] && "$$PYTHON_EXE" -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null; then \
+	    python=$$PYTHON_EXE; \
+	  fi; \
+	  "$$python" -m venv $(venv)
+	$(venv)/bin/pip install -q --no-cache-dir cace==$(cace_version)
+	$(venv)/bin/python -c 'import cace; print("CACE", cace.__version__, "in $(venv)")'
+	touch $@
+
 # DATASHEET
 # The probe chooses the path once a build, and make datasheet then runs the rows on that path
 # alone. CACE runs the committed datasheet, which must be the one that the sizes give.
-CACE_PYTHON ?= $(CURDIR)/.venv/bin/python
 datasheet_folder := $(build)/datasheet
 probe := tests/cases/cace_probe/cace_probe.yaml
 
@@ -152,7 +171,7 @@ $(datasheet_folder)/python.txt: FORCE
 	@mkdir -p $(@D)
 	@echo '$(CACE_PYTHON)' | cmp -s - $@ || echo '$(CACE_PYTHON)' > $@
 
-$(datasheet_folder)/path.txt: $(datasheet_folder)/python.txt $(wildcard $(dir $(CACE_PYTHON))../pyvenv.cfg) \
+$(datasheet_folder)/path.txt: $(datasheet_folder)/python.txt $(cace_install) $(wildcard $(dir $(CACE_PYTHON))../pyvenv.cfg) \
     $(wildcard $(dir $(CACE_PYTHON))../lib/python*/site-packages/cace/__version__.py) \
     tool/datasheet.tcl tool/cace_run.py cace/scripts/figures.py $(wildcard tests/cases/cace_probe/*.* tests/cases/cace_probe/templates/*)
 	./tool/puctra probe $(CACE_PYTHON) $(probe) $(@D)
