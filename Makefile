@@ -255,14 +255,19 @@ points: tables chart
 	  if [ -n "$$missed" ]; then echo "points that miss:$$missed"; exit 1; fi
 
 # SWEEP
-# The sweep sizes every specification of its grid in JOBS workers, and its table and plot are
-# kept in doc/ beside the notes.
-sweep: tables chart
-	./tool/puctra sweep tests/cases/sweep_grid.tcl $(tables_folder) $(chart_folder)/chart.csv $(build)/sweep $(JOBS)
-	cp $(build)/sweep/supply.png doc/sweep.png
-	cp $(build)/sweep/sweep.md doc/sweep.md
+# The sweep sizes every specification of its grid in JOBS workers. make sweep keeps its table
+# and plot in doc/ beside the notes, and make test writes them into build/ alone, where signoff
+# holds the committed table equal to the built one.
+sweep_table := $(build)/sweep/sweep.md
 
-checks: netlist extract sizing node cases test_points sweep agreement $(foreach b,$(benches),$(build)/benches/$(b).spice)
+$(sweep_table): tests/cases/sweep_grid.tcl $(tables_folder)/report.txt $(chart_folder)/chart.csv $(wildcard tool/*.tcl)
+	./tool/puctra sweep $< $(tables_folder) $(chart_folder)/chart.csv $(@D) $(JOBS)
+
+sweep: $(sweep_table)
+	cp $(build)/sweep/supply.png doc/sweep.png
+	cp $(sweep_table) doc/sweep.md
+
+checks: netlist extract sizing node cases test_points $(sweep_table) agreement $(foreach b,$(benches),$(build)/benches/$(b).spice)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
