@@ -49,14 +49,9 @@ proc puctra::printed_poles {text} {
 }
 
 # RUNS
-# stderr goes to its own file, since its notes would otherwise break printed lines apart.
 proc puctra::run_ngspice {deck lines} {
     write_text $deck [join $lines \n]
-    set messages [file rootname $deck].err
-    if {[catch {exec ngspice -b $deck 2> $messages} output]} {
-        error "ngspice failed on $deck: [lindex [split $output \n] end]"
-    }
-    return [printed_values [checked_output $deck $output]]
+    return [printed_values [lindex [run_batch [list $deck] 1] 0 0]]
 }
 
 proc puctra::checked_output {deck output} {
@@ -96,7 +91,8 @@ proc puctra::run_all {decks jobs} {
 }
 
 # A deck that cannot start, in a folder that is gone, fails on its own and the next one starts in
-# its place, so that the count of running decks always comes back to zero.
+# its place, so that the count of running decks always comes back to zero. stderr goes to its own
+# file, since its notes would otherwise break printed lines apart.
 proc puctra::start_run {} {
     variable batch
     variable output
@@ -109,6 +105,7 @@ proc puctra::start_run {} {
         set name [file tail $deck]
         set started [catch {
             cd [file dirname $deck]
+            spice_init
             set pipe [open |[list ngspice -b $name 2> [file rootname $name].err] r]
         } message]
         cd $here
@@ -122,6 +119,12 @@ proc puctra::start_run {} {
         fileevent $pipe readable [list puctra::read_run $pipe $deck [clock milliseconds]]
         return
     }
+}
+
+# ngspice checks every model parameter of the kit as it loads the models unless ng_nomodcheck is
+# set, which signoff's runs set too. A folder that already holds a .spiceinit keeps it.
+proc puctra::spice_init {} {
+    if {![file exists .spiceinit]} { write_text .spiceinit "set ng_nomodcheck" }
 }
 
 proc puctra::read_run {pipe deck started} {
