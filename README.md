@@ -10,7 +10,7 @@ The first cell is built: the folded-cascode OTA puctra_ota, drawn in Magic and s
 | --- | --- |
 | `make` | recomputes the paper's case, sweeps the pole chart and holds its gate, builds and checks the gm/ID tables, sizes the block, and builds every view of the design from source into build/: the schematics, the cell netlists from xschem, bench decks, and the GDS of puctra_ota from the Magic generators |
 | `make test` | builds, runs our own tests and checks, prints the open items of signoff/pending, and runs `signoff run signoff/resonator.toml` |
-| `make sweep` | sizes every specification of tests/cases/sweep_grid.tcl, prints how many sized, and refreshes doc/sweep.md and doc/sweep.png (doc/sizing.md) |
+| `make sweep` | sizes every specification of tests/cases/sweep_grid.tcl, prints how many sized, and refreshes doc/sweep.md and doc/sweep.png (doc/sizing.md). `make test` writes the table into build/ alone, and signoff holds doc/sweep.md equal to it |
 | `make datasheet` | runs the rows of cace/puctra_resonator.yaml on the schematic through the path that a probe chose once for this build, writes build/datasheet/report.md with that choice, and fails naming any row that errs or misses. `make test` runs it and holds its figures at tt against signoff's |
 | `make points` | sizes, draws and simulates six specifications of the grid with the ac and ringdown benches, and names those whose f0 or Q misses its prediction by more than 15%. `make test` runs two of them |
 
@@ -18,13 +18,37 @@ All of them take `JOBS=N`, the number of simulations that the chart sweep, the t
 
 The tool's own commands are listed by `tool/puctra` without arguments. `make views` refreshes the committed cell schematics in xschem/ after the sizes change, and `make benches` refreshes the committed bench decks in benches/ after a testbench schematic changes.
 
+## A resonator of your own
+
+A specification needs four keys, f0 in Hz, Q, the tolerable rise of Q and the differential load in F. Write it into a file of your own, for example my_resonator.tcl:
+
+```tcl
+set resonator [dict create f0 40e3 q 6 delta 0.1 load 1.5e-12]
+```
+
+One command sizes it, writes its schematics and netlists, and simulates it at tt:
+
+```sh
+make build=build/my_resonator spec=my_resonator.tcl point
+```
+
+| output | what it holds |
+| --- | --- |
+| build/my_resonator/sizing/report.md | the chosen ibias and bias unit, every device with the rule that sized it, and the predictions |
+| build/my_resonator/sizing/sizes.tcl | the sizes that the views are drawn from |
+| build/my_resonator/views/*.sch | the xschem schematics of puctra_ota, puctra_gq, puctra_bias and puctra_resonator |
+| build/my_resonator/netlist/*.spice | the cell netlists, each held to the sizes device by device |
+| build/my_resonator/point/report.txt | f0, Q, the tuned ibias and the supply current from the ac and ringdown benches, against the predictions |
+
+The folder may also be given as a full path. On a fresh clone the command first builds the chart and the gm/ID tables into that folder, which takes most of its time. After `make`, adding `tables_folder=build/gmid chart_folder=build/chart` reuses those of the main build.
+
 ## What the project needs
 
 - The SKY130 kit sky130A in the folder that `PDK_ROOT` names.
 - ngspice, xschem, Magic, Netgen and KLayout.
-- `signoff`, the sign-off command of this workplace, which judges DRC, LVS, extraction and the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending.
+- `signoff`, the sign-off command installed on the machine, which judges DRC, LVS, extraction and the specification's rows over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending.
 - Tcl 8.6 with tcltest and tcllib, GNU Make and gnuplot. `.ci/run` installs these.
-- CACE 2.13.0 in a virtual environment of the project's own, .venv, which `.ci/run` makes. Without it the datasheet runs on plain ngspice, and the probe's test fails.
+- CACE 2.13.0 in a virtual environment of the project's own, .venv. `make test` makes it when it is missing, from PYTHON_EXE when that is Python 3.11 or later and otherwise from python3, and fails when pip cannot install CACE.
 
 ## Layout of the repository
 
