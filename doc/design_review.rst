@@ -488,3 +488,40 @@ The reviewer found these parts sound. Both paths gave the same 30 values, equal 
      - nit
      - The limit is now the target rounded up at the fourth decimal.
      - parameters-second-pole in tests/datasheet.test.
+
+Found on a clean clone with specifications of our own
+-----------------------------------------------------
+
+We ran the tool from a clean clone as a designer would, on specifications of our own that no test holds. Three faults met the user, and the house had four small ones. The repairs landed in commits 56275df to a306736.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - C1, build path
+     - ``make build=/some/full/path spec=my_spec.tcl point`` wrote a netlist whose top cell came from the new sizes and whose puctra_ota, puctra_gq and puctra_bias were the committed proof-case cells. The Makefile put the project's folder before the build folder on xschem's library path, so xschem found no cell there and took the ones in xschem/. ``puctra point`` then reported Q of about 10 against a predicted 1.9 as a miss of the prediction.
+     - high
+     - The netlist rule puts the build folder on the path as it is given, relative or full, and runs ``puctra devices``, which holds every device of every cell in the netlist to the build's sizes. ``make cases`` runs its node case with a full build path.
+     - make-full-path, make-relative-path and make-netlist-devices in tests/make.test, and devices-* in tests/devices.test, of which devices-other-top netlists another specification's top cell over the committed cells as xschem did.
+   * - C2, kit sizes
+     - A sizes file edited to a pfet of W 0.25 um went through ``puctra views`` and the netlist and failed only as an ngspice model-bin error inside signoff.
+     - medium
+     - ``puctra views`` refuses a W or L outside the bins of the kit's continuous models and names the cell, the device and the limit.
+     - kit-* in tests/views.test, of which kit-narrow-pfet is the case above.
+   * - C3, set-up
+     - On a clean clone without .venv, ``make test`` ran the datasheet on the ngspice path and failed the probe's test, so the README's two commands did not do the set-up alone.
+     - medium
+     - A Makefile rule makes .venv with CACE 2.13.0 when it is missing, and the probe's path follows it.
+     - The clean-clone run of .ci/run, which no longer makes .venv. No tcltest.
+   * - C4, sweep table
+     - ``make test`` copied the sweep's table into doc/, so a committed table could go stale without notice.
+     - low
+     - ``make test`` writes the table into build/ alone, and a [[rebuilt]] entry holds doc/sweep.md equal to it.
+     - signoff's rebuilt check.
+
+The sink fault of S1 was planted in ``puctra views`` alone, and ``puctra devices`` now stops that netlist before any row sees it (devices-sink-drawn). The fault is planted in the sizes that ``puctra size`` writes instead, with side b of the sinks as a size of its own, so that the schematic, the layout and the sizes agree and output_offset still has a fault to catch.

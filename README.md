@@ -23,7 +23,7 @@ The tool's own commands are listed by `tool/puctra` without arguments. `make vie
 A specification needs four keys, f0 in Hz, Q, the tolerable rise of Q and the differential load in F. Write it into a file of your own, for example my_resonator.tcl:
 
 ```tcl
-set resonator [dict create f0 40e3 q 6 delta 0.1 load 1.5e-12]
+set resonator [dict create f0 50e3 q 6 delta 0.1 load 1.5e-12]
 ```
 
 One command sizes it, writes its schematics and netlists, and simulates it at tt:

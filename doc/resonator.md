@@ -186,11 +186,11 @@ A fault of the same class that the prediction cannot see would still reach the s
 
 ## The offset and common-mode faults
 
-Each fault class of S1 is planted as a patch that changes the schematic written by `puctra views` and the layout generator alike. puctra_ota's LVS therefore still passes, and only the new row can catch the fault.
+Each fault class of S1 is planted as a patch that changes the schematic written by `puctra views` and the layout generator alike. puctra_ota's LVS therefore still passes, and only the new row can catch the fault. Since the netlist rule holds every device to the sizes (doc/sizing.md), the sink fault is planted in the sizes that `puctra size` writes, where side b of the sinks gets a size of its own with one unit less. The figures below come from the earlier plant in `puctra views`, which drew the same circuit.
 
 | fault | patch | what it changes | caught by |
 | --- | --- | --- | --- |
-| missing_sink_unit | tests/faults/missing_sink_unit.patch | side b of puctra_ota gets 9 sink units against 10 on side a | output_offset on the schematic |
+| missing_sink_unit | tests/faults/missing_sink_unit.patch | side b of puctra_ota gets 9 sink units against 10 on side a, from a size sink_b of its own | output_offset on the schematic |
 | one_sided_cmfb | tests/faults/one_sided_cmfb.patch | one CMFB input has its gate on vcm instead of outn, so the CMFB senses outp alone | cm_to_dm on the schematic |
 
 We ran each patched copy once on the work tree before the entries were committed, and again on a clone of commit 66057e1 with its build copied in. Each run applied the patch, then ran `make netlist gds` and `signoff run signoff/resonator.toml --only drc,lvs,pex,spec`. Both runs gave the same figures, and the table comes from the second. In both copies DRC, LVS and extraction of puctra_ota passed, and every row passed except the fault's own.

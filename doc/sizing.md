@@ -75,6 +75,8 @@ The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand
 
 `puctra views` refuses a W or L outside the bins of the kit's continuous models of nfet_01v8 and pfet_01v8, which cover L from 0.15 to 20.2 um and W from 0.42 to 1010 um, and names the cell, the device and the limit before it writes any file.
 
+xschem takes a child cell from the first folder of its library path that holds it, so a netlist can embed cells of another build without any error. The netlist rule therefore runs `puctra devices NETLIST SIZES` on every netlist it writes. Each device of the netlist's cell and of every cell it embeds must have the model, W, L, m and stack length that the build's sizes give, and the resonator's MiM units their model, W, L and count. The check names each cell and device that differs, a device that the sizes do not give, and a cell that the netlist lacks. The proof case, the node cases and the simulated points all pass through the same rule, and signoff reads the netlists that it writes.
+
 ## Predictions against the extracted cell
 
 `puctra compare` runs the ota bench at tt on the extracted cell, and `puctra pole` the folding node's impedance. Each ratio must lie within 15%.
@@ -237,7 +239,7 @@ At the repairs of commit 9b26b27 the proof case also kept its sizes. Its predict
 | supply.png | the predicted supply current at the tuned ibias against f0, one series a Q, from supply.gp |
 | workers/N | each worker's script, its rows and its output |
 
-The command prints how many points sized and how many stopped, and the score, the share that sizes within its own prediction. The score gates nothing. `make sweep` copies the table and the plot to doc/sweep.md and doc/sweep.png, and `make test` runs it among the checks.
+The command prints how many points sized and how many stopped, and the score, the share that sizes within its own prediction. The score gates nothing. `make sweep` copies the table and the plot to doc/sweep.md and doc/sweep.png. `make test` runs the sweep among the checks into build/sweep alone, and signoff's rebuilt check holds doc/sweep.md equal to the table it writes there, so a change that moves the sweep fails until `make sweep` refreshes the committed table.
 
 With JOBS above 1 we cut the grid into contiguous shares whose sizes differ by one at most, never more shares than points. Each share runs in a tclsh of its own that sources the package from the same tool folder, so each worker reads the tables once, in about 6 s. The parent waits for every worker and merges their rows in grid order.
 

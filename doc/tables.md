@@ -18,6 +18,8 @@ The plan sweeps VSB to 0.5 V. We sweep it to 0.9 V because a gate stack's replic
 
 Tcl turns the raw sweeps into build/gmid/{nfet,pfet}_{tt_27,ss_n40,ss_85,ff_n40,ff_85}.csv. The first line names the device, corner, temperature and ngspice version. The tables are never committed.
 
+Every ngspice run of the tool starts in a run folder whose .spiceinit sets ng_nomodcheck, as signoff's runs do. Without it, ngspice checks the model parameters as it loads them and rewrites the ff pfet bin that holds L 0.15 um, setting A2 of 1.16 to 1 and A1 to 0. With the setting, every row of the ff pfet tables at L 0.15 um moved, by up to 3.9%, and 14 rows at other lengths moved in the sixth digit. The other tables came out byte-identical, and so did the proof case's sizes, predictions and report and the reports of the proof case and the two tested points (runs of `make all` and `puctra point` before and after commit a306736).
+
 ## Columns
 
 Every value is in SI units, and a value per W is per metre of width, so id_w in A/m reads directly as uA/um.
@@ -97,3 +99,5 @@ At 85 C the nfet's gm/ID is 14% below tt, which is the fall that the plan's budg
 ## Cost
 
 At commit 3cbc733, which added cdiode_w, `taskset -c 2,3 ./tool/puctra tables FOLDER 2` into an empty folder took 77.1 s of wall time on two cores and 1.80 core-minutes of CPU for the 15 ngspice runs (5 sweeps and 10 single devices) and the tables. A CI run held cores 0 and 1 of the same machine meanwhile. Together with the chart's 0.80 core-minutes (doc/chart.md), that is 2.6 of the plan's 6 core-minutes for tables and chart. The same command took 62.3 s and 1.50 core-minutes under `taskset -c 0,1` at commit 9b26b27, with 1.05 core-minutes in ngspice, and 51.4 s and 1.32 core-minutes at commit f05c2c9, with VSB swept to 0.5 V.
+
+ng_nomodcheck saves little here. We ran `./tool/puctra tables FOLDER 2` at commit 56275df under `taskset -c 4,5` and at commit a306736 under `taskset -c 6,7` side by side on this machine. They took 130.7 s and 131.9 s of wall time and 3.20 and 3.14 core-minutes, a ratio of 0.98. `puctra point` on the proof case and on the 800 kHz point, on one core each, took 33.9 s and 42.0 s before and 38.7 s and 39.0 s after, a ratio of 1.02 over both. Loading the kit's models takes about 5 s a run with the check or without it.
