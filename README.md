@@ -20,7 +20,7 @@ The tool's own commands are listed by `tool/puctra` without arguments. `make vie
 
 ## A resonator of your own
 
-A specification needs four keys, f0 in Hz, Q, the tolerable rise of Q and the differential load in F. Write it into a file of your own, for example my_resonator.tcl:
+Write the four keys of a specification into a file of your own, f0 in Hz, q, delta for the tolerable rise of Q, and load for the differential load in F. For example, my_resonator.tcl:
 
 ```tcl
 set resonator [dict create f0 50e3 q 6 delta 0.1 load 1.5e-12]
@@ -34,10 +34,10 @@ make build=build/my_resonator spec=my_resonator.tcl point
 
 | output | what it holds |
 | --- | --- |
-| build/my_resonator/sizing/report.md | the chosen ibias and bias unit, every device with the rule that sized it, and the predictions |
+| build/my_resonator/sizing/report.md | every device of each cell with the rule that sized it, the loads, and the predictions of the OTA and the block at tt |
 | build/my_resonator/sizing/sizes.tcl | the sizes that the views are drawn from |
 | build/my_resonator/views/*.sch | the xschem schematics of puctra_ota, puctra_gq, puctra_bias and puctra_resonator |
-| build/my_resonator/netlist/*.spice | the cell netlists, each held to the sizes device by device |
+| build/my_resonator/netlist/puctra_resonator.spice | the resonator's netlist with every cell it embeds, each device held to the sizes |
 | build/my_resonator/point/report.txt | f0, Q, the tuned ibias and the supply current from the ac and ringdown benches, against the predictions |
 
 The folder may also be given as a full path. On a fresh clone the command first builds the chart and the gm/ID tables into that folder, which takes most of its time. After `make`, adding `tables_folder=build/gmid chart_folder=build/chart` reuses those of the main build.
