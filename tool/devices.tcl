@@ -28,22 +28,22 @@ proc puctra::sized_devices {sizes_path cell} {
     variable $table
     set sizes [read_sizes $sizes_path $cell]
     foreach {name key x y drain gate source body} [set $table] {
-        dict set expected X$name [sized_device [device_size $sizes $cell $key {model w l m}] $key]
+        dict set expected X$name [sized_device [device_size $sizes $cell $key {model w l m}]]
     }
     if {$cell eq "puctra_ota"} {
         foreach {key prefix inner gate rail top row grows} $ota_stacks {
             set size [device_size $sizes $cell $key {model w l m series}]
             for {set step 1} {$step <= [dict get $size series]} {incr step} {
-                dict set expected X$prefix$step [sized_device $size $key]
+                dict set expected X$prefix$step [sized_device $size]
             }
         }
     }
     return $expected
 }
 
-proc puctra::sized_device {size key} {
+proc puctra::sized_device {size} {
     return [dict create model sky130_fd_pr__[dict get $size model] w [dict get $size w] l [dict get $size l] \
-        m [dict get $size m] key $key]
+        m [dict get $size m]]
 }
 
 # Instance lines of each subcircuit, in the netlist's order.

@@ -121,8 +121,9 @@ proc puctra::start_run {} {
     }
 }
 
-# ngspice checks every model parameter of the kit as it loads the models unless ng_nomodcheck is
-# set, which signoff's runs set too. A folder that already holds a .spiceinit keeps it.
+# Without ng_nomodcheck, ngspice checks the kit's model parameters as it loads them and rewrites
+# some, such as A2 of the ff pfet bin at L 0.15 um. signoff's runs set it, so ours set it too. A
+# folder that already holds a .spiceinit keeps it.
 proc puctra::spice_init {} {
     if {![file exists .spiceinit]} { write_text .spiceinit "set ng_nomodcheck" }
 }
