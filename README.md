@@ -40,7 +40,7 @@ make build=build/my_resonator spec=my_resonator.tcl point
 | build/my_resonator/netlist/puctra_resonator.spice | the resonator's netlist with every cell it embeds, each device held to the sizes |
 | build/my_resonator/point/report.txt | f0, Q, the tuned ibias and the supply current from the ac and ringdown benches, against the predictions |
 
-The folder may also be given as a full path. On a fresh clone the command first builds the chart and the gm/ID tables into that folder, which takes most of its time. On a clean clone of commit 5956f17 the example took 132 s of wall time on the eight cores of this machine. After `make`, adding `tables_folder=build/gmid chart_folder=build/chart` reuses those of the main build, and the same specification then took 38 s in a folder given as a full path.
+The folder may also be given as a full path. On a fresh clone the command first builds the chart and the gm/ID tables into that folder, which takes most of its time. On a clean clone of commit 5956f17 the example took 132 s of wall time on the eight cores of this machine. After `make`, adding `tables_folder=build/gmid chart_folder=build/chart` reuses those of the main build. A second run of the example on the first run's tables, in a folder given as a full path, took 38 s and wrote the same netlist.
 
 ## What the project needs
 
