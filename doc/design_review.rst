@@ -492,7 +492,7 @@ The reviewer found these parts sound. Both paths gave the same 30 values, equal 
 Found on a clean clone with specifications of our own
 -----------------------------------------------------
 
-We ran the tool from a clean clone as a designer would, on specifications of our own that no test holds. Three faults met the user, and the house had four small ones. The repairs landed in commits 56275df to a306736.
+We ran the tool from a clean clone as a designer would, on specifications of our own that no test holds. Three faults met the user, and the house had four small ones. The repairs landed from commit 56275df on.
 
 .. list-table::
    :header-rows: 1

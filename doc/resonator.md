@@ -207,7 +207,7 @@ We ran each patched copy once on the work tree before the entries were committed
 | | slow_hot | 0.0049 | 0.338 |
 | q_100k | four corners | 9.75 to 10.15 | 9.93 to 10.31 |
 
-In `make test` at commit 66057e1, signoff's faults check catches each fault by its row at all four corners, with the figures of the table above.
+In `make test` at commit 66057e1, signoff's faults check catches each fault by its row at all four corners, with the figures of the table above. With the sink fault planted in the sizes, the faults check of `.ci/run` on a clean clone of commit 34b44a0 caught it by output_offset at all four corners, from 8.74 mV to 12.09 mV.
 
 ## Run time
 

@@ -294,3 +294,5 @@ At commit bd96495, on the eight cores of this machine with the tables and the ch
 At commit e96c2a5, on the eight cores of this machine, `make sweep JOBS=8` took 154 s of wall time and 761 s of processor time, about 12.7 core-minutes, since the range's sizings take more lookups than the first form's. `make points` took 230 s of wall time for its six points, each one sizing and two simulations on one thread.
 
 On a clean clone at commit e96c2a5, `.ci/run` under `taskset -c 0,1` with an empty HOME took 1078 s of wall time and 1627 s of processor time, about 27.1 core-minutes with the package installs. The sweep on two workers and the two simulated points account for most of the growth since commit 3cbc733.
+
+On a clean clone at commit 34b44a0, `.ci/run` under `taskset -c 0,1` with an empty HOME took 1570 s of wall time and 2438 s of processor time, about 40.6 core-minutes, now with the making of .venv and the datasheet.
