@@ -18,7 +18,7 @@ The plan sweeps VSB to 0.5 V. We sweep it to 0.9 V because a gate stack's replic
 
 Tcl turns the raw sweeps into build/gmid/{nfet,pfet}_{tt_27,ss_n40,ss_85,ff_n40,ff_85}.csv. The first line names the device, corner, temperature and ngspice version. The tables are never committed.
 
-Every ngspice run of the tool starts in a run folder whose .spiceinit sets ng_nomodcheck, as signoff's runs do. Without it, ngspice checks the model parameters as it loads them and rewrites the ff pfet bin that holds L 0.15 um, setting A2 of 1.16 to 1 and A1 to 0. With the setting, every row of the ff pfet tables at L 0.15 um moved, by up to 3.9%, and 14 rows at other lengths moved in the sixth digit. The other tables came out byte-identical, and so did the proof case's sizes, predictions and report and the reports of the proof case and the two tested points (runs of `make all` and `puctra point` before and after commit a306736).
+Every ngspice run of the tool starts in a run folder whose .spiceinit sets ng_nomodcheck, as signoff's runs do. Without it, ngspice checks the model parameters as it loads them and rewrites the ff pfet bin that holds L 0.15 um, setting A2 of 1.16 to 1 and A1 to 0. With the setting, every row of the ff pfet tables at L 0.15 um moved, by up to 3.9%, and 15 rows at other lengths moved in the sixth digit. The other tables came out byte-identical, and so did the proof case's sizes, predictions and report and the reports of the proof case and the two tested points (runs of `make all` and `puctra point` before and after commit a306736).
 
 ## Columns
 
