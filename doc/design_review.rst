@@ -492,7 +492,7 @@ The reviewer found these parts sound. Both paths gave the same 30 values, equal 
 Found on a clean clone with specifications of our own
 -----------------------------------------------------
 
-We ran the tool from a clean clone as a designer would, on specifications of our own that no test holds. Three faults met the user, and the house had four small ones. The repairs landed from commit 56275df on.
+These findings come from runs of the tool from a clean clone on specifications that no test holds. Three faults met the user, and the house had four small ones. The repairs landed from commit 56275df on. We ran C1 again in a clone of commit 5956f17 with the old library path restored, and C3 on a checkout of commit b084c79 without .venv. C2 is the case of kit-narrow-pfet, which we ran only after the repair.
 
 .. list-table::
    :header-rows: 1
@@ -504,17 +504,17 @@ We ran the tool from a clean clone as a designer would, on specifications of our
      - fix, or the reason for none
      - covered by
    * - C1, build path
-     - ``make build=/some/full/path spec=my_spec.tcl point`` wrote a netlist whose top cell came from the new sizes and whose puctra_ota, puctra_gq and puctra_bias were the committed proof-case cells. The Makefile put the project's folder before the build folder on xschem's library path, so xschem found no cell there and took the ones in xschem/. ``puctra point`` then reported Q of about 10 against a predicted 1.9 as a miss of the prediction.
+     - With a build folder given as a full path, the netlist rule wrote a resonator netlist whose top cell came from the new sizes and whose puctra_ota, puctra_gq and puctra_bias were the committed proof-case cells. The Makefile put the project's folder before the build folder on xschem's library path, so xschem found no cell there and took the ones in xschem/. Nothing failed, and ``puctra point`` then judged the proof case's cells against the new specification's prediction. For 50 kHz, Q 6, delta 0.1 and 1.5 pF, the netlist's puctra_bias had XMdiode with m 8 where the build's sizes give 16.
      - high
      - The netlist rule puts the build folder on the path as it is given, relative or full, and runs ``puctra devices``, which holds every device of every cell in the netlist to the build's sizes. ``make cases`` runs its node case with a full build path.
      - make-full-path, make-relative-path and make-netlist-devices in tests/make.test, and devices-* in tests/devices.test, of which devices-other-top netlists another specification's top cell over the committed cells as xschem did.
    * - C2, kit sizes
-     - A sizes file edited to a pfet of W 0.25 um went through ``puctra views`` and the netlist and failed only as an ngspice model-bin error inside signoff.
+     - A sizes file edited to a pfet of W 0.25 um went through ``puctra views`` and the netlist, since nothing held a size to the kit's bins, and no bin of pfet_01v8 covers W under 0.42 um.
      - medium
      - ``puctra views`` refuses a W or L outside the bins of the kit's continuous models and names the cell, the device and the limit.
      - kit-* in tests/views.test, of which kit-narrow-pfet is the case above.
    * - C3, set-up
-     - On a clean clone without .venv, ``make test`` ran the datasheet on the ngspice path and failed the probe's test, so the README's two commands did not do the set-up alone.
+     - Without .venv, the probe chose the ngspice path and probe-cace, probe-zero, pinned-console and chosen-path failed, so the README's two commands did not do the set-up alone.
      - medium
      - A Makefile rule makes .venv with CACE 2.13.0 when it is missing, and the probe's path follows it.
      - The clean-clone run of .ci/run, which no longer makes .venv. No tcltest.

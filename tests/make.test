@@ -70,20 +70,15 @@ namespace eval make_tests {
     } -result {0 puctra_resonator}
 
     # FULL BUILD PATH
-    test make-full-path {a build folder given as a full path comes first on xschem's path as it is} -body {
+    test make-full-path {a build folder given as a full path comes first on xschem's path as it is, and the netlist is held to its sizes} -body {
         set build [file join $root build]
         lassign [run_make -n -W $build/views/puctra_ota.sch build=$build $build/netlist/puctra_ota.spice] status output
-        list $status [regexp -all -inline {XSCHEM_LIBRARY_PATH [^:]+:} $output]
-    } -result [list 0 [list "XSCHEM_LIBRARY_PATH [file join $root build views]:"]]
+        list $status [regexp -all -inline {XSCHEM_LIBRARY_PATH [^:]+:} $output] [regexp -all -inline {tool/puctra devices \S+ \S+} $output]
+    } -result [list 0 [list "XSCHEM_LIBRARY_PATH [file join $root build views]:"] \
+        [list "tool/puctra devices $root/build/netlist/puctra_ota.spice $root/build/sizing/sizes.tcl"]]
 
     test make-relative-path {a relative build folder comes first on xschem's path in full} -body {
         lassign [run_make -n -W build/views/puctra_ota.sch build/netlist/puctra_ota.spice] status output
         list $status [regexp -all -inline {XSCHEM_LIBRARY_PATH [^:]+:} $output]
     } -result [list 0 [list "XSCHEM_LIBRARY_PATH [file join $root build views]:"]]
-
-    test make-netlist-devices {the netlist rule holds the netlist to the sizes of its build} -body {
-        set build [file join $root build]
-        lassign [run_make -n -W $build/views/puctra_ota.sch build=$build $build/netlist/puctra_ota.spice] status output
-        list $status [regexp -all -inline {tool/puctra devices \S+ \S+} $output]
-    } -result [list 0 [list "tool/puctra devices $root/build/netlist/puctra_ota.spice $root/build/sizing/sizes.tcl"]]
 }

@@ -348,14 +348,20 @@ puctra_ota fold has L 20.21 um, over the greatest L of 20.2 um in the kit's sky1
 puctra_ota fold has W 0.41 um, under the least W of 0.42 um in the kit's sky130_fd_pr__pfet_01v8
 puctra_ota fold has W 1010.1 um, over the greatest W of 1010 um in the kit's sky130_fd_pr__pfet_01v8}
 
-    # Three devices break the limit, and the one named depends on the order of the dict.
+    # The resonator case with the bias cell's three pfets edited to W 0.25 um, of which the test
+    # accepts any one as the device named.
     test kit-narrow-pfet {the bias cell's pfets edited to W 0.25 um fail before any file is written} -body {
         set folder [file join $work pfet_narrow]
         file delete -force $folder
-        set message [failure { puctra::views_report [file join $cases sizes_pfet_narrow.tcl] $folder }]
-        list [regexp {/sizes_pfet_narrow\.tcl: puctra_bias (pdiode|reference|gq_reference) has W 0\.25 um, under the least W of 0\.42 um in the kit's sky130_fd_pr__pfet_01v8$} $message] \
+        file mkdir $work
+        set narrow [file join $work sizes_pfet_narrow.tcl]
+        set text [puctra::read_text $resonator_case "sizes file"]
+        set count [regsub -all -line {^(    (pdiode|reference|gq_reference) +\{model pfet_01v8 w )0\.5 } $text {\10.25 } text]
+        puctra::write_text $narrow $text
+        set message [failure { puctra::views_report $narrow $folder }]
+        list $count [regexp {/sizes_pfet_narrow\.tcl: puctra_bias (pdiode|reference|gq_reference) has W 0\.25 um, under the least W of 0\.42 um in the kit's sky130_fd_pr__pfet_01v8$} $message] \
             [file exists $folder]
-    } -result {1 0}
+    } -result {3 1 0}
 
     test kit-mim {the MiM unit is held to no range, since the kit's model states none} -body {
         set loads [case_sizes puctra_load]

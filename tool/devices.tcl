@@ -167,7 +167,6 @@ proc puctra::cell_differences {cell lines expected} {
 # The netlist's first subcircuit is its cell, and the resonator embeds the cells it places.
 proc puctra::check_devices {netlist sizes_path} {
     variable resonator_cells
-    if {![file readable $sizes_path]} { error "cannot read sizes file $sizes_path" }
     set subcircuits [netlist_subcircuits $netlist]
     if {![dict size $subcircuits]} { error "$netlist holds no subcircuit" }
 
