@@ -135,7 +135,8 @@ gds: $(foreach c,$(cells),$(build)/gds/$(c).gds)
 
 $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
 	@mkdir -p $(@D)
-	$(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
+	PUCTRA_SIZES=$(abspath $(build))/sizing/sizes.tcl PUCTRA_GDS=$(abspath $@) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 

@@ -1,0 +1,79 @@
+set layout_dir [file dirname [file normalize [info script]]]
+foreach part {draw patterns rows routing} {
+    source [file join $layout_dir $part.tcl]
+}
+
+# SIZES
+# make names the build's sizes and the GDS to write, so that a generator serves any build folder.
+
+foreach name {PUCTRA_SIZES PUCTRA_GDS} {
+    if {![info exists env($name)]} {
+        error "$name is not set, and make gds sets it"
+    }
+}
+source $env(PUCTRA_SIZES)
+
+proc start_cell {sizes_name} {
+    global device_sizes
+    upvar #0 $sizes_name sizes
+    if {![info exists sizes]} {
+        error "$::env(PUCTRA_SIZES) does not set $sizes_name"
+    }
+    set device_sizes $sizes
+    drc off
+    units microns
+}
+
+# UNITS
+# A unit is {key nets...}, and its count is the m of its key in the sizes.
+
+proc count {key} {
+    global device_sizes
+    dict get $device_sizes $key m
+}
+
+proc copies {unit} {
+    lrepeat [count [lindex $unit 0]] $unit
+}
+
+proc copies_of {units} {
+    concat {*}[lmap unit $units {copies $unit}]
+}
+
+proc counted {args} {
+    concat {*}[lmap unit $args {list $unit [count [lindex $unit 0]]}]
+}
+
+# PLACEMENT
+
+proc place_row {name x} {
+    global rows
+    dict set rows($name) x $x
+}
+
+proc row_middle {name} {
+    global rows
+    expr {[dict get $rows($name) x] + ([dict get $rows($name) left] + [dict get $rows($name) right]) / 2}
+}
+
+# Put each row's middle on x.
+proc centre_rows {names x} {
+    global rows
+    foreach name $names {
+        place_row $name [expr {$x - ([dict get $rows($name) left] + [dict get $rows($name) right]) / 2}]
+    }
+}
+
+# WRITING
+# order: nets routed first
+
+proc write_cell {name order} {
+    global env
+    cellname create $name
+    load $name
+    route_and_draw $order
+    select top cell
+    puts "$name: [box width] x [box height] um"
+    gds write $env(PUCTRA_GDS)
+    quit -noprompt
+}
