@@ -20,7 +20,7 @@ chart_folder := $(build)/chart
 kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-cells := puctra_ota
+cells := puctra_ota puctra_gq puctra_bias
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
@@ -69,7 +69,7 @@ $(build)/xschem/xschemrc: Makefile
 	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(kit_xschemrc) $(CURDIR)/xschem > $@
 
 # VIEWS
-# Only puctra_ota has a layout yet, so the schematics cover more cells than the layout does.
+# puctra_resonator has no layout yet, so the schematics cover one cell more than the layout does.
 view_cells := puctra_ota puctra_gq puctra_bias puctra_resonator
 schematics := $(foreach c,$(view_cells),$(build)/views/$(c).sch)
 
@@ -200,7 +200,7 @@ agreement: datasheet
 	./tool/puctra agreement cace/puctra_resonator.yaml signoff/resonator.toml $(datasheet_folder) $(signoff_figures)
 
 # CHECKS
-extract: $(build)/extracted/puctra_ota.spice
+extract: $(foreach c,$(cells),$(build)/extracted/$(c).spice)
 
 $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/resonator.toml
 	$(SIGNOFF) extract signoff/resonator.toml $*

@@ -44,6 +44,27 @@ proc counted {args} {
     concat {*}[lmap unit $args {list $unit [count [lindex $unit 0]]}]
 }
 
+# A dummy at each end of a gate band gets a gate column of its own on the rail, since a unit
+# on the band would keep the band's gate and LVS would count it as a device. It stands one
+# item gap off the band rather than one unit gap.
+proc dummy_ended {item gate column units dummy} {
+    set rail [lindex $dummy 1]
+    list [list run ${item}_left $rail $column [list $dummy]] \
+        [list run $item $gate $column $units] \
+        [list run ${item}_right $rail $column [list $dummy]]
+}
+
+# Units of a pair each on a gate of their own, one band item a unit.
+# units {key gate top bottom}
+proc gated_units {item column units} {
+    set items {}
+    foreach unit $units {
+        lassign $unit key gate top bottom
+        lappend items [list run ${item}_[llength $items] $gate $column [list [list $key $top $bottom]]]
+    }
+    return $items
+}
+
 # PLACEMENT
 
 proc place_row {name x} {
