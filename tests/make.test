@@ -77,6 +77,12 @@ namespace eval make_tests {
     } -result [list 0 [list "XSCHEM_LIBRARY_PATH [file join $root build views]:"] \
         [list "tool/puctra devices $root/build/netlist/puctra_ota.spice $root/build/sizing/sizes.tcl"]]
 
+    test make-gds-path {a generator gets the sizes and the GDS of the build folder it is given} -body {
+        set build [file join $root build]
+        lassign [run_make -n -W $build/sizing/sizes.tcl build=$build $build/gds/puctra_gq.gds] status output
+        list $status [regexp -all -inline {PUCTRA_SIZES=\S+ PUCTRA_GDS=\S+} $output]
+    } -result [list 0 [list "PUCTRA_SIZES=$root/build/sizing/sizes.tcl PUCTRA_GDS=$root/build/gds/puctra_gq.gds"]]
+
     test make-relative-path {a relative build folder comes first on xschem's path in full} -body {
         lassign [run_make -n -W build/views/puctra_ota.sch build/netlist/puctra_ota.spice] status output
         list $status [regexp -all -inline {XSCHEM_LIBRARY_PATH [^:]+:} $output]
