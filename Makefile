@@ -59,8 +59,17 @@ $(build)/sizing/sizes.tcl: $(spec) $(tables_folder)/report.txt $(chart_folder)/c
     tool/ota.tcl tool/report.tcl tool/size.tcl tool/block.tcl tool/gmid.tcl tool/resonator.tcl tool/chart.tcl tool/views.tcl
 	./tool/puctra size $< $(tables_folder) $(chart_folder)/chart.csv $(@D)
 
-pictures: chart
+# PICTURES
+# The layout pictures need KLayout's Python module, which the machine's PYTHON_EXE holds.
+ifneq ($(filter pictures,$(MAKECMDGOALS)),)
+ifndef PYTHON_EXE
+$(error PYTHON_EXE is not set, and make pictures needs it to name a Python with the klayout module)
+endif
+endif
+
+pictures: chart $(foreach c,$(cells),$(build)/gds/$(c).gds)
 	cp $(chart_folder)/chart.png doc/chart.png
+	$(foreach c,$(cells),$(PYTHON_EXE) layout/picture.py $(build)/gds/$(c).gds doc/layout_$(c).png &&) true
 
 # XSCHEM
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so make one first.
