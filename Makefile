@@ -79,7 +79,7 @@ $(build)/xschem/xschemrc: Makefile
 
 # VIEWS
 # puctra_resonator has no layout yet, so the schematics cover one cell more than the layout does.
-view_cells := puctra_ota puctra_gq puctra_bias puctra_resonator
+view_cells := puctra_ota puctra_gq puctra_bias puctra_loads puctra_resonator
 schematics := $(foreach c,$(view_cells),$(build)/views/$(c).sch)
 
 limits := signoff/resonator.limits.toml

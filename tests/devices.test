@@ -11,13 +11,13 @@ namespace eval devices_tests {
         return $message
     }
 
-    # The built resonator netlist with one edit, written under build/tests.
-    proc edited {name edit} {
+    # A built netlist, the resonator's unless named, with one edit, written under build/tests.
+    proc edited {name edit {cell puctra_resonator}} {
+        variable root
         variable work
-        variable resonator
         file mkdir $work
         set path [file join $work $name.spice]
-        puctra::write_text $path [{*}$edit [puctra::read_text $resonator netlist]]
+        puctra::write_text $path [{*}$edit [puctra::read_text [file join $root build netlist $cell.spice] netlist]]
         return $path
     }
 
@@ -40,6 +40,13 @@ namespace eval devices_tests {
         return [string map [list $statement $edited] $text]
     }
 
+    # One device of puctra_loads placed beside Xloads instead.
+    proc moved_up {name text} {
+        if {![regexp -line -- "^$name .*\n" $text unit]} { error "the netlist has no $name" }
+        set text [string map [list $unit {}] $text]
+        return [replaced {^(Xloads .*\n)} "\\1$unit" $text]
+    }
+
     proc without_cell {cell text} {
         set count [regsub -- "\n\\.subckt $cell .*?\n\\.ends\n" $text "\n" text]
         if {$count != 1} { error "the netlist holds $cell $count times" }
@@ -55,7 +62,7 @@ namespace eval devices_tests {
         set folder [file join $work other_top]
         file delete -force $folder
         puctra::views_report [file join $cases sizes_f0_200k.tcl] $folder
-        foreach cell {puctra_ota puctra_gq puctra_bias} { file delete [file join $folder $cell.sch] }
+        foreach cell {puctra_ota puctra_gq puctra_bias puctra_loads} { file delete [file join $folder $cell.sch] }
         set rcfile [file join $root build xschem xschemrc]
         if {![file readable $rcfile]} { error "cannot read $rcfile, which make netlist writes" }
         exec xschem -n -s -q -x --rcfile $rcfile --tcl "set top_is_subckt 1; set undo_type memory" \
@@ -65,11 +72,11 @@ namespace eval devices_tests {
 
     # BUILT NETLISTS
     test devices-built {every built cell netlist holds the sizes it was built from} -body {
-        lmap cell {puctra_ota puctra_gq puctra_bias puctra_resonator} {
+        lmap cell {puctra_ota puctra_gq puctra_bias puctra_loads puctra_resonator} {
             regexp -inline {the [0-9]+ instances} \
                 [puctra::check_devices [file join $root build netlist $cell.spice] $sizes]
         }
-    } -result {{{the 40 instances}} {{the 9 instances}} {{the 6 instances}} {{the 75 instances}}}
+    } -result {{{the 40 instances}} {{the 9 instances}} {{the 6 instances}} {{the 16 instances}} {{the 76 instances}}}
 
     # ONE DEVICE OFF
     test devices-width {one device's W changed fails, naming the cell and the device} -body {
@@ -109,16 +116,37 @@ namespace eval devices_tests {
     } -match glob -result {*
   puctra_ota has XMsink_c, which the sizes do not give}
 
-    test devices-load {a load unit of another width fails} -body {
+    test devices-load {a load unit of another width in puctra_loads fails} -body {
         failure { puctra::check_devices [edited load {replaced {^(XCload_b_n4 .*)W=15.66} {\1W=7.83}}] $sizes }
     } -match glob -result {*
-  puctra_resonator XCload_b_n4 has W 7.83, and the sizes give 15.66}
+  puctra_loads XCload_b_n4 has W 7.83, and the sizes give 15.66}
+
+    test devices-load-own {a load unit of another width in the loads' own netlist fails} -body {
+        failure { puctra::check_devices [edited load_own {replaced {^(XCload_outp1 .*)W=15.66} {\1W=15.67}} puctra_loads] $sizes }
+    } -match glob -result {*
+  puctra_loads XCload_outp1 has W 15.67, and the sizes give 15.66}
+
+    test devices-load-in-top {a unit moved out of puctra_loads into the resonator fails in both cells} -body {
+        failure { puctra::check_devices [edited load_in_top {moved_up XCload_outp4}] $sizes }
+    } -match glob -result {*:
+  puctra_resonator has XCload_outp4, which the sizes do not give
+  puctra_loads has no XCload_outp4}
 
     # CELLS
     test devices-cell-missing {a netlist without one embedded cell fails} -body {
         failure { puctra::check_devices [edited no_gq {without_cell puctra_gq}] $sizes }
     } -match glob -result {*
   *no_gq.spice holds no subcircuit puctra_gq}
+
+    test devices-loads-missing {a netlist without puctra_loads fails} -body {
+        failure { puctra::check_devices [edited no_loads {without_cell puctra_loads}] $sizes }
+    } -match glob -result {*
+  *no_loads.spice holds no subcircuit puctra_loads}
+
+    test devices-loads-unplaced {a resonator without Xloads fails} -body {
+        failure { puctra::check_devices [edited no_xloads {replaced {^Xloads .*\n} {}}] $sizes }
+    } -match glob -result {*
+  puctra_resonator has no Xloads}
 
     test devices-other-top {the proof-case cells under another specification's top cell fail} -body {
         set message [failure { puctra::check_devices [other_top] [file join $cases sizes_f0_200k.tcl] }]

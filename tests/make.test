@@ -1,7 +1,7 @@
 namespace eval make_tests {
     namespace import ::tcltest::*
     variable root [file dirname [testsDirectory]]
-    variable cells {puctra_ota puctra_gq puctra_bias puctra_resonator}
+    variable cells {puctra_ota puctra_gq puctra_bias puctra_loads puctra_resonator}
 
     # The make under test runs without the caller's MAKEFLAGS, so that a flag such as -B given to
     # the make that runs this suite does not change its answer.
@@ -45,7 +45,7 @@ namespace eval make_tests {
     # UP TO DATE
     test make-current {after make, every cell netlist is up to date} -body {
         lmap cell $cells { lindex [run_make -q build/netlist/$cell.spice] 0 }
-    } -result {0 0 0 0}
+    } -result {0 0 0 0 0}
 
     test make-netlist-idle {right after make, make netlist runs xschem for no cell} -body {
         lassign [run_make -n netlist] status output
@@ -64,6 +64,10 @@ namespace eval make_tests {
     test make-touch-bias {an edit to the bias cell's schematic netlists the resonator again} -body {
         touched puctra_bias
     } -result {0 {puctra_bias puctra_resonator}}
+
+    test make-touch-loads {an edit to the loads' schematic netlists the loads and the resonator again} -body {
+        touched puctra_loads
+    } -result {0 {puctra_loads puctra_resonator}}
 
     test make-touch-resonator {an edit to the resonator's schematic netlists no child} -body {
         touched puctra_resonator

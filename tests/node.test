@@ -31,16 +31,51 @@ namespace eval node_tests {
     } -returnCodes error -match glob -result {the node's susceptance fits -* F, not a capacitance}
 
     # NETLIST AND BENCH
-    test mims-moved {the MiM units of outp move onto the given net with their bottom plates on ground} -body {
+    # The ideal tank with one edit, written under build/tests.
+    proc tank_edited {name from to} {
+        variable root
+        variable cases
+        set text [puctra::read_text [file join $cases node_tank.spice] netlist]
+        if {[regsub -- $from $text $to text] != 1} { error "the edit '$from' does not match the tank" }
+        set folder [file join $root build tests node]
+        file mkdir $folder
+        set path [file join $folder $name.spice]
+        puctra::write_text $path $text
+        return $path
+    }
+
+    test mims-moved {the MiM units of outp in puctra_loads move onto the given net with their bottom plates on ground} -body {
         variable cases
         set mims [puctra::node_mims [file join $cases node_tank.spice] puctra_resonator outp plate]
         list [llength $mims] [lindex $mims 0]
     } -result {4 {XCload_outp1 plate 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1}}
 
+    test mims-pair-b {the units of b_p, an inner net of the resonator, are found} -body {
+        variable cases
+        lmap mim [puctra::node_mims [file join $cases node_tank.spice] puctra_resonator b_p plate] { lindex $mim 0 }
+    } -result {XCload_b_p1 XCload_b_p2 XCload_b_p3 XCload_b_p4}
+
+    test mims-through-pins {the units are those of the port that Xloads puts on the node} -body {
+        set tank [tank_edited crossed {Xloads vss outp outn} {Xloads vss outn outp}]
+        lmap mim [puctra::node_mims $tank puctra_resonator outp plate] { lindex $mim 0 }
+    } -result {XCload_outn1 XCload_outn2 XCload_outn3 XCload_outn4}
+
     test mims-missing {a node without MiM units fails} -body {
         variable cases
         puctra::node_mims [file join $cases node_tank.spice] puctra_resonator inp plate
     } -returnCodes error -match glob -result {*node_tank.spice has no MiM unit of puctra_resonator on inp}
+
+    test mims-no-loads-cell {a netlist without puctra_loads fails} -body {
+        puctra::node_mims [tank_edited no_loads {\.subckt puctra_loads .*?\.ends\n} {}] puctra_resonator outp plate
+    } -returnCodes error -match glob -result {*no_loads.spice holds no subcircuit puctra_loads}
+
+    test mims-unplaced {a resonator without Xloads fails} -body {
+        puctra::node_mims [tank_edited unplaced {Xloads [^\n]*\n} {}] puctra_resonator outp plate
+    } -returnCodes error -match glob -result {*unplaced.spice: puctra_resonator places no puctra_loads}
+
+    test mims-short-instance {an Xloads with a net too few fails} -body {
+        puctra::node_mims [tank_edited short {Xloads vss outp outn b_p b_n} {Xloads vss outp outn b_p}] puctra_resonator outp plate
+    } -returnCodes error -match glob -result {*short.spice: Xloads connects 4 nets to the 5 ports of puctra_loads}
 
     test bench-ibias {the bench's ibias is replaced by the predictions' ibias} -body {
         variable root

@@ -67,10 +67,10 @@ namespace eval views_tests {
         if {!$resonator_built} {
             file delete -force $folder
             puctra::views_report $resonator_case $folder
-            foreach name {puctra_ota puctra_gq puctra_bias puctra_resonator} {
+            foreach name {puctra_ota puctra_gq puctra_bias puctra_loads puctra_resonator} {
                 file copy [file join $root xschem $name.sym] $folder
             }
-            foreach name {puctra_ota puctra_gq puctra_bias puctra_resonator} { netlisted $folder $name }
+            foreach name {puctra_ota puctra_gq puctra_bias puctra_loads puctra_resonator} { netlisted $folder $name }
             set resonator_built 1
         }
         return [puctra::spice_lines [file join $folder $cell.spice]]
@@ -127,10 +127,11 @@ namespace eval views_tests {
             [lindex [split [puctra::ota_schematic [spec_sizes]] \n] 0] \
             [lindex [split [puctra::gq_schematic [case_sizes puctra_gq]] \n] 0] \
             [lindex [split [puctra::bias_schematic [case_sizes puctra_bias]] \n] 0] \
-            [lindex [split [puctra::resonator_schematic [case_sizes puctra_load]] \n] 0]]
+            [lindex [split [puctra::loads_schematic [case_sizes puctra_load]] \n] 0] \
+            [lindex [split [puctra::resonator_schematic] \n] 0]]
     } -result {{v {xschem version=3.4.5 file_version=1.2 written by puctra views}}}
 
-    test views-report {the command writes the four cells and reports each} -body {
+    test views-report {the command writes the five cells and reports each} -body {
         set folder [file join $work report]
         file delete -force $folder
         set report [puctra::views_report $resonator_case $folder]
@@ -138,9 +139,10 @@ namespace eval views_tests {
     } -result {{puctra_ota.sch: 40 devices, level_p 5 and level_n 5 in series
 puctra_gq.sch: 9 devices
 puctra_bias.sch: 6 devices
-puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch puctra_ota.sch puctra_resonator.sch}}
+puctra_loads.sch: 16 MiM units
+puctra_resonator.sch: 5 cells} {puctra_bias.sch puctra_gq.sch puctra_loads.sch puctra_ota.sch puctra_resonator.sch}}
 
-    # DAMPING CELL, BIAS CELL AND RESONATOR
+    # DAMPING CELL, BIAS CELL, LOADS AND RESONATOR
     test bias-devices {puctra_bias mirrors ibias into pbias and the three references} -body {
         device_lines [subckt_body [resonator_netlist puctra_bias] puctra_bias]
     } -result {{XMdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=8} {XMmirror pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMref_a ref_a pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=8} {XMref_b ref_b pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=8} {XMref_gq ref_gq pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1}}
@@ -149,30 +151,34 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
         device_lines [subckt_body [resonator_netlist puctra_gq] puctra_gq]
     } -result {{XMdamp_a outp outp tail_damp vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMdamp_b outn outn tail_damp vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMdiode ref ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMin_a outn inp tail_in vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMin_b outp inn tail_in vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 mult=1} {XMsource_n outn pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMsource_p outp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.5 mult=1} {XMtail_damp tail_damp ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1} {XMtail_in tail_in ref vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 mult=1}}
 
-    test resonator-cells {the resonator wires its cells, with OTA2's outputs crossed onto node pair B} -body {
+    test resonator-cells {the resonator wires its cells, with OTA2's outputs crossed onto node pair B and the loads on both pairs} -body {
         lsort [lsearch -all -inline -regexp [subckt_body [resonator_netlist puctra_resonator] puctra_resonator] {puctra_\w+$}]
-    } -result {{Xbias vdd vss ibias pbias ref_a ref_b ref_gq puctra_bias} {Xgq vdd vss ref_gq pbias inp inn outp outn puctra_gq} {Xota1 vdd vss ref_a vcm b_p b_n outp outn puctra_ota} {Xota2 vdd vss ref_b vcm outp outn b_n b_p puctra_ota}}
+    } -result {{Xbias vdd vss ibias pbias ref_a ref_b ref_gq puctra_bias} {Xgq vdd vss ref_gq pbias inp inn outp outn puctra_gq} {Xloads vss outp outn b_p b_n puctra_loads} {Xota1 vdd vss ref_a vcm b_p b_n outp outn puctra_ota} {Xota2 vdd vss ref_b vcm outp outn b_n b_p puctra_ota}}
 
-    test resonator-loads {each node of both pairs has count MiM units to vss} -body {
+    test resonator-no-units {the resonator holds no MiM unit of its own} -body {
+        lsearch -all -inline [subckt_body [resonator_netlist puctra_resonator] puctra_resonator] *cap_mim*
+    } -result {}
+
+    test loads-units {each node of both pairs has count MiM units to vss in puctra_loads} -body {
         set units {}
         set kinds {}
-        foreach line [subckt_body [resonator_netlist puctra_resonator] puctra_resonator] {
+        foreach line [subckt_body [resonator_netlist puctra_loads] puctra_loads] {
             if {![string match *cap_mim* $line]} { continue }
-            dict incr units [lindex $line 1]
+            dict lappend units [lindex $line 1] [lindex $line 0]
             lappend kinds [lrange $line 2 end]
         }
         list [lsort -stride 2 $units] [lsort -unique $kinds]
-    } -result {{b_n 4 b_p 4 outn 4 outp 4} {{vss sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1}}}
+    } -result {{b_n {XCload_b_n1 XCload_b_n2 XCload_b_n3 XCload_b_n4} b_p {XCload_b_p1 XCload_b_p2 XCload_b_p3 XCload_b_p4} outn {XCload_outn1 XCload_outn2 XCload_outn3 XCload_outn4} outp {XCload_outp1 XCload_outp2 XCload_outp3 XCload_outp4}} {{vss sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1}}}
 
-    test resonator-load-count {a count of 2 gives two units a node} -body {
-        regexp -all -inline {Cload_\w+} [puctra::resonator_schematic [dict replace [case_sizes puctra_load] count 2]]
+    test loads-count {a count of 2 gives two units a node} -body {
+        regexp -all -inline {Cload_\w+} [puctra::loads_schematic [dict replace [case_sizes puctra_load] count 2]]
     } -result {Cload_outp1 Cload_outp2 Cload_outn1 Cload_outn2 Cload_b_p1 Cload_b_p2 Cload_b_n1 Cload_b_n2}
 
     test resonator-nothing-ideal {every element is a kit device or one instance of our cells} -body {
         set lines [resonator_netlist puctra_resonator]
         set elements [lsearch -all -inline -not -glob $lines .*]
         list [lsort -unique [lmap line $elements { string index $line 0 }]] \
-            [lsearch -all -inline -regexp $elements {^X(bias|gq|ota).*=}]
+            [lsearch -all -inline -regexp $elements {^X(bias|gq|ota|loads).*=}]
     } -result {X {}}
 
     # The top is checked as make checks a cell netlist, and each child must be the cell's own netlist.
@@ -187,13 +193,13 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
                 [expr {[subckt_body $lines $cell] eq [subckt_body $own $cell]}]
         }
         list [puctra::check_subckt [file join $work resonator puctra_resonator.spice] [file join $root xschem puctra_resonator.sym]] $cells
-    } -result {{puctra_resonator: .subckt with ports vdd vss ibias vcm inp inn outp outn} {puctra_resonator 1 1 puctra_bias 1 1 puctra_gq 1 1 puctra_ota 1 1}}
+    } -result {{puctra_resonator: .subckt with ports vdd vss ibias vcm inp inn outp outn} {puctra_resonator 1 1 puctra_bias 1 1 puctra_gq 1 1 puctra_ota 1 1 puctra_loads 1 1}}
 
     test symbols-pins {the new symbols have their pins in order, with directions} -body {
-        lmap cell {puctra_gq puctra_bias puctra_resonator} {
+        lmap cell {puctra_gq puctra_bias puctra_loads puctra_resonator} {
             regexp -all -inline {name=\w+ dir=\w+} [puctra::read_text [file join $root xschem $cell.sym] symbol]
         }
-    } -result {{{name=vdd dir=inout} {name=vss dir=inout} {name=ref dir=in} {name=pbias dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=pbias dir=out} {name=ref_a dir=out} {name=ref_b dir=out} {name=ref_gq dir=out}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=vcm dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}}}
+    } -result {{{name=vdd dir=inout} {name=vss dir=inout} {name=ref dir=in} {name=pbias dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=pbias dir=out} {name=ref_a dir=out} {name=ref_b dir=out} {name=ref_gq dir=out}} {{name=vss dir=inout} {name=outp dir=inout} {name=outn dir=inout} {name=b_p dir=inout} {name=b_n dir=inout}} {{name=vdd dir=inout} {name=vss dir=inout} {name=ibias dir=in} {name=vcm dir=in} {name=inp dir=in} {name=inn dir=in} {name=outp dir=out} {name=outn dir=out}}}
 
     test cell-pins {an instance that leaves a pin of its symbol open fails} -body {
         puctra::cell_text Xbias puctra_bias 0 0 {vdd vss ibias pbias ref_a ref_b} 0
@@ -280,7 +286,7 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
     test dict-new-keys {each key of the new dicts left out fails and is named} -body {
         set misses {}
         set keys 0
-        foreach {cell draw} {puctra_gq gq_schematic puctra_bias bias_schematic puctra_load resonator_schematic} {
+        foreach {cell draw} {puctra_gq gq_schematic puctra_bias bias_schematic puctra_load loads_schematic} {
             set sizes [case_sizes $cell]
             dict for {key size} $sizes {
                 incr keys
@@ -297,16 +303,16 @@ puctra_resonator.sch: 4 cells and 16 MiM units} {puctra_bias.sch puctra_gq.sch p
         concat [lmap field {model w l m} {
             failure { puctra::gq_schematic [dict replace $gq damping [dict remove [dict get $gq damping] $field]] }
         }] [lmap field {model w l} {
-            failure { puctra::resonator_schematic [dict replace $loads unit [dict remove [dict get $loads unit] $field]] }
+            failure { puctra::loads_schematic [dict replace $loads unit [dict remove [dict get $loads unit] $field]] }
         }]
     } -result {{damping in puctra_gq_sizes has no model} {damping in puctra_gq_sizes has no w} {damping in puctra_gq_sizes has no l} {damping in puctra_gq_sizes has no m} {unit in puctra_load_sizes has no model} {unit in puctra_load_sizes has no w} {unit in puctra_load_sizes has no l}}
 
     test dict-loads-garbled {a load that is not a count of MiM units fails} -body {
         set loads [case_sizes puctra_load]
-        list [failure { puctra::resonator_schematic [dict replace $loads count 0] }] \
-            [failure { puctra::resonator_schematic [dict replace $loads count 2.5] }] \
-            [failure { puctra::resonator_schematic [dict replace $loads unit {model nfet_01v8 w 15.66 l 15.66}] }] \
-            [failure { puctra::resonator_schematic [dict replace $loads unit {model cap_mim_m3_1 w 15.66 l 15f}] }]
+        list [failure { puctra::loads_schematic [dict replace $loads count 0] }] \
+            [failure { puctra::loads_schematic [dict replace $loads count 2.5] }] \
+            [failure { puctra::loads_schematic [dict replace $loads unit {model nfet_01v8 w 15.66 l 15.66}] }] \
+            [failure { puctra::loads_schematic [dict replace $loads unit {model cap_mim_m3_1 w 15.66 l 15f}] }]
     } -result {{count in puctra_load_sizes is '0', not a count} {count in puctra_load_sizes is '2.5', not a count} {unit in puctra_load_sizes has model 'nfet_01v8', not a MiM capacitor} {unit in puctra_load_sizes has l '15f', not a positive number}}
 
     test dict-polarity {a pfet where the circuit has an nfet fails} -body {
@@ -365,7 +371,7 @@ puctra_ota fold has W 1010.1 um, over the greatest W of 1010 um in the kit's sky
 
     test kit-mim {the MiM unit is held to no range, since the kit's model states none} -body {
         set loads [case_sizes puctra_load]
-        llength [regexp -all -inline {W=40\nL=1\n} [puctra::resonator_schematic [dict replace $loads unit {model cap_mim_m3_1 w 40 l 1}]]]
+        llength [regexp -all -inline {W=40\nL=1\n} [puctra::loads_schematic [dict replace $loads unit {model cap_mim_m3_1 w 40 l 1}]]]
     } -result 16
 
     test kit-small-file {a models file's bins are read over continuation and comment lines} -body {

@@ -328,6 +328,8 @@ proc puctra::load_node_devices {node} {
     variable cell_devices
     set found {}
     foreach {instance cell x y pins} $resonator_cells {
+        # The MiM units are the node's load, which the prediction counts apart.
+        if {$cell eq "puctra_loads"} { continue }
         set table [dict get $cell_devices $cell]
         variable $table
         foreach pin $pins {

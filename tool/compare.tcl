@@ -201,18 +201,55 @@ proc puctra::ringdown_run {lines folder {cycles ""}} {
     return [list [printed_values $output] [ringdown_figures $waveform $cycles]]
 }
 
-# The MiM units of one node in a cell, moved onto another net with their bottom plates on ground.
+# The MiM units on one node of a cell, found through the cell's instances of puctra_loads and
+# moved onto another net with their bottom plates on ground.
 proc puctra::node_mims {netlist cell node net} {
-    set inside 0
-    set mims {}
+    set ports {}
+    set bodies {}
+    set inside ""
     foreach line [spice_lines $netlist] {
         set words [regexp -inline -all {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} { set inside [expr {[lindex $words 1] eq $cell}]; continue }
-        if {$first eq ".ends"} { set inside 0; continue }
-        if {$inside && [string match x* $first] && [lindex $words 1] eq $node \
-                && [string match sky130_fd_pr__cap_mim_* [lindex $words 3]]} {
-            lappend mims [join [lreplace $words 1 2 $net 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+            dict set ports $inside [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            dict set bodies $inside {}
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside ne ""} {
+            dict lappend bodies $inside $words
+        }
+    }
+    foreach name [list $cell puctra_loads] {
+        if {![dict exists $bodies $name]} { error "$netlist holds no subcircuit $name" }
+    }
+
+    # ports of puctra_loads on the node
+    set loads_ports [dict get $ports puctra_loads]
+    set plates {}
+    set placed 0
+    foreach words [dict get $bodies $cell] {
+        if {![string match -nocase x* [lindex $words 0]]} { continue }
+        set positional [lsearch -all -inline -not -glob $words *=*]
+        if {[lindex $positional end] ne "puctra_loads"} { continue }
+        incr placed
+        set wires [lrange $positional 1 end-1]
+        if {[llength $wires] != [llength $loads_ports]} {
+            error "$netlist: [lindex $words 0] connects [llength $wires] nets to the [llength $loads_ports] ports of puctra_loads"
+        }
+        foreach wire $wires port $loads_ports {
+            if {$wire eq $node} { lappend plates $port }
+        }
+    }
+    if {!$placed} { error "$netlist: $cell places no puctra_loads" }
+
+    set mims {}
+    foreach plate $plates {
+        foreach words [dict get $bodies puctra_loads] {
+            if {[string match -nocase x* [lindex $words 0]] && [lindex $words 1] eq $plate \
+                    && [string match sky130_fd_pr__cap_mim_* [lindex $words 3]]} {
+                lappend mims [join [lreplace $words 1 2 $net 0]]
+            }
         }
     }
     if {![llength $mims]} { error "$netlist has no MiM unit of $cell on $node" }

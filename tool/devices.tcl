@@ -13,6 +13,10 @@ proc puctra::sized_devices {sizes_path cell} {
         foreach {instance child x y pins} $resonator_cells {
             dict set expected $instance [dict create model $child]
         }
+        return $expected
+    }
+
+    if {$cell eq "puctra_loads"} {
         lassign [load_size [read_sizes $sizes_path puctra_load]] unit count
         foreach node $load_nodes {
             for {set index 1} {$index <= $count} {incr index} {

@@ -47,7 +47,7 @@ namespace eval puctra {
     }
 }
 
-# PUCTRA_BIAS, PUCTRA_GQ AND PUCTRA_RESONATOR SCHEMATICS
+# PUCTRA_BIAS, PUCTRA_GQ, PUCTRA_LOADS AND PUCTRA_RESONATOR SCHEMATICS
 namespace eval puctra {
     variable bias_pins {iopin vdd iopin vss ipin ibias opin pbias opin ref_a opin ref_b opin ref_gq}
 
@@ -76,6 +76,9 @@ namespace eval puctra {
         Msource_n    source        260   -200  outn       pbias      vdd        vdd
     }
 
+    variable loads_pins {iopin vss iopin outp iopin outn iopin b_p iopin b_n}
+    variable load_nodes {outp outn b_p b_n}
+
     # The resonator's labels must land on the pins of the symbols that xschem will place, so the
     # tool takes the pin points from our committed symbols.
     variable symbol_folder [file join [file dirname $root] xschem]
@@ -88,8 +91,8 @@ namespace eval puctra {
         Xgq      puctra_gq    0     0     {vdd vss ref=ref_gq pbias inp inn outp outn}
         Xota1    puctra_ota   500   -400  {vdd vss ibias=ref_a vcm inp=b_p inn=b_n outp outn}
         Xota2    puctra_ota   500   0     {vdd vss ibias=ref_b vcm inp=outp inn=outn outp=b_n outn=b_p}
+        Xloads   puctra_loads 0     400   {vss outp outn b_p b_n}
     }
-    variable load_nodes {outp outn b_p b_n}
 }
 
 # SIZES
@@ -389,20 +392,14 @@ proc puctra::cell_text {name cell x y pins label} {
     return [list $lines $label]
 }
 
-proc puctra::resonator_schematic {loads} {
-    variable resonator_pins
-    variable resonator_cells
+# The units of every load node, top plate on the node and bottom plate on vss.
+proc puctra::loads_schematic {loads} {
+    variable loads_pins
     variable load_nodes
 
     lassign [load_size $loads] unit count
-    set lines [schematic_start $resonator_pins]
+    set lines [schematic_start $loads_pins]
     set label 0
-    foreach {name cell x y pins} $resonator_cells {
-        lassign [cell_text $name $cell $x $y $pins $label] text label
-        lappend lines {*}$text
-    }
-
-    # loads, top plate on the node
     set x 0
     foreach node $load_nodes {
         for {set index 1} {$index <= $count} {incr index} {
@@ -416,26 +413,48 @@ proc puctra::resonator_schematic {loads} {
     return [join $lines \n]
 }
 
+proc puctra::resonator_schematic {} {
+    variable resonator_pins
+    variable resonator_cells
+
+    set lines [schematic_start $resonator_pins]
+    set label 0
+    foreach {name cell x y pins} $resonator_cells {
+        lassign [cell_text $name $cell $x $y $pins $label] text label
+        lappend lines {*}$text
+    }
+    return [join $lines \n]
+}
+
 # COMMAND
 # Every cell is drawn before any file is written, so that a bad sizes file leaves no new view.
 proc puctra::views_report {sizes_path folder} {
     set drawings {}
+    # cell                sizes        drawn by
     foreach {cell sizes_name draw} {
         puctra_ota        puctra_ota   ota_schematic
         puctra_gq         puctra_gq    gq_schematic
         puctra_bias       puctra_bias  bias_schematic
-        puctra_resonator  puctra_load  resonator_schematic
+        puctra_loads      puctra_load  loads_schematic
+        puctra_resonator  {}           resonator_schematic
     } {
-        set sizes [read_sizes $sizes_path $sizes_name]
-        if {[catch {$draw $sizes} text]} { error "$sizes_path: $text" }
+        set arguments {}
+        if {$sizes_name ne ""} {
+            set sizes [read_sizes $sizes_path $sizes_name]
+            set arguments [list $sizes]
+        }
+        if {[catch {$draw {*}$arguments} text]} { error "$sizes_path: $text" }
         set devices [regexp -all -line {^C \{sky130_fd_pr/} $text]
         set summary "$devices devices"
         if {$cell eq "puctra_ota"} {
             append summary [format ", level_p %d and level_n %d in series" \
                 [dict get $sizes level_p series] [dict get $sizes level_n series]]
         }
+        if {$cell eq "puctra_loads"} {
+            set summary "$devices MiM units"
+        }
         if {$cell eq "puctra_resonator"} {
-            set summary "[regexp -all -line {^C \{puctra_} $text] cells and $devices MiM units"
+            set summary "[regexp -all -line {^C \{puctra_} $text] cells"
         }
         dict set drawings $cell [list $text $summary]
     }

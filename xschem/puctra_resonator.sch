@@ -47,147 +47,9 @@ C {devices/lab_pin.sym} 380 -40 0 0 {name=l28 lab=outp}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l29 lab=outn}
 C {devices/lab_pin.sym} 620 -20 2 0 {name=l30 lab=b_n}
 C {devices/lab_pin.sym} 620 20 2 0 {name=l31 lab=b_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Cload_outp1
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 0 370 2 0 {name=l32 lab=outp}
-C {devices/lab_pin.sym} 0 430 2 0 {name=l33 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 400 0 0 {name=Cload_outp2
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 80 370 2 0 {name=l34 lab=outp}
-C {devices/lab_pin.sym} 80 430 2 0 {name=l35 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 400 0 0 {name=Cload_outp3
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 370 2 0 {name=l36 lab=outp}
-C {devices/lab_pin.sym} 160 430 2 0 {name=l37 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 400 0 0 {name=Cload_outp4
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 370 2 0 {name=l38 lab=outp}
-C {devices/lab_pin.sym} 240 430 2 0 {name=l39 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 400 0 0 {name=Cload_outn1
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 370 2 0 {name=l40 lab=outn}
-C {devices/lab_pin.sym} 320 430 2 0 {name=l41 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=Cload_outn2
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 400 370 2 0 {name=l42 lab=outn}
-C {devices/lab_pin.sym} 400 430 2 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 400 0 0 {name=Cload_outn3
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 370 2 0 {name=l44 lab=outn}
-C {devices/lab_pin.sym} 480 430 2 0 {name=l45 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 400 0 0 {name=Cload_outn4
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 370 2 0 {name=l46 lab=outn}
-C {devices/lab_pin.sym} 560 430 2 0 {name=l47 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 400 0 0 {name=Cload_b_p1
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 370 2 0 {name=l48 lab=b_p}
-C {devices/lab_pin.sym} 640 430 2 0 {name=l49 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=Cload_b_p2
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 370 2 0 {name=l50 lab=b_p}
-C {devices/lab_pin.sym} 720 430 2 0 {name=l51 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=Cload_b_p3
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 370 2 0 {name=l52 lab=b_p}
-C {devices/lab_pin.sym} 800 430 2 0 {name=l53 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 400 0 0 {name=Cload_b_p4
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 370 2 0 {name=l54 lab=b_p}
-C {devices/lab_pin.sym} 880 430 2 0 {name=l55 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=Cload_b_n1
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 370 2 0 {name=l56 lab=b_n}
-C {devices/lab_pin.sym} 960 430 2 0 {name=l57 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 400 0 0 {name=Cload_b_n2
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 370 2 0 {name=l58 lab=b_n}
-C {devices/lab_pin.sym} 1040 430 2 0 {name=l59 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 400 0 0 {name=Cload_b_n3
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 370 2 0 {name=l60 lab=b_n}
-C {devices/lab_pin.sym} 1120 430 2 0 {name=l61 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=Cload_b_n4
-W=15.66
-L=15.66
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 370 2 0 {name=l62 lab=b_n}
-C {devices/lab_pin.sym} 1200 430 2 0 {name=l63 lab=vss}
+C {puctra_loads.sym} 0 400 0 0 {name=Xloads}
+C {devices/lab_pin.sym} 0 500 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} -100 340 0 0 {name=l33 lab=outp}
+C {devices/lab_pin.sym} -100 380 0 0 {name=l34 lab=outn}
+C {devices/lab_pin.sym} -100 420 0 0 {name=l35 lab=b_p}
+C {devices/lab_pin.sym} -100 460 0 0 {name=l36 lab=b_n}
