@@ -36,7 +36,7 @@ make build=build/my_resonator spec=my_resonator.tcl point
 | --- | --- |
 | build/my_resonator/sizing/report.md | every device of each cell with the rule that sized it, the loads, and the predictions of the OTA and the block at tt |
 | build/my_resonator/sizing/sizes.tcl | the sizes that the views are drawn from |
-| build/my_resonator/views/*.sch | the xschem schematics of puctra_ota, puctra_gq, puctra_bias and puctra_resonator |
+| build/my_resonator/views/*.sch | the xschem schematics of puctra_ota, puctra_gq, puctra_bias, puctra_loads and puctra_resonator |
 | build/my_resonator/netlist/puctra_resonator.spice | the resonator's netlist with every cell it embeds, each device held to the sizes |
 | build/my_resonator/point/report.txt | f0, Q, the tuned ibias and the supply current from the ac and ringdown benches, against the predictions |
 

@@ -20,9 +20,17 @@ Unless a section says otherwise, every figure here comes from `make test` at com
 - OTA1 drives node pair A (outp, outn) from node pair B (b_p, b_n). OTA2 drives B from A with its outputs crossed, so the loop is a gyrator.
 - puctra_gq holds two NMOS pairs with one bias unit of tail each. The damping pair has its gates and drains on node pair A, which makes it a conductance across A, and the input pair takes inp and inn into A with the same gm, for 0 dB at f0. Two PMOS sources, one bias unit each and mirrored from the bias cell, return the two drain currents of each node, so the cell puts no net DC current into A.
 - puctra_bias takes ibias into an NMOS diode of eight units and mirrors four units into a PMOS diode. Its PMOS outputs give each OTA its reference of 100 nA and the damping cell a reference of four units.
-- Each node has four units of cap_mim_m3_1 with the top plate on the node.
+- puctra_loads holds the MiM units, four of cap_mim_m3_1 on each node with the top plate on the node and the bottom plate on vss, and no dummy units. The resonator places it as Xloads.
 
 With weak inversion throughout, f0 follows ibias and Q is a ratio of mirrored currents, gm1/gmd, so Q holds over tuning and corners.
+
+puctra_loads has these ports, in this order.
+
+| port | net in puctra_resonator |
+| --- | --- |
+| vss | vss, every bottom plate |
+| outp, outn | node pair A |
+| b_p, b_n | node pair B |
 
 ## Sizes
 
@@ -38,7 +46,7 @@ The OTA's sizes are in doc/sizing.md. For the other cells, `puctra size` gives t
 | puctra_bias | mirror, pdiode | nfet, pfet | 1, 0.5 | 8, 4 | 4 | the head of the PMOS side |
 | puctra_bias | reference | pfet | 0.5 | 4 | 8 | an OTA's reference, ibias again |
 | puctra_bias | gq_reference | pfet | 0.5 | 4 | 4 | the damping cell's reference |
-| loads | unit | cap_mim_m3_1 | 15.66 | 15.66 | 4 a node | Cnode of 2 pF |
+| puctra_loads | unit | cap_mim_m3_1 | 15.66 | 15.66 | 4 a node | Cnode of 2 pF |
 
 The damping pair follows from 1/Qi = 1/Qd + 2/A. With Qi = 9.091 and the predicted gain of 2101 V/V, Qd is 9.170 and gmd is 0.1426 uS. At 6.25 nA that needs gm/ID of 22.8, a little narrower than the least width at L 8 um, so the tool takes the least width, which gives 0.1440 uS by the tables.
 

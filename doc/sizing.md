@@ -75,7 +75,7 @@ The tool gives the cascode 250 nA where the hand design gave it 150 nA. The hand
 
 `puctra views` refuses a W or L outside the bins of the kit's continuous models of nfet_01v8 and pfet_01v8, which cover L from 0.15 to 20.2 um and W from 0.42 to 1010 um, and names the cell, the device and the limit before it writes any file.
 
-xschem takes a child cell from the first folder of its library path that holds it, so a netlist can embed cells of another build without any error. The netlist rule therefore runs `puctra devices NETLIST SIZES` on every netlist it writes. Each device of the netlist's cell and of every cell it embeds must have the model, W, L, m and stack length that the build's sizes give, and the resonator's MiM units their model, W, L and count. The check names each cell and device that differs, a device that the sizes do not give, and a cell that the netlist lacks. The proof case, the node cases and the simulated points all pass through the same rule, and signoff reads the netlists that it writes.
+xschem takes a child cell from the first folder of its library path that holds it, so a netlist can embed cells of another build without any error. The netlist rule therefore runs `puctra devices NETLIST SIZES` on every netlist it writes. Each device of the netlist's cell and of every cell it embeds must have the model, W, L, m and stack length that the build's sizes give, and the MiM units of puctra_loads their model, W, L and count. The check names each cell and device that differs, a device that the sizes do not give, and a cell that the netlist lacks. The proof case, the node cases and the simulated points all pass through the same rule, and signoff reads the netlists that it writes.
 
 ## Predictions against the extracted cell
 
