@@ -72,3 +72,28 @@ proc port_label {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+
+# SUPPLY STRAPS
+# A strap stacks its metals, lowest first, over one rectangle, with a via area between each
+# pair inset by the upper metal's enclosure. The GDS writer cuts the via areas into arrays.
+
+array set strap_vias {
+    {m1 m2} {via1 30}
+    {m2 m3} {via2 45}
+    {m3 m4} {via3 30}
+    {m4 m5} {via4 120}
+}
+
+proc supply_strap {layers x0 y0 x1 y1} {
+    global strap_vias
+    foreach layer $layers {
+        paint_box $layer $x0 $y0 $x1 $y1
+    }
+    foreach lower [lrange $layers 0 end-1] upper [lrange $layers 1 end] {
+        if {![info exists strap_vias([list $lower $upper])]} {
+            error "a strap has no via from $lower to $upper"
+        }
+        lassign $strap_vias([list $lower $upper]) via inset
+        paint_box $via [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
