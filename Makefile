@@ -20,7 +20,7 @@ chart_folder := $(build)/chart
 kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-cells := puctra_ota puctra_gq puctra_bias
+cells := puctra_ota puctra_gq puctra_bias puctra_loads
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
