@@ -217,6 +217,22 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 	$(SIGNOFF) extract signoff/resonator.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
+# The generator of puctra_loads writes the drawn metal of each net after the GDS, for the hand
+# calculation of puctra loads.
+$(build)/gds/puctra_loads.wiring.tcl: $(build)/gds/puctra_loads.gds
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# LOAD CAPACITORS
+# puctra loads measures each node of the extracted puctra_loads and holds it within 2% of the
+# kit's formula for its units plus its wiring by hand.
+loads_report := $(build)/loads/report.txt
+
+$(loads_report): $(build)/extracted/puctra_loads.spice $(build)/gds/puctra_loads.wiring.tcl $(build)/sizing/sizes.tcl \
+    tool/loads.tcl tool/ngspice.tcl
+	@mkdir -p $(@D)
+	./tool/puctra loads $< $(build)/gds/puctra_loads.wiring.tcl $(build)/sizing/sizes.tcl $(@D) > $@ \
+	  || { cat $@; rm -f $@; exit 1; }
+
 # LOAD NODES
 # puctra node measures the load nodes and the response on the sized schematic at the
 # predictions' ibias and compares them with the block's prediction.
@@ -279,7 +295,9 @@ sweep: $(sweep_table)
 	cp $(build)/sweep/supply.png doc/sweep.png
 	cp $(sweep_table) doc/sweep.md
 
-checks: netlist extract sizing node cases test_points $(sweep_table) agreement $(foreach b,$(benches),$(build)/benches/$(b).spice)
+checks: netlist extract sizing node cases test_points $(sweep_table) agreement $(foreach b,$(benches),$(build)/benches/$(b).spice) \
+    $(loads_report)
+	cat $(loads_report)
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \

@@ -28,6 +28,7 @@ source [file join $puctra::root sweep.tcl]
 source [file join $puctra::root datasheet.tcl]
 source [file join $puctra::root ngspice_path.tcl]
 source [file join $puctra::root devices.tcl]
+source [file join $puctra::root loads.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -48,7 +49,8 @@ proc puctra::usage {} {
         "       puctra views SIZES FOLDER ?LIMITS?"
         "       puctra probe PYTHON DATASHEET FOLDER"
         "       puctra datasheet DATASHEET CONFIG TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
-        "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"} \n]
+        "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"
+        "       puctra loads NETLIST WIRING SIZES FOLDER"} \n]
 }
 
 proc puctra::main {argv} {
@@ -135,6 +137,10 @@ proc puctra::main {argv} {
         agreement {
             if {[llength $arguments] != 4} { error [usage] }
             puts [join [agreement_report {*}$arguments] \n]
+        }
+        loads {
+            if {[llength $arguments] != 4} { error [usage] }
+            puts [join [loads_report {*}$arguments] \n]
         }
         default { error [usage] }
     }
