@@ -255,7 +255,7 @@ proc mim_routes {plan unit_shape wiring top} {
 
             # tab and via below the plate
             set via_top [expr {$plate_bottom - 20}]
-            set tab [list [expr {$x - $half}] [expr {$via_top - 1180}] [expr {$x + $half}] [expr {$plate_bottom + 200}]]
+            set tab [list [expr {$x - $half}] [expr {$via_top - 1180}] [expr {$x + $half}] $plate_bottom]
             paint_box m4 {*}$tab
             paint_box via4 [expr {$x - $via_half}] [expr {$via_top - 1180}] [expr {$x + $via_half}] $via_top
             set wiring [mim_record $wiring $node m4 $tab]

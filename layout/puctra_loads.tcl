@@ -77,8 +77,9 @@ foreach node {outp outn b_p b_n} {
 # node's wiring capacitance by hand.
 
 set gds_dir [file join $project_dir build gds]
+gds write [file join $gds_dir puctra_loads.gds]
 set record [open [file join $gds_dir puctra_loads.wiring.tcl] w]
-puts $record "# Written by layout/puctra_loads.tcl: the drawn metal of each net, rectangles in nm"
+puts $record "# written by layout/puctra_loads.tcl: the drawn metal of each net, rectangles in nm"
 puts $record [list set puctra_loads_wiring $wiring]
 close $record
 
@@ -93,5 +94,4 @@ foreach node $nodes {
     puts [format "%s centroid %.3f %.3f um from the grid's centre" $node \
         [expr {$column * $pitch_x / 1000.0}] [expr {$row * $pitch_y / 1000.0}]]
 }
-gds write [file join $gds_dir puctra_loads.gds]
 quit -noprompt
