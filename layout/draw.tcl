@@ -75,7 +75,8 @@ proc port_label {name layer x0 y0 x1 y1} {
 
 # SUPPLY STRAPS
 # A strap stacks its metals, lowest first, over one rectangle, with a via area between each
-# pair inset by the upper metal's enclosure. The GDS writer cuts the via areas into arrays.
+# pair, inset by the larger enclosure of the two metals. The GDS writer cuts the via areas into
+# arrays.
 
 array set strap_vias {
     {m1 m2} {via1 30}

@@ -95,25 +95,13 @@ proc mim_unit {unit} {
     select top cell
     set outline [lmap value [box values] {nanometres $value}]
     lassign $outline x0 y0 x1 y1
-    set centre_x [expr {($x0 + $x1) / 2}]
-    set centre_y [expr {($y0 + $y1) / 2}]
-
-    set shapes [dict create outline $outline]
-    foreach {name layer area} [list \
-        capacitor mimcap $outline \
-        plate metal4 capacitor \
-        bottom_contact metal4 right_of_capacitor] {
-        switch -- $area {
-            capacitor { set area [dict get $shapes capacitor] }
-            right_of_capacitor { set area [list [lindex [dict get $shapes capacitor] 2] $y0 $x1 $y1] }
-        }
-        box values {*}[lmap value $area {microns $value}]
-        select area $layer
-        dict set shapes $name [lmap value [select bbox] {nanometres $value}]
-        select clear
-    }
+    set capacitor [mim_measure mimcap $outline]
+    set shapes [dict create outline $outline capacitor $capacitor plate [mim_measure metal4 $capacitor] \
+        bottom_contact [mim_measure metal4 [list [lindex $capacitor 2] $y0 $x1 $y1]]]
     units {*}$saved_units
 
+    set centre_x [expr {($x0 + $x1) / 2}]
+    set centre_y [expr {($y0 + $y1) / 2}]
     set relative [dict create cell $cell]
     dict for {name rectangle} $shapes {
         lassign $rectangle x0 y0 x1 y1
@@ -121,6 +109,15 @@ proc mim_unit {unit} {
             [expr {$x1 - $centre_x}] [expr {$y1 - $centre_y}]]
     }
     return $relative
+}
+
+# The bounding box in nm of one layer's paint inside an area of the loaded cell.
+proc mim_measure {layer area} {
+    box values {*}[lmap value $area {microns $value}]
+    select area $layer
+    set found [lmap value [select bbox] {nanometres $value}]
+    select clear
+    return $found
 }
 
 # ARRAY
@@ -206,11 +203,16 @@ proc mim_array {plan unit_shape wiring tie_net} {
 #
 # Every bus spans all tracks and every track runs down to the farthest bus, so that each node
 # has the same metal and the same crossings whatever its bus's place in the stack.
+#
+# A via4 area is 1.18 um long, the least Magic takes, 0.12 um inside the metal5 and 20 nm clear
+# of the plate's MiM contact.
 
 set mim_track_width 1600
 set mim_track_pitch 3200
 set mim_bus_width 1600
 set mim_bus_pitch 3200
+set mim_via_length 1180
+set mim_via_enclosure 120
 
 proc mim_track_x {plan unit_shape column slot} {
     global mim_track_pitch
@@ -221,14 +223,14 @@ proc mim_track_x {plan unit_shape column slot} {
 
 # Returns the wiring record and each node's bus. The first bus has its upper edge at top.
 proc mim_routes {plan unit_shape wiring top} {
-    global mim_track_width mim_track_pitch mim_bus_width mim_bus_pitch
+    global mim_track_width mim_track_pitch mim_bus_width mim_bus_pitch mim_via_length mim_via_enclosure
     set slots [dict get $plan active_rows]
     lassign [dict get $unit_shape plate] plate_x0 plate_y0 plate_x1 plate_y1
     if {$slots * $mim_track_pitch - ($mim_track_pitch - $mim_track_width) > $plate_x1 - $plate_x0} {
         error "$slots tracks do not fit over a top plate [microns [expr {$plate_x1 - $plate_x0}]] um wide"
     }
     set half [expr {$mim_track_width / 2}]
-    set via_half [expr {$half - 120}]
+    set via_half [expr {$half - $mim_via_enclosure}]
     set nodes [dict get $plan nodes]
     set floor [expr {$top - [llength $nodes] * $mim_bus_pitch + ($mim_bus_pitch - $mim_bus_width)}]
 
@@ -255,15 +257,17 @@ proc mim_routes {plan unit_shape wiring top} {
 
             # tab and via below the plate
             set via_top [expr {$plate_bottom - 20}]
-            set tab [list [expr {$x - $half}] [expr {$via_top - 1180}] [expr {$x + $half}] $plate_bottom]
+            set via_bottom [expr {$via_top - $mim_via_length}]
+            set tab [list [expr {$x - $half}] $via_bottom [expr {$x + $half}] $plate_bottom]
             paint_box m4 {*}$tab
-            paint_box via4 [expr {$x - $via_half}] [expr {$via_top - 1180}] [expr {$x + $via_half}] $via_top
+            paint_box via4 [expr {$x - $via_half}] $via_bottom [expr {$x + $via_half}] $via_top
             set wiring [mim_record $wiring $node m4 $tab]
 
             # track and via to the bus
-            set wire [list [expr {$x - $half}] $floor [expr {$x + $half}] [expr {$via_top + 120}]]
+            set wire [list [expr {$x - $half}] $floor [expr {$x + $half}] [expr {$via_top + $mim_via_enclosure}]]
             paint_box m5 {*}$wire
-            paint_box via4 [expr {$x - $via_half}] [expr {$bus_y - 590}] [expr {$x + $via_half}] [expr {$bus_y + 590}]
+            paint_box via4 [expr {$x - $via_half}] [expr {$bus_y - $mim_via_length / 2}] \
+                [expr {$x + $via_half}] [expr {$bus_y + $mim_via_length / 2}]
             set wiring [mim_record $wiring $node m5 $wire]
         }
 
