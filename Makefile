@@ -142,10 +142,10 @@ benches: $(foreach b,$(benches),$(build)/benches/$(b).spice)
 # LAYOUT
 gds: $(foreach c,$(cells),$(build)/gds/$(c).gds)
 
-# Magic exits 0 when a generator stops on an error, so the old GDS goes first and the test for
-# a new one decides.
+# Magic exits 0 when a generator stops on an error, so the old GDS and what it wrote beside it go
+# first, and the test for a new one decides.
 $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
-	@mkdir -p $(@D) && rm -f $@
+	@mkdir -p $(@D) && rm -f $@ $(@:.gds=.wiring.tcl)
 	PUCTRA_SIZES=$(abspath $(build))/sizing/sizes.tcl PUCTRA_GDS=$(abspath $@) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }

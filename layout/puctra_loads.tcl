@@ -1,11 +1,6 @@
-set layout_dir [file dirname [file normalize [info script]]]
-set project_dir [file dirname $layout_dir]
-source $project_dir/build/sizing/sizes.tcl
-source $layout_dir/draw.tcl
-source $layout_dir/mim.tcl
-
-drc off
-units microns
+source [file join [file dirname [file normalize [info script]]] cell.tcl]
+source [file join $layout_dir mim.tcl]
+start_cell puctra_load_sizes
 
 # PLAN
 # Pair A is outp with outn, pair B is b_p with b_n. Each node is closed under point reflection
@@ -76,9 +71,8 @@ foreach node {outp outn b_p b_n} {
 # The drawn metal of every net goes beside the GDS for puctra loads, which works out each
 # node's wiring capacitance by hand.
 
-set gds_dir [file join $project_dir build gds]
-gds write [file join $gds_dir puctra_loads.gds]
-set record [open [file join $gds_dir puctra_loads.wiring.tcl] w]
+gds write $env(PUCTRA_GDS)
+set record [open [file rootname $env(PUCTRA_GDS)].wiring.tcl w]
 puts $record "# written by layout/puctra_loads.tcl: the drawn metal of each net, rectangles in nm"
 puts $record [list set puctra_loads_wiring $wiring]
 close $record
