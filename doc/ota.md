@@ -87,7 +87,7 @@ Both ratios must lie within 15%, and tests check the comparison just inside and 
 
 ## Layout
 
-layout/puctra_ota.tcl draws the cell from the kit's device generators, one generator cell for each unit. It is 38.85 um by 37.96 um, and signoff's puctra_ota.area_um2 is 1474.9.
+layout/puctra_ota.tcl draws the cell from the kit's device generators, one generator cell for each unit. It is 38.85 um by 37.96 um, and signoff's puctra_ota.area_um2 is 1474.9. The cell is now drawn from the tool's sizes through the shared placers, and doc/layout.md gives its present size and area.
 
 - The NMOS group sits in a closed p+ ring on vss, with a p+ strip between its rows. Its three rows hold the bias mirrors with the reference and tail interleaved, the sinks and CM control devices interleaved, and the input row.
 - The input row has the pair as A B B A with a dummy at each end, whose gate, source and drain are on vss.

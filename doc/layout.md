@@ -1,0 +1,120 @@
+# Layout
+
+Every cell that the resonator places is drawn by a Magic Tcl generator in layout/ from the build's sizes, and each is signed off as a cell of its own before the top cell puctra_resonator is assembled. The kit's device generators draw each transistor and MiM unit, and placement, rings and routing are ours. Each generator reads as its cell's placement plan, and the shared procs below do the drawing.
+
+| file | what it holds |
+| --- | --- |
+| layout/cell.tcl | the start of every generator, the build's sizes, unit counts, dummy ends, row placement and the writing of the GDS |
+| layout/patterns.tcl | orders of units, plain Tcl: common centroid, dummies at both ends, flanks and turned fingers |
+| layout/rows.tcl | rows of unit devices: gate bands, series stacks, ladders and fingers |
+| layout/routing.tcl | channels, metal2 tracks, metal3 spines, tap rings and strips, and port labels |
+| layout/draw.tcl | the 5 nm grid, vias, tap lines and rings, labels and supply straps |
+| layout/mim.tcl | the grid plan of MiM units, the array and its node routes |
+| layout/picture.py | the pictures of this note, KLayout Python run by `make pictures` |
+
+`make gds` runs each generator with the sizes and the GDS of the build folder it is given. Magic exits 0 when a generator stops on an error, so the rule deletes the old GDS first and fails when no new one appears.
+
+## Patterns
+
+`centroid_row` takes label and count pairs. It spreads half of each count along a half row, each unit at the place nearest its share, and mirrors that half, so every label with an even count has its centroid on the row's middle. Where two labels tie, the one placed last goes again, so equal counts pair up as A B B A. An odd unit of each label sits in the middle. A count of zero, a count that is not a whole number, a label given twice and a list that is not label and count pairs all fail. tests/patterns.test holds 2 + 2, 8 + 8, 4 against 8 in both orders and those failures.
+
+| cell | row | units | order |
+| --- | --- | --- | --- |
+| puctra_ota | bias mirrors | reference R 8, tail T 8, flanks of vcasp_feed C 5, vbp_feed V 6 and the CMFB tails a and b 2 each | baVVVCC RTTRRTTRRTTRRTTR CCCVVVab |
+| puctra_ota | CM control | sides A and B 11 each, the CMFB diode D 4 on the flanks | DD ABBAABBAABABBAABBAABBA DD |
+| puctra_ota | sinks | sides A and B 10 each | ABBAABBAABBAABBAABBA |
+| puctra_ota | input pair | 2 a side, dummies d | d ABBA d |
+| puctra_gq | tails | diode D 4, tail_in I 1, tail_damp T 1 | DDITDD |
+| puctra_gq | input and damping pairs | 1 a side, dummies d | d AB d |
+| puctra_bias | NMOS mirror | diode D 8, mirror M 4, dummies d | d DMDDMDDMDDMD d |
+| puctra_bias | PMOS head | pdiode H 4, ref_a A 8, ref_b B 8, ref_gq G 4, dummies d | d ABHGABBAHGABBAGHABBAGHBA d |
+
+A dummy at the end of a finger row has its gate, source and drain on the rail, and LVS drops it. A dummy at the end of a gate band gets a gate column of its own on the rail, because a unit on the band would keep the band's gate and LVS would count it. It therefore stands one item gap off the band, 1.26 um from the nearest unit where the band's units stand 0.28 um apart.
+
+## Cells
+
+### puctra_ota
+
+The OTA keeps its floorplan (doc/ota.md): three NMOS rows in a closed p+ ring with a p+ strip between the bias and sink rows, and one PMOS row in an n-well inside a closed n+ ring. The cascodes stand right above the input pair, so each folding node is one short track.
+
+![puctra_ota](layout_puctra_ota.png)
+
+### puctra_gq
+
+One NMOS row holds the input pair, the band of the diode and both tails, and the damping pair, in a closed p+ ring on vss. Each device of a pair stands on a gate column of its own, the two in the same orientation, with a dummy on vss at each end. The PMOS sources sit in an n-well inside a closed n+ ring on vdd above it.
+
+![puctra_gq](layout_puctra_gq.png)
+
+### puctra_bias
+
+The NMOS row mirrors ibias into pbias, the diode against its mirror on one gate band. The PMOS row mirrors pbias into the references of both OTAs and of puctra_gq, the head against its three outputs on one gate band. Each row has a dummy at both ends and its own closed ring, p+ on vss and n+ on vdd in the n-well.
+
+![puctra_bias](layout_puctra_bias.png)
+
+### puctra_loads
+
+`puctra views` writes puctra_loads as a cell of its own, with ports vss, outp, outn, b_p and b_n, and puctra_resonator places it as Xloads in place of the 16 loose units. Its four units on each node are sky130_fd_pr__cap_mim_m3_1 of 15.66 um square, 499.9 fF each by the kit's formula. Every bottom plate is on vss and every top plate on its node.
+
+`mim_grid_plan` places the units. Each row of the lower half shifts the node cycle by half the nodes, and each place of the upper half takes the node of its point reflection about the grid's centre. Every node is therefore closed under point reflection, so the two nodes of each pair share the grid's centre as their centroid. The node list reads outp b_p b_n outn, which makes outn the mirror image of outp and b_n that of b_p. A ring of 20 dummy units with both plates on vss surrounds the 16. Top row first, the active units are
+
+```
+outn  b_n   b_p   outp
+b_p   outp  outn  b_n
+b_n   outn  outp  b_p
+outp  b_p   b_n   outn
+```
+
+- The kit's generator draws a unit of 17.52 by 16.06 um with its bottom contact right of the plate. The pitch is 18.72 um across and 17.26 um up, 1.2 um between units both ways.
+- The grid is 6 by 6 places, 112.32 by 103.56 um. The units right of the centre line are mirrored, so the array is its own mirror image.
+- Every node's centroid is at 0, 0 um from the grid's centre.
+- A metal3 sheet under the whole cell joins the bottom plates, and straps of metal3 and metal4 ring it and cross it between the grid and the buses. A dummy's top plate is tied to its own bottom contact on metal4.
+- Each unit leaves downwards on a metal5 track over its column to its node's metal4 bus below the grid. Via4 lands on a metal4 tab below the plate, since Magic does not stack via4 on the MiM contact. Pair A's buses sit at both ends of the bus stack and pair B's between them.
+
+The array has no tap. Magic extracts the substrate under it as a net of its own, which signoff ties to ground in the extracted netlist, and LVS matches the 16 units with the 20 dummies dropped as shorted devices.
+
+![puctra_loads](layout_puctra_loads.png)
+
+## Rings and ports
+
+Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels its ports on metal4.
+
+## Areas and wiring
+
+`signoff run -j 6 signoff/resonator.toml --only drc,lvs,pex` at b409ee3 passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all four cells.
+
+| cell | size, um | area_um2 | wiring_fF | LVS |
+| --- | --- | --- | --- | --- |
+| puctra_ota | 61.33 by 37.70 | 2329.3 | 260.75 | 40 devices, 8 ports |
+| puctra_gq | 19.37 by 19.10 | 377.19 | 45.108 | 9 devices, 8 ports |
+| puctra_bias | 23.61 by 18.78 | 446.35 | 64.959 | 6 devices, 7 ports |
+| puctra_loads | 118.32 by 124.76 | 14762 | 976.99 | 16 devices, 5 ports |
+
+The four cells cover 17,915 um2, with two OTAs 20,244 um2, against the stretch row's 30,000 um2 for the whole block. The load array takes most of it, since its dummy ring holds 20 of its 36 places.
+
+### puctra_ota before and after
+
+The OTA was redrawn through the shared procs. Its bias and sink rows now take their orders from `centroid_row`, which changes only the CM control row, the one with an odd count a side. At bdf9aaf and at b409ee3 the cell is 61.33 by 37.70 um and 2329.3 um2. Its wiring moves from 260.66 fF to 260.75 fF. The folding nodes do not move: `puctra pole` on the extracted cell gives Cn1 of 14.85 fF with 5.39 fF of wiring at both commits, and the wiring capacitors on fold_a and fold_b in the extracted netlist add to 5.39 fF and 5.70 fF at both.
+
+## Load capacitance after extraction
+
+`puctra loads`, run by `make checks`, measures each node of the extracted puctra_loads by an AC run at 1 MHz with that node driven and every other port on ground. It holds each node within 2% of the kit's formula for its units plus its wiring by hand, and prints the ratio of the p and n node of each pair. The generator writes its drawn metal by net beside the GDS, and the hand calculation takes overlap, fringe and sidewall capacitance from the nominal values of the extraction section of the kit's Magic tech file, as tool/loads.tcl describes.
+
+| node | extracted fF | formula fF | wiring by hand fF | wiring in the netlist fF | error |
+| --- | --- | --- | --- | --- | --- |
+| outp | 2232.25 | 1999.65 | 224.88 | 232.60 | +0.35% |
+| outn | 2231.89 | 1999.65 | 224.51 | 232.24 | +0.35% |
+| b_p | 2231.74 | 1999.65 | 224.41 | 232.09 | +0.35% |
+| b_n | 2231.74 | 1999.65 | 224.41 | 232.09 | +0.35% |
+
+The p over n ratio is 1.0002 on pair A and 1.0000 on pair B. These figures come from `make checks` at b409ee3.
+
+By hand, outp's four units hold 4 x 2 fF/um2 x (15.66 + 0.15)^2 um2 = 1999.65 fF. Its wiring capacitors in the extracted netlist add 143.22 fF to vss, 3.12 fF to the substrate, 27.36 fF to outn, 21.40 fF to b_p and 37.50 fF to b_n, which makes the measured 2232.25 fF.
+
+- About 24 fF of each unit's wiring is its own top plate. Magic counts the metal4 over the capacitor against the metal3 of the bottom plate besides the MiM model, because its tech file puts the MiM layers on a plane of their own. In silicon the capacitor's top plate lies between those metals, so the extracted nodes are likely heavier than the chip's by up to about 5%. The hand calculation counts it, since signoff simulates this netlist.
+- Each node couples 86 fF to 90 fF to the other three nodes, mostly where its tracks cross their plates. The block's prediction does not count these couplings, and its load nodes hold no wiring. The wiring adds about 11% to each node. Once the top cell is extracted, it will lower f0 at 100 nA by about 10%, from 105.19 kHz on the schematic at tt to about 94 kHz, and raise the tuned ibias and the supply current with it, until `puctra resize` takes it back.
+
+## Open points
+
+- The input and damping pairs of puctra_gq have one device a side in the sizes, so each pair is drawn dummy A B dummy, not A B B A, and its two devices stand one column apart. A common centroid needs each device in two units. Two units in parallel would be under the least width of 0.42 um, two at twice the length would load node pair A with about four times the damping pair's gate, near the 2% of Cnode that the sizer allows it, and two halves in series would need the tool to size and write series pairs. The tool does none of these yet.
+- The dummies at the ends of a gate band stand 1.26 um off the band, as above.
+- The load array's wiring and its couplings between nodes are not yet in the block's prediction.
