@@ -24,6 +24,15 @@ proc start_cell {sizes_name} {
     units microns
 }
 
+# REGIONS
+# NMOS devices sit in p+ tap on vss and PMOS devices in an n-well ringed by n+ tap on vdd.
+
+set supplies {vdd vss}
+set regions {
+    nmos {net vss tap psd contact psc}
+    pmos {net vdd tap nsd contact nsc well nwell}
+}
+
 # UNITS
 # A unit is {key nets...}, and its count is the m of its key in the sizes.
 

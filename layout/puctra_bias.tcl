@@ -20,12 +20,6 @@ centre_rows {n_mirror p_head} 0
 
 # FLOORPLAN
 
-set supplies {vdd vss}
-set regions {
-    nmos {net vss tap psd contact psc}
-    pmos {net vdd tap nsd contact nsc well nwell}
-}
-
 # ring label or metal3 edge
 set ports {
     vdd ring vss ring ibias bottom pbias top ref_a top ref_b top ref_gq top

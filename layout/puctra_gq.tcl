@@ -24,12 +24,6 @@ centre_rows {n_pairs p_sources} 0
 
 # FLOORPLAN
 
-set supplies {vdd vss}
-set regions {
-    nmos {net vss tap psd contact psc}
-    pmos {net vdd tap nsd contact nsc well nwell}
-}
-
 # ring label or metal3 edge
 set ports {
     vdd ring vss ring ref bottom pbias top inp bottom inn bottom outp top outn top

@@ -50,12 +50,6 @@ centre_rows {n_bias n_sink} [row_middle p_fold]
 
 # FLOORPLAN
 
-set supplies {vdd vss}
-set regions {
-    nmos {net vss tap psd contact psc}
-    pmos {net vdd tap nsd contact nsc well nwell}
-}
-
 # ring label or metal3 edge
 set ports {
     vdd ring vss ring ibias bottom vcm bottom inp bottom inn bottom outp top outn top
