@@ -149,7 +149,7 @@ $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
 	PUCTRA_SIZES=$(abspath $(build))/sizing/sizes.tcl PUCTRA_GDS=$(abspath $@) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@test -s $@ || { tail -n 5 $(build)/gds/$*.magic.out; echo "magic wrote no $@"; exit 1; }
 
 # CACE
 # The venv is made from PYTHON_EXE only when that is Python 3.11 or later, the version that CACE
@@ -220,7 +220,7 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 # The generator of puctra_loads writes the drawn metal of each net after the GDS, for the hand
 # calculation of puctra loads.
 $(build)/gds/puctra_loads.wiring.tcl: $(build)/gds/puctra_loads.gds
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@test -s $@ || { tail -n 5 $(build)/gds/$*.magic.out; echo "magic wrote no $@"; exit 1; }
 
 # LOAD CAPACITORS
 # puctra loads measures each node of the extracted puctra_loads and holds it within 2% of the
