@@ -220,7 +220,7 @@ $(build)/extracted/%.spice: $(build)/gds/%.gds $(build)/netlist/%.spice signoff/
 # The generator of puctra_loads writes the drawn metal of each net after the GDS, for the hand
 # calculation of puctra loads.
 $(build)/gds/puctra_loads.wiring.tcl: $(build)/gds/puctra_loads.gds
-	@test -s $@ || { tail -n 5 $(build)/gds/$*.magic.out; echo "magic wrote no $@"; exit 1; }
+	@test -s $@ || { tail -n 5 $(build)/gds/puctra_loads.magic.out; echo "magic wrote no $@"; exit 1; }
 
 # LOAD CAPACITORS
 # puctra loads measures each node of the extracted puctra_loads and holds it within 2% of the

@@ -20,7 +20,7 @@ Unless a section says otherwise, every figure here comes from `make test` at com
 - OTA1 drives node pair A (outp, outn) from node pair B (b_p, b_n). OTA2 drives B from A with its outputs crossed, so the loop is a gyrator.
 - puctra_gq holds two NMOS pairs with one bias unit of tail each. The damping pair has its gates and drains on node pair A, which makes it a conductance across A, and the input pair takes inp and inn into A with the same gm, for 0 dB at f0. Two PMOS sources, one bias unit each and mirrored from the bias cell, return the two drain currents of each node, so the cell puts no net DC current into A.
 - puctra_bias takes ibias into an NMOS diode of eight units and mirrors four units into a PMOS diode. Its PMOS outputs give each OTA its reference of 100 nA and the damping cell a reference of four units.
-- puctra_loads holds the MiM units, four of cap_mim_m3_1 on each node with the top plate on the node and the bottom plate on vss, and no dummy units. The resonator places it as Xloads.
+- puctra_loads holds the MiM units, four of cap_mim_m3_1 on each node with the top plate on the node and the bottom plate on vss. The resonator places it as Xloads. Its schematic has no dummy units, since LVS drops the ring of dummies that its layout draws (doc/layout.md).
 
 With weak inversion throughout, f0 follows ibias and Q is a ratio of mirrored currents, gm1/gmd, so Q holds over tuning and corners.
 
