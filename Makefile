@@ -20,14 +20,15 @@ chart_folder := $(build)/chart
 kit_xschemrc := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 kit_magicrc := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-cells := puctra_ota puctra_gq puctra_bias puctra_loads
+placed := puctra_ota puctra_gq puctra_bias puctra_loads
+cells := $(placed) puctra_resonator
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
   datasheet agreement checks test clean FORCE
 .DELETE_ON_ERROR:
 
-all: paper chart tables sizing netlist gds $(foreach b,$(benches),$(build)/benches/$(b).spice)
+all: paper chart tables sizing netlist gds $(build)/lef/puctra_resonator.lef $(foreach b,$(benches),$(build)/benches/$(b).spice)
 
 # TOOL
 paper:
@@ -145,11 +146,18 @@ gds: $(foreach c,$(cells),$(build)/gds/$(c).gds)
 # Magic exits 0 when a generator stops on an error, so the old GDS and what it wrote beside it go
 # first, and the test for a new one decides.
 $(build)/gds/%.gds: layout/%.tcl layout/*.tcl $(build)/sizing/sizes.tcl
-	@mkdir -p $(@D) && rm -f $@ $(@:.gds=.wiring.tcl)
+	@mkdir -p $(@D) && rm -f $@ $(@:.gds=.wiring.tcl) $(@:.gds=.ports.tcl) $(build)/lef/$*.lef
 	PUCTRA_SIZES=$(abspath $(build))/sizing/sizes.tcl PUCTRA_GDS=$(abspath $@) \
 	  $(MAGIC) -dnull -noconsole -rcfile $(kit_magicrc) $< > $(build)/gds/$*.magic.out 2>&1 || \
 	  { tail -n 30 $(build)/gds/$*.magic.out; exit 1; }
 	@test -s $@ || { tail -n 5 $(build)/gds/$*.magic.out; echo "magic wrote no $@"; exit 1; }
+
+# The top cell reads the placed cells' GDS and their records of ports and rings, and writes its
+# LEF beside the GDS folder.
+$(build)/gds/puctra_resonator.gds: $(foreach c,$(placed),$(build)/gds/$(c).gds)
+
+$(build)/lef/puctra_resonator.lef: $(build)/gds/puctra_resonator.gds
+	@test -s $@ || { tail -n 5 $(build)/gds/puctra_resonator.magic.out; echo "magic wrote no $@"; exit 1; }
 
 # CACE
 # The venv is made from PYTHON_EXE only when that is Python 3.11 or later, the version that CACE

@@ -105,5 +105,6 @@ proc write_cell {name order} {
     select top cell
     puts "$name: [box width] x [box height] um"
     gds write $env(PUCTRA_GDS)
+    write_ports $name $env(PUCTRA_GDS)
     quit -noprompt
 }

@@ -66,11 +66,32 @@ proc tap_ring {tap contact x0 y0 x1 y1} {
 }
 
 # LABELS
+# Every port and ring goes into a record beside the GDS, so that the top cell can reach them
+# without asking Magic, which finds labels only in a window.
+
+set drawn_ports [dict create]
+set drawn_rings [dict create]
 
 proc port_label {name layer x0 y0 x1 y1} {
+    global drawn_ports
     box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
     label $name c $layer
     port make
+    dict set drawn_ports $name [list $layer $x0 $y0 $x1 $y1]
+}
+
+# outline: the ring's outer edges
+proc record_ring {net x0 y0 x1 y1} {
+    global drawn_rings
+    dict set drawn_rings $net [list $x0 $y0 $x1 $y1]
+}
+
+proc write_ports {cell gds} {
+    global drawn_ports drawn_rings
+    set record [open [file rootname $gds].ports.tcl w]
+    puts $record "# written by layout/$cell.tcl: ports as {layer x0 y0 x1 y1} and ring outlines, in nm"
+    puts $record [list dict set cell_ports $cell [dict create ports $drawn_ports rings $drawn_rings]]
+    close $record
 }
 
 # SUPPLY STRAPS

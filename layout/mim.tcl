@@ -279,3 +279,46 @@ proc mim_routes {plan unit_shape wiring top} {
     }
     list $wiring $buses
 }
+
+# EDGE STUBS
+# Each node leaves the cell on a metal5 stub that runs from the upper edge of the bus stack
+# down to the cell's edge, beyond the ends of the buses. Every stub crosses every bus and every
+# bus is lengthened to the outermost stub on both sides, so that each node keeps the same metal
+# and the same crossings as the others.
+# stubs {node x}; returns the wiring record, the buses and each node's stub.
+
+proc mim_edge_stubs {wiring buses stubs edge} {
+    global mim_track_width mim_via_length mim_via_enclosure
+    set half [expr {$mim_track_width / 2}]
+    set via_half [expr {$half - $mim_via_enclosure}]
+    set reach [expr {[tcl::mathfunc::max {*}[lmap stub $stubs {expr {abs([lindex $stub 1])}}]] + $half}]
+    set top [tcl::mathfunc::max {*}[lmap {node bus} $buses {lindex $bus 3}]]
+
+    # lengthened buses
+    set wider {}
+    dict for {node bus} $buses {
+        lassign $bus x0 y0 x1 y1
+        if {$x0 < -$reach || $x1 > $reach} { error "the bus of $node already reaches past the stubs" }
+        foreach piece [list [list [expr {-$reach}] $y0 $x0 $y1] [list $x1 $y0 $reach $y1]] {
+            paint_box m4 {*}$piece
+            set wiring [mim_record $wiring $node m4 $piece]
+        }
+        dict set wider $node [list [expr {-$reach}] $y0 $reach $y1]
+    }
+
+    # stubs and their vias
+    set ends {}
+    foreach stub $stubs {
+        lassign $stub node x
+        if {![dict exists $buses $node]} { error "node $node has no bus for its stub" }
+        set wire [list [expr {$x - $half}] $edge [expr {$x + $half}] $top]
+        paint_box m5 {*}$wire
+        set wiring [mim_record $wiring $node m5 $wire]
+        lassign [dict get $buses $node] x0 y0 x1 y1
+        set bus_y [expr {($y0 + $y1) / 2}]
+        paint_box via4 [expr {$x - $via_half}] [expr {$bus_y - $mim_via_length / 2}] \
+            [expr {$x + $via_half}] [expr {$bus_y + $mim_via_length / 2}]
+        dict set ends $node $wire
+    }
+    list $wiring $wider $ends
+}

@@ -39,6 +39,18 @@ load puctra_loads
 set wiring [mim_array $plan $unit_shape {} vss]
 lassign [mim_routes $plan $unit_shape $wiring $bus_top] wiring buses
 
+# EDGE STUBS
+# Pair A leaves left of the buses and pair B right of them, each pair's stubs the mirror image
+# of the other's, so that a quarter turn in the top cell brings each pair out at one end of the
+# bus stack. The first stub stands one track width clear of the outermost track, the least
+# metal5 spacing.
+
+set stub_pitch 3200
+set first_stub [expr {[lindex [dict get $buses outp] 2] + 3 * $mim_track_width / 2}]
+lassign [mim_edge_stubs $wiring $buses [list \
+    [list outp [expr {-$first_stub - $stub_pitch}]] [list outn [expr {-$first_stub}]] \
+    [list b_p $first_stub] [list b_n [expr {$first_stub + $stub_pitch}]]] $outer_bottom] wiring buses stubs
+
 # VSS
 # A metal3 sheet joins every bottom plate under the whole cell, and straps of metal3 and
 # metal4 ring it and cross it above the buses.
@@ -58,13 +70,14 @@ foreach strap [list \
 }
 
 # PORTS
-# In the order of the cell's interface: vss on the ring's left side, each node on the left end
-# of its bus.
+# In the order of the cell's interface: vss on the ring's left side, each node at the lower end
+# of its stub.
 
 port_label vss m4 [expr {-$outer_x}] [expr {-$strap_width}] [expr {-$inner_x}] $strap_width
+record_ring vss [expr {-$outer_x}] $outer_bottom $outer_x $outer_top
 foreach node {outp outn b_p b_n} {
-    lassign [dict get $buses $node] x0 y0 x1 y1
-    port_label $node m4 $x0 $y0 [expr {$x0 + ($y1 - $y0)}] $y1
+    lassign [dict get $stubs $node] x0 y0 x1 y1
+    port_label $node m5 $x0 $y0 $x1 [expr {$y0 + ($x1 - $x0)}]
 }
 
 # WRITING
@@ -72,6 +85,7 @@ foreach node {outp outn b_p b_n} {
 # node's wiring capacitance by hand.
 
 gds write $env(PUCTRA_GDS)
+write_ports puctra_loads $env(PUCTRA_GDS)
 set record [open [file rootname $env(PUCTRA_GDS)].wiring.tcl w]
 puts $record "# written by layout/puctra_loads.tcl: the drawn metal of each net, rectangles in nm"
 puts $record [list set puctra_loads_wiring $wiring]

@@ -455,6 +455,7 @@ proc label_ports {outlines bottom top} {
             dict for {region outline} $outlines {
                 if {[dict get $regions $region net] ne $net} continue
                 lassign $outline x0 y0 x1 y1
+                record_ring $net {*}$outline
                 set middle [expr {($x0 + $x1) / 2}]
                 if {$y1 == $top} {
                     port_label $net m1 [expr {$middle - 200}] [expr {$y1 - 405}] [expr {$middle + 200}] [expr {$y1 - 5}]

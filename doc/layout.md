@@ -74,6 +74,27 @@ The array has no tap. Magic extracts the substrate under it as a net of its own,
 
 ![puctra_loads](layout_puctra_loads.png)
 
+## Floorplan of puctra_resonator
+
+The top cell places the four signed-off cells from their GDS and draws only the wiring between them. The centre line is horizontal.
+
+- OTA1 stands at the top in its drawn orientation and OTA2 below it, mirrored about the centre line. Both OTAs turn their vss rings and their input faces to the middle and their vdd rings and output faces to the outer edges.
+- puctra_bias and puctra_gq sit side by side in the middle, between the two vss rings, with puctra_gq on the side of the load array. puctra_gq is turned upside down, so that its outputs face OTA2's inputs, which are also node pair A.
+- puctra_loads stands right of that column, turned a quarter so that its node buses face the column, and centred on the centre line. Its generator brings each node out to the edge on a metal5 stub. Pair A leaves at the upper end of the bus stack and pair B at the lower end, so that pair B's route is the mirror image of pair A's.
+- A vertical channel between the column and the array holds one metal3 trunk a node. Branches run on metal4 in four horizontal channels, above OTA1 (pair A from OTA1's outputs), below OTA2 (pair B from OTA2's outputs) and on both sides of the middle cells. The two trunks of a pair run side by side with equal lengths.
+- ibias, vcm, inp and inn enter at the column's left edge on metal4. inp and inn run only in the upper middle channel to puctra_gq's inputs, away from node pair A, and ibias only in the lower middle channel to puctra_bias.
+- Supplies run as vertical metal2 straps on the column's left side, with metal1 branches into the left side of every ring, vss outermost. A vss strap along the bottom joins the load array's vss ring.
+
+| region | width, um | height, um |
+| --- | --- | --- |
+| supply straps | about 5 | |
+| column of cells | 61.5 | about 112 |
+| node channel | about 10 | |
+| puctra_loads, turned | 124.8 | 118.3 |
+| block, estimate | about 200 | about 120 |
+
+The estimate is about 24,000 um2 against the stretch row's 30,000 um2. No active device lies under a MiM plate, since the array is a cell of its own with only its dummy ring around the units.
+
 ## Rings and ports
 
 Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels its ports on metal4.
