@@ -69,31 +69,36 @@ outp  b_p   b_n   outn
 - Every node's centroid is at 0, 0 um from the grid's centre.
 - A metal3 sheet under the whole cell joins the bottom plates, and straps of metal3 and metal4 ring it and cross it between the grid and the buses. A dummy's top plate is tied to its own bottom contact on metal4.
 - Each unit leaves downwards on a metal5 track over its column to its node's metal4 bus below the grid. Via4 lands on a metal4 tab below the plate, since Magic does not stack via4 on the MiM contact. Pair A's buses sit at both ends of the bus stack and pair B's between them.
+- Each node leaves the cell on a metal5 stub past the ends of the buses, pair A left of them and pair B right, and its port is labelled where the stub meets the cell's lower edge. Every stub crosses every bus and every bus reaches the outermost stubs, so each node keeps the same metal.
 
 The array has no tap. Magic extracts the substrate under it as a net of its own, which signoff ties to ground in the extracted netlist, and LVS matches the 16 units with the 20 dummies dropped as shorted devices.
 
 ![puctra_loads](layout_puctra_loads.png)
 
-## Floorplan of puctra_resonator
+### puctra_resonator
 
-The top cell places the four signed-off cells from their GDS and draws only the wiring between them. The centre line is horizontal.
+The top cell places the four signed-off cells and draws only the wiring between them. layout/puctra_resonator.tcl is its plan and layout/assembly.tcl holds the placing, channel and supply procs. Every cell generator writes its ports and ring outlines beside its GDS (CELL.ports.tcl), and the top cell reaches the cells through that record. Magic reads the cells readonly, so the GDS it writes copies the very cells that signoff passed. The plan below went to a fresh reviewer before it was drawn, and doc/design_review.rst records the findings.
 
-- OTA1 stands at the top in its drawn orientation and OTA2 below it, mirrored about the centre line. Both OTAs turn their vss rings and their input faces to the middle and their vdd rings and output faces to the outer edges.
-- puctra_bias and puctra_gq sit side by side in the middle, between the two vss rings, with puctra_gq on the side of the load array. puctra_gq is turned upside down, so that its outputs face OTA2's inputs, which are also node pair A.
-- puctra_loads stands right of that column, turned a quarter so that its node buses face the column, and centred on the centre line. Its generator brings each node out to the edge on a metal5 stub. Pair A leaves at the upper end of the bus stack and pair B at the lower end, so that pair B's route is the mirror image of pair A's.
-- A vertical channel between the column and the array holds one metal3 trunk a node. Branches run on metal4 in four horizontal channels, above OTA1 (pair A from OTA1's outputs), below OTA2 (pair B from OTA2's outputs) and on both sides of the middle cells. The two trunks of a pair run side by side with equal lengths.
-- ibias, vcm, inp and inn enter at the column's left edge on metal4. inp and inn run only in the upper middle channel to puctra_gq's inputs, away from node pair A, and ibias only in the lower middle channel to puctra_bias.
-- Supplies run as vertical metal2 straps on the column's left side, with metal1 branches into the left side of every ring, vss outermost. A vss strap along the bottom joins the load array's vss ring.
+- OTA1 stands at the top in its drawn orientation and OTA2 below it, mirrored about the horizontal centre line. Both turn their vss rings and input faces to the middle and their outputs to the outer edges.
+- puctra_bias and puctra_gq sit side by side in the middle, both upside down so that both vss rings lie on top. puctra_gq's outputs then face OTA2's inputs, which are node pair A too.
+- puctra_loads stands right of the column, turned a quarter clockwise and centred on the centre line. Its generator brings each node out on a metal5 stub at the end of the bus stack, pair A at the upper end and pair B at the lower.
+- Four horizontal channels hold metal4 tracks, one above OTA1, one below OTA2 and one on each side of the middle cells. A metal3 stub continues each port's spine to its track. OTA2's outputs cross in the bottom channel, b_n from OTA2's outp, as in the schematic.
+- Each node has a metal3 trunk right of the column, pair A's nearest and pair B's further out, 2.5 um apart. A metal5 bar joins each trunk to the array's stub. Pair A's trunks run up to the top edge, where outp and outn are labelled, and pair B's down to the bottom edge, where b_p and b_n are named for the benches' probes.
+- ref_a and ref_gq cross from the lower middle channel to the upper one on metal3 in the gap between the middle cells, and vcm on metal3 left of the column. ibias, vcm, inp and inn are labelled at the left edge on metal4.
+- vss and vdd come down metal2 straps at the left edge and reach each ring's left side on metal1. puctra_gq takes both from puctra_bias across the gap, and the array's vss ring from a metal2 strap along the bottom edge.
 
-| region | width, um | height, um |
+Each channel lists its levels from the face it serves, with a free level between the two nodes of a pair and another before the bias nets. A differential signal sees the coupling between p and n twice, and a free level halves it. inp and inn keep to the far side of the upper channel, away from node pair B.
+
+| channel | face | levels from the face |
 | --- | --- | --- |
-| supply straps | about 5 | |
-| column of cells | 61.5 | about 112 |
-| node channel | about 10 | |
-| puctra_loads, turned | 124.8 | 118.3 |
-| block, estimate | about 200 | about 120 |
+| top | OTA1's outputs | outp, free, outn |
+| upper middle | OTA1's inputs | b_p, free, b_n, free, ref_a and ref_gq, vcm, ibias, inn, inp |
+| lower middle | OTA2's inputs | outp, free, outn, free, vcm and ref_b, ref_a, ref_gq, pbias |
+| bottom | OTA2's outputs | b_n, free, b_p |
 
-The estimate is about 24,000 um2 against the stretch row's 30,000 um2. No active device lies under a MiM plate, since the array is a cell of its own with only its dummy ring around the units.
+The generator adds up the wire it draws for each node in the top cell. `make gds` at e434ed8 prints 161.24 um on outp and 162.58 um on outn, and 161.54 um on b_p and 159.68 um on b_n, so the two nodes of each pair differ by 0.8% and 1.2%.
+
+![puctra_resonator](layout_puctra_resonator.png)
 
 ## Rings and ports
 
