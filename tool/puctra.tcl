@@ -29,6 +29,7 @@ source [file join $puctra::root datasheet.tcl]
 source [file join $puctra::root ngspice_path.tcl]
 source [file join $puctra::root devices.tcl]
 source [file join $puctra::root loads.tcl]
+source [file join $puctra::root shift.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -50,7 +51,8 @@ proc puctra::usage {} {
         "       puctra probe PYTHON DATASHEET FOLDER"
         "       puctra datasheet DATASHEET CONFIG TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
         "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"
-        "       puctra loads NETLIST WIRING SIZES FOLDER"} \n]
+        "       puctra loads NETLIST WIRING SIZES FOLDER"
+        "       puctra shift EXTRACTED SIZES LIMITS FIGURES"} \n]
 }
 
 proc puctra::main {argv} {
@@ -141,6 +143,10 @@ proc puctra::main {argv} {
         loads {
             if {[llength $arguments] != 4} { error [usage] }
             puts [join [loads_report {*}$arguments] \n]
+        }
+        shift {
+            if {[llength $arguments] != 4} { error [usage] }
+            puts [join [shift_report {*}$arguments] \n]
         }
         default { error [usage] }
     }

@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[corner]]
+process = "ss"
+cap = "high"
