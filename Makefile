@@ -25,7 +25,7 @@ cells := $(placed) puctra_resonator
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
-  datasheet agreement checks test clean FORCE
+  datasheet agreement shift checks test clean FORCE
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(build)/lef/puctra_resonator.lef $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -240,6 +240,32 @@ $(loads_report): $(build)/extracted/puctra_loads.spice $(build)/gds/puctra_loads
 	@mkdir -p $(@D)
 	./tool/puctra loads $< $(build)/gds/puctra_loads.wiring.tcl $(build)/sizing/sizes.tcl $(@D) > $@ \
 	  || { cat $@; rm -f $@; exit 1; }
+
+# RESONANCE SHIFT
+# puctra shift predicts by hand how far f0 at 100 nA falls from the schematic to the extracted
+# layout at every corner of the lock, and compares it with signoff's ac bench on both.
+# signoff sim exits 1 when a row misses at a corner other than its own, so only a higher status
+# stops the runs, and the tool fails on a file without its figures. Each run keeps its logs in a
+# folder of its own beside its figures.
+shift_folder := $(build)/shift
+shift_corners := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } \
+  corner && sub(/^name *= *"/, "") { sub(/".*/, ""); print }' $(limits))
+shift_figures := $(foreach v,layout schematic,$(foreach c,$(shift_corners),$(shift_folder)/$(v)_$(c).txt))
+shift_run = { $(SIGNOFF) sim signoff/resonator.toml ac --corner $(2) $(if $(filter schematic,$(1)),--schematic )--samples 0 -j 1 \
+  --out $(shift_folder)/$(1)_$(2) > $(shift_folder)/$(1)_$(2).txt || test $$? -eq 1; }
+
+$(shift_figures) &: $(build)/extracted/puctra_resonator.spice $(build)/netlist/puctra_resonator.spice benches/ac.spice \
+    signoff/resonator.toml $(limits)
+	@mkdir -p $(shift_folder)
+	$(foreach c,$(shift_corners),$(call shift_run,layout,$(c)) && $(call shift_run,schematic,$(c)) &&) true
+
+$(shift_folder)/report.txt: $(shift_figures) $(build)/extracted/puctra_resonator.spice $(build)/sizing/sizes.tcl $(limits) \
+    tool/shift.tcl tool/loads.tcl tool/datasheet.tcl
+	./tool/puctra shift $(build)/extracted/puctra_resonator.spice $(build)/sizing/sizes.tcl $(limits) $(@D) > $@ \
+	  || { cat $@; rm -f $@; exit 1; }
+
+shift: $(shift_folder)/report.txt
+	cat $<
 
 # LOAD NODES
 # puctra node measures the load nodes and the response on the sized schematic at the

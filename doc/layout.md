@@ -139,6 +139,24 @@ By hand, outp's four units hold 4 x 2 fF/um2 x (15.66 + 0.15)^2 um2 = 1999.65 fF
 - About 24 fF of each unit's wiring is its own top plate. Magic counts the metal4 over the capacitor against the metal3 of the bottom plate besides the MiM model, because its tech file puts the MiM layers on a plane of their own. In silicon the capacitor's top plate lies between those metals, so the extracted nodes are likely heavier than the chip's by up to about 5%. The hand calculation counts it, since signoff simulates this netlist.
 - Each node couples 86 fF to 90 fF to the other three nodes, mostly where its tracks cross their plates. The block's prediction does not count these couplings, and its load nodes hold no wiring. The wiring adds about 11% to each node. Once the top cell is extracted, it will lower f0 at 100 nA by about 10%, from 105.19 kHz on the schematic at tt to about 94 kHz, and raise the tuned ibias and the supply current with it, until `puctra resize` takes it back.
 
+## Resonance shift after extraction
+
+`make shift` runs signoff's ac bench on the schematic and on the extracted puctra_resonator at each corner of the lock, and `puctra shift` then predicts by hand how far f0 at 100 nA falls between the two. f0 goes as 1/sqrt(C_A C_B), so the ratio of the extracted f0 to the schematic's is sqrt(C_A C_B / ((C_A + W_A)(C_B + W_B))).
+
+- C_A and C_B are a node of each pair on the schematic. The MiM is taken at the corner's capacitor parameters, nominal plus the corner's delta, as signoff runs them. The devices come from the block's prediction at tt in build/sizing/predictions.tcl, since the proc that predicts them needs the gm/ID tables.
+- W_A and W_B are each pair's wiring in the extracted netlist. A node's wiring is every capacitor on it, and the capacitor to its partner counts twice, since the partner moves the other way. The pair takes the mean of its two nodes.
+
+The command fails when the predicted extracted f0 lies more than 1% from the simulated one at any corner. Q is shown beside it without a limit. `make shift` on e434ed8 with this command gave the table below. Each node carries 32.89 fF of devices on pair A and 22.10 fF on pair B, and 343.67 fF and 328.04 fF of wiring.
+
+| corner | MiM fF | f0 schematic kHz | f0 extracted kHz | simulated shift | predicted shift | error | Q shift |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1999.65 | 105.190 | 90.242 | -14.21% | -14.21% | -0.002% | +1.29% |
+| slow_cold | 2256.48 | 103.100 | 89.910 | -12.79% | -12.82% | -0.029% | +1.12% |
+| fast_hot | 1758.36 | 102.820 | 86.561 | -15.81% | -15.83% | -0.018% | +1.24% |
+| slow_hot | 2256.48 | 83.431 | 72.753 | -12.80% | -12.82% | -0.023% | +1.48% |
+
+The wiring alone accounts for the fall to within 0.03% at every corner, although the devices are held at tt. At tt the layout drops f0 at 100 nA from 105.19 kHz to 90.24 kHz, more than the 10% expected above. The top cell adds about 60 fF to each node beyond puctra_loads' own wiring, and the coupling of about 50 fF between the two nodes of a pair counts twice for the differential signal.
+
 ## Open points
 
 - The input and damping pairs of puctra_gq have one device a side in the sizes, so each pair is drawn dummy A B dummy, not A B B A, and its two devices stand one column apart. A common centroid needs each device in two units. Two units in parallel would be under the least width of 0.42 um, two at twice the length would load node pair A with about four times the damping pair's gate, near the 2% of Cnode that the sizer allows it, and two halves in series would need the tool to size and write series pairs. The tool does none of these yet.
