@@ -330,8 +330,9 @@ sweep: $(sweep_table)
 	cp $(sweep_table) doc/sweep.md
 
 checks: netlist extract sizing node cases test_points $(sweep_table) agreement $(foreach b,$(benches),$(build)/benches/$(b).spice) \
-    $(loads_report)
+    $(loads_report) $(shift_folder)/report.txt
 	cat $(loads_report)
+	cat $(shift_folder)/report.txt
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \

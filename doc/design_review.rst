@@ -525,3 +525,98 @@ These findings come from runs of the tool from a clean clone on specifications t
      - signoff's rebuilt check.
 
 The sink fault of S1 was planted in ``puctra views`` alone, and ``puctra devices`` now stops that netlist before any row sees it (devices-sink-drawn). The fault is planted in the sizes that ``puctra size`` writes instead, with side b of the sinks as a size of its own, so that the schematic, the layout and the sizes agree and output_offset still has a fault to catch.
+
+Review of the top cell's floorplan
+----------------------------------
+
+Before puctra_resonator was drawn, its floorplan went into doc/layout.md, and one fresh reviewer, given only the plan, that note and the cells' figures, tried to break it. The reviewer worked by hand from the figures and ran nothing. The drawn cell follows the floorplan with the changes below, and the figures in the fix column come from ``signoff extract`` and ``signoff run`` on the drawn cell at e434ed8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - L1, supply
+     - Each extracted load node carries about 2300 fF for a differential signal, 13% above the 30 fF probe of the plan's risk note, which drew 2.917 uA at slow_hot. The tuned ibias follows the node capacitance, so slow_hot lands near 3.3 uA before resize.
+     - high
+     - The case holds. The extracted block draws 3.276 uA at slow_hot. The row stays on signoff/pending with that figure, and resize, which comes next, is to take the wiring out of the MiM units so that the node returns to the schematic's 2 pF.
+     - supply_current on the extracted block. ``puctra shift`` counts the partner coupling twice and predicts the fall of f0 within 0.03% at every corner.
+   * - L2, input into pair B
+     - inp and inn share the upper middle channel with pair B. At the least spacing over 20 to 34 um they would couple 2.2 to 3.7 fF, and a single-ended input would then reach pair B's differential mode at -40 to -35 dB.
+     - medium
+     - inp and inn take the two levels nearest puctra_gq and pair B the two nearest OTA1, with three levels between them. The extracted netlist holds 0.03 fF between inn and each node of pair B, none from inp, and 0.05 fF between each input and one node of pair A. No vss shield was drawn.
+     - cm_to_dm on the extracted block, with a differential input. No bench drives a single-ended input.
+   * - L3, ibias into pair A
+     - None found. ibias and pair A never run side by side.
+     - none
+     - ibias keeps to the upper middle channel, left of the middle cells.
+     - The extracted netlist holds no capacitor between ibias and a load node.
+   * - L4, bias nets beside the nodes
+     - pbias, ref_b and ref_gq run next to load nodes, about 2 fF each, which modulates the mirrored currents at f0 and gives a second harmonic near -75 dB.
+     - low
+     - A free level stands between the node tracks and the bias nets in both middle channels. The extracted block still couples outn to ref_b by 2.3 fF and outp to ref_gq by 1.4 fF, most of it where OTA2's ibias spine runs beside its inn spine inside the OTA.
+     - Not covered. The noise and distortion bench of the dynamic-range row will see the harmonic.
+   * - L5, pair spacing
+     - With the two tracks of a pair at the least spacing, the pair couples about 15 fF, which a differential signal sees twice.
+     - low
+     - A free level separates the two nodes of a pair in every channel, and a pair's trunks stand 2.5 um apart. The top cell's own share of the coupling between outp and outn fell from 12.5 fF to 6.8 fF. The rest, 43.4 fF, lies inside puctra_loads, the OTAs and puctra_gq.
+     - ``puctra shift`` reads the coupling from the extracted netlist.
+   * - L6, equal nodes
+     - The note claimed that pair B's route is the mirror image of pair A's. The stubs do not mirror, and the nodes of a pair differ by about 0.1%.
+     - nit
+     - The note now says that the pairs have the same shape. The generator prints each node's wire, 161.24 and 162.58 um on pair A and 161.54 and 159.68 um on pair B.
+     - The generator's printout in ``make gds``. No test holds it.
+   * - L7, coupling between the pairs
+     - None found. A reciprocal capacitor between the pairs moves f0 and Q only at second order, about 3e-5.
+     - none
+     - None.
+     - ``puctra shift``, which leaves these couplings out of its ratio and still agrees within 0.03%.
+   * - L8, the crossing
+     - A mirrored OTA2 keeps its pins' order, so the gyrator's sign comes from wiring. Crossing OTA2's inputs instead of its outputs would simulate correctly and fail LVS.
+     - low
+     - The bottom channel takes b_n from OTA2's outp and b_p from its outn, as in the schematic.
+     - lvs on puctra_resonator, 111 devices and 8 ports.
+   * - L9, routes left out
+     - The plan gave no path for the nets that cross the middle row, vcm in both middle channels, or puctra_gq's supplies.
+     - low
+     - puctra_bias is turned upside down as well, so ref_b and pbias stay in the lower channel. ref_a and ref_gq cross the middle row on metal3 in the gap between the middle cells and vcm left of the column. puctra_gq takes vss and vdd from puctra_bias on metal1 across the gap. Nothing runs over an OTA.
+     - drc and lvs on puctra_resonator.
+   * - L10, the array's surroundings
+     - None found. No device lies under a MiM plate and the trunks keep clear of the array.
+     - none
+     - None.
+     - drc on puctra_resonator.
+   * - L11, supply drop
+     - None found. Under 50 uV at 3 uA.
+     - none
+     - None.
+     - Not covered.
+   * - L12, wells and orientation
+     - None found. The mirror and the turn keep every gate vertical and every matched row whole.
+     - none
+     - The reviewer suggested a keep-out of 1.3 um for n-wells at the top and bottom edges. The OTAs' n-wells stand 5.7 um inside those edges, so the LEF needs none.
+     - drc on puctra_resonator.
+   * - L13, output pins
+     - The note did not say where outp and outn are labelled, and any load that a user hangs on them adds to Cnode, 0.45% of f0 for each 10 fF.
+     - low
+     - outp and outn are labelled at the top edge on pair A's trunks. The largest external load is not stated yet.
+     - lef on puctra_resonator. The load belongs to the hand-over datasheet (puctra:view:datasheet).
+   * - L14, LVS of the assembly
+     - Subcell labels name other nets in the top cell, OTA1's inp lying on b_p, and a flat extraction that kept them would short the input to pair B.
+     - low
+     - signoff flattens the layout without the labels of the cells below the top, and LVS matches.
+     - lvs on puctra_resonator.
+   * - L15, channels and area
+     - None found.
+     - none
+     - The block is 24,136 um2 against the stretch row's 30,000 um2.
+     - The stretch row area, printed by signoff.
+   * - L16, antennas
+     - None found. The worst ratio is about 260 against 400.
+     - none
+     - None.
+     - Not covered, since signoff does not run antenna rules.

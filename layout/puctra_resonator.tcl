@@ -62,7 +62,14 @@ place_cell ota2 puctra_ota 0 [expr {-$ota_y}] v
 place_cell bias puctra_bias $bias_x $middle_y v
 place_cell gq puctra_gq $gq_x $middle_y v
 place_cell loads puctra_loads [expr {$loads_x - [lindex [ring_outline puctra_loads vss] 1]}] 0 90
-lassign [ring_of loads vss] - bottom right top
+
+# EDGES
+# The array sets the block's height unless the column's outer channels reach further.
+
+lassign [ring_of loads vss] - loads_bottom right loads_top
+set output_face [lindex [port_of ota1 outp] 4]
+set top [expr {max($loads_top, $output_face + [channel_height $top_levels])}]
+set bottom [expr {min($loads_bottom, -$output_face - [channel_height $bottom_levels])}]
 
 # ROUTES
 
@@ -85,7 +92,6 @@ set lower [draw_channel lower [expr {$channel_margin - $ota_y}] $track_step $low
     ref_gq [list {port bias ref_gq} [list vertical [dict get $gap_x ref_gq]]] \
     pbias [list {port bias pbias} {port gq pbias}]]]
 
-set output_face [lindex [port_of ota1 outp] 4]
 draw_channel top [expr {$output_face + $channel_margin}] $track_step $top_levels [dict create \
     outp [list {port ota1 outp} [list vertical [dict get $trunk_x outp]]] \
     outn [list {port ota1 outn} [list vertical [dict get $trunk_x outn]]]]
@@ -94,7 +100,7 @@ draw_channel bottom [expr {-$output_face - $channel_margin}] -$track_step $botto
     b_p [list {port ota2 outn} [list vertical [dict get $trunk_x b_p]]]]
 
 # Pair A's trunks run up to the top edge, where outp and outn are labelled, and pair B's
-# down to the bottom edge, so that each pair is the other's mirror image.
+# down to the bottom edge, so that the two pairs have the same shape.
 foreach node {outp outn} {
     vertical $node [dict get $trunk_x $node] [expr {[dict get $lower $node] - $wire_width / 2}] $top
 }
@@ -138,6 +144,7 @@ foreach net {vss vdd} {
 }
 paint_box m2 $left $bottom [expr {$loads_x + 20000}] [expr {$bottom + 1500}]
 supply_strap {m2 m3} [expr {$loads_x + 2000}] $bottom [expr {$loads_x + 20000}] [expr {$bottom + 1500}]
+paint_box m3 [expr {$loads_x + 2000}] $bottom [expr {$loads_x + 20000}] [expr {$loads_bottom + 1500}]
 
 # PORTS
 # In the order of the block's interface. b_p and b_n are named on their trunks for the benches'

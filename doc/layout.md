@@ -106,16 +106,17 @@ Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ri
 
 ## Areas and wiring
 
-`signoff run -j 6 signoff/resonator.toml --only drc,lvs,pex` at b409ee3 passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all four cells.
+`signoff run -j 6 signoff/resonator.toml --only drc,lvs,pex,lef` at e434ed8 passes drc (the kit's KLayout deck and Magic's full rules), lvs and pex on all five cells, and lef on puctra_resonator. The sizes of the placed cells are their own outlines and the top cell's is its LEF's.
 
 | cell | size, um | area_um2 | wiring_fF | LVS |
 | --- | --- | --- | --- | --- |
 | puctra_ota | 61.33 by 37.70 | 2329.3 | 260.75 | 40 devices, 8 ports |
 | puctra_gq | 19.37 by 19.10 | 377.19 | 45.108 | 9 devices, 8 ports |
 | puctra_bias | 23.61 by 18.78 | 446.35 | 64.959 | 6 devices, 7 ports |
-| puctra_loads | 118.32 by 124.76 | 14762 | 976.99 | 16 devices, 5 ports |
+| puctra_loads | 118.32 by 124.76 | 14762 | 1006.1 | 16 devices, 5 ports |
+| puctra_resonator | 203.30 by 118.72 | 24136 | 1519.1 | 111 devices, 8 ports |
 
-The four cells cover 17,915 um2, with two OTAs 20,244 um2, against the stretch row's 30,000 um2 for the whole block. The load array takes most of it, since its dummy ring holds 20 of its 36 places.
+The block covers 24,136 um2 against the stretch row's 30,000 um2. The five placed cells take 20,244 um2 of it and the straps and channels the rest. The load array takes most of it, since its dummy ring holds 20 of its 36 places. puctra_loads' wiring grew by 29.1 fF with its edge stubs, and puctra_ota's, puctra_gq's and puctra_bias's did not move from b409ee3.
 
 ### puctra_ota before and after
 
@@ -127,35 +128,17 @@ The OTA was redrawn through the shared procs. Its bias and sink rows now take th
 
 | node | extracted fF | formula fF | wiring by hand fF | wiring in the netlist fF | error |
 | --- | --- | --- | --- | --- | --- |
-| outp | 2232.25 | 1999.65 | 224.88 | 232.60 | +0.35% |
-| outn | 2231.89 | 1999.65 | 224.51 | 232.24 | +0.35% |
-| b_p | 2231.74 | 1999.65 | 224.41 | 232.09 | +0.35% |
-| b_n | 2231.74 | 1999.65 | 224.41 | 232.09 | +0.35% |
+| outp | 2242.33 | 1999.65 | 234.53 | 242.69 | +0.36% |
+| outn | 2242.48 | 1999.65 | 234.72 | 242.83 | +0.36% |
+| b_p | 2241.83 | 1999.65 | 234.08 | 242.18 | +0.36% |
+| b_n | 2241.42 | 1999.65 | 233.61 | 241.77 | +0.37% |
 
-The p over n ratio is 1.0002 on pair A and 1.0000 on pair B. These figures come from `make checks` at b409ee3.
+The p over n ratio is 0.9999 on pair A and 1.0002 on pair B. These figures come from `make checks` at e434ed8. The edge stubs added about 10 fF to each node.
 
-By hand, outp's four units hold 4 x 2 fF/um2 x (15.66 + 0.15)^2 um2 = 1999.65 fF. Its wiring capacitors in the extracted netlist add 143.22 fF to vss, 3.12 fF to the substrate, 27.36 fF to outn, 21.40 fF to b_p and 37.50 fF to b_n, which makes the measured 2232.25 fF.
+By hand, outp's four units hold 4 x 2 fF/um2 x (15.66 + 0.15)^2 um2 = 1999.65 fF. Its wiring capacitors in the extracted netlist add 148.04 fF to vss, 3.27 fF to the substrate, 30.23 fF to outn, 22.85 fF to b_p and 38.30 fF to b_n, which makes the measured 2242.33 fF.
 
 - About 24 fF of each unit's wiring is its own top plate. Magic counts the metal4 over the capacitor against the metal3 of the bottom plate besides the MiM model, because its tech file puts the MiM layers on a plane of their own. In silicon the capacitor's top plate lies between those metals, so the extracted nodes are likely heavier than the chip's by up to about 5%. The hand calculation counts it, since signoff simulates this netlist.
-- Each node couples 86 fF to 90 fF to the other three nodes, mostly where its tracks cross their plates. The block's prediction does not count these couplings, and its load nodes hold no wiring. The wiring adds about 11% to each node. Once the top cell is extracted, it will lower f0 at 100 nA by about 10%, from 105.19 kHz on the schematic at tt to about 94 kHz, and raise the tuned ibias and the supply current with it, until `puctra resize` takes it back.
-
-## Resonance shift after extraction
-
-`make shift` runs signoff's ac bench on the schematic and on the extracted puctra_resonator at each corner of the lock, and `puctra shift` then predicts by hand how far f0 at 100 nA falls between the two. f0 goes as 1/sqrt(C_A C_B), so the ratio of the extracted f0 to the schematic's is sqrt(C_A C_B / ((C_A + W_A)(C_B + W_B))).
-
-- C_A and C_B are a node of each pair on the schematic. The MiM is taken at the corner's capacitor parameters, nominal plus the corner's delta, as signoff runs them. The devices come from the block's prediction at tt in build/sizing/predictions.tcl, since the proc that predicts them needs the gm/ID tables.
-- W_A and W_B are each pair's wiring in the extracted netlist. A node's wiring is every capacitor on it, and the capacitor to its partner counts twice, since the partner moves the other way. The pair takes the mean of its two nodes.
-
-The command fails when the predicted extracted f0 lies more than 1% from the simulated one at any corner. Q is shown beside it without a limit. `make shift` on e434ed8 with this command gave the table below. Each node carries 32.89 fF of devices on pair A and 22.10 fF on pair B, and 343.67 fF and 328.04 fF of wiring.
-
-| corner | MiM fF | f0 schematic kHz | f0 extracted kHz | simulated shift | predicted shift | error | Q shift |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1999.65 | 105.190 | 90.242 | -14.21% | -14.21% | -0.002% | +1.29% |
-| slow_cold | 2256.48 | 103.100 | 89.910 | -12.79% | -12.82% | -0.029% | +1.12% |
-| fast_hot | 1758.36 | 102.820 | 86.561 | -15.81% | -15.83% | -0.018% | +1.24% |
-| slow_hot | 2256.48 | 83.431 | 72.753 | -12.80% | -12.82% | -0.023% | +1.48% |
-
-The wiring alone accounts for the fall to within 0.03% at every corner, although the devices are held at tt. At tt the layout drops f0 at 100 nA from 105.19 kHz to 90.24 kHz, more than the 10% expected above. The top cell adds about 60 fF to each node beyond puctra_loads' own wiring, and the coupling of about 50 fF between the two nodes of a pair counts twice for the differential signal.
+- Each node couples 91 fF to 95 fF to the other three nodes, mostly where its tracks cross their plates. The block's prediction does not count these couplings, and its load nodes hold no wiring. doc/resonator.md gives what this wiring and the top cell's do to the extracted block.
 
 ## Open points
 
