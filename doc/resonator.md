@@ -1,6 +1,6 @@
 # puctra_resonator
 
-puctra_resonator is the 100 kHz gyrator resonator of the tone detector, a fully differential gm-C biquad. Two puctra_ota cells form the gyrator, a damping and input cell sets Q and the input gain, a bias cell feeds all three from the ibias pin, and each of the four nodes carries 2 pF of MiM to vss. Every cell is sized by `puctra size spec/resonator.tcl` and written by `puctra views`. This note covers the schematic. The layout comes later.
+puctra_resonator is the 100 kHz gyrator resonator of the tone detector, a fully differential gm-C biquad. Two puctra_ota cells form the gyrator, a damping and input cell sets Q and the input gain, a bias cell feeds all three from the ibias pin, and each of the four nodes carries 2 pF of MiM to vss. Every cell is sized by `puctra size spec/resonator.tcl` and written by `puctra views`. doc/layout.md covers the layout, and the last sections here give the extracted block against the schematic.
 
 Unless a section says otherwise, every figure here comes from `make test` at commit ac162ef, with the benches run by signoff on the schematic netlist build/netlist/puctra_resonator.spice.
 
@@ -217,13 +217,77 @@ We ran each patched copy once on the work tree before the entries were committed
 
 In `make test` at commit 66057e1, signoff's faults check catches each fault by its row at all four corners, with the figures of the table above. With the sink fault planted in the sizes, the faults check of `.ci/run` on a clean clone of commit 34b44a0 caught it by output_offset at all four corners, from 8.74 mV to 12.09 mV.
 
+### Faults on the extracted block
+
+With the layout drawn, signoff judges a row on the extracted block only. The entries of long_cascode_written, missing_sink_unit and one_sided_cmfb therefore rebuild the GDS as well (`make netlist gds`, with `make sizing` first for the long cascode) and name the row itself. Each patch already changed the layout generator or the sizes that it draws from.
+
+| fault | row | range over the four corners |
+| --- | --- | --- |
+| long_cascode_written | q_100k | 14.04 to 15.60 |
+| missing_sink_unit | output_offset | 8.86 mV to 12.21 mV |
+| one_sided_cmfb | cm_to_dm | 0.317 to 0.366 |
+
+The figures come from the faults check of `signoff run -j 6 signoff/resonator.toml` at 1bc8407. The first run of these entries failed long_cascode_written for the wrong reason. The cascode at L 8 um makes puctra_ota 4 um taller, the top cell's outer channels then passed the array's edges, and LVS found vdd shorted to vss. The top cell's edges now follow the column where it is taller than the array, and the fault's copy passes drc and lvs.
+
+## Results after extraction
+
+signoff runs every bench on the extracted puctra_resonator, with parasitics "c" (doc/layout.md). The figures come from `signoff run -j 6 signoff/resonator.toml` at 1bc8407, whose verdict is SIGNOFF OPEN with supply_current the one row missed.
+
+| figure | tt | slow_cold | fast_hot | slow_hot | row |
+| --- | --- | --- | --- | --- | --- |
+| f0 at 100 nA, kHz | 90.24 | 89.91 | 86.56 | 72.75 | 90 to 110, at tt |
+| tuned ibias, nA | 111.56 | 112.53 | 116.96 | 141.26 | 30 to 300 |
+| f0 tuned, kHz | 99.83 | 100.06 | 100.19 | 100.16 | 98 to 102 |
+| q_100k | 10.123 | 10.342 | 9.943 | 10.169 | 8 to 12.5 |
+| q_decay | 10.124 | 10.343 | 9.945 | 10.171 | 8 to 12.5 |
+| startup_us | 32.3 | 34.8 | 28.1 | 28.5 | |
+| common mode of A above vcm, mV | 3.7 | 3.8 | 0.8 | 3.3 | within 10 |
+| settled | 1 | 1 | 1 | 1 | 1 |
+| offset of the worse pair, mV | 5.7e-8 | 5.6e-8 | 5.1e-8 | 6.1e-8 | at most 1 |
+| cm_to_dm of the worse pair | 0.0021 | 0.0019 | 0.0024 | 0.0018 | at most 0.05 |
+| supply current, uA | 2.527 | 2.389 | 2.624 | 3.276 | at most 3 |
+
+- Every row but supply_current holds at every locked corner, and signoff/pending no longer lists them.
+- f0 at 100 nA meets its row at tt by 0.24 kHz.
+- supply_current misses at slow_hot by 0.276 uA, 9.2% over the row, where the schematic drew 2.834 uA with 5.5% to spare. The tuned ibias there rises from 121.56 nA to 141.26 nA, 16.2%, and the supply follows it. The row stays on signoff/pending with this figure until `puctra resize` takes the wiring out of the MiM units.
+- cm_to_dm is no longer at the solver's rounding. The extracted block is not exactly symmetric, and its worst figure is 0.0024 at fast_hot, a twentieth of the row.
+- The OTA bench runs on the extracted puctra_ota alone, so its rows do not move with the top cell.
+
+Over the 40 mismatch samples at tt, q_100k has a mean of 10.04, a sigma of 0.359, a least of 9.30 and a greatest of 10.84, so q_yield is 1. f0 at 100 nA spreads from 83.3 kHz to 98.4 kHz, the supply from 2.437 uA to 2.684 uA, and offset_mv from 0.56 mV to 18.6 mV. cm_to_dm reaches 0.062 in one sample, above the 0.035 that mismatch gave on the schematic. Neither of the last two rows takes samples, so this gates nothing, but the crossings will meet it.
+
+### Wiring of the load nodes
+
+The extracted netlist hangs 293.13 fF of wiring on outp, 293.73 fF on outn, 280.70 fF on b_p and 280.31 fF on b_n, counting every capacitor on the node. outp couples 50.25 fF to outn and b_p 47.53 fF to b_n. signoff gives the block 1519.1 fF of wiring in all. Of the coupling between outp and outn, 30.2 fF lies in puctra_loads, 6.6 fF inside OTA1, 5.3 fF inside puctra_gq and 1.4 fF inside OTA2, and the top cell's routes add the last 6.8 fF. These come from `signoff extract signoff/resonator.toml` of each cell at 1bc8407.
+
+### The fall of f0 by hand
+
+`make shift` runs signoff's ac bench on the schematic and on the extracted puctra_resonator at each corner of the lock, and `puctra shift` then predicts by hand how far f0 at 100 nA falls between the two. f0 goes as 1/sqrt(C_A C_B), so the ratio of the extracted f0 to the schematic's is sqrt(C_A C_B / ((C_A + W_A)(C_B + W_B))).
+
+- C_A and C_B are a node of each pair on the schematic. The MiM is taken at the corner's capacitor parameters, nominal plus the corner's delta, as signoff runs them. The devices come from the block's prediction at tt in build/sizing/predictions.tcl, since the proc that predicts them needs the gm/ID tables.
+- W_A and W_B are each pair's wiring in the extracted netlist. A node's wiring is every capacitor on it, and the capacitor to its partner counts twice, since the partner moves the other way. The pair takes the mean of its two nodes.
+
+The command fails when the predicted extracted f0 lies more than 1% from the simulated one at any corner. Q is shown beside it without a limit. `make shift` at e434ed8 gave the table below, and `make checks` runs it in `make test`. Each node carries 32.89 fF of devices on pair A and 22.10 fF on pair B, and 343.67 fF and 328.04 fF of wiring.
+
+| corner | MiM fF | f0 schematic kHz | f0 extracted kHz | simulated shift | predicted shift | error | Q shift |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1999.65 | 105.190 | 90.242 | -14.21% | -14.21% | -0.002% | +1.29% |
+| slow_cold | 2256.48 | 103.100 | 89.910 | -12.79% | -12.82% | -0.029% | +1.12% |
+| fast_hot | 1758.36 | 102.820 | 86.561 | -15.81% | -15.83% | -0.018% | +1.24% |
+| slow_hot | 2256.48 | 83.431 | 72.753 | -12.80% | -12.82% | -0.023% | +1.48% |
+
+The wiring alone accounts for the fall to within 0.03% at every corner, although the devices are held at tt. The fall at tt, 14.2%, is more than the 10% that doc/layout.md expected from puctra_loads alone. The cells around the array and the top cell's routes add about 50 fF to each node, and the coupling of about 50 fF between the two nodes of a pair counts twice for the differential signal.
+
+
+### Wire resistance
+
+signoff's "rc" extraction of the top cell passes, but its netlist holds 39,154 resistors, 34,052 of them on vss in the array's metal3 sheet. The operating point of one ac run at tt was still in gmin stepping after 5 minutes, so no bench runs on it, and signoff/pending keeps "rc" open on a tool row. `puctra wires` stands in. It reads the same rc netlist and bounds how far each load node's wire resistance could move Q.
+
 ## Run time
 
 On a clean clone at commit 66057e1, `.ci/run` under `taskset -c 0,1` with an empty HOME took 275.8 s of wall time and 423.6 s of processor time, about 7.1 core-minutes with the package installs, against the plan's 90. At commit 7e2a89f the same run took 253.1 s and 375.7 s. The ac bench's 40 mismatch samples and the four corners of the three resonator benches take most of the time beyond doc/sizing.md.
 
 ## Open items
 
-The layout of the resonator is not drawn yet, so each row of the resonator stays on signoff/pending for its layout item while its schematic item passes.
-
-- The locked pending list now carries startup_settled, output_offset and cm_to_dm, so their rows have plain reasons.
-- The ac and startup benches probe b_p and b_n inside the block, so the resonator's layout must label both nets in its top cell.
+- supply_current misses at slow_hot on the extracted block until resize, and signoff/pending holds it with its figure.
+- The benches run on the "c" extraction, and `puctra wires` stands in for the "rc" one.
+- f0 at 100 nA meets its row at tt by 0.24 kHz, so resize must move it back towards 100 kHz before anything else adds to the nodes.
