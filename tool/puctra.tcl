@@ -30,6 +30,7 @@ source [file join $puctra::root ngspice_path.tcl]
 source [file join $puctra::root devices.tcl]
 source [file join $puctra::root loads.tcl]
 source [file join $puctra::root shift.tcl]
+source [file join $puctra::root wires.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -52,7 +53,8 @@ proc puctra::usage {} {
         "       puctra datasheet DATASHEET CONFIG TESTBENCHES DECKS NETLIST FOLDER ?JOBS?"
         "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"
         "       puctra loads NETLIST WIRING SIZES FOLDER"
-        "       puctra shift EXTRACTED SIZES LIMITS FIGURES"} \n]
+        "       puctra shift EXTRACTED SIZES LIMITS FIGURES"
+        "       puctra wires NETLIST SPEC"} \n]
 }
 
 proc puctra::main {argv} {
@@ -147,6 +149,10 @@ proc puctra::main {argv} {
         shift {
             if {[llength $arguments] != 4} { error [usage] }
             puts [join [shift_report {*}$arguments] \n]
+        }
+        wires {
+            if {[llength $arguments] != 2} { error [usage] }
+            puts [join [wires_report {*}$arguments] \n]
         }
         default { error [usage] }
     }
