@@ -25,7 +25,7 @@ cells := $(placed) puctra_resonator
 benches := ota ac ringdown startup
 
 .PHONY: all paper chart tables sizing views pictures netlist benches gds extract node cases point points test_points sweep \
-  datasheet agreement shift checks test clean FORCE
+  datasheet agreement shift wires checks test clean FORCE
 .DELETE_ON_ERROR:
 
 all: paper chart tables sizing netlist gds $(build)/lef/puctra_resonator.lef $(foreach b,$(benches),$(build)/benches/$(b).spice)
@@ -267,6 +267,28 @@ $(shift_folder)/report.txt: $(shift_figures) $(build)/extracted/puctra_resonator
 shift: $(shift_folder)/report.txt
 	cat $<
 
+# WIRING RESISTANCE
+# puctra wires bounds the Q change that each load node's wiring to its MiM plates can cause,
+# from an rc extraction of puctra_resonator. The benches run on the c extraction, so the rc one
+# goes to a folder of its own through a copy of signoff's configuration with that one cell's
+# parasitics changed, and the awk fails when the copy would be unchanged.
+wires_folder := $(build)/wires
+
+$(wires_folder)/puctra_resonator.spice: $(build)/gds/puctra_resonator.gds $(build)/netlist/puctra_resonator.spice \
+    signoff/resonator.toml
+	@mkdir -p $(@D)
+	awk '/^\[/ { cell = 0 } $$0 == "name = \"puctra_resonator\"" { cell = 1 } \
+	  cell && /^parasitics *=/ { $$0 = "parasitics = \"rc\""; changed = 1 } 1; END { exit !changed }' \
+	  signoff/resonator.toml > $(@D)/resonator_rc.toml
+	$(SIGNOFF) extract $(@D)/resonator_rc.toml puctra_resonator --to $(@D) --out $(@D)/extract
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+$(wires_folder)/report.txt: $(wires_folder)/puctra_resonator.spice $(spec) tool/wires.tcl tool/specification.tcl
+	./tool/puctra wires $< $(spec) > $@ || { cat $@; rm -f $@; exit 1; }
+
+wires: $(wires_folder)/report.txt
+	cat $<
+
 # LOAD NODES
 # puctra node measures the load nodes and the response on the sized schematic at the
 # predictions' ibias and compares them with the block's prediction.
@@ -330,9 +352,10 @@ sweep: $(sweep_table)
 	cp $(sweep_table) doc/sweep.md
 
 checks: netlist extract sizing node cases test_points $(sweep_table) agreement $(foreach b,$(benches),$(build)/benches/$(b).spice) \
-    $(loads_report) $(shift_folder)/report.txt
+    $(loads_report) $(shift_folder)/report.txt $(wires_folder)/report.txt
 	cat $(loads_report)
 	cat $(shift_folder)/report.txt
+	cat $(wires_folder)/report.txt
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \
