@@ -260,7 +260,7 @@ $(shift_figures) &: $(build)/extracted/puctra_resonator.spice $(build)/netlist/p
 	$(foreach c,$(shift_corners),$(call shift_run,layout,$(c)) && $(call shift_run,schematic,$(c)) &&) true
 
 $(shift_folder)/report.txt: $(shift_figures) $(build)/extracted/puctra_resonator.spice $(build)/sizing/sizes.tcl $(limits) \
-    tool/shift.tcl tool/loads.tcl tool/datasheet.tcl
+    tool/shift.tcl tool/loads.tcl tool/datasheet.tcl tool/netlist.tcl
 	./tool/puctra shift $(build)/extracted/puctra_resonator.spice $(build)/sizing/sizes.tcl $(limits) $(@D) > $@ \
 	  || { cat $@; rm -f $@; exit 1; }
 
@@ -283,7 +283,7 @@ $(wires_folder)/puctra_resonator.spice: $(build)/gds/puctra_resonator.gds $(buil
 	$(SIGNOFF) extract $(@D)/resonator_rc.toml puctra_resonator --to $(@D) --out $(@D)/extract
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-$(wires_folder)/report.txt: $(wires_folder)/puctra_resonator.spice $(spec) tool/wires.tcl tool/specification.tcl
+$(wires_folder)/report.txt: $(wires_folder)/puctra_resonator.spice $(spec) tool/wires.tcl tool/specification.tcl tool/netlist.tcl
 	./tool/puctra wires $< $(spec) > $@ || { cat $@; rm -f $@; exit 1; }
 
 wires: $(wires_folder)/report.txt

@@ -59,7 +59,7 @@ namespace eval shift_tests {
 
     test corners-unnamed {a corner without a name fails} -body {
         puctra::shift_corners [case shift_limits_unnamed.toml]
-    } -returnCodes error -match glob -result {*shift_limits_unnamed.toml line 5: a \[\[corner\]\] table has no name}
+    } -returnCodes error -match glob -result {*shift_limits_unnamed.toml: a \[\[corner\]\] table has no name}
 
     # MIM AT A CORNER
     # Four units of 15.66 um a node. The kit's nominal 2 fF/um2 and dw 0.15 um give

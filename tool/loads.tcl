@@ -11,25 +11,12 @@ namespace eval puctra {
 # subcircuit. Resistors are taken as they come, since signoff ties an untied substrate to
 # ground through one. Any other line fails.
 proc puctra::extracted_loads {path cell} {
-    set inside 0
-    set found 0
-    set ports {}
     set units {}
     set capacitors {}
-    foreach line [spice_lines $path "extracted netlist"] {
-        set words [regexp -all -inline {\S+} $line]
+    lassign [subcircuit_statements $path $cell "extracted netlist"] ports statements
+    foreach words $statements {
+        set line [join $words]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} {
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {[string match .ends* $first]} { set inside 0; continue }
-        if {!$inside} { continue }
-
         switch -glob -- $first {
             x* {
                 if {[llength $words] != 6 || [string tolower [lindex $words 3]] ne "sky130_fd_pr__cap_mim_m3_1"} {
@@ -54,7 +41,6 @@ proc puctra::extracted_loads {path cell} {
             default { error "$path: '$line' is neither a MiM unit nor a wire" }
         }
     }
-    if {!$found} { error "$path has no subcircuit $cell" }
     return [dict create ports $ports units $units capacitors $capacitors]
 }
 
@@ -444,10 +430,7 @@ proc puctra::node_wiring {couplings node} {
 # Every node's error is its measured capacitance over the formula and wiring, less one. The
 # worst node, the greatest error either way, must lie within the tolerance.
 proc puctra::loads_verdict {errors tolerance} {
-    set worst ""
-    dict for {node error} $errors {
-        if {$worst eq "" || abs($error) > abs([dict get $errors $worst])} { set worst $node }
-    }
+    set worst [worst_key $errors]
     if {$worst eq ""} { error "no load node was measured" }
     set error [dict get $errors $worst]
     if {abs($error) > $tolerance} {

@@ -58,6 +58,39 @@ proc puctra::spice_lines {path {what netlist}} {
     return $lines
 }
 
+# The statements of one subcircuit as {ports statements}, each statement a list of its words.
+proc puctra::subcircuit_statements {path cell what} {
+    set inside 0
+    set found 0
+    set ports {}
+    set statements {}
+    foreach line [spice_lines $path $what] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                set found 1
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {[string match .ends* $first]} { set inside 0; continue }
+        if {$inside} { lappend statements $words }
+    }
+    if {!$found} { error "$path has no subcircuit $cell" }
+    list $ports $statements
+}
+
+# The key of the greatest magnitude in a dict of errors, or "" for an empty dict.
+proc puctra::worst_key {errors} {
+    set worst ""
+    dict for {key error} $errors {
+        if {$worst eq "" || abs($error) > abs([dict get $errors $worst])} { set worst $key }
+    }
+    return $worst
+}
+
 # A SPICE number with an optional scale suffix, such as 2p, 1.5e-15 or 3meg.
 proc puctra::spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}

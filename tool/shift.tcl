@@ -10,20 +10,10 @@ namespace eval puctra {
 # The capacitors of one subcircuit as {net net farads}. The kit's devices are subcircuits, so
 # every device is an X line. Resistors are passed over, and any other line fails.
 proc puctra::extracted_capacitors {path cell} {
-    set inside 0
-    set found 0
     set capacitors {}
-    foreach line [spice_lines $path "extracted netlist"] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [lindex [subcircuit_statements $path $cell "extracted netlist"] 1] {
+        set line [join $words]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} { set found 1 }
-            continue
-        }
-        if {[string match .ends* $first]} { set inside 0; continue }
-        if {!$inside} { continue }
-
         switch -glob -- $first {
             x* {}
             c* - r* {
@@ -35,7 +25,6 @@ proc puctra::extracted_capacitors {path cell} {
             default { error "$path: '$line' is neither a device instance, a capacitor nor a resistor" }
         }
     }
-    if {!$found} { error "$path has no subcircuit $cell" }
     return $capacitors
 }
 
@@ -61,38 +50,11 @@ proc puctra::pair_wiring {capacitors plus minus path} {
 }
 
 # LOCKED CORNERS
-# A corner without cap runs the kit's nominal capacitors.
+# Each corner's capacitor file, nom where the corner gives no cap.
 proc puctra::shift_corners {path} {
-    # corner tables
-    set tables {}
-    set kind ""
-    foreach statement [toml_statements $path "limits file"] {
-        lassign $statement number type key text
-        if {$type eq "table"} {
-            set kind $key
-            if {$kind eq "corner"} { lappend tables [list $number {}] }
-            continue
-        }
-        if {$kind ne "corner" || $key ni {name cap}} { continue }
-        if {[catch {limit_value $text} value]} { error "$path line $number: $value" }
-        set entry [lindex $tables end 1]
-        dict set entry $key $value
-        lset tables end 1 $entry
+    dict map {name corner} [dict get [read_limits $path] corners] {
+        string map {typical nom} [dict get $corner cap]
     }
-
-    # names and capacitor files
-    set corners {}
-    foreach table $tables {
-        lassign $table number entry
-        if {![dict exists $entry name]} { error "$path line $number: a \[\[corner\]\] table has no name" }
-        set name [dict get $entry name]
-        if {[dict exists $corners $name]} { error "$path: corner $name is given twice" }
-        set cap [expr {[dict exists $entry cap] ? [dict get $entry cap] : "typical"}]
-        if {$cap ni {typical high low}} { error "$path: corner $name has cap '$cap'" }
-        dict set corners $name [string map {typical nom} $cap]
-    }
-    if {![dict size $corners]} { error "$path names no corner" }
-    return $corners
 }
 
 # MIM AT A CORNER
@@ -183,10 +145,7 @@ proc puctra::shift_row {mim wiring devices schematic layout} {
 
 # VERDICT
 proc puctra::shift_verdict {errors tolerance} {
-    set worst ""
-    dict for {corner error} $errors {
-        if {$worst eq "" || abs($error) > abs([dict get $errors $worst])} { set worst $corner }
-    }
+    set worst [worst_key $errors]
     if {$worst eq ""} { error "no corner was compared" }
     set error [dict get $errors $worst]
     if {abs($error) > $tolerance} {

@@ -10,29 +10,20 @@ namespace eval puctra {
 # RC-EXTRACTED NETLIST
 # The resistors as {piece piece ohms}, the top plates of the MiM units and the terminals of the
 # transistors of one subcircuit. A piece of a net is the net itself or NET__something. Any line
-# that is none of these, a capacitor, a comment or a subcircuit's bounds fails.
+# of the subcircuit that is none of these or a capacitor fails.
 proc puctra::extracted_wires {path cell} {
-    set inside 0
-    set found 0
     set resistors {}
     set plates {}
     set terminals {}
-    foreach line [spice_lines $path "rc-extracted netlist"] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [lindex [subcircuit_statements $path $cell "rc-extracted netlist"] 1] {
+        set line [join $words]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} { set found 1 }
-            continue
-        }
-        if {[string match .ends* $first]} { set inside 0; continue }
-
         switch -glob -- $first {
             r* - c* {
                 if {[llength $words] != 4 || [catch {spice_number [lindex $words 3]} value] || !($value > 0)} {
                     error "$path: '$line' does not parse"
                 }
-                if {$inside && [string match r* $first]} { lappend resistors [list {*}[lrange $words 1 2] $value] }
+                if {[string match r* $first]} { lappend resistors [list {*}[lrange $words 1 2] $value] }
             }
             x* {
                 set model [string tolower [lindex $words 3]]
@@ -50,7 +41,6 @@ proc puctra::extracted_wires {path cell} {
                         error "$path: '$line' does not parse"
                     }
                 }
-                if {!$inside} { continue }
                 if {[llength $ends] == 2} {
                     lappend plates [lindex $ends 0]
                 } else {
@@ -60,7 +50,6 @@ proc puctra::extracted_wires {path cell} {
             default { error "$path: '$line' is neither a resistor, a capacitor, a MiM unit nor a transistor" }
         }
     }
-    if {!$found} { error "$path has no subcircuit $cell" }
     return [dict create resistors $resistors plates $plates terminals $terminals]
 }
 
@@ -199,10 +188,7 @@ proc puctra::largest_resistance {network node pieces} {
 
 # VERDICT
 proc puctra::wires_verdict {changes tolerance} {
-    set worst ""
-    dict for {node change} $changes {
-        if {$worst eq "" || $change > [dict get $changes $worst]} { set worst $node }
-    }
+    set worst [worst_key $changes]
     if {$worst eq ""} { error "no load node was measured" }
     set change [dict get $changes $worst]
     if {$change > $tolerance} {

@@ -1,7 +1,17 @@
 [[corner]]
 name = "tt"
 process = "tt"
+vdd = 1.8
+temp = 27
 
 [[corner]]
 process = "ss"
+vdd = 1.62
+temp = -40
 cap = "high"
+
+[[spec]]
+name = "f0_at_100n"
+figure = "ac.f0_at_100n_khz"
+min = 90
+max = 110

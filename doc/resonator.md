@@ -280,7 +280,16 @@ The wiring alone accounts for the fall to within 0.03% at every corner, although
 
 ### Wire resistance
 
-signoff's "rc" extraction of the top cell passes, but its netlist holds 39,154 resistors, 34,052 of them on vss in the array's metal3 sheet. The operating point of one ac run at tt was still in gmin stepping after 5 minutes, so no bench runs on it, and signoff/pending keeps "rc" open on a tool row. `puctra wires` stands in. It reads the same rc netlist and bounds how far each load node's wire resistance could move Q.
+signoff's "rc" extraction of the top cell passes, but its netlist holds 39,154 resistors, 34,052 of them on vss in the array's metal3 sheet. The operating point of one ac run at tt was still in gmin stepping after 5 minutes, so no bench runs on it, and signoff/pending keeps "rc" open on a tool row. `puctra wires`, run by `make checks`, stands in. `make` extracts the top cell once more with "rc" into build/wires, from a copy of the configuration that changes that cell alone. The command finds the effective resistance from each load node's port to each of its MiM plates and to each transistor terminal on it. A resistance R in series with Cnode adds a loss of omega^2 Cnode^2 R against the node's damping omega Cnode / Q, so the check holds Q omega Cnode R within 1% of Q, which allows 795.8 ohm to a plate for the proof case.
+
+| node | resistors | MiM plates | to a MiM plate, ohm | Q change at most | to a transistor terminal, ohm |
+| --- | --- | --- | --- | --- | --- |
+| outp | 58 | 4 | 10.84 | 0.014% | 686.66 |
+| outn | 57 | 4 | 10.42 | 0.013% | 687.91 |
+| b_p | 46 | 4 | 10.81 | 0.014% | 688.20 |
+| b_n | 45 | 4 | 10.26 | 0.013% | 687.54 |
+
+The table comes from `make build/wires/report.txt` on the layout of 1bc8407. The path to a transistor runs through its gate's poly. With a gate of a few femtofarads it puts a pole in the tens of gigahertz, so the check prints it without a limit.
 
 ## Run time
 
