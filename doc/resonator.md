@@ -231,7 +231,7 @@ The figures come from the faults check of `signoff run -j 6 signoff/resonator.to
 
 ## Results after extraction
 
-signoff runs every bench on the extracted puctra_resonator, with parasitics "c" (doc/layout.md). The figures come from `signoff run -j 6 signoff/resonator.toml` at 1bc8407, whose verdict is SIGNOFF OPEN with supply_current the one row missed.
+signoff runs every bench on the extracted puctra_resonator, with parasitics "c" (doc/layout.md). The figures come from `signoff run -j 6 signoff/resonator.toml` at 1bc8407, whose verdict is SIGNOFF OPEN with supply_current the one row missed. `.ci/run` at a9ee0f8 gave the same rows.
 
 | figure | tt | slow_cold | fast_hot | slow_hot | row |
 | --- | --- | --- | --- | --- | --- |
@@ -293,7 +293,7 @@ The table comes from `make build/wires/report.txt` on the layout of 1bc8407. The
 
 ## Run time
 
-On a clean clone at commit 66057e1, `.ci/run` under `taskset -c 0,1` with an empty HOME took 275.8 s of wall time and 423.6 s of processor time, about 7.1 core-minutes with the package installs, against the plan's 90. At commit 7e2a89f the same run took 253.1 s and 375.7 s. The ac bench's 40 mismatch samples and the four corners of the three resonator benches take most of the time beyond doc/sizing.md.
+On a clean clone at commit a9ee0f8, `.ci/run` under `taskset -c 0,1` with an empty HOME took 1855.8 s of wall time and 2928.2 s of processor time, 48.8 core-minutes with the package installs, against the plan's 90. Held for the whole wall time, the two cores give 61.9 core-minutes, also inside. signoff's spec check took 312 s of it and its faults check 149 s, and our own tests passed 724 of 724. Before the layout, at commit 7e2a89f, the same run took 253.1 s of wall time.
 
 ## Open items
 
