@@ -77,7 +77,7 @@ The array has no tap. Magic extracts the substrate under it as a net of its own,
 
 ### puctra_resonator
 
-The top cell places the four signed-off cells and draws only the wiring between them. layout/puctra_resonator.tcl is its plan and layout/assembly.tcl holds the placing, channel and supply procs. Every cell generator writes its ports and ring outlines beside its GDS (CELL.ports.tcl), and the top cell reaches the cells through that record. Magic reads the cells readonly, so the GDS it writes copies the very cells that signoff passed. The plan below went to a fresh reviewer before it was drawn, and doc/design_review.rst records the findings.
+The top cell places the four signed-off cells and draws only the wiring between them. layout/puctra_resonator.tcl is its plan and layout/assembly.tcl holds the placing, channel and supply procs. Every cell generator writes its ports and ring outlines beside its GDS (CELL.ports.tcl), and the top cell reaches the cells through that record. Magic reads the cells readonly, so the GDS it writes copies the very cells that signoff passed. Its floorplan went to a fresh reviewer before it was drawn, and doc/design_review.rst records the findings and what changed after them.
 
 - OTA1 stands at the top in its drawn orientation and OTA2 below it, mirrored about the horizontal centre line. Both turn their vss rings and input faces to the middle and their outputs to the outer edges.
 - puctra_bias and puctra_gq sit side by side in the middle, both upside down so that both vss rings lie on top. puctra_gq's outputs then face OTA2's inputs, which are node pair A too.
@@ -102,7 +102,7 @@ The generator adds up the wire it draws for each node in the top cell. `make gds
 
 ## Rings and ports
 
-Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels its ports on metal4.
+Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels vss on metal4 and its nodes on metal5. puctra_resonator labels its supplies on their metal2 straps, ibias, vcm, inp and inn on metal4 and outp and outn on metal3.
 
 ## Areas and wiring
 

@@ -266,7 +266,7 @@ The extracted netlist hangs 293.13 fF of wiring on outp, 293.73 fF on outn, 280.
 - C_A and C_B are a node of each pair on the schematic. The MiM is taken at the corner's capacitor parameters, nominal plus the corner's delta, as signoff runs them. The devices come from the block's prediction at tt in build/sizing/predictions.tcl, since the proc that predicts them needs the gm/ID tables.
 - W_A and W_B are each pair's wiring in the extracted netlist. A node's wiring is every capacitor on it, and the capacitor to its partner counts twice, since the partner moves the other way. The pair takes the mean of its two nodes.
 
-The command fails when the predicted extracted f0 lies more than 1% from the simulated one at any corner. Q is shown beside it without a limit. `make shift` at e434ed8 gave the table below, and `make checks` runs it in `make test`. Each node carries 32.89 fF of devices on pair A and 22.10 fF on pair B, and 343.67 fF and 328.04 fF of wiring.
+The command fails when the predicted extracted f0 lies more than 1% from the simulated one at any corner. Q is shown beside it without a limit. `make shift` at e434ed8 gave the table below, and `make checks` in `.ci/run` at a9ee0f8 printed the same. Each node carries 32.89 fF of devices on pair A and 22.10 fF on pair B, and 343.67 fF and 328.04 fF of wiring.
 
 | corner | MiM fF | f0 schematic kHz | f0 extracted kHz | simulated shift | predicted shift | error | Q shift |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -276,7 +276,6 @@ The command fails when the predicted extracted f0 lies more than 1% from the sim
 | slow_hot | 2256.48 | 83.431 | 72.753 | -12.80% | -12.82% | -0.023% | +1.48% |
 
 The wiring alone accounts for the fall to within 0.03% at every corner, although the devices are held at tt. The fall at tt, 14.2%, is more than the 10% that doc/layout.md expected from puctra_loads alone. The cells around the array and the top cell's routes add about 50 fF to each node, and the coupling of about 50 fF between the two nodes of a pair counts twice for the differential signal.
-
 
 ### Wire resistance
 
@@ -289,7 +288,7 @@ signoff's "rc" extraction of the top cell passes, but its netlist holds 39,154 r
 | b_p | 46 | 4 | 10.81 | 0.014% | 688.20 |
 | b_n | 45 | 4 | 10.26 | 0.013% | 687.54 |
 
-The table comes from `make build/wires/report.txt` on the layout of 1bc8407. The path to a transistor runs through its gate's poly. With a gate of a few femtofarads it puts a pole in the tens of gigahertz, so the check prints it without a limit.
+The table comes from `make build/wires/report.txt` on the layout of 1bc8407, and `make checks` in `.ci/run` at a9ee0f8 printed the same. The path to a transistor runs through its gate's poly. With a gate of a few femtofarads it puts a pole in the tens of gigahertz, so the check prints it without a limit.
 
 ## Run time
 
