@@ -72,9 +72,9 @@ namespace eval shift_tests {
         }
     } -result {1999.65 2256.48 1758.36}
 
-    test mim-no-delta {a parameter without its corner delta fails} -body {
-        puctra::corner_mim_parameters ".param sw_cap_mim_ca = {2e-15}\n.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}" case.spice
-    } -returnCodes error -result {case.spice has no sw_cap_mim_ca with a corner delta that parses}
+    test mim-garbled-delta {a garbled corner delta fails} -body {
+        puctra::parse_mim ".param sw_cap_mim_ca = {2e-15+corner_factor*oops}\n.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}" case.spice
+    } -returnCodes error -result {case.spice has no sw_cap_mim_ca that parses}
 
     # DEVICES ON THE NODES
     test devices-read {the devices are each pair's node less its MiM} -body {

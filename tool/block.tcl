@@ -156,6 +156,8 @@ proc puctra::size_bias {spec ota_sizes} {
 
 # LOAD CAPACITORS
 # The kit's MiM model is ca (W + dw)(L + dw), so a square unit of side s holds ca (s + dw)^2.
+# signoff runs each parameters file with corner_factor = 1, so a value is its nominal part plus
+# the file's corner delta, which the nominal file gives as 0.
 proc puctra::mim_parameters {spec} {
     set path [file join $::env(PDK_ROOT) [dict get $spec kit] libs.tech combined continuous parameters_cap_nom.spice]
     return [parse_mim [read_text $path "the kit's nominal capacitor parameters"] $path]
@@ -163,12 +165,13 @@ proc puctra::mim_parameters {spec} {
 
 proc puctra::parse_mim {text path} {
     set values {}
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
-        set pattern [string map [list NAME $name] {^\.param\s+NAME\s*=\s*\x7b([0-9.]+(?:[eE][-+]?[0-9]+)?)}]
-        if {![regexp -line $pattern $text -> value]} {
+        set pattern "^\\.param\\s+$name\\s*=\\s*\\{($number)(?:\\s*\\+\\s*corner_factor\\s*\\*\\s*($number))?\\}"
+        if {![regexp -line $pattern $text -> nominal delta] || ![decimal $nominal] || ($delta ne "" && ![decimal $delta])} {
             error "$path has no $name that parses"
         }
-        dict set values $name $value
+        dict set values $name [expr {$delta eq "" ? $nominal : $nominal + $delta}]
     }
     return [dict create area [dict get $values sw_cap_mim_ca] edge [expr {[dict get $values sw_cap_mim_dw] * 1e6}]]
 }

@@ -701,11 +701,21 @@ proc puctra::signoff_figures {folder} {
         }
         foreach line $lines {
             if {![regexp {^([a-z_]+) tt: (.*)$} $line -> bench printed]} { continue }
-            foreach pair [split $printed ,] {
-                if {![regexp {^\s*([a-z_0-9]+)=(\S+)$} $pair -> name value]} { error "$path holds '$pair', which does not parse" }
+            dict for {name value} [printed_figures $printed $path] {
                 if {[decimal $value]} { dict set figures bench $bench $name $value }
             }
         }
+    }
+    return $figures
+}
+
+# The figures of one line that signoff sim prints for a bench at a corner, "name=value, ...",
+# as a dict. Ranges such as 1.02..1.05 come as they are printed.
+proc puctra::printed_figures {printed path} {
+    set figures {}
+    foreach pair [split $printed ,] {
+        if {![regexp {^\s*([a-z_0-9]+)=(\S+)$} $pair -> name value]} { error "$path holds '$pair', which does not parse" }
+        dict set figures $name $value
     }
     return $figures
 }

@@ -58,24 +58,9 @@ proc puctra::shift_corners {path} {
 }
 
 # MIM AT A CORNER
-# signoff runs the kit's capacitor parameters with corner_factor = 1, so each value is the
-# nominal part plus the corner's delta. parse_mim reads the nominal part alone.
-proc puctra::corner_mim_parameters {text path} {
-    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
-    set values {}
-    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
-        set pattern "^\\.param\\s+$name\\s*=\\s*\\{($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\}"
-        if {![regexp -line $pattern $text -> nominal delta] || ![decimal $nominal] || ![decimal $delta]} {
-            error "$path has no $name with a corner delta that parses"
-        }
-        dict set values $name [expr {$nominal + $delta}]
-    }
-    return [dict create area [dict get $values sw_cap_mim_ca] edge [expr {[dict get $values sw_cap_mim_dw] * 1e6}]]
-}
-
 proc puctra::corner_mim {cap unit count} {
     set path [file join [kit_root] libs.tech combined continuous parameters_cap_$cap.spice]
-    set parameters [corner_mim_parameters [read_text $path "the kit's $cap capacitor parameters"] $path]
+    set parameters [parse_mim [read_text $path "the kit's $cap capacitor parameters"] $path]
     return [mim_formula $parameters $unit $count]
 }
 
@@ -114,11 +99,7 @@ proc puctra::shift_figures {folder view corner} {
     }
     if {[llength $found] != 1} { error "$path holds [llength $found] lines 'ac $corner: ...' where it should hold one" }
 
-    # figures of the line
-    set values {}
-    foreach item [split [lindex $found 0] ,] {
-        if {[regexp {^\s*([a-z0-9_]+)=(\S*)\s*$} $item -> name value]} { dict set values $name $value }
-    }
+    set values [printed_figures [lindex $found 0] $path]
     set figures {}
     foreach {key name} {f0 f0_at_100n_khz q q_100k} {
         if {![dict exists $values $name]} { error "$path gives no $name at $corner" }
