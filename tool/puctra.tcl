@@ -31,6 +31,7 @@ source [file join $puctra::root devices.tcl]
 source [file join $puctra::root loads.tcl]
 source [file join $puctra::root shift.tcl]
 source [file join $puctra::root wires.tcl]
+source [file join $puctra::root lef.tcl]
 
 # COMMAND LINE
 proc puctra::usage {} {
@@ -54,7 +55,8 @@ proc puctra::usage {} {
         "       puctra agreement DATASHEET CONFIG FOLDER SIGNOFF_FIGURES"
         "       puctra loads NETLIST WIRING SIZES FOLDER"
         "       puctra shift EXTRACTED SIZES LIMITS FIGURES"
-        "       puctra wires NETLIST SPEC"} \n]
+        "       puctra wires NETLIST SPEC"
+        "       puctra lef LEF PORT_TABLE"} \n]
 }
 
 proc puctra::main {argv} {
@@ -153,6 +155,11 @@ proc puctra::main {argv} {
         wires {
             if {[llength $arguments] != 2} { error [usage] }
             puts [join [wires_report {*}$arguments] \n]
+        }
+        lef {
+            if {[llength $arguments] != 2} { error [usage] }
+            lassign $arguments lef table
+            puts [join [lef_report $lef $table [file rootname [file tail $lef]]] \n]
         }
         default { error [usage] }
     }

@@ -6,14 +6,14 @@ Unless a section says otherwise, every figure here comes from `make test` at com
 
 ## Ports
 
-| port | direction | meaning |
-| --- | --- | --- |
-| vdd | supply | 1.8 V, from 1.62 V to 1.98 V |
-| vss | supply | ground and substrate |
-| ibias | input | tuning current sunk by the block, 100 nA nominal |
-| vcm | input | common-mode reference, vdd/2, gates only |
-| inp, inn | input | differential tone input around vcm |
-| outp, outn | output | bandpass output, node pair A |
+| port | direction | use | meaning |
+| --- | --- | --- | --- |
+| vdd | inout | power | 1.8 V, from 1.62 V to 1.98 V |
+| vss | inout | ground | ground and substrate |
+| ibias | input | signal | tuning current sunk by the block, 100 nA nominal |
+| vcm | input | signal | common-mode reference, vdd/2, gates only |
+| inp, inn | input | signal | differential tone input around vcm |
+| outp, outn | output | signal | bandpass output, node pair A |
 
 ## Circuit
 
