@@ -356,6 +356,7 @@ checks: netlist extract sizing node cases test_points $(sweep_table) agreement $
 	cat $(loads_report)
 	cat $(shift_folder)/report.txt
 	cat $(wires_folder)/report.txt
+	./tool/puctra lef lef/puctra_resonator.lef doc/resonator.md
 	$(foreach c,$(view_cells),./tool/puctra subckt $(build)/netlist/$(c).spice xschem/$(c).sym &&) true
 	@mkdir -p $(build)/pole
 	./tool/puctra pole $(build)/extracted/puctra_ota.spice benches/ota.spice $(build)/pole > $(build)/pole/report.txt \

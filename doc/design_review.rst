@@ -620,3 +620,21 @@ Before puctra_resonator was drawn, its floorplan went into doc/layout.md, and on
      - none
      - None.
      - Not covered, since signoff does not run antenna rules.
+
+Found after the top cell landed
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - V1, LEF pin types
+     - lef/puctra_resonator.lef typed no pin, so vdd and vss read as signal pins.
+     - low
+     - The top cell sets each port's class and use.
+     - ``puctra lef`` in ``make checks``, and tests/lef.test.

@@ -167,6 +167,14 @@ foreach node {b_p b_n} {
     net_label $node m3 [expr {$x - 200}] $bottom [expr {$x + 200}] [expr {$bottom + 400}]
 }
 
+# The LEF takes each pin's DIRECTION and USE from these, and a place-and-route flow finds the
+# supplies by their use.
+foreach {net class use} {vss inout ground vdd inout power ibias input signal vcm input signal
+        inp input signal inn input signal outp output signal outn output signal} {
+    port $net class $class
+    port $net use $use
+}
+
 # WRITING
 
 select top cell

@@ -60,7 +60,7 @@ The folder may also be given as a full path. On a fresh clone the command first 
 | xschem/ | schematics, symbols and testbenches |
 | benches/ | ngspice decks written from the testbenches |
 | layout/ | Magic Tcl generators and the KLayout script of the layout pictures |
-| lef/ | the LEF of puctra_resonator, written by its generator and held equal to the rebuilt one |
+| lef/ | the LEF of puctra_resonator, written by its generator, held equal to the rebuilt one and to the port table's directions and uses |
 | cace/ | the CACE datasheet and the script that reads each run's figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |

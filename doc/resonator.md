@@ -15,6 +15,8 @@ Unless a section says otherwise, every figure here comes from `make test` at com
 | inp, inn | input | signal | differential tone input around vcm |
 | outp, outn | output | signal | bandpass output, node pair A |
 
+The direction and use of each port are those that the LEF gives its pin, and `puctra lef` holds lef/puctra_resonator.lef to them.
+
 ## Circuit
 
 - OTA1 drives node pair A (outp, outn) from node pair B (b_p, b_n). OTA2 drives B from A with its outputs crossed, so the loop is a gyrator.
