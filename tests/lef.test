@@ -56,6 +56,17 @@ namespace eval lef_tests {
         puctra::port_table [edited unknown_direction lef_ports.md {"| vdd | inout |" "| vdd | supply |"}]
     } -returnCodes error -match glob -result {*unknown_direction.md: 'supply' is not a LEF direction}
 
+    test table-unknown-use {a use that LEF does not know fails} -body {
+        puctra::port_table [edited unknown_use lef_ports.md {"| vss | inout | ground |" "| vss | inout | substrate |"}]
+    } -returnCodes error -match glob -result {*unknown_use.md: 'substrate' is not a LEF use}
+
+    test table-empty {a section without a table fails} -body {
+        set path [edited empty lef_ports.md {}]
+        set text [puctra::read_text $path case]
+        puctra::write_text $path [string range $text 0 [string first "| port" $text]-1]
+        puctra::port_table $path
+    } -returnCodes error -match glob -result {*empty.md has no port table under "## Ports"}
+
     test table-twice {a port named on two rows fails} -body {
         puctra::port_table [edited twice lef_ports.md {"| ibias |" "| inn |"}]
     } -returnCodes error -match glob -result {*twice.md names inn twice in the port table}
@@ -92,6 +103,10 @@ namespace eval lef_tests {
         puctra::write_text $path [string range $text 0 [string first "  END outn" $text]-1]
         puctra::lef_pins $path puctra_resonator
     } -returnCodes error -match glob -result {*cut_short.lef ends inside PIN outn}
+
+    test lef-pin-outside {a pin outside any macro fails} -body {
+        puctra::lef_pins [edited pin_outside lef_typed.lef {"END puctra_other\n" "END puctra_other\n  PIN stray\n  END stray\n"}] puctra_resonator
+    } -returnCodes error -match glob -result {*pin_outside.lef line 19: 'PIN stray' does not parse}
 
     test lef-second-use {a pin with two USE statements fails} -body {
         puctra::lef_pins [edited second_use lef_typed.lef {"USE GROUND ;" "USE GROUND ;\n    USE POWER ;"}] puctra_resonator
