@@ -181,7 +181,16 @@ select top cell
 gds write $env(PUCTRA_GDS)
 set lef [file join [file dirname [file dirname $env(PUCTRA_GDS)]] lef]
 file mkdir $lef
-lef write [file join $lef puctra_resonator.lef]
+set lef_path [file join $lef puctra_resonator.lef]
+lef write $lef_path
+
+# Magic's LEF names no generator, so one comment line goes in front.
+set handle [open $lef_path]
+set lef_text [read $handle]
+close $handle
+set handle [open $lef_path w]
+puts -nonewline $handle "# written by layout/puctra_resonator.tcl, run by make\n$lef_text"
+close $handle
 
 set width [expr {$right - $left}]
 set height [expr {$top - $bottom}]

@@ -80,6 +80,10 @@ namespace eval lef_tests {
         dict keys [puctra::lef_pins [case lef_typed.lef] puctra_resonator]
     } -result {vss vdd ibias inp inn outp outn}
 
+    test lef-comment {a comment line is read past} -body {
+        dict get [puctra::lef_pins [edited comment lef_typed.lef {"VERSION 5.7 ;" "# written by a generator\nVERSION 5.7 ;"}] puctra_resonator] vss
+    } -result {direction inout use ground}
+
     test lef-missing {a missing LEF fails} -body {
         variable work
         puctra::lef_pins [file join $work absent.lef] puctra_resonator

@@ -57,7 +57,7 @@ proc puctra::port_table {path} {
 # LEF READING
 # Each pin of the macro as {pin {direction D use U}}, a value empty where the pin has no such
 # statement. Magic writes one statement a line, so a line that is neither a statement ending in a
-# semicolon, nor opens or ends a block, fails.
+# semicolon, nor opens or ends a block, nor is a comment, fails.
 proc puctra::lef_pins {path macro} {
     set pins {}
     set blocks {}
@@ -66,7 +66,7 @@ proc puctra::lef_pins {path macro} {
     foreach line [split [read_text $path LEF] \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} { continue }
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} { continue }
         set first [lindex $words 0]
         set where [lindex $blocks end]
         set garbled "$path line $number: '[string trim $line]' does not parse"

@@ -102,7 +102,7 @@ The generator adds up the wire it draws for each node in the top cell. `make gds
 
 ## Rings and ports
 
-Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels vss on metal4 and its nodes on metal5. puctra_resonator labels its supplies on their metal2 straps, ibias, vcm, inp and inn on metal4 and outp and outn on metal3. Its ports carry the direction and use of the port table in doc/resonator.md.
+Every cell drawn through layout/routing.tcl puts its NMOS devices in a closed ring of p+ tap on vss and its PMOS devices in an n-well inside a closed ring of n+ tap on vdd. A ring is 0.41 um of tap, contacted through li to metal1 along each side, and it stands 0.4 um clear of the rows. vss is the only net that taps the substrate. Every port is labelled on metal in the cell's top, the supplies on their rings and the signals at the ends of their metal3 spines. puctra_loads labels vss on metal4 and its nodes on metal5. puctra_resonator labels its supplies on their metal2 straps, ibias, vcm, inp and inn on metal4 and outp and outn on metal3.
 
 ## Areas and wiring
 
