@@ -638,3 +638,8 @@ Found after the top cell landed
      - low
      - The top cell sets each port's class and use.
      - ``puctra lef`` in ``make checks``, and tests/lef.test.
+   * - V2, silent documents
+     - The documents named no load on outp and outn, read dynamic range as unmeasured and named no crossing where supply fails.
+     - low
+     - The port and conditions tables and both pending rows say so.
+     - None, documents only.

@@ -2,7 +2,7 @@
 
 Puctra is a Tcl sizing tool for gm-C resonators in SKY130. It turns a resonator specification (f0, Q, the tolerable rise of Q, load capacitance) into OTA requirements and then into sizes of nfet_01v8 and pfet_01v8 devices in weak inversion. We prove it on a 100 kHz gyrator resonator for a coin-cell tone detector, built from two identical folded-cascode OTAs with 2 pF MiM capacitors on each node, tuned by ibias, with Q from 8 to 12.5 and at most 3 uA.
 
-The cells of the resonator are built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench, and the damping cell puctra_gq, the bias cell puctra_bias and the load array puctra_loads, each drawn and signed off as a cell of its own (doc/layout.md). `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool's stated range is f0 from 10 kHz to 1 MHz, Q from 2 to 30, a tolerable rise of Q from 0.05 to 0.15 and a differential load from 0.5 pF to 4 pF, on 1.8 V with the same topology. A specification needs only those four, and the tool chooses ibias and the bias unit when they are absent. Inside the range it sizes the block within its own prediction or stops with an error that names the device, its rule and the physical limit it meets, and it also stops where its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). `make sweep` maps the range on a grid of 120 specifications, and six of them are simulated against their predictions. The block's prediction counts every device on the load nodes, and `make test` holds it against the sized schematic on the proof case and on a specification with wide damping devices. doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator, is drawn as a top cell over those cells with its LEF in lef/, and signoff runs its ac, ringdown and startup benches on the extracted block at every corner and over mismatch. Every row holds there except the supply current at slow_hot, which waits for the resize step (doc/resonator.md). `puctra views` also writes its CACE datasheet, cace/puctra_resonator.yaml, and `make datasheet` runs its rows through CACE or, where CACE does not run, through plain ngspice, and says which (doc/datasheet.md). Resize from the extracted layout and the hand-over views come next, in the order of the plan.
+The cells of the resonator are built: the folded-cascode OTA puctra_ota, drawn in Magic and signed off with its open-loop bench, and the damping cell puctra_gq, the bias cell puctra_bias and the load array puctra_loads, each drawn and signed off as a cell of its own (doc/layout.md). `puctra size` sizes it from the resonator specification spec/resonator.tcl, and `puctra views` writes its schematic, so the layout and the netlist follow the tool. The tool's stated range is f0 from 10 kHz to 1 MHz, Q from 2 to 30, a tolerable rise of Q from 0.05 to 0.15 and a differential load from 0.5 pF to 4 pF, on 1.8 V with the same topology. A specification needs only those four, and the tool chooses ibias and the bias unit when they are absent. Inside the range it sizes the block within its own prediction or stops with an error that names the device, its rule and the physical limit it meets, and it also stops where its own prediction of the block misses the specification's f0 or Q (doc/sizing.md). `make sweep` maps the range on a grid of 120 specifications, and six of them are simulated against their predictions. The block's prediction counts every device on the load nodes, and `make test` holds it against the sized schematic on the proof case and on a specification with wide damping devices. doc/ota.md describes the cell and its first, hand-sized release, and doc/sizing.md the tool's sizes. The tool also holds the resonator equations, the paper's 8 MHz case and our own pole chart with its gate (doc/chart.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff with their lookup (doc/tables.md). The resonator itself, puctra_resonator, is drawn as a top cell over those cells with its LEF in lef/, and signoff runs its ac, ringdown and startup benches on the extracted block at the four locked corners and over mismatch. Every row holds there except the supply current at slow_hot, which waits for the resize step (doc/resonator.md). `puctra views` also writes its CACE datasheet, cace/puctra_resonator.yaml, and `make datasheet` runs its rows through CACE or, where CACE does not run, through plain ngspice, and says which (doc/datasheet.md). Resize from the extracted layout and the hand-over views come next, in the order of the plan.
 
 ## Commands
 

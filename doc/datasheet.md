@@ -6,7 +6,7 @@ Unless a section says otherwise, the figures here come from `make test` in `.ci/
 
 ## The datasheet
 
-Each binding row of the locked limits becomes one parameter at each of its corners, named ROW_CORNER, with the lock's limits. The OTA's second pole is one more row, held at every corner to the pole target f1 = x Qi f0 that `puctra size` writes into build/sizing/predictions.tcl as pole_target_mhz, rounded up at the fourth decimal so that the stated limit is never looser than the target. The stretch rows, area and dynamic range, have no bench yet and are left out, as are the project's own rows in signoff/resonator.toml.
+Each binding row of the locked limits becomes one parameter at each of its corners, named ROW_CORNER, with the lock's limits. The OTA's second pole is one more row, held at every corner to the pole target f1 = x Qi f0 that `puctra size` writes into build/sizing/predictions.tcl as pole_target_mhz, rounded up at the fourth decimal so that the stated limit is never looser than the target. The stretch rows, area and dynamic range, are left out, as are the project's own rows in signoff/resonator.toml. signoff measures the area on the layout. The built block falls short of the 40 dB of the dynamic-range row, since its gain at 100 kHz compresses by 1 dB well under 40 dB above the in-band noise, and the project's own noise and distortion bench is not built yet.
 
 | row | figure | bench | corners | limit |
 | --- | --- | --- | --- | --- |
@@ -30,6 +30,7 @@ The conditions are the same for every bench.
 | ibias | 100 | ibias_na in nA, where the ac and ringdown benches start and the ota bench runs |
 | seed | 1 | .option seed |
 | mismatch | 0 | MC_MM_SWITCH |
+| load on outp and outn | none | The rows hold with no load on outp and outn beyond the block's own MiM. A load there lowers f0 at 100 nA, which meets its row at tt by 0.24 kHz on the extracted block in `signoff run -j 6 signoff/resonator.toml` at 1bc8407 (doc/resonator.md). |
 
 A corner parameter sets corner, temperature and vdd together, as the lock's corner does. So the datasheet has 30 parameters and 69 runs, where a product of separate conditions would have run corners that the lock does not name.
 

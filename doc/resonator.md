@@ -13,7 +13,7 @@ Unless a section says otherwise, every figure here comes from `make test` at com
 | ibias | input | signal | tuning current sunk by the block, 100 nA nominal |
 | vcm | input | signal | common-mode reference, vdd/2, gates only |
 | inp, inn | input | signal | differential tone input around vcm |
-| outp, outn | output | signal | bandpass output, node pair A |
+| outp, outn | output | signal | bandpass output, node pair A. The rows hold with no load on outp and outn beyond the block's own MiM. A load there lowers f0 at 100 nA, which meets its row at tt by 0.24 kHz on the extracted block (Results after extraction). |
 
 The direction and use of each port are those that the LEF gives its pin, and `puctra lef` holds lef/puctra_resonator.lef to them.
 
@@ -250,7 +250,6 @@ signoff runs every bench on the extracted puctra_resonator, with parasitics "c" 
 | supply current, uA | 2.527 | 2.389 | 2.624 | 3.276 | at most 3 |
 
 - Every row but supply_current holds at every locked corner, and signoff/pending no longer lists them.
-- f0 at 100 nA meets its row at tt by 0.24 kHz.
 - supply_current misses at slow_hot by 0.276 uA, 9.2% over the row, where the schematic drew 2.834 uA with 5.5% to spare. The tuned ibias there rises from 121.56 nA to 141.26 nA, 16.2%, and the supply follows it. The row stays on signoff/pending with this figure until `puctra resize` takes the wiring out of the MiM units.
 - cm_to_dm is no longer at the solver's rounding. The extracted block is not exactly symmetric, and its worst figure is 0.0024 at fast_hot, a twentieth of the row.
 - The OTA bench runs on the extracted puctra_ota alone, so its rows do not move with the top cell.
@@ -298,6 +297,6 @@ On a clean clone at commit a9ee0f8, `.ci/run` under `taskset -c 0,1` with an emp
 
 ## Open items
 
-- supply_current misses at slow_hot on the extracted block until resize, and signoff/pending holds it with its figure.
+- supply_current misses at slow_hot on the extracted block until resize, and signoff/pending holds it with its figure. The row also fails at ss, 1.62 V and 85 C, a crossing, for the same reason.
 - The benches run on the "c" extraction, and `puctra wires` stands in for the "rc" one.
-- f0 at 100 nA meets its row at tt by 0.24 kHz, so resize must move it back towards 100 kHz before anything else adds to the nodes.
+- f0 at 100 nA lies just inside its row at tt (Ports), so resize must move it back towards 100 kHz before anything else adds to the nodes.
